@@ -1,0 +1,421 @@
+# Stage 1 of the recording channel, drawn from a design file with the kit's SG13_dev PCells
+# (klayout -zz -r layout/stage.py -rd design=FILE -rd out=GDS, KLAYOUT_PATH at the kit's klayout folder)
+import os
+import re
+import sys
+
+import pya
+
+sys.dont_write_bytecode = True
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__ if '__file__' in globals() else 'layout/stage.py')))
+
+from devices import Canvas, Part, PIN_Y, WIRE, mos, ring, tap  # noqa: E402
+from caps import CapArray, BUS_WIDTH, LINE  # noqa: E402
+
+TRACK_PITCH = 0.7
+PIN_SPACE = 0.75
+PORTS = ['inp', 'inn', 'outp', 'outn', 'vcm', 'vbp', 'vbn', 'vdd', 'vss']
+
+
+def read_design(path):
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            line = line.strip()
+            if not line or line.startswith('#'):
+                continue
+            match = re.match(r'^set\s+(\S+)\s+(\S+)$', line)
+            if not match:
+                raise RuntimeError("%s:%d: expected 'set NAME VALUE', got '%s'" % (path, number, line))
+            values[match.group(1)] = match.group(2)
+    return values
+
+
+class Design:
+    def __init__(self, path, stage):
+        self.path = path
+        self.stage = stage
+        self.values = read_design(path)
+
+    def number(self, key):
+        name = '%s.%s' % (self.stage, key)
+        if name not in self.values:
+            raise RuntimeError('%s: no value for %s' % (self.path, name))
+        try:
+            return float(self.values[name])
+        except ValueError:
+            raise RuntimeError('%s: %s is not a number (%s)' % (self.path, name, self.values[name]))
+
+    def count(self, key):
+        value = self.number(key)
+        if value != int(value) or value < 1:
+            raise RuntimeError('%s: %s.%s must be a positive whole number' % (self.path, self.stage, key))
+        return int(value)
+
+    def device(self, key):
+        return self.number(key + '.w_um'), self.number(key + '.l_um'), self.count(key + '.ng')
+
+
+# channel routing
+
+class Channel:
+    """Horizontal Metal3 tracks, one a net, fed by vertical Metal2 or Metal4 lines."""
+
+    def __init__(self, nets):
+        self.nets = list(nets)
+        self.height = (len(self.nets) + 1) * TRACK_PITCH
+
+    def track_y(self, top, net):
+        return top - TRACK_PITCH * (self.nets.index(net) + 1)
+
+    def draw(self, canvas, top, lines, extend=None):
+        """lines: (net, x, y_end, layer); extend: {net: [x, ...]} for tracks running further."""
+        spans = {}
+        for net, x, y_end, layer in lines:
+            y = self.track_y(top, net)
+            if layer == 'm2':
+                canvas.vline('m2', x, y_end, y)
+                canvas.via('m2', 'm3', x, y)
+            else:
+                canvas.box('m4', x - LINE / 2, min(y, y_end) - 0.2, x + LINE / 2, max(y, y_end))
+                canvas.cuts('v3', x - LINE / 2 + 0.05, y - 0.16, x + LINE / 2 - 0.05, y + 0.16)
+                canvas.box('m3', x - LINE / 2, y - WIRE / 2, x + LINE / 2, y + WIRE / 2)
+            spans.setdefault(net, []).append(x)
+        for net, xs in (extend or {}).items():
+            spans.setdefault(net, []).extend(xs)
+        for net, xs in spans.items():
+            canvas.hline('m3', min(xs), max(xs), self.track_y(top, net))
+
+
+def conflicts(xs_a, xs_b, space=PIN_SPACE):
+    for net_a, x_a in xs_a:
+        for net_b, x_b in xs_b:
+            # one net may share a line, but never overlap it partly
+            if abs(x_a - x_b) < space and (net_a != net_b or abs(x_a - x_b) > 0.001):
+                return True
+    return False
+
+
+def place_row(canvas, parts, y_pins, x_start, gap, mirror=False, avoid=(), rigid=False):
+    """Places parts left to right with their pins at y_pins; mirrored parts face up.
+
+    Parts move right until their Metal2 pins clear those in avoid, one by one or, if rigid,
+    the row as a whole. Returns the pins as (net, x, layer) and the row's x extent."""
+    if rigid:
+        shift = 0.0
+        while True:
+            x = x_start + shift
+            mine = []
+            for part in parts:
+                mine += [(net, x - part.x1 + px) for net, px, layer in part.pins if layer == 'm2']
+                x += part.width + gap
+            if not conflicts(mine, avoid):
+                break
+            shift += 0.05
+        x_start += shift
+        avoid = ()
+    pins = []
+    x = x_start
+    for part in parts:
+        while True:
+            offset = x - part.x1
+            mine = [(net, offset + px) for net, px, layer in part.pins if layer == 'm2']
+            if not conflicts(mine, avoid) and not conflicts(mine, [(n, px) for n, px, l in pins if l == 'm2']):
+                break
+            if rigid:
+                raise RuntimeError('pins of %s meet inside a rigid row' % part.cell.name)
+            x += 0.1
+        if mirror:
+            canvas.place(part.cell, offset, y_pins + part.y1, mirror=True)
+        else:
+            canvas.place(part.cell, offset, y_pins - part.y1)
+        part.placed = (offset, mirror)
+        pins.extend((net, offset + px, layer) for net, px, layer in part.pins)
+        x = offset + part.x2 + gap
+    return pins, (x_start, x - gap)
+
+
+# blocks
+
+def pair_block(layout, design):
+    """Input pair, ABBA over BAAB with end dummies, in an ntap ring on tail and a ptap ring on vss."""
+    w, l, ng = design.device('pair')
+    if ng % 4:
+        raise RuntimeError('%s.pair.ng (%d) is not a multiple of 4' % (design.stage, ng))
+    seg_w, seg_ng = w / 4, ng // 4
+    finger = seg_w / seg_ng
+    a = mos(layout, 'pair_a', 'pmos', seg_w, l, seg_ng, ('outn', 'gp', 'tail'))
+    b = mos(layout, 'pair_b', 'pmos', seg_w, l, seg_ng, ('outp', 'gn', 'tail'))
+    dummy = mos(layout, 'pair_dummy', 'pmos', finger, l, 1, ('tail', 'tail', 'tail'))
+
+    cell = layout.create_cell('pair')
+    canvas = Canvas(layout, cell)
+    nets = ['gp', 'gn', 'tail', 'outn', 'outp']
+    channel = Channel(nets)
+    gap = 0.6
+
+    # bottom row faces up at y = 0, top row faces down at the channel's top; the bottom row
+    # moves as a whole to clear the top row's pins, which keeps A and B on one centroid
+    top_y = channel.height
+    top_pins, (x1, x2) = place_row(canvas, [dummy, a, b, b, a, dummy], top_y, 0.0, gap, rigid=True)
+    avoid = [(n, x) for n, x, layer in top_pins]
+    bottom_pins, (bx1, bx2) = place_row(canvas, [dummy, b, a, a, b, dummy], 0.0, 0.0, gap, mirror=True,
+                                        avoid=avoid, rigid=True)
+    left, right = min(x1, bx1), max(x2, bx2)
+    top_height = max(p.y2 - p.y1 for p in (a, b, dummy))
+    upper = top_y + top_height
+    lower = -top_height
+
+    lines = [(net, x, top_y, 'm2') for net, x, layer in top_pins]
+    lines += [(net, x, 0.0, 'm2') for net, x, layer in bottom_pins]
+
+    # rings: ntap (tail) inside the well, ptap (vss) outside
+    margin = 0.9
+    n1 = (left - margin - 0.5, lower - margin - 0.5, right + margin + 0.5, upper + margin + 0.5)
+    ring(canvas, 'n', *n1)
+    canvas.box('nwell', n1[0] - 0.4, n1[1] - 0.4, n1[2] + 0.4, n1[3] + 0.4)
+    p1 = (n1[0] - 1.2, n1[1] - 1.2, n1[2] + 1.2, n1[3] + 1.2)
+    ring(canvas, 'p', *p1)
+    ring_x = n1[0] + 0.25
+    canvas.via('m1', 'm3', ring_x, channel.track_y(top_y, 'tail'))
+
+    # every track spans the rows, so the Metal4 exports can land anywhere along them
+    extend = {net: [left, right] for net in nets}
+    extend['tail'].append(ring_x)
+    channel.draw(canvas, top_y, lines, extend=extend)
+
+    bottom = p1[1]
+    pins = []
+    vss_x = p1[0] + 2.0
+    canvas.via('m1', 'm2', vss_x, p1[1] + 0.25)
+    canvas.vline('m2', vss_x, p1[1] + 0.25, bottom)
+    pins.append(('vss', vss_x, 'm2'))
+
+    part = Part(cell, p1[0], bottom, p1[2], p1[3], pins)
+    part.tracks = {net: channel.track_y(top_y, net) for net in nets}
+    part.span = (left + 1.0, right - 1.0)
+    return part
+
+
+def pair_exports(pair, links):
+    """Metal4 exports of the pair down to the channel, symmetric about its middle and clear of the links."""
+    offset = pair.placed[0]
+    middle = offset + (pair.span[0] + pair.span[1]) / 2
+
+    def clear(net, x, taken):
+        return all(abs(x - other_x) > 1.8 or (other == net and abs(x - other_x) < 0.001)
+                   for other, other_x in links + taken)
+
+    exports = {}
+    limit = (pair.span[1] - pair.span[0]) / 2
+    for nets, start in ((('tail', None), 0.0), (('outn', 'outp'), 1.8), (('gp', 'gn'), 3.6)):
+        distance = start
+        while True:
+            taken = list(exports.items())
+            left, right = middle - distance, middle + distance
+            if nets[1] is None and clear(nets[0], right, taken):
+                exports[nets[0]] = right
+                break
+            if nets[1] and clear(nets[0], left, taken) and clear(nets[1], right, taken) \
+                    and abs(left - right) > 1.8:
+                exports[nets[0]], exports[nets[1]] = left, right
+                break
+            distance += 0.1
+            if distance > limit:
+                raise RuntimeError('no room for the pair exports of %s' % ', '.join(n for n in nets if n))
+    return exports
+
+
+def well_block(layout, name, devices, tie_net):
+    """PMOS devices in a row inside one n-well, tied to tie_net by ntaps along the top and right end."""
+    cell = layout.create_cell(name)
+    canvas = Canvas(layout, cell)
+    pins, (x1, x2) = place_row(canvas, devices, PIN_Y, 0.0, 0.8)
+    height = max(p.y2 for p in devices)
+    tap_x = x2 + 0.6
+    strip_y = height + 0.3
+    tap(canvas, 'n', tap_x, -0.72, tap_x + 0.5, strip_y)
+    tap(canvas, 'n', x1 + 0.9, strip_y, tap_x + 0.5, strip_y + 0.5)
+    canvas.box('m1', tap_x + 0.02, strip_y - 0.3, tap_x + 0.48, strip_y + 0.3)
+    canvas.via('m1', 'm2', tap_x + 0.25, -0.5)
+    canvas.vline('m2', tap_x + 0.25, -0.5, PIN_Y)
+    canvas.box('nwell', x1 + 0.5, -1.02, tap_x + 0.8, strip_y + 0.8)
+    pins.append((tie_net, tap_x + 0.25, 'm2'))
+    height = strip_y + 0.8
+    return Part(cell, x1, PIN_Y, tap_x + 1.1, height, pins)
+
+
+def substrate_strip(layout, name, width):
+    cell = layout.create_cell(name)
+    canvas = Canvas(layout, cell)
+    tap(canvas, 'p', 0, 0, width, 0.6)
+    return cell
+
+
+# stage
+
+def build(design_path, out_path, stage='stage1'):
+    design = Design(design_path, stage)
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = 'sg13g2'
+    top = layout.create_cell(stage)
+    canvas = Canvas(layout, top)
+
+    # pseudo-resistors, each in its own well tied to its source
+    series = design.count('pr.series')
+    pr_w, pr_l, pr_ng = design.device('pr')
+    resistors = {}
+    for side, gate, output in (('p', 'gp', 'outn'), ('n', 'gn', 'outp')):
+        parts = []
+        node = gate
+        for index in range(1, series + 1):
+            nxt = output if index == series else 'pr%s_%d' % (side, index)
+            parts.append(mos(layout, 'xpr_%s%d' % (side, index), 'pmos', pr_w, pr_l, pr_ng,
+                             (nxt, nxt, node), tap_kind='n'))
+            node = nxt
+        resistors[side] = parts
+
+    pair = pair_block(layout, design)
+
+    w, l, ng = design.device('cmfb_pair')
+    cmfb = {name: mos(layout, name, 'pmos', w, l, ng, nets) for name, nets in (
+        ('xmc1', ('vss', 'outp', 'ct1')), ('xmc2', ('vcmfb', 'vcm', 'ct1')),
+        ('xmc3', ('vss', 'outn', 'ct2')), ('xmc4', ('vcmfb', 'vcm', 'ct2')))}
+    w, l, ng = design.device('cmfb_tail')
+    xmct1 = mos(layout, 'xmct1', 'pmos', w, l, ng, ('ct1', 'vbp', 'vdd'))
+    xmct2 = mos(layout, 'xmct2', 'pmos', w, l, ng, ('ct2', 'vbp', 'vdd'))
+    w, l, ng = design.device('tail')
+    xmt = mos(layout, 'xmt', 'pmos', w, l, ng, ('tail', 'vbp', 'vdd'))
+    supply = well_block(layout, 'vdd_well',
+                        [cmfb['xmc1'], cmfb['xmc2'], xmct1, xmt, xmct2, cmfb['xmc4'], cmfb['xmc3']], 'vdd')
+
+    w, l, ng = design.device('load')
+    xm3 = mos(layout, 'xm3', 'nmos', w, l, ng, ('x1', 'vcmfb', 'vss'), tap_kind='p')
+    xm4 = mos(layout, 'xm4', 'nmos', w, l, ng, ('x2', 'vcmfb', 'vss'), tap_kind='p')
+    w, l, ng = design.device('casc')
+    xm5 = mos(layout, 'xm5', 'nmos', w, l, ng, ('outn', 'vbn', 'x1'))
+    xm6 = mos(layout, 'xm6', 'nmos', w, l, ng, ('outp', 'vbn', 'x2'))
+    w, l, ng = design.device('cmfb_diode')
+    xmd = mos(layout, 'xmd', 'nmos', w, l, ng, ('vcmfb', 'vcmfb', 'vss'), tap_kind='p')
+
+    # pair and pseudo-resistors facing down, the rest facing up, channel between
+    row_p = resistors['p'] + [pair] + resistors['n']
+    row_n = [xm3, xm5, xmd, xm6, xm4, supply]
+    well_gap = 2.5
+    row_p_width = sum(p.width for p in row_p) + well_gap * (len(row_p) - 1)
+    row_n_width = sum(p.width for p in row_n) + well_gap * (len(row_n) - 1)
+    row_p_height = max(p.height for p in row_p)
+    row_n_height = max(p.height for p in row_n)
+
+    # the gate tracks keep away from the outputs, with the tail and a cascode source beside each
+    nets = ['vdd', 'vbp', 'ct1', 'ct2'] + ['prp_%d' % i for i in range(1, series)]
+    nets += ['outn', 'x1', 'gp', 'tail', 'gn', 'x2', 'outp'] + ['prn_%d' % i for i in range(1, series)]
+    nets += ['vcm', 'vcmfb', 'vbn', 'vss']
+    channel = Channel(nets)
+
+    # vertical plan, from the substrate strip up
+    strip_y = 0.0
+    n_pins_y = strip_y + 0.6 + 1.0 + row_n_height
+    channel_top = n_pins_y + channel.height
+    p_pins_y = channel_top
+    rows_top = p_pins_y + row_p_height
+
+    def place_rows(target, centre):
+        p_pins, p_span = place_row(target, row_p, p_pins_y, centre - row_p_width / 2, well_gap)
+        avoid = [(net, x) for net, x, layer in p_pins if layer == 'm2']
+        n_pins, n_span = place_row(target, row_n, n_pins_y, centre - row_n_width / 2, well_gap,
+                                   mirror=True, avoid=avoid)
+        return p_pins, p_span, n_pins, n_span, avoid
+
+    # rows measured first, since moving parts clear of pins widens them
+    trial = layout.create_cell('trial')
+    spans = place_rows(Canvas(layout, trial), 0.0)
+    layout.delete_cell(trial.cell_index())
+    rows_left = min(spans[1][0], spans[3][0]) - 4.0
+    rows_right = max(spans[1][1], spans[3][1])
+
+    n_in, n_f = design.count('cap.n_in'), design.count('cap.n_f')
+    array = CapArray(layout, 'caps', design.number('cap.w_um'), design.number('cap.l_um'), n_in, n_f,
+                     below=rows_top + 4.0, min_width=rows_right - rows_left + 10.0)
+    if array.counts != {'cin_p': n_in, 'cin_n': n_in, 'cf_p': n_f, 'cf_n': n_f, 'spare': array.counts['spare']}:
+        raise RuntimeError('capacitor array holds %s, design asks n_in %d and n_f %d' % (array.counts, n_in, n_f))
+    array_y = rows_top + 1.0 - array.bottom
+
+    # rows centred under the array, the vss link of the ring kept clear on the left
+    array_x = 0.0
+    centre = array_x + array.width / 2
+    centre += max(0.0, array_x + array.vss_x + 3.0 - (centre + rows_left))
+    p_pins, p_span, n_pins, n_span, avoid = place_rows(canvas, centre)
+
+    # substrate strip under the NMOS row, tied up to the channel on the left
+    strip_x1 = min(n_span[0], p_span[0]) - 2.0
+    strip_x2 = max(n_span[1], p_span[1])
+    strip = substrate_strip(layout, 'substrate_strip', strip_x2 - strip_x1)
+    canvas.place(strip, strip_x1, strip_y)
+    tie_x = n_span[0] - 1.2
+    while conflicts([('vss', tie_x)], avoid):
+        tie_x -= 0.1
+    canvas.via('m1', 'm2', tie_x, strip_y + 0.3)
+    lines = [(net, x, p_pins_y, layer) for net, x, layer in p_pins]
+    lines += [(net, x, n_pins_y, layer) for net, x, layer in n_pins]
+    lines.append(('vss', tie_x, strip_y + 0.3, 'm2'))
+
+    # capacitor array, and links from its buses that continue an array line of their own net
+    # down to the channel, one each side of the pair's middle
+    canvas.place(array.cell, array_x, array_y)
+    middle = pair.placed[0] + (pair.span[0] + pair.span[1]) / 2
+    links = []
+    for net in ('gp', 'gn', 'outn', 'outp'):
+        candidates = [array_x + (x1 + x2) / 2 for x1, x2, line_net in array.lines if line_net == net]
+        chosen = [max([c for c in candidates if c < middle], default=None),
+                  min([c for c in candidates if c >= middle], default=None)]
+        for x in chosen:
+            if x is None:
+                continue
+            links.append((net, x))
+            lines.append((net, x, array_y + array.buses[net], 'm4'))
+            if pair.placed[0] + pair.span[0] < x < pair.placed[0] + pair.span[1]:
+                y = p_pins_y - pair.y1 + pair.tracks[net]
+                canvas.cuts('v3', x - LINE / 2 + 0.05, y - 0.16, x + LINE / 2 - 0.05, y + 0.16)
+                canvas.box('m3', x - LINE / 2, y - WIRE / 2, x + LINE / 2, y + WIRE / 2)
+
+    exports = pair_exports(pair, links)
+    for net, x in exports.items():
+        y = p_pins_y - pair.y1 + pair.tracks[net]
+        canvas.box('m4', x - LINE / 2, p_pins_y, x + LINE / 2, y + 0.2)
+        canvas.cuts('v3', x - LINE / 2 + 0.05, y - 0.16, x + LINE / 2 - 0.05, y + 0.16)
+        canvas.box('m3', x - LINE / 2, y - WIRE / 2, x + LINE / 2, y + WIRE / 2)
+        lines.append((net, x, p_pins_y, 'm4'))
+    vss_x = array_x + array.vss_x
+    lines.append(('vss', vss_x, array_y + array.vss_top, 'm4'))
+
+    # ports at the left edge, the input buses brought out from under the dummies
+    left = array_x - 2.0
+    channel_ports = [net for net in PORTS if net not in ('inp', 'inn')]
+    channel.draw(canvas, channel_top, lines, extend={net: [left] for net in channel_ports})
+    for net in channel_ports:
+        canvas.label('m3', net, left + 0.2, channel.track_y(channel_top, net))
+    for net in ('inp', 'inn'):
+        canvas.hline('m3', left, array_x, array_y + array.buses[net], width=BUS_WIDTH)
+        canvas.label('m3', net, left + 0.2, array_y + array.buses[net])
+
+    folder = os.path.dirname(out_path)
+    if folder:
+        os.makedirs(folder, exist_ok=True)
+    layout.write(out_path)
+    box = top.dbbox()
+    return layout, box, array
+
+
+def main():
+    design_path = globals().get('design')
+    out_path = globals().get('out')
+    if not design_path or not out_path:
+        raise RuntimeError('usage: klayout -zz -r layout/stage.py -rd design=FILE -rd out=GDS')
+    layout, box, array = build(design_path, out_path)
+    print('stage1: %.2f x %.2f um, %.0f um2, caps %d columns x %d rows, units %s'
+          % (box.width(), box.height(), box.width() * box.height(), array.columns, array.rows, array.counts))
+
+
+main()

@@ -1,0 +1,793 @@
+# Stage 1 of the recording channel sized from design equations and the gm/ID tables
+
+namespace eval shasize::stage {
+    variable q 1.602176634e-19
+    variable boltzmann 1.380649e-23
+
+    # cap_cmim: area density in fF/um2 at cap_typ, edge density in fF/um (the kit's CJSW, same at every corner)
+    variable cap_area_ff 1.5
+    variable cap_edge_ff 0.04
+    variable cap_grid_um 0.05
+
+    # Wiring across each Cf, counted with the pair's gate-drain overlap
+    variable wire_cf_ff 5.0
+
+    # Device choices: L in um, gm/ID at tt and 37 C, and the VDS the tables are read at
+    variable pair_lengths {1.5 2 2.5 3 3.5 4 5 6}
+    variable pair_vds 0.4
+    variable load {l_um 10 gmid 10 vds 0.2}
+    variable casc {l_um 2 gmid 20 vds 0.2 vsb 0.25}
+    # Load drain (cascode source) at tt, which sets vbn with the cascode's VGS
+    variable load_vds_v 0.25
+    variable cmfb_pair {l_um 4 gmid 12 vds 0.3}
+    variable finger_grid_um 0.05
+
+    # Pseudo-resistor forms studied at every corner: W um, L um, devices in series
+    variable pr_forms {
+        {0.15 10 1} {0.3 10 1} {0.5 10 1} {1 10 1} {2 10 1} {0.5 5 1} {0.5 2 1} {1 2 1} {10 1 1}
+        {0.75 3 1} {1 4 1} {1.5 6 1} {2 8 1}
+        {0.3 10 2} {1 10 2} {2 10 2} {0.5 2 2} {10 1 2}
+        {1 10 3} {10 1 3}
+    }
+    variable pr_step_v 0.002
+    variable pr_stop_v 0.6
+
+    variable tables [dict create]
+}
+
+# Spec entries and bias keys, each an error when missing
+proc shasize::stage::need {spec name} {
+    return [shasize::spec::get $spec $name]
+}
+
+proc shasize::stage::bias_value {bias name} {
+    if {![dict exists $bias $name]} {
+        error "bias has no entry '$name'"
+    }
+    return [shasize::number [dict get $bias $name] "bias $name"]
+}
+
+proc shasize::stage::table {dir corner device} {
+    variable tables
+    set path [file join $dir $corner $device.tsv]
+    if {![dict exists $tables $path]} {
+        dict set tables $path [shasize::lookup::load $path]
+    }
+    return [dict get $tables $path]
+}
+
+# Table columns of one device at a current density (A per um of width), VGS found by bisection
+proc shasize::stage::point {handle temp l vds vsb density} {
+    set low 0.0
+    set high 1.2
+    set at_high [shasize::lookup::at $handle id -temp $temp -l $l -vds $vds -vsb $vsb -vgs $high]
+    if {$density > $at_high} {
+        error "current density [format %.3g $density] A/um is above the table at L $l um"
+    }
+    for {set step 0} {$step < 50} {incr step} {
+        set vgs [expr {($low + $high) / 2}]
+        set id [shasize::lookup::at $handle id -temp $temp -l $l -vds $vds -vsb $vsb -vgs $vgs]
+        if {$id < $density} {
+            set low $vgs
+        } else {
+            set high $vgs
+        }
+    }
+    set vgs [expr {($low + $high) / 2}]
+    set result [dict create vgs $vgs]
+    foreach column {id gm gds ig cgg cgsol cgdol sid sfl} {
+        dict set result $column [shasize::lookup::at $handle $column -temp $temp -l $l -vds $vds -vsb $vsb -vgs $vgs]
+    }
+    return $result
+}
+
+proc shasize::stage::density_at_gmid {handle temp l vds vsb gmid} {
+    return [shasize::lookup::at $handle id -temp $temp -l $l -vds $vds -vsb $vsb -gmid $gmid]
+}
+
+# Width rounded to whole fingers on the grid, ng a multiple of STEP, every finger inside the model range
+proc shasize::stage::fingers {w_um step w_max} {
+    variable finger_grid_um
+    set ng [expr {$step * int(ceil($w_um / ($step * $w_max) - 1e-9))}]
+    set ng [expr {max($ng, $step)}]
+    set finger [expr {$finger_grid_um * round($w_um / $ng / $finger_grid_um)}]
+    return [list [expr {$finger * $ng}] $ng]
+}
+
+# Unit capacitor: side in um and value in fF at a corner's area factor
+proc shasize::stage::cap_side {unit_ff} {
+    variable cap_area_ff
+    variable cap_edge_ff
+    variable cap_grid_um
+    set side [expr {(-4 * $cap_edge_ff + sqrt(16 * $cap_edge_ff ** 2 + 4 * $cap_area_ff * $unit_ff)) / (2 * $cap_area_ff)}]
+    return [expr {$cap_grid_um * round($side / $cap_grid_um)}]
+}
+
+proc shasize::stage::cap_value {side factor} {
+    variable cap_area_ff
+    variable cap_edge_ff
+    return [expr {$factor * $cap_area_ff * $side ** 2 + 4 * $cap_edge_ff * $side}]
+}
+
+# Noise terms in V^2 over the band, input-referred, for one corner
+proc shasize::stage::noise_terms {pair load_op w_pair w_load caps ig_total pr_drop pr_series band} {
+    variable q
+    lassign $band f1 f2
+    set ut_kt [dict get $caps ut]
+    set gm [expr {[dict get $pair gm] * $w_pair}]
+    set gain_noise [dict get $caps noise_gain]
+    set cin [expr {[dict get $caps cin_ff] * 1e-15}]
+    set ng2 [expr {$gain_noise ** 2}]
+    set log_band [expr {log($f2 / $f1)}]
+    set shot_band [expr {(1.0 / $f1 - 1.0 / $f2) / (2 * acos(-1) * $cin) ** 2}]
+
+    set terms [dict create]
+    dict set terms pair_thermal [expr {2 * [dict get $pair sid] * $w_pair / $gm ** 2 * ($f2 - $f1) * $ng2}]
+    dict set terms pair_flicker [expr {2 * [dict get $pair sfl] * $w_pair / $gm ** 2 * $log_band * $ng2}]
+    dict set terms gate_shot [expr {2 * 2 * $q * $ig_total * $shot_band}]
+
+    # Each pseudo-resistor device carries Ig with its forward and reverse shot noise, raised by
+    # the PMOS model's own weak-inversion noise factor (sid over 2qI, near 1.9 in this kit)
+    set per_device [expr {max($pr_drop / $pr_series, 1e-6)}]
+    set excess [expr {(1 + exp(-$per_device / $ut_kt)) / (1 - exp(-$per_device / $ut_kt))}]
+    set factor [dict get $caps pr_noise_factor]
+    dict set terms pr_shot [expr {2 * 2 * $q * $ig_total * $factor * $excess / $pr_series * $shot_band}]
+
+    set load_thermal [expr {2 * [dict get $load_op sid] * $w_load / $gm ** 2 * ($f2 - $f1) * $ng2}]
+    set load_flicker [expr {2 * [dict get $load_op sfl] * $w_load / $gm ** 2 * $log_band * $ng2}]
+    dict set terms load [expr {$load_thermal + $load_flicker}]
+    dict set terms cmfb 0.0
+    set total 0.0
+    foreach value [dict values $terms] {
+        set total [expr {$total + $value}]
+    }
+    dict set terms total $total
+    return $terms
+}
+
+# Capacitances of the feedback network at one corner (fF), with the pair's own
+proc shasize::stage::network {side factor n_in n_f pair w_pair temp} {
+    variable wire_cf_ff
+    variable boltzmann
+    variable q
+    set unit [cap_value $side $factor]
+    set cin [expr {$n_in * $unit}]
+    set cf [expr {$n_f * $unit}]
+    set cgdol [expr {[dict get $pair cgdol] * $w_pair * 1e15}]
+    set cp [expr {([dict get $pair cgg] + [dict get $pair cgsol] + [dict get $pair cgdol]) * $w_pair * 1e15}]
+    set cf_total [expr {$cf + $cgdol + $wire_cf_ff}]
+    return [dict create unit_ff $unit cin_ff $cin cf_ff $cf cf_total_ff $cf_total cp_ff $cp \
+        cgdol_ff $cgdol noise_gain [expr {($cin + $cf + $cp + $wire_cf_ff) / $cin}] \
+        ut [expr {$boltzmann * ($temp + 273.15) / $q}]]
+}
+
+# Operating points of pair and loads at one corner for a given sizing
+proc shasize::stage::corner_points {tablesdir name sizing} {
+    variable pair_vds
+    variable load
+    set corner [shasize::corners::get $name]
+    set temp [dict get $corner temp]
+    set table_corner [dict get $corner table]
+    set pmos [table $tablesdir $table_corner sg13_lv_pmos]
+    set nmos [table $tablesdir $table_corner sg13_lv_nmos]
+    dict with sizing {
+        set pair [point $pmos $temp $l_pair $pair_vds 0 [expr {$i_side / $w_pair}]]
+        set load_op [point $nmos $temp [dict get $load l_um] [dict get $load vds] 0 [expr {$i_side / $w_load}]]
+    }
+    return [list $pair $load_op]
+}
+
+# Pair width at the spec's gm/ID for each candidate L, with the load width
+proc shasize::stage::pair_candidates {spec tablesdir i_side} {
+    variable pair_lengths
+    variable pair_vds
+    variable load
+    set gmid [need $spec stage1.pair_gmid]
+    set temp [need $spec temp.typ]
+    set w_max [need $spec device.finger_w_max]
+    set pmos [table $tablesdir tt sg13_lv_pmos]
+    set nmos [table $tablesdir tt sg13_lv_nmos]
+    set load_density [density_at_gmid $nmos $temp [dict get $load l_um] [dict get $load vds] 0 [dict get $load gmid]]
+    set list {}
+    foreach l $pair_lengths {
+        set density [density_at_gmid $pmos $temp $l $pair_vds 0 $gmid]
+        lassign [fingers [expr {$i_side / $density}] 4 $w_max] w ng
+        lappend list [dict create l $l w $w ng $ng w_load [expr {$i_side / $load_density}]]
+    }
+    return $list
+}
+
+# Diode pseudo-resistor curves I(V) for every form at one corner, by a direct ngspice run
+proc shasize::stage::diode_curves {folder name} {
+    variable pr_forms
+    variable pr_step_v
+    variable pr_stop_v
+    set lines [list "* shasize stage1 pseudo-resistor study, corner $name" [shasize::corners::header $name] "vsweep s0 0 0"]
+    set saves {}
+    set forms [lsort -unique [lmap form $pr_forms {lrange $form 0 1}]]
+    set index 0
+    foreach form $forms {
+        lassign $form w l
+        incr index
+        lappend lines "vs$index s$index x$index 0" "ex$index x$index 0 s0 0 1"
+        lappend lines "xd$index 0 0 s$index s$index sg13_lv_pmos w=${w}u l=${l}u ng=1"
+        lappend saves "i(vs$index)"
+    }
+    lappend lines ".control" "set num_threads=1" "set wr_singlescale" \
+        "dc vsweep 0 $pr_stop_v $pr_step_v" "wrdata diode.dat [join $saves { }]" \
+        "echo points = 1" ".endc" ".end" ""
+    shasize::ngspice::run $folder [join $lines \n]
+    set columns [shasize::ngspice::read_wrdata [file join $folder diode.dat]]
+    set voltage [lindex $columns 0]
+    set curves [dict create]
+    set index 0
+    foreach form $forms {
+        incr index
+        # the sweep source sees the diode current flowing out of its plus node
+        dict set curves $form [list $voltage [lmap value [lindex $columns $index] {expr {-$value}}]]
+    }
+    return $curves
+}
+
+# Linear interpolation in a list of x y pairs, held at the ends
+proc shasize::stage::interpolate {pairs x} {
+    set previous {}
+    foreach {x1 y1} $pairs {
+        if {$x <= $x1} {
+            if {$previous eq ""} {
+                return $y1
+            }
+            lassign $previous x0 y0
+            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+        }
+        set previous [list $x1 $y1]
+    }
+    return [lindex $pairs end]
+}
+
+# Pair gate current against its VSD at one corner, at the pair's current density
+proc shasize::stage::ig_curve {tablesdir name sizing} {
+    set corner [shasize::corners::get $name]
+    set pmos [table $tablesdir [dict get $corner table] sg13_lv_pmos]
+    set pairs {}
+    dict with sizing {
+        foreach vds {0.15 0.25 0.35 0.45 0.55 0.65 0.75} {
+            set op [point $pmos [dict get $corner temp] $l_pair $vds 0 [expr {$i_side / $w_pair}]]
+            lappend pairs $vds [expr {[dict get $op ig] * $w_pair}]
+        }
+    }
+    return $pairs
+}
+
+# Voltage across one diode carrying CURRENT and its small-signal resistance there
+proc shasize::stage::diode_at {curve current} {
+    lassign $curve voltages currents
+    set previous_v 0.0
+    set previous_i 0.0
+    foreach v $voltages i $currents {
+        if {$i >= $current && $i > $previous_i} {
+            set slope [expr {($v - $previous_v) / ($i - $previous_i)}]
+            return [list [expr {$previous_v + ($current - $previous_i) * $slope}] $slope]
+        }
+        set previous_v $v
+        set previous_i $i
+    }
+    error "diode does not reach [format %.3g $current] A within the sweep"
+}
+
+# Every pseudo-resistor form at every corner: drop, resistance, low edge and the tail VSD at slow-cold
+proc shasize::stage::study_pr {spec curves per_corner} {
+    variable pr_forms
+    set f_limit [expr {[need $spec channel.f_low_max] * (1 - [need $spec margin.f_low])}]
+    set vsd_min [need $spec stage1.tail_vsd_min]
+    set drop_max [need $spec stage1.drop_max]
+    set study {}
+    foreach form $pr_forms {
+        lassign $form w l series
+        set row [dict create w $w l $l series $series ok 1]
+        foreach name [dict keys $per_corner] {
+            set data [dict get $per_corner $name]
+            set curve [dict get $curves $name [list $w $l]]
+
+            # The pair's VSD is its VSG plus the drop, and its gate current follows VSD
+            set drop 0.1
+            for {set pass 0} {$pass < 4} {incr pass} {
+                set ig [interpolate [dict get $data ig_curve] [expr {[dict get $data vsg] + $drop}]]
+                lassign [diode_at $curve $ig] v r
+                set drop [expr {$v * $series}]
+            }
+            set resistance [expr {$r * $series}]
+            set f_low [expr {1.0 / (2 * acos(-1) * $resistance * [dict get $data cf_total_ff] * 1e-15)}]
+            dict set row $name [dict create drop $drop r $resistance f_low $f_low ig $ig]
+            if {$f_low > $f_limit || $drop > $drop_max} {
+                dict set row ok 0
+            }
+        }
+        set slow [dict get $per_corner slow_cold]
+        set vsd [expr {[dict get $slow vdd] - [dict get $slow vcm] - [dict get $row slow_cold drop] - [dict get $slow vsg]}]
+        dict set row tail_vsd $vsd
+        if {$vsd < $vsd_min} {
+            dict set row ok 0
+        }
+        lappend study $row
+    }
+    return $study
+}
+
+# The form that holds the low edge and the tail VSD with the most headroom, fewer devices on a tie
+proc shasize::stage::pick_pr {study} {
+    set chosen {}
+    foreach row $study {
+        if {![dict get $row ok]} {
+            continue
+        }
+        if {$chosen eq "" || [dict get $row tail_vsd] > [dict get $chosen tail_vsd] + 1e-3
+                || ([dict get $row tail_vsd] > [dict get $chosen tail_vsd] - 1e-3
+                    && [dict get $row series] < [dict get $chosen series])} {
+            set chosen $row
+        }
+    }
+    return $chosen
+}
+
+# Pseudo-resistor study of the chosen pair as a Markdown table
+proc shasize::stage::study_markdown {study generator} {
+    set names [shasize::corners::names]
+    set lines [list "Generated by $generator" "" "# Pseudo-resistor forms for stage 1" "" \
+        "Each form carries the chosen pair's gate current at every corner and crossing. Every cell gives the low edge in Hz and the drop in mV, from diode curves simulated with the kit's models. The tail VSD is at slow_cold." "" \
+        "| W/L um | series | [join $names { | }] | tail VSD mV | holds |" \
+        "|---|---|[string repeat ---| [llength $names]]---|---|"]
+    foreach row $study {
+        set cells [list [format %g/%g [dict get $row w] [dict get $row l]] [dict get $row series]]
+        foreach name $names {
+            lappend cells [format "%.0f Hz, %.0f mV" [dict get $row $name f_low] [expr {1000 * [dict get $row $name drop]}]]
+        }
+        lappend cells [format %.0f [expr {1000 * [dict get $row tail_vsd]}]] [expr {[dict get $row ok] ? "yes" : "no"}]
+        lappend lines "| [join $cells { | }] |"
+    }
+    return "[join $lines \n]\n"
+}
+
+proc shasize::stage::study_text {study} {
+    set lines {}
+    foreach row $study {
+        set text [format "%g/%g um x%d: tail VSD %.3f V" [dict get $row w] [dict get $row l] [dict get $row series] [dict get $row tail_vsd]]
+        foreach name [shasize::corners::names] {
+            append text [format ", %s %.0f Hz %.0f mV" $name [dict get $row $name f_low] [expr {1000 * [dict get $row $name drop]}]]
+        }
+        lappend lines $text
+    }
+    return [join $lines \n]
+}
+
+# Closed-loop gain at 1 kHz with the overlap, wiring, loop gain and low edge counted
+proc shasize::stage::gain {caps gm gds f_low} {
+    set cin [dict get $caps cin_ff]
+    set cf [dict get $caps cf_total_ff]
+    set beta [expr {$cf / ($cin + $cf + [dict get $caps cp_ff] - [dict get $caps cgdol_ff])}]
+    set loop [expr {$gm / $gds * $beta}]
+    set high_pass [expr {1.0 / sqrt(1 + ($f_low / 1000.0) ** 2)}]
+    return [expr {$cin / $cf / (1 + 1.0 / $loop) * $high_pass}]
+}
+
+proc shasize::stage::size {spec tablesdir bias {folder build/size/stage1}} {
+    variable q
+    variable load
+    variable casc
+    variable cmfb_pair
+    variable pair_vds
+    variable load_vds_v
+
+    # Spec entries used below, so that a missing one fails first
+    foreach name {supply.vdd_min supply.vdd_typ supply.vdd_max temp.min temp.typ temp.max
+        channel.noise_max channel.noise_rest channel.f_low_max channel.f_high_min channel.band_low channel.band_high
+        margin.noise margin.f_low margin.f_high stage1.gain stage1.cap_unit stage1.cf_units
+        stage1.pair_gmid stage1.tail_vsd_min stage1.drop_max stage1.supply_budget
+        stage2.cap_unit stage2.gain stage2.cf_units cmfb.supply_budget
+        device.finger_w_min device.finger_w_max} {
+        need $spec $name
+    }
+    set w_min [need $spec device.finger_w_min]
+    set w_max [need $spec device.finger_w_max]
+
+    # Unit mirror device of the bias block
+    set unit_w [bias_value $bias bias.pmirror.w_um]
+    set unit_l [bias_value $bias bias.pmirror.l_um]
+    set unit_ng [expr {int([bias_value $bias bias.pmirror.ng])}]
+    set unit_i [expr {[bias_value $bias bias.pmirror.i_ua] * 1e-6}]
+    set vcm [bias_value $bias bias.vcm_v]
+
+    # Every stage device copied from the bias block keeps its finger inside the model range
+    foreach name {bias.pmirror bias.ncasc} {
+        if {[dict exists $bias $name.w_um]} {
+            shasize::netlist::check_fingers $name [bias_value $bias $name.w_um] [dict get $bias $name.ng] $w_min $w_max
+        }
+    }
+
+    # Capacitor unit and counts
+    set side [cap_side [need $spec stage1.cap_unit]]
+    set n_f [expr {int([need $spec stage1.cf_units])}]
+    set n_in [expr {int(round([need $spec stage1.gain] * $n_f))}]
+    set load_ff [expr {round([need $spec stage2.gain] * [need $spec stage2.cf_units]) * [need $spec stage2.cap_unit]}]
+
+    # Diode curves of every pseudo-resistor form at every corner, and the PMOS noise factor in weak inversion
+    set curves [dict create]
+    set pr_factor [dict create]
+    foreach name [shasize::corners::names] {
+        dict set curves $name [diode_curves [file join $folder pr_$name] $name]
+        set corner [shasize::corners::get $name]
+        set pmos [table $tablesdir [dict get $corner table] sg13_lv_pmos]
+        set arguments [list -temp [dict get $corner temp] -l 2 -vds 0.3 -vsb 0 -vgs 0.15]
+        dict set pr_factor $name [expr {[shasize::lookup::at $pmos sid {*}$arguments] / (2 * $q * [shasize::lookup::at $pmos id {*}$arguments])}]
+    }
+
+    # Least tail current, in whole mirror units, with a pair L whose pseudo-resistor holds the
+    # low edge and headroom and whose worst sign-off noise meets the budget
+    # The crossings are held to the noise limit itself, the sign-off corners to it less the margin
+    set rest_noise_uv [need $spec channel.noise_rest]
+    set budget [expr {sqrt(([need $spec channel.noise_max] * (1 - [need $spec margin.noise])) ** 2 - $rest_noise_uv ** 2) * 1e-6}]
+    set crossing_budget [expr {sqrt([need $spec channel.noise_max] ** 2 - $rest_noise_uv ** 2) * 1e-6}]
+    set cmfb_units [expr {max(1, int(floor([need $spec cmfb.supply_budget] * 1e-6 / 2 / $unit_i + 1e-9)))}]
+    set cmfb_i [expr {2 * $cmfb_units * $unit_i}]
+    set band [list [need $spec channel.band_low] [need $spec channel.band_high]]
+    set temp [need $spec temp.typ]
+    set chosen {}
+    set closest {}
+    for {set units 2} {$units * $unit_i + $cmfb_i <= [need $spec stage1.supply_budget] * 1e-6 + 1e-12} {incr units} {
+        set i_side [expr {$units * $unit_i / 2}]
+        foreach candidate [pair_candidates $spec $tablesdir $i_side] {
+            set sizing [dict create l_pair [dict get $candidate l] w_pair [dict get $candidate w] \
+                i_side $i_side w_load [dict get $candidate w_load]]
+            set per_corner [dict create]
+            foreach name [shasize::corners::names] {
+                set corner [shasize::corners::get $name]
+                lassign [corner_points $tablesdir $name $sizing] op load_op
+                set caps [network $side [shasize::corners::cap_factor $name] $n_in $n_f $op [dict get $sizing w_pair] [dict get $corner temp]]
+                dict set caps pr_noise_factor [dict get $pr_factor $name]
+                dict set per_corner $name [dict merge $caps [dict create op $op load_op $load_op \
+                    ig_curve [ig_curve $tablesdir $name $sizing] vsg [dict get $op vgs] vdd [dict get $corner vdd] vcm $vcm]]
+            }
+            set study [study_pr $spec $curves $per_corner]
+            set pr [pick_pr $study]
+            if {$pr eq ""} {
+                if {$closest eq ""} {
+                    set closest $study
+                }
+                continue
+            }
+            set worst 0.0
+            set fits 1
+            foreach name [shasize::corners::names] {
+                set data [dict get $per_corner $name]
+                set terms [noise_terms [dict get $data op] [dict get $data load_op] [dict get $sizing w_pair] \
+                    [dict get $sizing w_load] $data [dict get $pr $name ig] [dict get $pr $name drop] [dict get $pr series] $band]
+                set noise [expr {sqrt([dict get $terms total])}]
+                if {$name in $shasize::corners::signoff} {
+                    set worst [expr {max($worst, $noise)}]
+                    set fits [expr {$fits && $noise <= $budget}]
+                } else {
+                    set fits [expr {$fits && $noise <= $crossing_budget}]
+                }
+            }
+            if {$fits && ($chosen eq "" || $worst < [dict get $chosen worst])} {
+                set chosen [dict merge $candidate [dict create units $units i_side $i_side worst $worst \
+                    per_corner $per_corner pr $pr study $study]]
+            }
+        }
+        if {$chosen ne ""} {
+            break
+        }
+    }
+    if {$chosen eq ""} {
+        set text "no tail current within stage1.supply_budget meets the stage-1 noise budget of [format %.2f [expr {$budget * 1e6}]] uVrms with a diode pseudo-resistor"
+        if {$closest ne ""} {
+            append text " (pseudo-resistor study at the least current:\n[study_text $closest])"
+        }
+        error $text
+    }
+    dict with chosen {}
+    variable last_study $study
+    set w_pair $w
+    set l_pair $l
+    set ng_pair $ng
+
+    # Loads, cascodes, CMFB
+    lassign [fingers $w_load 1 $w_max] w_load ng_load
+    set l_load [dict get $load l_um]
+    set ratio [expr {$i_side / ($cmfb_units * $unit_i)}]
+    lassign [fingers [expr {$w_load / $ratio}] 1 $w_max] w_diode ng_diode
+    set nmos_tt [table $tablesdir tt sg13_lv_nmos]
+    set pmos_tt [table $tablesdir tt sg13_lv_pmos]
+    # Cascodes are whole copies of the bias block's vbn replica device when it gives one
+    if {[dict exists $bias bias.ncasc.w_um]} {
+        set copies [expr {max(1, round($i_side / ([bias_value $bias bias.ncasc.i_ua] * 1e-6)))}]
+        set w_casc [expr {$copies * [bias_value $bias bias.ncasc.w_um]}]
+        set l_casc [bias_value $bias bias.ncasc.l_um]
+        set ng_casc [expr {$copies * int([bias_value $bias bias.ncasc.ng])}]
+    } else {
+        set l_casc [dict get $casc l_um]
+        set casc_density [density_at_gmid $nmos_tt $temp $l_casc [dict get $casc vds] [dict get $casc vsb] [dict get $casc gmid]]
+        lassign [fingers [expr {$i_side / $casc_density}] 1 $w_max] w_casc ng_casc
+    }
+    set cmfb_density [density_at_gmid $pmos_tt $temp [dict get $cmfb_pair l_um] [dict get $cmfb_pair vds] 0 [dict get $cmfb_pair gmid]]
+    lassign [fingers [expr {max($cmfb_units * $unit_i / 2 / $cmfb_density, $w_min)}] 1 $w_max] w_cmfb ng_cmfb
+
+    # Output conductance at each corner: the pair's own, and the cascoded load's with the load
+    # drain at the bias block's x1 level when it gives one
+    set x1 [expr {[dict exists $bias bias.vx_v] ? [bias_value $bias bias.vx_v] : $load_vds_v}]
+    set loop_gain [dict create]
+    foreach name [shasize::corners::names] {
+        set corner [shasize::corners::get $name]
+        set nmos [table $tablesdir [dict get $corner table] sg13_lv_nmos]
+        set t [dict get $corner temp]
+        set op [dict get $per_corner $name op]
+        set load_out [point $nmos $t $l_load [expr {max($x1, 0.05)}] 0 [expr {$i_side / $w_load}]]
+        set casc_out [point $nmos $t $l_casc [expr {max($vcm - $x1, 0.05)}] [expr {min($x1, 0.4)}] [expr {$i_side / $w_casc}]]
+        set g_load [expr {[dict get $load_out gds] * $w_load * [dict get $casc_out gds] / [dict get $casc_out gm]}]
+        dict set loop_gain $name [dict create gm [expr {[dict get $op gm] * $w_pair}] \
+            gds [expr {[dict get $op gds] * $w_pair + $g_load}]]
+    }
+
+    set gm [dict get $loop_gain tt gm]
+    set tt [dict get $per_corner tt]
+
+    # Cin count that centres the gain, in dB, between the least and greatest over the sign-off corners
+    set target [need $spec stage1.gain]
+    set best_error {}
+    for {set count [expr {$n_in - 3}]} {$count <= $n_in + 6} {incr count} {
+        set values {}
+        foreach name $shasize::corners::signoff {
+            set corner [shasize::corners::get $name]
+            set caps [network $side [shasize::corners::cap_factor $name] $count $n_f [dict get $per_corner $name op] $w_pair [dict get $corner temp]]
+            lappend values [gain $caps [dict get $loop_gain $name gm] [dict get $loop_gain $name gds] [dict get $pr $name f_low]]
+        }
+        set middle [expr {sqrt([tcl::mathfunc::min {*}$values] * [tcl::mathfunc::max {*}$values])}]
+        if {$best_error eq "" || abs(log($middle / $target)) < $best_error} {
+            set best_error [expr {abs(log($middle / $target))}]
+            set best_count $count
+        }
+    }
+    set n_in $best_count
+
+    # Final figures at every corner with the chosen counts and pseudo-resistor
+    set design [dict create]
+    set figures [dict create]
+    foreach name [shasize::corners::names] {
+        set data [dict get $per_corner $name]
+        set corner [shasize::corners::get $name]
+        set caps [network $side [shasize::corners::cap_factor $name] $n_in $n_f [dict get $data op] $w_pair [dict get $corner temp]]
+        dict set caps pr_noise_factor [dict get $pr_factor $name]
+        set ig [dict get $pr $name ig]
+        set terms [noise_terms [dict get $data op] [dict get $data load_op] $w_pair $w_load $caps $ig \
+            [dict get $pr $name drop] [dict get $pr series] $band]
+        dict set figures $name [dict create caps $caps terms $terms]
+        dict set design stage1.f_low.${name}_hz [format %.4g [expr {1.0 / (2 * acos(-1) * [dict get $pr $name r] * [dict get $caps cf_total_ff] * 1e-15)}]]
+        dict set design stage1.drop.${name}_v [format %.4g [dict get $pr $name drop]]
+        dict set design stage1.noise.${name}_uv [format %.4g [expr {1e6 * sqrt([dict get $terms total])}]]
+        dict set design stage1.gain.${name}_vv [format %.4g [gain $caps [dict get $loop_gain $name gm] \
+            [dict get $loop_gain $name gds] [dict get $pr $name f_low]]]
+    }
+
+    # Sizes
+    set keys [dict create \
+        stage1.pair.w_um $w_pair stage1.pair.l_um $l_pair stage1.pair.ng $ng_pair \
+        stage1.tail.w_um [expr {$units * $unit_w}] stage1.tail.l_um $unit_l stage1.tail.ng [expr {$units * $unit_ng}] \
+        stage1.load.w_um $w_load stage1.load.l_um $l_load stage1.load.ng $ng_load \
+        stage1.casc.w_um $w_casc stage1.casc.l_um $l_casc stage1.casc.ng $ng_casc \
+        stage1.cmfb_pair.w_um $w_cmfb stage1.cmfb_pair.l_um [dict get $cmfb_pair l_um] stage1.cmfb_pair.ng $ng_cmfb \
+        stage1.cmfb_tail.w_um [expr {$cmfb_units * $unit_w}] stage1.cmfb_tail.l_um $unit_l stage1.cmfb_tail.ng [expr {$cmfb_units * $unit_ng}] \
+        stage1.cmfb_diode.w_um $w_diode stage1.cmfb_diode.l_um $l_load stage1.cmfb_diode.ng $ng_diode \
+        stage1.pr.w_um [dict get $pr w] stage1.pr.l_um [dict get $pr l] stage1.pr.ng 1 stage1.pr.series [dict get $pr series] \
+        stage1.cap.w_um $side stage1.cap.l_um $side stage1.cap.n_in $n_in stage1.cap.n_f $n_f]
+    foreach {prefix} {pair tail load casc cmfb_pair cmfb_tail cmfb_diode pr} {
+        shasize::netlist::check_fingers stage1.$prefix [dict get $keys stage1.$prefix.w_um] [dict get $keys stage1.$prefix.ng] $w_min $w_max
+    }
+    set pair_segment_ng [expr {$ng_pair / 4}]
+    shasize::netlist::check_fingers stage1.pair [expr {$w_pair / 4.0}] $pair_segment_ng $w_min $w_max
+    dict for {key value} $keys {
+        dict set design $key [format %.6g $value]
+    }
+
+    # Currents
+    dict set design stage1.pair.i_ua [format %.4g [expr {$i_side * 1e6}]]
+    dict set design stage1.tail.i_ua [format %.4g [expr {2 * $i_side * 1e6}]]
+    dict set design stage1.cmfb.i_ua [format %.4g [expr {$cmfb_i * 1e6}]]
+    dict set design stage1.supply_ua [format %.4g [expr {(2 * $i_side + $cmfb_i) * 1e6}]]
+
+    # Predicted figures at tt
+    set caps [dict get $figures tt caps]
+    set terms [dict get $figures tt terms]
+    set op [dict get $per_corner tt op]
+    dict set design stage1.pair.gm_us [format %.4g [expr {$gm * 1e6}]]
+    dict set design stage1.pair.gmid [format %.4g [expr {[dict get $op gm] / [dict get $op id]}]]
+    dict set design stage1.pair.vsg_v [format %.4g [dict get $op vgs]]
+    dict set design stage1.pair.ig_pa [format %.4g [expr {[dict get $pr tt ig] * 1e12}]]
+    dict set design stage1.cp_ff [format %.4g [dict get $caps cp_ff]]
+    dict set design stage1.cin_ff [format %.4g [dict get $caps cin_ff]]
+    dict set design stage1.cf_ff [format %.4g [dict get $caps cf_ff]]
+    dict set design stage1.cf_total_ff [format %.4g [dict get $caps cf_total_ff]]
+    dict set design stage1.noise_gain [format %.4g [dict get $caps noise_gain]]
+    dict set design stage1.gain_vv [dict get $design stage1.gain.tt_vv]
+
+    # Differential unity-gain frequency and high edge against stage 2's input, at ss
+    set ss [dict get $per_corner ss]
+    set caps_ss [network $side [shasize::corners::cap_factor ss] $n_in $n_f [dict get $ss op] $w_pair [dict get [shasize::corners::get ss] temp]]
+    set load_tt [expr {($load_ff + [dict get $caps cf_total_ff]) * 1e-15}]
+    dict set design stage1.load_ff [format %.4g $load_ff]
+    dict set design stage1.ugf_hz [format %.4g [expr {$gm / (2 * acos(-1) * $load_tt)}]]
+    foreach name {tt ss} data [list $tt $ss] caps_corner [list $caps $caps_ss] {
+        set gm_corner [expr {[dict get $data op gm] * $w_pair}]
+        set cf_total [expr {[dict get $caps_corner cf_total_ff] * 1e-15}]
+        set beta [expr {$cf_total / (([dict get $caps_corner cin_ff] + [dict get $caps_corner cp_ff]) * 1e-15 + $cf_total)}]
+        set load_corner [expr {$load_ff * 1e-15 + $cf_total * (1 - $beta)}]
+        dict set design stage1.f_high.${name}_hz [format %.4g [expr {$beta * $gm_corner / (2 * acos(-1) * $load_corner)}]]
+    }
+    set f_high_need [expr {[need $spec channel.f_high_min] / (1 - [need $spec margin.f_high])}]
+    if {[dict get $design stage1.f_high.ss_hz] < $f_high_need} {
+        error "stage 1 high edge [dict get $design stage1.f_high.ss_hz] Hz at ss is under [format %.0f $f_high_need] Hz"
+    }
+
+    # Cascode gate bias asked of the bias block when it gives no replica device
+    if {![dict exists $bias bias.ncasc.w_um]} {
+        set casc_op [point $nmos_tt $temp $l_casc [dict get $casc vds] $load_vds_v [expr {$i_side / $w_casc}]]
+        dict set design stage1.vbn_v [format %.4g [expr {$load_vds_v + [dict get $casc_op vgs]}]]
+    }
+
+    # Headroom and settling at slow-cold
+    set slow [dict get $per_corner slow_cold]
+    dict set design stage1.tail_vsd_v [format %.4g [dict get $pr tail_vsd]]
+    dict set design stage1.vcm_max_v [format %.4g [expr {[dict get $slow vdd] - [need $spec stage1.tail_vsd_min] - [dict get $pr slow_cold drop] - [dict get $slow vsg]}]]
+    set node [expr {([dict get $slow cin_ff] + [dict get $slow cf_ff] + [dict get $slow cp_ff]) * 1e-15}]
+    dict set design stage1.settle_s [format %.3g [expr {[dict get $pr slow_cold r] * $node}]]
+
+    # Noise by term at tt, and at half the pair width for the planted fault
+    foreach term {pair_thermal pair_flicker gate_shot pr_shot load cmfb total} {
+        dict set design stage1.noise.${term}_uv [format %.4g [expr {1e6 * sqrt([dict get $terms $term])}]]
+    }
+    set half [expr {$w_pair / 2}]
+    lassign [corner_points $tablesdir tt [dict create l_pair $l_pair w_pair $half i_side $i_side w_load $w_load]] op_half load_half
+    set caps_half [network $side 1.0 $n_in $n_f $op_half $half $temp]
+    dict set caps_half pr_noise_factor [dict get $pr_factor tt]
+    set terms_half [noise_terms $op_half $load_half $half $w_load $caps_half [expr {[dict get $op_half ig] * $half}] \
+        [dict get $pr tt drop] [dict get $pr series] $band]
+    dict set design stage1.noise.half_w_uv [format %.4g [expr {1e6 * sqrt([dict get $terms_half total])}]]
+    dict set design stage1.noise.budget_uv [format %.4g [expr {$budget * 1e6}]]
+    dict set design stage1.noise.crossing_budget_uv [format %.4g [expr {$crossing_budget * 1e6}]]
+    return $design
+}
+
+# Operating-point check of stage 1 with its bias block at each corner
+
+# Larger of the two input-to-output drops, as {side drop}
+proc shasize::stage::worst_drop {drop_p drop_n} {
+    foreach value [list $drop_p $drop_n] {
+        shasize::number $value "drop"
+    }
+    if {$drop_n > $drop_p} {
+        return [list n $drop_n]
+    }
+    return [list p $drop_p]
+}
+
+# Verdict over corners from a dict corner -> {tail_vsd V ...}: {ok least_corner least_vsd}
+proc shasize::stage::op_verdict {rows vsd_min} {
+    shasize::number $vsd_min "tail VSD limit"
+    if {[dict size $rows] == 0} {
+        error "no operating points to judge"
+    }
+    set least_corner ""
+    dict for {name row} $rows {
+        if {![dict exists $row tail_vsd]} {
+            error "corner $name has no tail VSD"
+        }
+        set vsd [shasize::number [dict get $row tail_vsd] "tail VSD at $name"]
+        if {$least_corner eq "" || $vsd < $least} {
+            set least_corner $name
+            set least $vsd
+        }
+    }
+    return [list [expr {$least >= $vsd_min}] $least_corner $least]
+}
+
+proc shasize::stage::op_deck {name cells} {
+    set stage [file normalize [file join $cells stage1.spice]]
+    set bias [file normalize [file join $cells bias.spice]]
+    foreach path [list $stage $bias] {
+        if {![file readable $path]} {
+            error "cannot read $path"
+        }
+    }
+    set pair_p [join [lmap k {1 2 3 4} {string cat "@n.xs.xm1_$k.nsg13_lv_pmos\[ids\]"}] +]
+    set pair_n [join [lmap k {1 2 3 4} {string cat "@n.xs.xm2_$k.nsg13_lv_pmos\[ids\]"}] +]
+    return [join [list \
+        "* shasize op: stage 1 with its bias block, corner $name" \
+        [shasize::corners::header $name] \
+        ".include $bias" \
+        ".include $stage" \
+        "vdd vdd 0 {vsupply}" \
+        "xb vbp vbn vcm vdd 0 bias" \
+        "vinp inp vcm 0" \
+        "vinn inn vcm 0" \
+        "xs inp inn outp outn vcm vbp vbn vdd 0 stage1" \
+        ".control" \
+        "set num_threads=1" \
+        "op" \
+        "let drop_p = v(xs.gp)-v(outn)" \
+        "let drop_n = v(xs.gn)-v(outp)" \
+        "let pair_p = abs($pair_p)" \
+        "let pair_n = abs($pair_n)" \
+        "let tail_vsd = v(vdd)-v(xs.tail)" \
+        "let idd = -i(vdd)" \
+        "let vcm_v = v(vcm)" \
+        "let out_cm = (v(outp)+v(outn))/2" \
+        "print drop_p drop_n pair_p pair_n tail_vsd idd vcm_v out_cm" \
+        ".endc" ".end" ""] \n]
+}
+
+proc shasize::stage::op_command {arguments} {
+    set options [dict create -design design/channel.tcl -corners tt,ss,ff -cells cells -spec spec/channel.spec \
+        -out build/op -report reports/stage1_op.md]
+    if {[llength $arguments] % 2} {
+        error "usage: shasize op ?-design FILE? ?-corners tt,ss,ff? ?-cells DIR? ?-spec FILE? ?-out DIR? ?-report FILE?"
+    }
+    foreach {key value} $arguments {
+        if {![dict exists $options $key]} {
+            error "unknown option '$key' (known: [join [dict keys $options] {, }])"
+        }
+        dict set options $key $value
+    }
+    set design [shasize::netlist::read_design [dict get $options -design]]
+    set vsd_min [shasize::spec::get [shasize::spec::read [dict get $options -spec]] stage1.tail_vsd_min]
+    set names [split [dict get $options -corners] ,]
+    foreach name $names {
+        shasize::corners::get $name
+    }
+
+    set rows [dict create]
+    set failures {}
+    foreach name $names {
+        set folder [file join [dict get $options -out] $name]
+        if {[catch {shasize::ngspice::run $folder [op_deck $name [dict get $options -cells]]} result]} {
+            lappend failures "$name: $result"
+            continue
+        }
+        foreach key {drop_p drop_n pair_p pair_n tail_vsd idd vcm_v out_cm} {
+            if {![dict exists $result $key]} {
+                lappend failures "$name: ngspice printed no $key"
+                continue
+            }
+        }
+        dict set rows $name $result
+    }
+
+    set lines [list "Generated by shasize op -design [dict get $options -design] -corners [dict get $options -corners]" "" \
+        "# Stage 1 operating points" "" \
+        "Stage 1 and its bias block from [dict get $options -cells], at each corner's supply and temperature. The tail VSD must stay at or above $vsd_min V." "" \
+        "| corner | v(gp)-v(outn) mV | v(gn)-v(outp) mV | pair p uA | pair n uA | tail VSD mV | vcm mV | output CM mV | supply uA |" \
+        "|---|---|---|---|---|---|---|---|---|"]
+    dict for {name row} $rows {
+        dict with row {
+            lappend lines [format "| %s | %.1f | %.1f | %.3f | %.3f | %.1f | %.1f | %.1f | %.3f |" $name \
+                [expr {$drop_p * 1e3}] [expr {$drop_n * 1e3}] [expr {$pair_p * 1e6}] [expr {$pair_n * 1e6}] \
+                [expr {$tail_vsd * 1e3}] [expr {$vcm_v * 1e3}] [expr {$out_cm * 1e3}] [expr {$idd * 1e6}]]
+        }
+    }
+    set ok 0
+    if {[dict size $rows] > 0} {
+        lassign [op_verdict $rows $vsd_min] ok least_corner least
+        lappend lines "" [format "Least tail VSD %.1f mV at %s, %s." [expr {$least * 1e3}] $least_corner \
+            [expr {$ok ? "at or above the limit" : "below the limit"}]]
+    }
+    foreach failure $failures {
+        lappend lines "" "Run failed: $failure"
+    }
+    shasize::write_file [dict get $options -report] "[join $lines \n]\n"
+    puts [join [lrange $lines 6 end] \n]
+
+    if {[llength $failures] > 0} {
+        error "op: [llength $failures] run(s) failed: [join $failures {; }]"
+    }
+    if {!$ok} {
+        error [format "op: tail VSD %.1f mV at %s is below stage1.tail_vsd_min %g V" [expr {$least * 1e3}] $least_corner $vsd_min]
+    }
+}

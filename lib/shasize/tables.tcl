@@ -1,0 +1,255 @@
+# gm/ID tables of the lv MOS devices, one ngspice run per corner
+
+namespace eval shasize::tables {
+    variable corners {tt ss ff sf fs}
+    variable devices {sg13_lv_nmos sg13_lv_pmos}
+    variable temperatures {0 37 70}
+    variable lengths {0.13 0.2 0.3 0.5 0.75 1 1.5 2 3 4 6 8 10}
+    variable vgs_step 0.025
+    variable vgs_stop 1.2
+    variable vds_values {0.05 0.1 0.2 0.3 0.45 0.6 0.9}
+    variable vsb_values {0 0.2 0.4}
+    variable width_um 5
+
+    # Table columns and the PSP operating-point variable behind each
+    variable columns {temp l_um vgs vds vsb id gm gds gmb ig cgg cgs cgd cgb cgsol cgdol vth sid sfl}
+    variable sources {
+        id ids gm gm gds gds gmb gmb ig ige
+        cgg cgg cgs cgs cgd cgd cgb cgb cgsol cgsol cgdol cgdol
+        vth vth sid sid sfl sfl
+    }
+}
+
+proc shasize::tables::usage {} {
+    return "usage: shasize tables ?-corners tt,ss,ff,sf,fs? ?-out build/tables? ?-kit ihp-sg13g2? ?-jobs N?"
+}
+
+proc shasize::tables::device_name {device index} {
+    return "[string index [lindex [split $device _] end] 0]$index"
+}
+
+proc shasize::tables::vector {device index variable} {
+    return "@n.x[device_name $device $index].n$device\[$variable\]"
+}
+
+# Operating points of every sweep, in the order the deck writes them
+proc shasize::tables::sweeps {} {
+    variable temperatures
+    variable vsb_values
+    variable vds_values
+    set list {}
+    foreach temp $temperatures {
+        foreach vsb $vsb_values {
+            foreach vds $vds_values {
+                lappend list [list $temp $vsb $vds]
+            }
+        }
+    }
+    return $list
+}
+
+proc shasize::tables::data_name {device sweep} {
+    return "$device.$sweep.dat"
+}
+
+# The sweep deck of one corner
+proc shasize::tables::deck {corner} {
+    variable devices
+    variable lengths
+    variable sources
+    variable width_um
+    variable vgs_step
+    variable vgs_stop
+
+    set lines [list "* shasize tables, lv MOS sweep at mos_$corner"]
+    lappend lines ".lib cornerMOSlv.lib mos_$corner" ""
+
+    # The NMOS source sits at ground and the PMOS terminals are the NMOS
+    # ones mirrored through unity inverting VCVS, so one sweep covers both.
+    lappend lines "vgs g 0 0" "vds d 0 0" "vsb 0 b 0"
+    lappend lines "egp gp 0 g 0 -1" "edp dp 0 d 0 -1" "ebp bp 0 b 0 -1" ""
+
+    # Devices
+    set index 0
+    foreach length $lengths {
+        lappend lines "x[device_name sg13_lv_nmos $index] d g 0 b sg13_lv_nmos w=${width_um}u l=${length}u ng=1"
+        lappend lines "x[device_name sg13_lv_pmos $index] dp gp 0 bp sg13_lv_pmos w=${width_um}u l=${length}u ng=1"
+        incr index
+    }
+
+    lappend lines "" ".control" "set num_threads=1" "set wr_vecnames" "set wr_singlescale"
+    set vectors [dict create]
+    foreach device $devices {
+        set list {}
+        for {set index 0} {$index < [llength $lengths]} {incr index} {
+            foreach variable [lsort -unique [dict values $sources]] {
+                lappend list [vector $device $index $variable]
+            }
+        }
+        dict set vectors $device $list
+    }
+    lappend lines "save [join [concat {*}[dict values $vectors]] { }]"
+
+    # Sweeps
+    set temp ""
+    set sweep 0
+    foreach point [sweeps] {
+        lassign $point next vsb vds
+        if {$next ne $temp} {
+            set temp $next
+            lappend lines "option temp=$temp"
+        }
+        lappend lines "alter vsb dc=$vsb" "alter vds dc=$vds" "dc vgs 0 $vgs_stop $vgs_step"
+        foreach device $devices {
+            lappend lines "wrdata [data_name $device $sweep] [join [dict get $vectors $device] { }]"
+        }
+        lappend lines "destroy all"
+        incr sweep
+    }
+    lappend lines "echo sweeps = $sweep" ".endc" ".end" ""
+    return [join $lines \n]
+}
+
+# Table rows of one device from the wrdata files of a finished run
+proc shasize::tables::rows {folder device} {
+    variable lengths
+    variable sources
+    variable width_um
+    variable columns
+
+    set rows {}
+    set sweep 0
+    foreach point [sweeps] {
+        lassign $point temp vsb vds
+        set path [file join $folder [data_name $device $sweep]]
+        set data [shasize::ngspice::read_wrdata $path -names]
+        if {![dict exists $data v-sweep]} {
+            error "$path: no v-sweep column"
+        }
+        set vgs_list [dict get $data v-sweep]
+        set index 0
+        foreach length $lengths {
+            set values [dict create]
+            foreach column [lrange $columns 5 end] {
+                set name [vector $device $index [dict get $sources $column]]
+                if {![dict exists $data $name]} {
+                    error "$path: no column '$name'"
+                }
+                dict set values $column [dict get $data $name]
+            }
+
+            # PSP gives the PMOS values in NMOS sense, so only the gate
+            # current, whose direction changes along the sweep, needs abs().
+            set count 0
+            foreach vgs $vgs_list {
+                set row [list $temp $length [format %.4g $vgs] $vds $vsb]
+                dict for {column list} $values {
+                    set value [lindex $list $count]
+                    switch -- $column {
+                        vth { lappend row [format %.6g $value] }
+                        ig { lappend row [format %.6g [expr {abs($value) / $width_um}]] }
+                        default { lappend row [format %.6g [expr {$value / $width_um}]] }
+                    }
+                }
+                lappend rows [join $row \t]
+                incr count
+            }
+            incr index
+        }
+        incr sweep
+    }
+    return $rows
+}
+
+proc shasize::tables::write {path corner rows} {
+    variable columns
+    variable width_um
+    set text "# Generated by shasize tables at mos_$corner from fingers of ${width_um} um\n[join $columns \t]\n[join $rows \n]\n"
+    shasize::write_file $path.part $text
+    file rename -force $path.part $path
+}
+
+# Corner runs in parallel, each ngspice on one thread in a folder of its own
+proc shasize::tables::build {corner_list out kit jobs} {
+    variable devices
+    set waiting $corner_list
+    set running [dict create]
+    set failures {}
+    while {[llength $waiting] || [dict size $running]} {
+        while {[llength $waiting] && [dict size $running] < $jobs} {
+            set corner [lindex $waiting 0]
+            set waiting [lrange $waiting 1 end]
+            set folder [file join $out $corner run]
+            file delete -force $folder {*}[lmap device $devices {file join $out $corner $device.tsv}]
+            set channel [shasize::ngspice::start $folder [deck $corner] -kit $kit]
+            dict set running $channel [list $corner $folder [clock milliseconds]]
+        }
+
+        vwait shasize::ngspice::finished
+        foreach channel [dict keys $running] {
+            if {!$shasize::ngspice::ended($channel)} {
+                continue
+            }
+            lassign [dict get $running $channel] corner folder begin
+            dict unset running $channel
+            if {[catch {
+                shasize::ngspice::finish $folder $channel
+                set count 0
+                foreach device $devices {
+                    set rows [rows $folder $device]
+                    write [file join $out $corner $device.tsv] $corner $rows
+                    incr count [llength $rows]
+                }
+                file delete {*}[glob -nocomplain -directory $folder *.dat]
+                set seconds [expr {([clock milliseconds] - $begin) / 1000.0}]
+                puts [format "tables: %-2s %6d rows %6.1f s" $corner $count $seconds]
+                flush stdout
+            } message]} {
+                lappend failures "$corner: $message"
+            }
+        }
+    }
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
+}
+
+proc shasize::tables::command {arguments} {
+    variable corners
+    set options [dict create corners [join $corners ,] out build/tables kit ihp-sg13g2 jobs 2]
+    if {[llength $arguments] % 2} {
+        error "option '[lindex $arguments end]' has no value\n[usage]"
+    }
+    foreach {name value} $arguments {
+        set key [string trimleft $name -]
+        if {[string index $name 0] ne "-" || ![dict exists $options $key]} {
+            error "unknown option '$name'\n[usage]"
+        }
+        dict set options $key $value
+    }
+
+    set corner_list [split [dict get $options corners] {, }]
+    set corner_list [lsearch -all -inline -not -exact $corner_list {}]
+    if {[llength $corner_list] == 0} {
+        error "no corners given\n[usage]"
+    }
+    foreach corner $corner_list {
+        if {$corner ni $corners} {
+            error "unknown corner '$corner' (known: [join $corners {, }])"
+        }
+    }
+    set jobs [dict get $options jobs]
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "-jobs must be a positive integer, got '$jobs'"
+    }
+    set kit [dict get $options kit]
+    shasize::kit_root $kit
+
+    set unique {}
+    foreach corner $corner_list {
+        if {$corner ni $unique} {
+            lappend unique $corner
+        }
+    }
+    build $unique [dict get $options out] $kit $jobs
+}

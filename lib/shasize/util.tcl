@@ -1,0 +1,40 @@
+# Small helpers shared by every part of shasize
+
+namespace eval shasize {}
+
+# Kit root, refusing a kit that is not installed on this machine
+proc shasize::kit_root {{kit ihp-sg13g2}} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set path [file join $::env(PDK_ROOT) $kit]
+    if {![file isdirectory [file join $path libs.tech ngspice]]} {
+        error "kit '$kit' is not installed under $::env(PDK_ROOT)"
+    }
+    return $path
+}
+
+proc shasize::read_file {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc shasize::write_file {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# A number as a Tcl double, or an error naming where it came from
+proc shasize::number {value where} {
+    if {![string is double -strict $value]} {
+        error "$where: '$value' is not a number"
+    }
+    return [expr {double($value)}]
+}

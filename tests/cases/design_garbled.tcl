@@ -1,0 +1,2 @@
+set stage1.pair.w_um 96
+stage1.pair.l_um = 3

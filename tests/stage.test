@@ -1,0 +1,140 @@
+# Stage-1 sizing: refusals, the operating-point verdict and one prediction against ngspice
+package require tcltest 2
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require shasize
+cd $root
+
+set spec [shasize::spec::read tests/cases/stage_channel.spec]
+set bias [shasize::netlist::read_design tests/cases/stage_bias.tcl]
+set tables build/tables
+set scratch build/tests/stage
+
+# Finger range
+test stage-1.1 {a finger at each limit is accepted} -body {
+    list [shasize::netlist::check_fingers m 10.0 1 0.15 10.0] [shasize::netlist::check_fingers m 0.15 1 0.15 10.0]
+} -result {10.0 0.15}
+
+test stage-1.2 {a mirror unit with a 10.01 um finger is refused} -body {
+    shasize::stage::size $spec $tables [dict replace $bias bias.pmirror.w_um 10.01 bias.pmirror.ng 1] $scratch/refuse
+} -returnCodes error -match glob -result {bias.pmirror: finger width 10.01 um is outside 0.15 to 10* um}
+
+test stage-1.3 {a cascode unit with a 0.149 um finger is refused} -body {
+    shasize::stage::size $spec $tables [dict merge $bias {bias.ncasc.w_um 0.149 bias.ncasc.l_um 1 bias.ncasc.ng 1 bias.ncasc.i_ua 0.125}] $scratch/refuse
+} -returnCodes error -match glob -result {bias.ncasc: finger width 0.149 um is outside 0.15 to 10* um}
+
+test stage-1.4 {pair widths are split into four segments of whole fingers} -body {
+    lassign [shasize::stage::fingers 95.3 4 10.0] w ng
+    list [expr {$ng % 4}] [expr {$w / $ng <= 10.0}] [expr {$ng >= 12}]
+} -result {0 1 1}
+
+# Missing and garbled inputs
+test stage-2.1 {a spec without a needed entry fails} -body {
+    shasize::stage::size [dict remove $spec stage1.pair_gmid] $tables $bias $scratch/refuse
+} -returnCodes error -result {spec has no entry 'stage1.pair_gmid'}
+
+test stage-2.2 {a spec without the drop limit fails} -body {
+    shasize::stage::size [dict remove $spec stage1.drop_max] $tables $bias $scratch/refuse
+} -returnCodes error -result {spec has no entry 'stage1.drop_max'}
+
+test stage-2.3 {a bias without the common mode fails} -body {
+    shasize::stage::size $spec $tables [dict remove $bias bias.vcm_v] $scratch/refuse
+} -returnCodes error -result {bias has no entry 'bias.vcm_v'}
+
+test stage-2.4 {a garbled bias value fails} -body {
+    shasize::stage::size $spec $tables [dict replace $bias bias.pmirror.i_ua 0.25u] $scratch/refuse
+} -returnCodes error -result {bias bias.pmirror.i_ua: '0.25u' is not a number}
+
+test stage-2.5 {a diode current beyond the sweep fails} -body {
+    shasize::stage::diode_at {{0 0.1 0.2} {0 1e-12 2e-12}} 5e-12
+} -returnCodes error -result {diode does not reach 5e-12 A within the sweep}
+
+# Unit capacitor
+test stage-3.1 {a 400 fF unit is a 16.3 um square} -body {
+    set side [shasize::stage::cap_side 400]
+    list $side [format %.1f [shasize::stage::cap_value $side 1.0]]
+} -result {16.3 401.1}
+
+# Operating-point verdict
+test stage-4.1 {a tail VSD just below the limit fails} -body {
+    shasize::stage::op_verdict {tt {tail_vsd 0.3} slow_cold {tail_vsd 0.0999}} 0.1
+} -result {0 slow_cold 0.0999}
+
+test stage-4.2 {a tail VSD just above the limit passes} -body {
+    shasize::stage::op_verdict {tt {tail_vsd 0.3} slow_cold {tail_vsd 0.1001}} 0.1
+} -result {1 slow_cold 0.1001}
+
+test stage-4.3 {the least tail VSD is found when it comes first} -body {
+    shasize::stage::op_verdict {slow_cold {tail_vsd 0.0999} tt {tail_vsd 0.3} ff {tail_vsd 0.5}} 0.1
+} -result {0 slow_cold 0.0999}
+
+test stage-4.4 {the least tail VSD is found when it comes last} -body {
+    shasize::stage::op_verdict {ff {tail_vsd 0.5} tt {tail_vsd 0.3} slow_cold {tail_vsd 0.0999}} 0.1
+} -result {0 slow_cold 0.0999}
+
+test stage-4.5 {a corner without a tail VSD fails} -body {
+    shasize::stage::op_verdict {tt {tail_vsd 0.3} ss {drop_p 0.1}} 0.1
+} -returnCodes error -result {corner ss has no tail VSD}
+
+test stage-4.6 {a garbled tail VSD fails} -body {
+    shasize::stage::op_verdict {tt {tail_vsd nan0}} 0.1
+} -returnCodes error -result {tail VSD at tt: 'nan0' is not a number}
+
+test stage-4.7 {no operating points fail} -body {
+    shasize::stage::op_verdict {} 0.1
+} -returnCodes error -result {no operating points to judge}
+
+test stage-4.8 {the larger drop is picked in either order} -body {
+    list [shasize::stage::worst_drop 0.102 0.101] [shasize::stage::worst_drop 0.101 0.102]
+} -result {{p 0.102} {n 0.102}}
+
+test stage-4.9 {an unknown corner in the op command fails} -body {
+    shasize::stage::op_command {-design tests/cases/design_example.tcl -corners tt,hot}
+} -returnCodes error -match glob -result {unknown corner 'hot'*}
+
+# Prediction against ngspice: gm of an 88.2/3 um pair device at 1.5 uA, tt, 37 C, VSD near 0.4 V
+test stage-5.1 {pair gm from the tables is within 10 percent of ngspice} -body {
+    set table [shasize::stage::table $tables tt sg13_lv_pmos]
+    set point [shasize::stage::point $table 37 3 0.4 0 [expr {1.5e-6 / 88.2}]]
+    set predicted [expr {[dict get $point gm] * 88.2}]
+    set deck [join [list "* pair device gm" [shasize::corners::header tt] \
+        "i1 0 s 1.5u" "vg g 0 0.1" "vd d 0 0" \
+        "xp d g s s sg13_lv_pmos w=88.2u l=3u ng=12" \
+        ".control" "set num_threads=1" "op" \
+        "let gm_sim = @n.xp.nsg13_lv_pmos\[gm\]" "let vsd = v(s)" "print gm_sim vsd" ".endc" ".end" ""] \n]
+    set result [shasize::ngspice::run $scratch/gm $deck]
+    set simulated [dict get $result gm_sim]
+    list [expr {abs($predicted / $simulated - 1) < 0.1}] [expr {abs([dict get $result vsd] - 0.4) < 0.05}]
+} -result {1 1}
+
+# Whole sizing on the stage test spec and bias stand-in
+test stage-6.1 {a sized stage keeps every key, finger and segment rule} -body {
+    set design [shasize::stage::size $spec $tables $bias $scratch/size]
+    set problems {}
+    foreach prefix {pair tail load casc cmfb_pair cmfb_tail cmfb_diode pr} {
+        foreach part {w_um l_um ng} {
+            if {![dict exists $design stage1.$prefix.$part]} {
+                lappend problems "no stage1.$prefix.$part"
+            }
+        }
+    }
+    foreach key {stage1.pr.series stage1.cap.w_um stage1.cap.l_um stage1.cap.n_in stage1.cap.n_f
+        stage1.pair.i_ua stage1.cmfb.i_ua stage1.pair.gm_us stage1.pair.gmid stage1.cp_ff stage1.cin_ff
+        stage1.cf_ff stage1.gain_vv stage1.ugf_hz stage1.tail_vsd_v stage1.noise.total_uv
+        stage1.f_low.fast_hot_lo_hz stage1.drop.slow_cold_v} {
+        if {![dict exists $design $key]} {
+            lappend problems "no $key"
+        }
+    }
+    if {[dict get $design stage1.pair.ng] % 4} {
+        lappend problems "pair ng not a multiple of 4"
+    }
+    if {[dict get $design stage1.cp_ff] * 3 > [dict get $design stage1.cin_ff]} {
+        lappend problems "Cin under 3 Cp"
+    }
+    set problems
+} -result {}
+
+cleanupTests

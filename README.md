@@ -1,0 +1,39 @@
+# shasize
+
+shasize is a Tcl tool, run with tclsh, that sizes analog blocks on IHP SG13G2 from gm/ID tables. It builds the tables from ngspice sweeps, sizes a block from design equations against a spec file, writes the netlists, runs ngspice and reads the results back. It is proven on the recording channel of a four-electrode neural implant (two capacitive-feedback stages, 46 dB, 1.2 V harvested supply) and next to it on the StrongARM comparator of a 10-bit, 20 kS/s SAR converter.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | the main job: gm/ID tables at five corners, sizing of stage 1 and the bias block, netlists, and the stage-1 layout (build/gds/stage1.gds) |
+| `make test` | the unit tests, the stage-1 operating-point run at tt, ss and ff, and `signoff run signoff/channel.toml`, with the minutes of each group |
+
+`bash .ci/run` installs what the project needs on a fresh machine and runs both.
+
+## Tools
+
+The project needs tclsh 8.6 with tcllib, ngspice 45 with the kit's OSDI models, KLayout with the SG13_dev PCells, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Every ngspice run sets `PDK=ihp-sg13g2` and has a copy of the kit's `.spiceinit` beside its deck.
+
+Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. Items not met yet are listed in signoff/pending, each with its reason, and CI prints that list.
+
+## shasize
+
+    shasize tables ?-corners tt,ss,ff,sf,fs? ?-out build/tables? ?-jobs N?
+    shasize size spec/channel.spec ?-tables build/tables?
+    shasize cells design/channel.tcl ?-out cells?
+    shasize op ?-design design/channel.tcl? ?-corners tt,ss,ff?
+
+`tables` writes one gm/ID table per device and corner from one ngspice run per corner. `size` reads the spec file as data, sizes the blocks and writes design/channel.tcl (sizes, bias currents and predicted figures) with cells/stage1.spice and cells/bias.spice. `op` runs stage 1 with its bias block at each corner and prints the OTA's input-to-output drop, the pair current and the tail VSD.
+
+## Repository
+
+| path | contents |
+|---|---|
+| bin/shasize, lib/shasize | the tool |
+| spec | spec files |
+| design, cells | design files and netlists written by shasize, committed with their generator named in the first line |
+| layout | KLayout generators |
+| signoff | sign-off configuration, locked limits and the pending list |
+| tests | unit tests, cases, fixtures and fault patches |
+| doc, reports | the design review table, datasheets and short reports |
