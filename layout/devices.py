@@ -224,3 +224,14 @@ def mos(layout, name, kind, w, l, ng, nets, tap_kind=None):
 
     pins = [(drain_net, drain_x, 'm2'), (gate_net, gate_x, 'm2'), (source_net, source_x, 'm2')]
     return Part(cell, gate_x - 0.3, PIN_Y, right, top, pins)
+
+
+def resistor(layout, kind, w, l, bends):
+    """Poly resistor PCell (rppd, rhigh, rsil) and its two Metal1 heads, bottom one first."""
+    pcell = layout.create_cell(kind, 'SG13_dev', {'w': fmt_um(w), 'l': fmt_um(l), 'b': str(bends)})
+    if pcell is None:
+        raise RuntimeError('no %s PCell in SG13_dev; is KLAYOUT_PATH set to the kit?' % kind)
+    heads = sorted(shapes_of(layout, pcell, 'm1'), key=lambda b: b[1])
+    if len(heads) != 2:
+        raise RuntimeError('%s: expected two Metal1 heads, found %d' % (kind, len(heads)))
+    return pcell, heads

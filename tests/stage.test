@@ -58,6 +58,14 @@ test stage-3.1 {a 400 fF unit is a 16.3 um square} -body {
 } -result {16.3 401.1}
 
 # Operating-point verdict
+test stage-3.2 {Cin just under three times Cp is refused} -body {
+    shasize::stage::check_cin 2999 1000
+} -returnCodes error -match glob -result {Cin 2999 fF is less than three times*}
+
+test stage-3.3 {Cin of three times Cp and more is kept} -body {
+    list [shasize::stage::check_cin 3000 1000] [format %.2f [shasize::stage::check_cin 30490 1077]]
+} -result {3.0 28.31}
+
 test stage-4.1 {a tail VSD just below the limit fails} -body {
     shasize::stage::op_verdict {tt {tail_vsd 0.3} slow_cold {tail_vsd 0.0999}} 0.1
 } -result {0 slow_cold 0.0999}

@@ -330,6 +330,14 @@ proc shasize::stage::pick_pr {study} {
     return $chosen
 }
 
+# Cin must be at least three times the pair's gate capacitance, to hold the noise gain near one
+proc shasize::stage::check_cin {cin_ff cp_ff} {
+    if {$cin_ff < 3 * $cp_ff} {
+        error [format "Cin %.4g fF is less than three times the pair's Cp of %.4g fF" $cin_ff $cp_ff]
+    }
+    return [expr {double($cin_ff) / $cp_ff}]
+}
+
 # Pseudo-resistor study of the chosen pair as a Markdown table
 proc shasize::stage::study_markdown {study generator} {
     set names [shasize::corners::names]
@@ -602,6 +610,7 @@ proc shasize::stage::size {spec tablesdir bias {folder build/size/stage1}} {
     dict set design stage1.pair.gmid [format %.4g [expr {[dict get $op gm] / [dict get $op id]}]]
     dict set design stage1.pair.vsg_v [format %.4g [dict get $op vgs]]
     dict set design stage1.pair.ig_pa [format %.4g [expr {[dict get $pr tt ig] * 1e12}]]
+    check_cin [dict get $caps cin_ff] [dict get $caps cp_ff]
     dict set design stage1.cp_ff [format %.4g [dict get $caps cp_ff]]
     dict set design stage1.cin_ff [format %.4g [dict get $caps cin_ff]]
     dict set design stage1.cf_ff [format %.4g [dict get $caps cf_ff]]

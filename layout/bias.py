@@ -1,0 +1,370 @@
+# Bias block of the recording channel, drawn from a design file with the kit's SG13_dev PCells
+# (klayout -zz -r layout/bias.py -rd design=FILE -rd out=GDS, KLAYOUT_PATH at the kit's klayout folder)
+import os
+import re
+import sys
+
+import pya
+
+sys.dont_write_bytecode = True
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__ if '__file__' in globals() else 'layout/bias.py')))
+
+from devices import Canvas, Part, PIN_Y, WIRE, mos, resistor, ring, tap  # noqa: E402
+
+TRACK_PITCH = 0.7
+PIN_SPACE = 0.75
+LINE = 0.8
+PORTS = ['vbp', 'vbn', 'vcm', 'vdd', 'vss']
+
+
+def read_design(path):
+    values = {}
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(r'^set\s+(\S+)\s+(\S+)', line)
+            if match:
+                values[match.group(1)] = match.group(2)
+    return values
+
+
+class Design:
+    def __init__(self, path, block):
+        self.path = path
+        self.block = block
+        self.values = read_design(path)
+
+    def number(self, key):
+        name = '%s.%s' % (self.block, key)
+        if name not in self.values:
+            raise RuntimeError('%s: no value for %s' % (self.path, name))
+        try:
+            return float(self.values[name])
+        except ValueError:
+            raise RuntimeError('%s: %s is not a number (%s)' % (self.path, name, self.values[name]))
+
+    def count(self, key):
+        value = self.number(key)
+        if value != int(value) or value < 1:
+            raise RuntimeError('%s: %s.%s must be a positive whole number' % (self.path, self.block, key))
+        return int(value)
+
+    def device(self, key):
+        return self.number(key + '.w_um'), self.number(key + '.l_um'), self.count(key + '.ng')
+
+
+# channel routing
+
+class Channel:
+    """Horizontal Metal3 tracks, one a net, fed by vertical Metal2 or Metal4 lines."""
+
+    def __init__(self, nets):
+        self.nets = list(nets)
+        self.height = (len(self.nets) + 1) * TRACK_PITCH
+
+    def track_y(self, top, net):
+        return top - TRACK_PITCH * (self.nets.index(net) + 1)
+
+    def draw(self, canvas, top, lines, extend=None):
+        """lines: (net, x, y_end, layer); extend: {net: [x, ...]} for tracks running further."""
+        spans = {}
+        for net, x, y_end, layer in lines:
+            y = self.track_y(top, net)
+            if layer == 'm2':
+                canvas.vline('m2', x, y_end, y)
+                canvas.via('m2', 'm3', x, y)
+            else:
+                canvas.box('m4', x - LINE / 2, min(y, y_end) - 0.2, x + LINE / 2, max(y, y_end) + 0.2)
+                canvas.cuts('v3', x - LINE / 2 + 0.05, y - 0.16, x + LINE / 2 - 0.05, y + 0.16)
+                canvas.box('m3', x - LINE / 2, y - WIRE / 2, x + LINE / 2, y + WIRE / 2)
+            spans.setdefault(net, []).append(x)
+        for net, xs in (extend or {}).items():
+            spans.setdefault(net, []).extend(xs)
+        for net, xs in spans.items():
+            canvas.hline('m3', min(xs), max(xs), self.track_y(top, net))
+
+
+def conflicts(pins_a, pins_b, space=PIN_SPACE):
+    """Pins are (net, x) or (net, x, y_low, y_high); lines clash only where they overlap in y."""
+    for pin_a in pins_a:
+        for pin_b in pins_b:
+            net_a, x_a, net_b, x_b = pin_a[0], pin_a[1], pin_b[0], pin_b[1]
+            if len(pin_a) > 2 and len(pin_b) > 2 and (pin_a[3] < pin_b[2] or pin_b[3] < pin_a[2]):
+                continue
+            # one net may share a line, but never overlap it partly
+            if abs(x_a - x_b) < space and (net_a != net_b or abs(x_a - x_b) > 0.001):
+                return True
+    return False
+
+
+def place_row(canvas, parts, y_pins, x_start, gap, mirror=False, avoid=(), reach=None):
+    """Places parts left to right with their pins at y_pins; mirrored parts face up.
+
+    A part moves right until its Metal2 pins clear those in avoid and those already placed.
+    reach(net) gives the y extent of a pin's line, so lines of the two rows that stop at
+    different tracks may share an x."""
+    def lines(offset, part):
+        found = []
+        for net, px, layer in part.pins:
+            if layer == 'm2':
+                found.append((net, offset + px) + (tuple(reach(net)) if reach else ()))
+        return found
+
+    pins = []
+    placed = []
+    x = x_start
+    for part in parts:
+        while True:
+            offset = x - part.x1
+            mine = lines(offset, part)
+            if not conflicts(mine, avoid) and not conflicts(mine, placed):
+                break
+            x += 0.1
+        if mirror:
+            canvas.place(part.cell, offset, y_pins + part.y1, mirror=True)
+        else:
+            canvas.place(part.cell, offset, y_pins - part.y1)
+        pins.extend((net, offset + px, layer) for net, px, layer in part.pins)
+        placed.extend(mine)
+        x = offset + part.x2 + gap
+    return pins, placed, (x_start, x - gap)
+
+
+# blocks
+
+def well_block(layout, name, devices, tie_net):
+    """PMOS devices in a row inside one n-well, tied to tie_net by ntaps along the top and right end."""
+    cell = layout.create_cell(name)
+    canvas = Canvas(layout, cell)
+    pins, placed, (x1, x2) = place_row(canvas, devices, PIN_Y, 0.0, 0.8)
+    height = max(p.y2 for p in devices)
+    tap_x = x2 + 0.6
+    strip_y = height + 0.3
+    tap(canvas, 'n', tap_x, -0.72, tap_x + 0.5, strip_y)
+    tap(canvas, 'n', x1 + 0.9, strip_y, tap_x + 0.5, strip_y + 0.5)
+    canvas.box('m1', tap_x + 0.02, strip_y - 0.3, tap_x + 0.48, strip_y + 0.3)
+    canvas.via('m1', 'm2', tap_x + 0.25, -0.5)
+    canvas.vline('m2', tap_x + 0.25, -0.5, PIN_Y)
+    canvas.box('nwell', x1 + 0.5, -1.02, tap_x + 0.8, strip_y + 0.8)
+    pins.append((tie_net, tap_x + 0.25, 'm2'))
+    height = strip_y + 0.8
+    return Part(cell, x1, PIN_Y, tap_x + 1.1, height, pins)
+
+
+def centroid_order(counts):
+    """Units of several devices in a row, mirror-symmetric about the middle.
+
+    counts: [(device, units)] from the outside in. An odd unit goes to the middle."""
+    half = []
+    middle = []
+    for device, units in counts:
+        half += [device] * (units // 2)
+        if units % 2:
+            middle.append(device)
+    return half + middle + half[::-1]
+
+
+def mirror_block(layout, design):
+    """PMOS mirror in one n-well on vdd, finger by finger in common centroid, a dummy at each end."""
+    devices = [('xmpc', 'pmirror', 'vcm'), ('xmpr', 'pmirror', 'ngc'), ('xmpd', 'pmirror', 'vbp'),
+               ('xmpn', 'vbn_source', 'vbn')]
+    units = {}
+    counts = []
+    for name, key, drain in devices:
+        w, l, ng = design.device(key)
+        units[name] = mos(layout, name + '_unit', 'pmos', w / ng, l, 1, (drain, 'vbp', 'vdd'))
+        counts.append((name, ng))
+    w, l, ng = design.device('pmirror')
+    dummy = mos(layout, 'xmp_dummy', 'pmos', w / ng, l, 1, ('vdd', 'vdd', 'vdd'))
+    order = [dummy] + [units[name] for name in centroid_order(counts)] + [dummy]
+    return well_block(layout, 'mirror_well', order, 'vdd')
+
+
+def pair_parts(layout, design):
+    """K = 8 pair: the wide device in two halves either side of the diode, a dummy at each end."""
+    w, l, ng = design.device('ref_diode')
+    diode = mos(layout, 'xmn1', 'nmos', w, l, ng, ('ng', 'ng', 'vss'))
+    w2, l2, ng2 = design.device('ref_wide')
+    if ng2 % 2:
+        raise RuntimeError('%s: bias.ref_wide.ng (%d) must be even to split about the diode' % (design.path, ng2))
+    if abs(w2 / ng2 - w / ng) > 1e-6 or l2 != l:
+        raise RuntimeError('%s: bias.ref_wide and bias.ref_diode fingers differ' % design.path)
+    half = mos(layout, 'xmn2_half', 'nmos', w2 / 2, l2, ng2 // 2, ('d2', 'ng', 's2'))
+    dummy = mos(layout, 'xmn_dummy', 'nmos', w / ng, l, 1, ('vss', 'vss', 'vss'))
+    return [dummy, half, diode, half, dummy]
+
+
+def resistor_array(layout, design, canvas, x0, y0):
+    """Reference and common-mode strings interleaved in one row of rppd units.
+
+    Unit origins sit at y0 and every unit has the same orientation. Links between units of a string
+    run on Metal2 tracks above and below the row. Returns the Metal1 end points of the strings
+    that leave upwards, the top and bottom of the tie reach, and the row's x extent."""
+    w, l = design.number('res.w_um'), design.number('res.l_um')
+    bends = design.count('res.bends')
+    n_ref, n_vcm = design.count('res.n_ref'), design.count('res.n_vcm')
+    unit, (bottom_head, top_head) = resistor(layout, 'rppd', w, l, bends)
+    if bends % 2:
+        raise RuntimeError('%s: bias.res.bends must be even, so every unit has a head at each end' % design.path)
+
+    # reference units spread evenly, symmetric about the middle
+    total = n_ref + n_vcm
+    ref_slots = {int(round((k + 0.5) * total / n_ref - 0.5)) for k in range(n_ref)}
+    if len(ref_slots) != n_ref:
+        raise RuntimeError('reference units collide in the resistor row')
+    # No dummy units at the ends: Magic extracts a unit with both heads on vss at twice its length
+    # and a width that changes from run to run, which breaks lvs.
+    roles = ['ref' if k in ref_slots else 'vcm' for k in range(total)]
+
+    body = unit.dbbox()
+    stripes = top_head[2] - bottom_head[0]
+    pitch = round((stripes + 0.18) / 0.005) * 0.005
+    heads = {'bottom': ((bottom_head[0] + bottom_head[2]) / 2, y0 + (bottom_head[1] + bottom_head[3]) / 2),
+             'top': ((top_head[0] + top_head[2]) / 2, y0 + (top_head[1] + top_head[3]) / 2)}
+    xs = []
+    for slot, role in enumerate(roles):
+        x = x0 + slot * pitch
+        canvas.place(unit, x, y0)
+        xs.append(x)
+
+    # link tracks: near track for the common-mode string, far track for the reference
+    low_head = y0 + bottom_head[1]
+    high_head = y0 + top_head[3]
+    tracks = {('bottom', 'vcm'): low_head - 0.9, ('bottom', 'ref'): low_head - 1.7,
+              ('top', 'vcm'): high_head + 0.9, ('top', 'ref'): high_head + 1.7}
+    exit_y = high_head + 2.5
+    tie_bottom = low_head - 2.5
+    tie_top = high_head + 3.4
+
+    def head(slot, side):
+        return xs[slot] + heads[side][0], heads[side][1]
+
+    def stub(x, y, y_end):
+        canvas.box('m1', x - 0.15, min(y, y_end), x + 0.15, max(y, y_end))
+
+    # strings: the first unit enters at the top, links alternate bottom and top
+    ends = {}
+    strings = {'ref': ('s2', 'vss'), 'vcm': ('vcm', 'vss')}
+    for role, (start, finish) in strings.items():
+        slots = [s for s, r in enumerate(roles) if r == role]
+        side = 'top'
+        x, y = head(slots[0], side)
+        ends.setdefault(start, []).append((x, y))
+        for a, b in zip(slots, slots[1:]):
+            side = 'bottom' if side == 'top' else 'top'
+            track = tracks[(side, role)]
+            (xa, ya), (xb, yb) = head(a, side), head(b, side)
+            for hx, hy in ((xa, ya), (xb, yb)):
+                stub(hx, hy, track)
+                canvas.via('m1', 'm2', hx, track)
+            canvas.hline('m2', xa, xb, track)
+        side = 'bottom' if side == 'top' else 'top'
+        ends.setdefault(finish, []).append(head(slots[-1], side))
+
+    # ends: vss straight to the ties, the rest up to a via stack for the Metal4 exits
+    exits = []
+    for net, points in ends.items():
+        for x, y in points:
+            if net == 'vss':
+                stub(x, y, tie_top + 0.3 if y > y0 else tie_bottom - 0.3)
+            else:
+                stub(x, y, exit_y)
+                canvas.via('m1', 'm4', x, exit_y)
+                exits.append((net, x, exit_y))
+    return exits, tie_bottom, tie_top, (x0 + body.left, xs[-1] + body.right)
+
+
+# bias block
+
+def build(design_path, out_path, block='bias'):
+    design = Design(design_path, block)
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = 'sg13g2'
+    top = layout.create_cell(block)
+    canvas = Canvas(layout, top)
+
+    # devices
+    mirror = mirror_block(layout, design)
+    pair = pair_parts(layout, design)
+    misc = []
+    for name, key, nets in (('xmc1', 'ref_stack', ('ngc', 'ngc', 'ng')),
+                            ('xmc2', 'ref_cascode', ('vbp', 'ngc', 'd2')),
+                            ('xms', 'start_inject', ('vbp', 'st', 'ngc')),
+                            ('xmt', 'ncasc', ('vbn', 'vbn', 'xr')),
+                            ('xmb', 'vbn_bottom', ('xr', 'vbn', 'vss')),
+                            ('xmd', 'start_sense', ('st', 'vcm', 'vss'))):
+        w, l, ng = design.device(key)
+        misc.append(mos(layout, name, 'nmos', w, l, ng, nets))
+    pulls = design.count('start_pull.count')
+    w, l, ng = design.device('start_pull')
+    chain = ['vbp'] + ['su%d' % k for k in range(1, pulls)] + ['st']
+    start = well_block(layout, 'start_well',
+                       [mos(layout, 'xmu%d' % k, 'pmos', w, l, ng, (chain[k], 'ngc', chain[k - 1]))
+                        for k in range(1, pulls + 1)], 'vdd')
+
+    # nets of the upper row only at the top, of the lower row only at the bottom
+    nets = ['vcm', 'vbn', 'xr', 'vdd', 'vbp', 'ngc', 'st', 'ng', 'd2', 'vss'] + chain[1:-1] + ['s2']
+    channel = Channel(nets)
+
+    # vertical plan, from the bottom tie of the ring up
+    margin = 1.5
+    ring_width = 0.5
+    array_y = 4.0
+    x_in = ring_width + margin
+    exits, tie_bottom, tie_top, (array_x1, array_x2) = resistor_array(layout, design, canvas, x_in + 0.2, array_y)
+    strip_y = tie_top
+    row_n_height = max(p.height for p in pair + [start])
+    row_p_height = max(p.height for p in [mirror] + misc)
+    n_pins_y = strip_y + 0.6 + 1.0 + row_n_height
+    channel_top = n_pins_y + channel.height
+    p_pins_y = channel_top
+    rows_top = p_pins_y + row_p_height
+
+    # rows: the pair and start-up well face up, the mirror well and the other NMOS face down
+    def reach_up(net):
+        return n_pins_y, channel.track_y(channel_top, net) + 0.45
+
+    def reach_down(net):
+        return channel.track_y(channel_top, net) - 0.45, p_pins_y
+
+    n_pins, n_lines, n_span = place_row(canvas, pair, n_pins_y, x_in + 0.5, 0.8, mirror=True, reach=reach_up)
+    more, more_lines, start_span = place_row(canvas, [start], n_pins_y, n_span[1] + 2.5, 0.8, mirror=True,
+                                             avoid=n_lines, reach=reach_up)
+    n_pins += more
+    p_pins, p_lines, p_span = place_row(canvas, [mirror] + misc, p_pins_y, x_in + 0.5, 2.5,
+                                        avoid=n_lines + more_lines, reach=reach_down)
+
+    # ring on vss around the block, with a tie strip between the resistors and the NMOS row
+    right = max(array_x2, start_span[1], p_span[1]) + margin + ring_width
+    ring(canvas, 'p', 0.0, tie_bottom - 0.3 - 0.25, right, rows_top + margin + ring_width)
+    tap(canvas, 'p', ring_width, strip_y, right - ring_width, strip_y + 0.6)
+    canvas.box('m1', 0.02, strip_y + 0.02, right - 0.02, strip_y + 0.58)
+
+    # channel, with the resistor strings brought up on Metal4
+    lines = [(net, x, p_pins_y, layer) for net, x, layer in p_pins]
+    lines += [(net, x, n_pins_y, layer) for net, x, layer in n_pins]
+    lines += [(net, x, y, 'm4') for net, x, y in exits]
+    ring_x = ring_width / 2
+    canvas.via('m1', 'm3', ring_x, channel.track_y(channel_top, 'vss'))
+    extend = {net: [0.0] for net in PORTS}
+    channel.draw(canvas, channel_top, lines, extend=extend)
+    for net in PORTS:
+        canvas.label('m3', net, 0.2, channel.track_y(channel_top, net))
+
+    folder = os.path.dirname(out_path)
+    if folder:
+        os.makedirs(folder, exist_ok=True)
+    layout.write(out_path)
+    return layout, top.dbbox()
+
+
+def main():
+    design_path = globals().get('design')
+    out_path = globals().get('out')
+    if not design_path or not out_path:
+        raise RuntimeError('usage: klayout -zz -r layout/bias.py -rd design=FILE -rd out=GDS')
+    layout, box = build(design_path, out_path)
+    print('bias: %.2f x %.2f um, %.0f um2' % (box.width(), box.height(), box.width() * box.height()))
+
+
+main()
