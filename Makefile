@@ -22,11 +22,15 @@ size: design/channel.tcl
 design/channel.tcl cells/stage1.spice cells/bias.spice &: spec/channel.spec build/tables/done $(wildcard lib/shasize/*.tcl)
 	$(TCLSH) bin/shasize size spec/channel.spec -tables build/tables
 
-layout: build/gds/stage1.gds
+layout: build/gds/stage1.gds build/gds/bias.gds
 
-build/gds/stage1.gds: design/channel.tcl $(wildcard layout/*.py)
+build/gds/stage1.gds: design/channel.tcl layout/stage.py layout/caps.py layout/devices.py
 	mkdir -p build/gds
 	klayout -zz -r layout/stage.py -rd design=design/channel.tcl -rd out=$@
+
+build/gds/bias.gds: design/channel.tcl layout/bias.py layout/devices.py
+	mkdir -p build/gds
+	klayout -zz -r layout/bias.py -rd design=design/channel.tcl -rd out=$@
 
 test:
 	bash .ci/timed unit $(MAKE) --no-print-directory unit

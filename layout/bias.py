@@ -1,7 +1,6 @@
 # Bias block of the recording channel, drawn from a design file with the kit's SG13_dev PCells
 # (klayout -zz -r layout/bias.py -rd design=FILE -rd out=GDS, KLAYOUT_PATH at the kit's klayout folder)
 import os
-import re
 import sys
 
 import pya
@@ -10,77 +9,10 @@ sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__ if '__file__' in globals() else 'layout/bias.py')))
 
 from devices import Canvas, Part, PIN_Y, WIRE, mos, resistor, ring, tap  # noqa: E402
+from floorplan import Channel, Design, LINE, TRACK_PITCH  # noqa: E402
 
-TRACK_PITCH = 0.7
 PIN_SPACE = 0.75
-LINE = 0.8
 PORTS = ['vbp', 'vbn', 'vcm', 'vdd', 'vss']
-
-
-def read_design(path):
-    values = {}
-    with open(path) as handle:
-        for line in handle:
-            match = re.match(r'^set\s+(\S+)\s+(\S+)', line)
-            if match:
-                values[match.group(1)] = match.group(2)
-    return values
-
-
-class Design:
-    def __init__(self, path, block):
-        self.path = path
-        self.block = block
-        self.values = read_design(path)
-
-    def number(self, key):
-        name = '%s.%s' % (self.block, key)
-        if name not in self.values:
-            raise RuntimeError('%s: no value for %s' % (self.path, name))
-        try:
-            return float(self.values[name])
-        except ValueError:
-            raise RuntimeError('%s: %s is not a number (%s)' % (self.path, name, self.values[name]))
-
-    def count(self, key):
-        value = self.number(key)
-        if value != int(value) or value < 1:
-            raise RuntimeError('%s: %s.%s must be a positive whole number' % (self.path, self.block, key))
-        return int(value)
-
-    def device(self, key):
-        return self.number(key + '.w_um'), self.number(key + '.l_um'), self.count(key + '.ng')
-
-
-# channel routing
-
-class Channel:
-    """Horizontal Metal3 tracks, one a net, fed by vertical Metal2 or Metal4 lines."""
-
-    def __init__(self, nets):
-        self.nets = list(nets)
-        self.height = (len(self.nets) + 1) * TRACK_PITCH
-
-    def track_y(self, top, net):
-        return top - TRACK_PITCH * (self.nets.index(net) + 1)
-
-    def draw(self, canvas, top, lines, extend=None):
-        """lines: (net, x, y_end, layer); extend: {net: [x, ...]} for tracks running further."""
-        spans = {}
-        for net, x, y_end, layer in lines:
-            y = self.track_y(top, net)
-            if layer == 'm2':
-                canvas.vline('m2', x, y_end, y)
-                canvas.via('m2', 'm3', x, y)
-            else:
-                canvas.box('m4', x - LINE / 2, min(y, y_end) - 0.2, x + LINE / 2, max(y, y_end) + 0.2)
-                canvas.cuts('v3', x - LINE / 2 + 0.05, y - 0.16, x + LINE / 2 - 0.05, y + 0.16)
-                canvas.box('m3', x - LINE / 2, y - WIRE / 2, x + LINE / 2, y + WIRE / 2)
-            spans.setdefault(net, []).append(x)
-        for net, xs in (extend or {}).items():
-            spans.setdefault(net, []).extend(xs)
-        for net, xs in spans.items():
-            canvas.hline('m3', min(xs), max(xs), self.track_y(top, net))
 
 
 def conflicts(pins_a, pins_b, space=PIN_SPACE):
@@ -194,11 +126,11 @@ def pair_parts(layout, design):
 
 
 def resistor_array(layout, design, canvas, x0, y0):
-    """Reference and common-mode strings interleaved in one row of rppd units.
+    """Reference and common-mode strings interleaved in one row of rppd units, two dummies at each end.
 
     Unit origins sit at y0 and every unit has the same orientation. Links between units of a string
-    run on Metal2 tracks above and below the row. Returns the Metal1 end points of the strings
-    that leave upwards, the top and bottom of the tie reach, and the row's x extent."""
+    run on Metal2 tracks above and below the row. Returns the Metal4 exits (net, x, y) of the
+    string ends other than vss, the y of the bottom and top ties, and the row's x extent."""
     w, l = design.number('res.w_um'), design.number('res.l_um')
     bends = design.count('res.bends')
     n_ref, n_vcm = design.count('res.n_ref'), design.count('res.n_vcm')
@@ -207,13 +139,16 @@ def resistor_array(layout, design, canvas, x0, y0):
         raise RuntimeError('%s: bias.res.bends must be even, so every unit has a head at each end' % design.path)
 
     # reference units spread evenly, symmetric about the middle
-    total = n_ref + n_vcm
-    ref_slots = {int(round((k + 0.5) * total / n_ref - 0.5)) for k in range(n_ref)}
+    strung = n_ref + n_vcm
+    ref_slots = {int(round((k + 0.5) * strung / n_ref - 0.5)) for k in range(n_ref)}
     if len(ref_slots) != n_ref:
         raise RuntimeError('reference units collide in the resistor row')
-    # No dummy units at the ends: Magic extracts a unit with both heads on vss at twice its length
-    # and a width that changes from run to run, which breaks lvs.
-    roles = ['ref' if k in ref_slots else 'vcm' for k in range(total)]
+    roles = ['ref' if k in ref_slots else 'vcm' for k in range(strung)]
+
+    # Each end holds two dummy units in series from vss to vss. Magic extracts a lone unit with
+    # both heads on vss at twice its length and a width that changes from run to run.
+    roles = ['dummy_left'] * 2 + roles + ['dummy_right'] * 2
+    total = len(roles)
 
     body = unit.dbbox()
     stripes = top_head[2] - bottom_head[0]
@@ -221,7 +156,7 @@ def resistor_array(layout, design, canvas, x0, y0):
     heads = {'bottom': ((bottom_head[0] + bottom_head[2]) / 2, y0 + (bottom_head[1] + bottom_head[3]) / 2),
              'top': ((top_head[0] + top_head[2]) / 2, y0 + (top_head[1] + top_head[3]) / 2)}
     xs = []
-    for slot, role in enumerate(roles):
+    for slot in range(total):
         x = x0 + slot * pitch
         canvas.place(unit, x, y0)
         xs.append(x)
@@ -231,6 +166,9 @@ def resistor_array(layout, design, canvas, x0, y0):
     high_head = y0 + top_head[3]
     tracks = {('bottom', 'vcm'): low_head - 0.9, ('bottom', 'ref'): low_head - 1.7,
               ('top', 'vcm'): high_head + 0.9, ('top', 'ref'): high_head + 1.7}
+    for side in ('bottom', 'top'):
+        for role in ('dummy_left', 'dummy_right'):
+            tracks[(side, role)] = tracks[(side, 'vcm')]
     exit_y = high_head + 2.5
     tie_bottom = low_head - 2.5
     tie_top = high_head + 3.4
@@ -243,7 +181,8 @@ def resistor_array(layout, design, canvas, x0, y0):
 
     # strings: the first unit enters at the top, links alternate bottom and top
     ends = {}
-    strings = {'ref': ('s2', 'vss'), 'vcm': ('vcm', 'vss')}
+    strings = {'ref': ('s2', 'vss'), 'vcm': ('vcm', 'vss'), 'dummy_left': ('vss', 'vss'),
+               'dummy_right': ('vss', 'vss')}
     for role, (start, finish) in strings.items():
         slots = [s for s, r in enumerate(roles) if r == role]
         side = 'top'

@@ -6,10 +6,10 @@ set out [file join $root build tests layout]
 file mkdir $out
 set env(KLAYOUT_PATH) [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
 
-# Runs the stage generator and returns its exit code and output
-proc draw {design gds} {
+# Runs a generator (stage or bias) and returns its exit code and output
+proc draw {design gds {generator stage}} {
     global root
-    set code [catch {exec klayout -zz -r [file join $root layout stage.py] -rd design=$design -rd out=$gds 2>@1} text]
+    set code [catch {exec klayout -zz -r [file join $root layout $generator.py] -rd design=$design -rd out=$gds 2>@1} text]
     return [list $code $text]
 }
 
@@ -21,7 +21,14 @@ test layout-example "the example design draws stage1 with every unit counted" -b
 } -result {0 1 1}
 
 test layout-missing-key "a design without a size fails and names it" -body {
-    lassign [draw [file join $cases layout_missing_key.tcl] [file join $out missing.gds]] code text
+    set handle [open [file join $cases design_example.tcl]]
+    set lines [lsearch -all -inline -not [split [read $handle] \n] {set stage1.casc.l_um *}]
+    close $handle
+    set handle [open [file join $out missing_key.tcl] w]
+    puts $handle [join $lines \n]
+    close $handle
+    file delete [file join $out missing.gds]
+    lassign [draw [file join $out missing_key.tcl] [file join $out missing.gds]] code text
     list $code [regexp {no value for stage1.casc.l_um} $text] [file exists [file join $out missing.gds]]
 } -result {1 1 0}
 
@@ -33,6 +40,23 @@ test layout-garbled "a garbled design line fails and names its line" -body {
 test layout-missing-file "a missing design file fails" -body {
     lassign [draw [file join $cases no_such_design.tcl] [file join $out none.gds]] code text
     list $code [regexp {no_such_design.tcl} $text]
+} -result {1 1}
+
+test layout-bias "the committed design draws the bias block" -body {
+    file delete [file join $out bias.gds]
+    lassign [draw [file join $root design channel.tcl] [file join $out bias.gds] bias] code text
+    list $code [file exists [file join $out bias.gds]] [regexp {^bias: [0-9.]+ x [0-9.]+ um} $text]
+} -result {0 1 1}
+
+test layout-bias-missing-key "a design without the resistor unit fails and names it" -body {
+    set handle [open [file join $root design channel.tcl]]
+    set lines [lsearch -all -inline -not [split [read $handle] \n] {set bias.res.l_um *}]
+    close $handle
+    set handle [open [file join $out bias_missing_key.tcl] w]
+    puts $handle [join $lines \n]
+    close $handle
+    lassign [draw [file join $out bias_missing_key.tcl] [file join $out bias_missing.gds] bias] code text
+    list $code [regexp {no value for bias.res.l_um} $text]
 } -result {1 1}
 
 cleanupTests

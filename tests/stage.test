@@ -145,4 +145,14 @@ test stage-6.1 {a sized stage keeps every key, finger and segment rule} -body {
     set problems
 } -result {}
 
+# The op command's pair current against the tail's mirror ratio times the bias unit current
+test stage-7.1 {both pair halves at tt add up to the tail current within 10 percent} -body {
+    set design [shasize::netlist::read_design design/channel.tcl]
+    set ratio [expr {[dict get $design stage1.tail.w_um] / [dict get $design bias.pmirror.w_um]}]
+    set tail [expr {$ratio * [dict get $design bias.pmirror.i_ua] * 1e-6}]
+    set result [shasize::ngspice::run $scratch/op_tt [shasize::stage::op_deck tt cells]]
+    set pair [expr {[dict get $result pair_p] + [dict get $result pair_n]}]
+    expr {abs($pair / $tail - 1) < 0.1}
+} -result 1
+
 cleanupTests

@@ -1,0 +1,77 @@
+# Design-file reader and routing channel shared by the layout generators
+import re
+
+from caps import LINE
+from devices import WIRE
+
+TRACK_PITCH = 0.7
+
+
+def read_design(path):
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            line = line.strip()
+            if not line or line.startswith('#'):
+                continue
+            match = re.match(r'^set\s+(\S+)\s+(\S+)$', line)
+            if not match:
+                raise RuntimeError("%s:%d: expected 'set NAME VALUE', got '%s'" % (path, number, line))
+            values[match.group(1)] = match.group(2)
+    return values
+
+
+class Design:
+    def __init__(self, path, block):
+        self.path = path
+        self.block = block
+        self.values = read_design(path)
+
+    def number(self, key):
+        name = '%s.%s' % (self.block, key)
+        if name not in self.values:
+            raise RuntimeError('%s: no value for %s' % (self.path, name))
+        try:
+            return float(self.values[name])
+        except ValueError:
+            raise RuntimeError('%s: %s is not a number (%s)' % (self.path, name, self.values[name]))
+
+    def count(self, key):
+        value = self.number(key)
+        if value != int(value) or value < 1:
+            raise RuntimeError('%s: %s.%s must be a positive whole number' % (self.path, self.block, key))
+        return int(value)
+
+    def device(self, key):
+        return self.number(key + '.w_um'), self.number(key + '.l_um'), self.count(key + '.ng')
+
+
+# channel routing
+
+class Channel:
+    """Horizontal Metal3 tracks, one a net, fed by vertical Metal2 or Metal4 lines."""
+
+    def __init__(self, nets):
+        self.nets = list(nets)
+        self.height = (len(self.nets) + 1) * TRACK_PITCH
+
+    def track_y(self, top, net):
+        return top - TRACK_PITCH * (self.nets.index(net) + 1)
+
+    def draw(self, canvas, top, lines, extend=None):
+        """lines: (net, x, y_end, layer); extend: {net: [x, ...]} for tracks running further."""
+        spans = {}
+        for net, x, y_end, layer in lines:
+            y = self.track_y(top, net)
+            if layer == 'm2':
+                canvas.vline('m2', x, y_end, y)
+                canvas.via('m2', 'm3', x, y)
+            else:
+                canvas.box('m4', x - LINE / 2, min(y, y_end) - 0.2, x + LINE / 2, max(y, y_end) + 0.2)
+                canvas.cuts('v3', x - LINE / 2 + 0.05, y - 0.16, x + LINE / 2 - 0.05, y + 0.16)
+                canvas.box('m3', x - LINE / 2, y - WIRE / 2, x + LINE / 2, y + WIRE / 2)
+            spans.setdefault(net, []).append(x)
+        for net, xs in (extend or {}).items():
+            spans.setdefault(net, []).extend(xs)
+        for net, xs in spans.items():
+            canvas.hline('m3', min(xs), max(xs), self.track_y(top, net))

@@ -6,7 +6,7 @@ shasize is a Tcl tool, run with tclsh, that sizes analog blocks on IHP SG13G2 fr
 
 | command | what it does |
 |---|---|
-| `make` | the main job: gm/ID tables at five corners, sizing of stage 1 and the bias block, netlists, and the stage-1 layout (build/gds/stage1.gds) |
+| `make` | the main job: gm/ID tables at five corners, sizing of stage 1 and the bias block, netlists, and the layouts of stage 1 and the bias block (build/gds/stage1.gds and bias.gds) |
 | `make test` | the unit tests, the stage-1 operating-point run at tt, ss and ff, and `signoff run signoff/channel.toml`, with the minutes of each group |
 
 `bash .ci/run` installs what the project needs on a fresh machine and runs both.
@@ -33,7 +33,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. Items not 
 | bin/shasize, lib/shasize | the tool |
 | spec | spec files |
 | design, cells | design files and netlists written by shasize, committed with their generator named in the first line |
-| layout | KLayout generators |
+| layout | KLayout generators (stage.py, bias.py) |
 | signoff | sign-off configuration, locked limits and the pending list |
 | tests | unit tests, cases, fixtures and fault patches |
 | doc, reports | the design review table, datasheets and short reports |
