@@ -48,7 +48,7 @@ Findings of the first review
      - The pair's gate-drain overlap sits across Cf and is reported apart as cgdol.
      - serious
      - The tables store cgs, cgd, cgsol and cgdol. The Cin count (76 over 5) is picked with cgdol and 5 fF of wiring counted across Cf, centred over tt, ss and ff.
-     - Unit tests on cgdol as above. Stage-1 gain of 14.28 V/V at tt 37 C 1.2 V in the schematic sweep. A prediction check of Cin/(Cf+Cgd) against .ac is not written yet.
+     - Unit tests on cgdol as above. Stage-1 gain of 14.28 V/V at tt 37 C 1.2 V in the schematic sweep. A unit test holds the predicted stage-1 gain with the overlap counted to the bench's .ac at tt within 1% (tests/stage.test), tighter than the 2.1% that the overlap adds to Cf (stage1.cf_total_ff less 5 fF of wiring, against stage1.cf_ff). The prediction check over every figure is not written yet.
    * - 5
      - Two values for Cf.
      - minor

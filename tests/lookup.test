@@ -1,4 +1,4 @@
-# Tests of the gm/ID table reader and lookup, on a small table of hand formulas
+# Tests of the gm/ID table reader and lookup, on a small table of closed formulas
 package require tcltest 2
 namespace import tcltest::*
 

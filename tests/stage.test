@@ -155,4 +155,16 @@ test stage-7.1 {both pair halves at tt add up to the tail current within 10 perc
     expr {abs($pair / $tail - 1) < 0.1}
 } -result 1
 
+# Predicted gain with the pair's gate-drain overlap across Cf, against the stage1 bench's .ac at tt
+test stage-7.2 {predicted stage-1 gain at tt is within 1 percent of the bench, tighter than the overlap across Cf} -body {
+    set design [shasize::netlist::read_design design/channel.tcl]
+    set bench [split [shasize::netlist::stage_bench $design stage1] \n]
+    set deck [join [list [lindex $bench 0] [shasize::corners::header tt] ".param vdd=1.2" \
+        ".include [file normalize cells/bias.spice]" ".include [file normalize cells/stage1.spice]" \
+        {*}[lrange $bench 1 end]] \n]
+    set result [shasize::ngspice::run $scratch/bench_tt $deck]
+    set error [expr {[dict get $design stage1.gain.tt_vv] / [dict get $result gain_vv] - 1}]
+    expr {abs($error) < 0.01}
+} -result 1
+
 cleanupTests
