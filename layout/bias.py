@@ -8,8 +8,8 @@ import pya
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__ if '__file__' in globals() else 'layout/bias.py')))
 
-from devices import Canvas, Part, PIN_Y, WIRE, mos, resistor, ring, tap  # noqa: E402
-from floorplan import Channel, Design, LINE, TRACK_PITCH  # noqa: E402
+from devices import Canvas, PIN_Y, mos, resistor, ring, tap  # noqa: E402
+from floorplan import Channel, Design, well_ties  # noqa: E402
 
 PIN_SPACE = 0.75
 PORTS = ['vbp', 'vbn', 'vcm', 'vdd', 'vss']
@@ -68,18 +68,7 @@ def well_block(layout, name, devices, tie_net):
     cell = layout.create_cell(name)
     canvas = Canvas(layout, cell)
     pins, placed, (x1, x2) = place_row(canvas, devices, PIN_Y, 0.0, 0.8)
-    height = max(p.y2 for p in devices)
-    tap_x = x2 + 0.6
-    strip_y = height + 0.3
-    tap(canvas, 'n', tap_x, -0.72, tap_x + 0.5, strip_y)
-    tap(canvas, 'n', x1 + 0.9, strip_y, tap_x + 0.5, strip_y + 0.5)
-    canvas.box('m1', tap_x + 0.02, strip_y - 0.3, tap_x + 0.48, strip_y + 0.3)
-    canvas.via('m1', 'm2', tap_x + 0.25, -0.5)
-    canvas.vline('m2', tap_x + 0.25, -0.5, PIN_Y)
-    canvas.box('nwell', x1 + 0.5, -1.02, tap_x + 0.8, strip_y + 0.8)
-    pins.append((tie_net, tap_x + 0.25, 'm2'))
-    height = strip_y + 0.8
-    return Part(cell, x1, PIN_Y, tap_x + 1.1, height, pins)
+    return well_ties(canvas, devices, pins, x1, x2, tie_net)
 
 
 def centroid_order(counts):

@@ -2,7 +2,7 @@
 import re
 
 from caps import LINE
-from devices import WIRE
+from devices import PIN_Y, WIRE, Part, tap
 
 TRACK_PITCH = 0.7
 
@@ -75,3 +75,18 @@ class Channel:
             spans.setdefault(net, []).extend(xs)
         for net, xs in spans.items():
             canvas.hline('m3', min(xs), max(xs), self.track_y(top, net))
+
+
+def well_ties(canvas, devices, pins, x1, x2, tie_net):
+    """The n-well around a placed row of PMOS devices, tied to tie_net by ntaps along the top and right end."""
+    height = max(p.y2 for p in devices)
+    tap_x = x2 + 0.6
+    strip_y = height + 0.3
+    tap(canvas, 'n', tap_x, -0.72, tap_x + 0.5, strip_y)
+    tap(canvas, 'n', x1 + 0.9, strip_y, tap_x + 0.5, strip_y + 0.5)
+    canvas.box('m1', tap_x + 0.02, strip_y - 0.3, tap_x + 0.48, strip_y + 0.3)
+    canvas.via('m1', 'm2', tap_x + 0.25, -0.5)
+    canvas.vline('m2', tap_x + 0.25, -0.5, PIN_Y)
+    canvas.box('nwell', x1 + 0.5, -1.02, tap_x + 0.8, strip_y + 0.8)
+    pins.append((tie_net, tap_x + 0.25, 'm2'))
+    return Part(canvas.cell, x1, PIN_Y, tap_x + 1.1, strip_y + 0.8, pins)
