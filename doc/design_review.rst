@@ -57,12 +57,12 @@ Findings of the first review
    * - 6
      - Halving the input width cannot fail the noise row.
      - serious
-     - The design is not weakened. shasize predicts stage-1 noise of 7.58 uVrms at W and 9.06 uVrms at W/2 (design/channel.tcl, stage1.noise.half_w_uv), so with stage 2's share the channel stays under 10 uVrms and the fault is expected to pass unnoticed.
+     - The design is not weakened. shasize predicts stage-1 noise of 7.58 uVrms at W and 9.06 uVrms at W/2 (design/channel.tcl, stage1.noise.half_w_uv), so with 3 uVrms for the rest of the channel the half-width channel is expected near 9.5 uVrms, under the 10 uVrms limit, and the fault to pass unnoticed.
      - None yet. The fault waits for the noise bench and the channel layout (shasize:fault-half-width).
    * - 7
      - Removing two Cf units moves the gain less than the plan said.
      - serious
-     - Five Cf units per side, so the fault moves the stage gain near +2 dB.
+     - Five Cf units per side. By hand, with the overlap and wiring counted, one Cf falls from 2.05 pF to 1.25 pF, that side's gain rises from 14.85 to 24.4 V/V, and the differential gain, the mean of the two sides, rises by 2.4 dB.
      - None yet (shasize:fault-cf-units).
    * - 8
      - Pseudo-resistor range from fast-hot to slow-cold.
@@ -87,8 +87,8 @@ Findings of the first review
    * - 12
      - CI time.
      - serious
-     - The tables take under half a minute, and sign-off runs on stage 1 alone for now.
-     - .ci/run prints the minutes of each group.
+     - The tables take under half a minute, and sign-off runs on stage 1 and the bias block for now.
+     - .ci/run prints the minutes of each group. A clean-clone run of .ci/run held to two cores with taskset, outside CI, took 2.4 minutes in all.
 
 Cases of the second review
 --------------------------
