@@ -12,7 +12,7 @@ The runs named below are these.
    ``signoff run signoff/channel.toml``, in CI. Its stage-1 rows run the stage1 bench (benches/stage1.sp) on the extracted stage 1 and the extracted bias block, at every corner and again at 0, 37 and 70 C and at 1.08, 1.2 and 1.32 V, so both crossings are included.
 
 ``make size``
-   ``shasize size spec/channel.spec``, which writes design/channel.tcl with the predicted figures and reports/pseudo_resistor.md with the pseudo-resistor study.
+   ``shasize size spec/channel.spec``, which writes design/channel.tcl with the predicted figures and reports/stage1_sizing.md with the pseudo-resistor study and the pair lengths tried.
 
 ``stage1 schematic sweep``
    ``signoff sim signoff/channel.toml stage1 --schematic --corner C`` for C in tt, ss and ff, on the committed design, run outside CI. Its output is kept in reports/stage1_schematic.txt. The figures quoted from it are at the temperature and supply named with them.
@@ -32,7 +32,7 @@ Findings of the first review
    * - 1
      - Gate current of the thin-oxide pair. Its shot noise, referred through Cin, reached 28 uVrms in the first plan.
      - serious
-     - The tables carry the gate current (column ig). The sizing counts gate shot noise and pseudo-resistor shot noise as terms of their own and picks the pair area and current from them. The pair is 88.2/3 um a side at 1.5 uA (25 pA of gate current at tt), and Cin is 76 units, 30.5 pF. Predicted noise by term at tt is in design/channel.tcl (gate shot 1.47 uVrms, pseudo-resistor shot 2.08, total 7.58).
+     - The tables carry the gate current (column ig). The sizing counts gate shot noise and pseudo-resistor shot noise as terms of their own and picks the pair area and current from them. The pair is 88.2/3 um a side at 1.5 uA (25 pA of gate current at tt), and Cin is 76 units, 30.5 pF. Predicted noise by term at tt is in design/channel.tcl (gate shot 1.47 uVrms, pseudo-resistor shot 2.08, total 7.58). The pair sits below the area where flicker and shot noise balance (flicker 4.65 against shot 2.73 uVrms at tt), because from L = 4 um (470 um2) up the gate current breaks the pseudo-resistor's fast-hot low edge, and at 3.5 um it breaks the noise budget at the crossings (reports/stage1_sizing.md).
      - Unit tests that the table reader takes ig by name and fails without it (tests/lookup.test). The stage1_noise row of ``signoff run``, whose worst extracted figure is 8.86 uVrms at ff 70 C 1.08 V. Schematic sweep: 7.36 uVrms at tt 37 C 1.2 V. The channel noise bench does not exist yet.
    * - 2
      - The gate current leaves through the pseudo-resistor and lifts the OTA input above the output, starving the tail.
@@ -105,7 +105,7 @@ Cases of the second review
    * - R1
      - Diode pseudo-resistors fail at fast-hot, which the sign-off corners never run.
      - serious, held
-     - The case held for the plan. With this pair's gate current a 10/1 um diode gives a 2088 Hz low edge at ff 70 C, two in series 1044 Hz and three 696 Hz (reports/pseudo_resistor.md). A diode's own leakage rises by orders of magnitude from slow-cold to fast-hot while the gate current rises a few times, so a wide diode collapses when hot. shasize now sizes the pseudo-resistor from diode curves simulated at all six corners and crossings and picks a narrow long device (0.75/3 um, one a side) that holds f_low near Ig/(2 pi n UT Cf). The price is a 176 mV drop at slow-cold, above the plan's 100 mV budget, and no diode form in the study meets both. The tail VSD, which that budget protected, holds at 230 mV. A gate-biased pseudo-resistor from a replica bias is not built (shasize:pr-drop).
+     - The case held for the plan. With this pair's gate current a 10/1 um diode gives a 2088 Hz low edge at ff 70 C, two in series 1044 Hz and three 696 Hz (reports/stage1_sizing.md). A diode's own leakage rises by orders of magnitude from slow-cold to fast-hot while the gate current rises a few times, so a wide diode collapses when hot. shasize now sizes the pseudo-resistor from diode curves simulated at all six corners and crossings and picks a narrow long device (0.75/3 um, one a side) that holds f_low near Ig/(2 pi n UT Cf). The price is a 176 mV drop at slow-cold, above the plan's 100 mV budget, and no diode form in the study meets both. The tail VSD, which that budget protected, holds at 230 mV. A gate-biased pseudo-resistor from a replica bias is not built (shasize:pr-drop).
      - The stage1_f_low, stage1_tail_vsd, stage1_f_high and stage1_noise rows of ``signoff run`` on the extracted stage 1 and bias block at 0, 37 and 70 C and at 1.08, 1.2 and 1.32 V. The worst extracted low edge is 213.6 Hz at ff 70 C 1.32 V (243.7 Hz in the schematic sweep). Stage 2's own low-edge budget comes with stage 2 (shasize:stage2).
    * - R2
      - No output load is defined, so the high edge can pass unloaded.

@@ -107,8 +107,8 @@ proc shasize::size_command {argv} {
     set cells [dict get $options -cells]
     write_file [file join $cells stage1.spice] [netlist::stage $design stage1 $generator]
     write_file [file join $cells bias.spice] [bias::netlist $design $generator]
-    set report [file join [dict get $options -reports] pseudo_resistor.md]
-    write_file $report [stage::study_markdown $stage::last_study $generator]
+    set report [file join [dict get $options -reports] stage1_sizing.md]
+    write_file $report "[stage::study_markdown $stage::last_study $generator]\n[stage::candidates_markdown $stage::last_candidates]"
     set bench [file join [dict get $options -benches] stage1.sp]
     write_file $bench [netlist::stage_bench $design stage1 $generator]
     puts "size: wrote [dict get $options -design], [file join $cells stage1.spice], [file join $cells bias.spice] $bench and $report"

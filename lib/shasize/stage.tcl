@@ -356,6 +356,26 @@ proc shasize::stage::study_markdown {study generator} {
     return "[join $lines \n]\n"
 }
 
+# Pair lengths tried at the chosen tail current, as a Markdown table
+proc shasize::stage::candidates_markdown {candidates} {
+    set lines [list "# Pair length at the chosen tail current" "" \
+        "Every pair length is tried at the least tail current that meets the noise budget. The flicker and the shot term (gate and pseudo-resistor shot noise together) are input-referred at tt, and the worst noise is over tt, ss and ff." "" \
+        "| L um | W um | W L um2 | pseudo-resistor holds | flicker uVrms | shot uVrms | worst uVrms | meets budget |" \
+        "|---|---|---|---|---|---|---|---|"]
+    foreach row $candidates {
+        set w [dict get $row w]
+        set l [dict get $row l]
+        if {![dict get $row pr]} {
+            lappend lines [format "| %g | %g | %.0f | no | | | | no |" $l $w [expr {$w * $l}]]
+            continue
+        }
+        lappend lines [format "| %g | %g | %.0f | yes | %.2f | %.2f | %.2f | %s |" $l $w [expr {$w * $l}] \
+            [expr {[dict get $row flicker] * 1e6}] [expr {[dict get $row shot] * 1e6}] [expr {[dict get $row worst] * 1e6}] \
+            [expr {[dict get $row fits] ? "yes" : "no"}]]
+    }
+    return "[join $lines \n]\n"
+}
+
 proc shasize::stage::study_text {study} {
     set lines {}
     foreach row $study {
@@ -443,6 +463,7 @@ proc shasize::stage::size {spec tablesdir bias {folder build/size/stage1}} {
     set closest {}
     for {set units 2} {$units * $unit_i + $cmfb_i <= [need $spec stage1.supply_budget] * 1e-6 + 1e-12} {incr units} {
         set i_side [expr {$units * $unit_i / 2}]
+        set tried {}
         foreach candidate [pair_candidates $spec $tablesdir $i_side] {
             set sizing [dict create l_pair [dict get $candidate l] w_pair [dict get $candidate w] \
                 i_side $i_side w_load [dict get $candidate w_load]]
@@ -457,7 +478,9 @@ proc shasize::stage::size {spec tablesdir bias {folder build/size/stage1}} {
             }
             set study [study_pr $spec $curves $per_corner]
             set pr [pick_pr $study]
+            set record [dict create l [dict get $candidate l] w [dict get $candidate w] pr [expr {$pr ne ""}]]
             if {$pr eq ""} {
+                lappend tried $record
                 if {$closest eq ""} {
                     set closest $study
                 }
@@ -470,6 +493,10 @@ proc shasize::stage::size {spec tablesdir bias {folder build/size/stage1}} {
                 set terms [noise_terms [dict get $data op] [dict get $data load_op] [dict get $sizing w_pair] \
                     [dict get $sizing w_load] $data [dict get $pr $name ig] [dict get $pr $name drop] [dict get $pr series] $band]
                 set noise [expr {sqrt([dict get $terms total])}]
+                if {$name eq "tt"} {
+                    dict set record flicker [expr {sqrt([dict get $terms pair_flicker])}]
+                    dict set record shot [expr {sqrt([dict get $terms gate_shot] + [dict get $terms pr_shot])}]
+                }
                 if {$name in $shasize::corners::signoff} {
                     set worst [expr {max($worst, $noise)}]
                     set fits [expr {$fits && $noise <= $budget}]
@@ -477,12 +504,14 @@ proc shasize::stage::size {spec tablesdir bias {folder build/size/stage1}} {
                     set fits [expr {$fits && $noise <= $crossing_budget}]
                 }
             }
+            lappend tried [dict merge $record [dict create worst $worst fits $fits]]
             if {$fits && ($chosen eq "" || $worst < [dict get $chosen worst])} {
                 set chosen [dict merge $candidate [dict create units $units i_side $i_side worst $worst \
                     per_corner $per_corner pr $pr study $study]]
             }
         }
         if {$chosen ne ""} {
+            variable last_candidates $tried
             break
         }
     }

@@ -26,3 +26,18 @@ Each form carries the chosen pair's gate current at every corner and crossing. E
 | 10/1 | 2 | 74 Hz, 37 mV | 68 Hz, 13 mV | 102 Hz, 80 mV | 1044 Hz, 7 mV | 1044 Hz, 7 mV | 13 Hz, 168 mV | 154 | no |
 | 1/10 | 3 | 13 Hz, 353 mV | 6 Hz, 287 mV | 28 Hz, 389 mV | 46 Hz, 176 mV | 46 Hz, 176 mV | 8 Hz, 599 mV | -277 | no |
 | 10/1 | 3 | 50 Hz, 54 mV | 45 Hz, 20 mV | 68 Hz, 115 mV | 696 Hz, 10 mV | 696 Hz, 10 mV | 9 Hz, 247 mV | 75 | no |
+
+# Pair length at the chosen tail current
+
+Every pair length is tried at the least tail current that meets the noise budget. The flicker and the shot term (gate and pseudo-resistor shot noise together) are input-referred at tt, and the worst noise is over tt, ss and ff.
+
+| L um | W um | W L um2 | pseudo-resistor holds | flicker uVrms | shot uVrms | worst uVrms | meets budget |
+|---|---|---|---|---|---|---|---|
+| 1.5 | 44.4 | 67 | yes | 8.89 | 1.84 | 11.45 | no |
+| 2 | 58.8 | 118 | yes | 6.79 | 2.16 | 9.57 | no |
+| 2.5 | 70.4 | 176 | yes | 6.02 | 2.44 | 8.97 | no |
+| 3 | 88.2 | 265 | yes | 4.65 | 2.73 | 7.98 | yes |
+| 3.5 | 100.8 | 353 | yes | 4.23 | 3.03 | 7.88 | no |
+| 4 | 117.6 | 470 | no | | | | no |
+| 5 | 141.6 | 708 | no | | | | no |
+| 6 | 178 | 1068 | no | | | | no |
