@@ -4,8 +4,6 @@ export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 JOBS ?= 2
 TCLSH ?= tclsh
-CORNERS := tt ss ff sf fs
-TABLES := $(foreach corner,$(CORNERS),build/tables/$(corner)/sg13_lv_nmos.tsv build/tables/$(corner)/sg13_lv_pmos.tsv)
 
 .PHONY: all tables size layout test unit op signoff clean
 
@@ -17,33 +15,38 @@ build/tables/done: lib/shasize/tables.tcl lib/shasize/ngspice.tcl
 	$(TCLSH) bin/shasize tables -out build/tables -jobs $(JOBS)
 	touch $@
 
-size: design/channel.tcl
+GENERATED := design/channel.tcl cells/stage1.spice cells/bias.spice benches/stage1.sp reports/stage1_sizing.md
 
-design/channel.tcl cells/stage1.spice cells/bias.spice &: spec/channel.spec build/tables/done $(wildcard lib/shasize/*.tcl)
+size: $(GENERATED)
+
+$(GENERATED) &: spec/channel.spec build/tables/done $(wildcard lib/shasize/*.tcl)
 	$(TCLSH) bin/shasize size spec/channel.spec -tables build/tables
 
 layout: build/gds/stage1.gds build/gds/bias.gds
 
-build/gds/stage1.gds: design/channel.tcl layout/stage.py layout/caps.py layout/devices.py
+build/gds/stage1.gds: design/channel.tcl layout/stage.py layout/caps.py layout/devices.py layout/floorplan.py
 	mkdir -p build/gds
 	klayout -zz -r layout/stage.py -rd design=design/channel.tcl -rd out=$@
 
-build/gds/bias.gds: design/channel.tcl layout/bias.py layout/devices.py
+build/gds/bias.gds: design/channel.tcl layout/bias.py layout/caps.py layout/devices.py layout/floorplan.py
 	mkdir -p build/gds
 	klayout -zz -r layout/bias.py -rd design=design/channel.tcl -rd out=$@
 
+# every group runs and prints its minutes, and any failure fails the target
 test:
-	bash .ci/timed unit $(MAKE) --no-print-directory unit
-	bash .ci/timed op $(MAKE) --no-print-directory op
-	bash .ci/timed signoff $(MAKE) --no-print-directory signoff
+	@status=0; \
+	bash .ci/timed unit $(MAKE) --no-print-directory unit || status=1; \
+	bash .ci/timed op $(MAKE) --no-print-directory op || status=1; \
+	bash .ci/timed signoff $(MAKE) --no-print-directory signoff || status=1; \
+	exit $$status
 
-unit:
+unit: size
 	$(TCLSH) tests/all.tcl
 
 op: size
 	$(TCLSH) bin/shasize op -design design/channel.tcl -corners tt,ss,ff,fast_hot_lo,fast_hot_hi,slow_cold
 
-signoff: layout
+signoff: size layout
 	signoff run signoff/channel.toml
 
 clean:

@@ -62,7 +62,7 @@ Findings of the first review
    * - 7
      - Removing two Cf units moves the gain less than the plan said.
      - serious
-     - Five Cf units per side. By hand, with the overlap and wiring counted, one Cf falls from 2.05 pF to 1.25 pF, that side's gain rises from 14.85 to 24.4 V/V, and the differential gain, the mean of the two sides, rises by 2.4 dB.
+     - Five Cf units per side. By hand, for an ideal OTA whose CMFB holds the output common mode, with inn grounded as in the bench and the overlap and wiring counted, one Cf falls from 2.05 pF to 1.25 pF and the differential gain rises from 14.85 to 18.75 V/V, which is +2.0 dB. The gate common mode moves with the imbalance, so the shift is less than the mean of the two sides' gains would give.
      - None yet (shasize:fault-cf-units).
    * - 8
      - Pseudo-resistor range from fast-hot to slow-cold.
@@ -88,7 +88,7 @@ Findings of the first review
      - CI time.
      - serious
      - The tables take under half a minute, and sign-off runs on stage 1 and the bias block for now.
-     - .ci/run prints the minutes of each group. A clean-clone run of .ci/run held to two cores with taskset, outside CI, took 2.4 minutes in all.
+     - .ci/run prints the minutes of each group. A clean-clone run of .ci/run held to two cores with taskset, outside CI, took 2.5 minutes in all (reports/ci_minutes.txt).
 
 Cases of the second review
 --------------------------

@@ -109,6 +109,14 @@ test ngspice-3.3 {missing wrdata file fails} -body {
     shasize::ngspice::read_wrdata [file join $work nowhere.dat]
 } -returnCodes error -match glob -result {cannot read *nowhere.dat}
 
+test ngspice-2.2a {a nan printed by ngspice fails} -body {
+    shasize::ngspice::run [file join $work printed_nan] [divider {{echo "v_mid = nan"}}]
+} -returnCodes error -match glob -result {*not a number*v_mid = nan*}
+
+test ngspice-2.2b {an inf printed by ngspice fails} -body {
+    shasize::ngspice::run [file join $work printed_inf] [divider {{echo "v_mid = inf"}}]
+} -returnCodes error -match glob -result {*not a number*v_mid = inf*}
+
 test ngspice-3.4 {garbled wrdata number fails with its line} -body {
     shasize::write_file [file join $work garbled.dat] " 0 1\n 0.5 0.4x\n"
     shasize::ngspice::read_wrdata [file join $work garbled.dat]

@@ -19,6 +19,15 @@ test spec-garbled "a value that is not a number fails" -body {
     shasize::spec::read [file join $cases spec_garbled.spec]
 } -returnCodes error -match glob -result "*spec_garbled.spec:2:*"
 
+test spec-not-finite "inf and nan are refused as values" -body {
+    list [catch {shasize::spec::parse {supply.vdd_min inf V} infinite} first] $first \
+        [catch {shasize::spec::parse {supply.vdd_min nan V} missing} second] $second
+} -result {1 {infinite:1: value of supply.vdd_min is not a number: 'inf'} 1 {missing:1: value of supply.vdd_min is not a number: 'nan'}}
+
+test number-edges "a number just inside the double range is kept and one past it refused" -body {
+    list [shasize::number 1e308 x] [catch {shasize::number 1e309 x} message] $message
+} -result {1e+308 1 {x: '1e309' is not a number}}
+
 test spec-twice "an entry given twice fails" -body {
     shasize::spec::read [file join $cases spec_twice.spec]
 } -returnCodes error -match glob -result "*given twice*"

@@ -66,37 +66,63 @@ test stage-3.3 {Cin of three times Cp and more is kept} -body {
     list [shasize::stage::check_cin 3000 1000] [format %.2f [shasize::stage::check_cin 30490 1077]]
 } -result {3.0 28.31}
 
+# Rows of operating points: tail VSD, then the drops of both sides
+proc rows {args} {
+    set rows [dict create]
+    foreach {name vsd drop_p drop_n} $args {
+        dict set rows $name [dict create tail_vsd $vsd drop_p $drop_p drop_n $drop_n]
+    }
+    return $rows
+}
+
+proc verdict {rows} {
+    set result [shasize::stage::op_verdict $rows 0.1 0.2]
+    return [dict values [dict filter $result key ok least_corner least worst_corner worst]]
+}
+
 test stage-4.1 {a tail VSD just below the limit fails} -body {
-    shasize::stage::op_verdict {tt {tail_vsd 0.3} slow_cold {tail_vsd 0.0999}} 0.1
-} -result {0 slow_cold 0.0999}
+    verdict [rows tt 0.3 0.1 0.1 slow_cold 0.0999 0.15 0.15]
+} -result {0 slow_cold 0.0999 {slow_cold side p} 0.15}
 
 test stage-4.2 {a tail VSD just above the limit passes} -body {
-    shasize::stage::op_verdict {tt {tail_vsd 0.3} slow_cold {tail_vsd 0.1001}} 0.1
-} -result {1 slow_cold 0.1001}
+    verdict [rows tt 0.3 0.1 0.1 slow_cold 0.1001 0.15 0.15]
+} -result {1 slow_cold 0.1001 {slow_cold side p} 0.15}
 
 test stage-4.3 {the least tail VSD is found when it comes first} -body {
-    shasize::stage::op_verdict {slow_cold {tail_vsd 0.0999} tt {tail_vsd 0.3} ff {tail_vsd 0.5}} 0.1
-} -result {0 slow_cold 0.0999}
+    verdict [rows slow_cold 0.0999 0.1 0.1 tt 0.3 0.1 0.1 ff 0.5 0.1 0.1]
+} -result {0 slow_cold 0.0999 {slow_cold side p} 0.1}
 
 test stage-4.4 {the least tail VSD is found when it comes last} -body {
-    shasize::stage::op_verdict {ff {tail_vsd 0.5} tt {tail_vsd 0.3} slow_cold {tail_vsd 0.0999}} 0.1
-} -result {0 slow_cold 0.0999}
+    verdict [rows ff 0.5 0.1 0.1 tt 0.3 0.1 0.1 slow_cold 0.0999 0.1 0.1]
+} -result {0 slow_cold 0.0999 {ff side p} 0.1}
 
 test stage-4.5 {a corner without a tail VSD fails} -body {
-    shasize::stage::op_verdict {tt {tail_vsd 0.3} ss {drop_p 0.1}} 0.1
-} -returnCodes error -result {corner ss has no tail VSD}
+    shasize::stage::op_verdict {tt {tail_vsd 0.3 drop_p 0.1 drop_n 0.1} ss {drop_p 0.1 drop_n 0.1}} 0.1 0.2
+} -returnCodes error -result {corner ss has no tail_vsd}
 
 test stage-4.6 {a garbled tail VSD fails} -body {
-    shasize::stage::op_verdict {tt {tail_vsd nan0}} 0.1
+    shasize::stage::op_verdict {tt {tail_vsd nan0 drop_p 0.1 drop_n 0.1}} 0.1 0.2
 } -returnCodes error -result {tail VSD at tt: 'nan0' is not a number}
 
 test stage-4.7 {no operating points fail} -body {
-    shasize::stage::op_verdict {} 0.1
+    shasize::stage::op_verdict {} 0.1 0.2
 } -returnCodes error -result {no operating points to judge}
 
-test stage-4.8 {the larger drop is picked in either order} -body {
-    list [shasize::stage::worst_drop 0.102 0.101] [shasize::stage::worst_drop 0.101 0.102]
-} -result {{p 0.102} {n 0.102}}
+test stage-4.8 {the larger drop is picked in either order of the sides} -body {
+    list [verdict [rows tt 0.3 0.102 0.101]] [verdict [rows tt 0.3 0.101 0.102]]
+} -result {{1 tt 0.3 {tt side p} 0.102} {1 tt 0.3 {tt side n} 0.102}}
+
+test stage-4.10 {a drop just above the limit fails and just below passes} -body {
+    list [verdict [rows tt 0.3 0.2001 0.1]] [verdict [rows tt 0.3 0.1999 0.1]]
+} -result {{0 tt 0.3 {tt side p} 0.2001} {1 tt 0.3 {tt side p} 0.1999}}
+
+test stage-4.11 {the larger drop is found in either order of the corners} -body {
+    list [verdict [rows ss 0.3 0.12 0.1 slow_cold 0.3 0.18 0.1]] [verdict [rows slow_cold 0.3 0.18 0.1 ss 0.3 0.12 0.1]]
+} -result {{1 ss 0.3 {slow_cold side p} 0.18} {1 slow_cold 0.3 {slow_cold side p} 0.18}}
+
+test stage-4.12 {a corner without a drop fails} -body {
+    shasize::stage::op_verdict {tt {tail_vsd 0.3 drop_p 0.1}} 0.1 0.2
+} -returnCodes error -result {corner tt has no drop_n}
 
 test stage-4.9 {an unknown corner in the op command fails} -body {
     shasize::stage::op_command {-design tests/cases/design_example.tcl -corners tt,hot}

@@ -55,7 +55,7 @@ proc shasize::lookup::load {path} {
         }
         set values {}
         foreach field $fields name $header {
-            if {![string is double -strict $field]} {
+            if {![shasize::finite $field]} {
                 error "$path:$number: $name '$field' is not a number"
             }
             lappend values [expr {double($field)}]
@@ -172,7 +172,7 @@ proc shasize::lookup::parse {arguments allowed} {
         if {[string index $name 0] ne "-" || $key ni $allowed} {
             error "unknown option '$name' (expected [join [lmap a $allowed {string cat - $a}] {, }])"
         }
-        if {![string is double -strict $value]} {
+        if {![shasize::finite $value]} {
             error "$name '$value' is not a number"
         }
         dict set options $key [expr {double($value)}]

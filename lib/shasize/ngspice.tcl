@@ -175,7 +175,7 @@ proc shasize::ngspice::read_log {log {status 0}} {
             error "ngspice error at $log:$number: [string trim $line]"
         }
         if {[regexp {^\s*([^\s=]+)\s*=\s*(\S+)} $line -> name value]} {
-            if {![string is double -strict $value]} {
+            if {![shasize::finite $value]} {
                 error "ngspice printed a value that is not a number at $log:$number: [string trim $line]"
             }
             dict set results $name [expr {double($value)}]
@@ -222,7 +222,7 @@ proc shasize::ngspice::read_wrdata {path args} {
         }
         set index 0
         foreach field $fields {
-            if {![string is double -strict $field]} {
+            if {![shasize::finite $field]} {
                 error "$path:$number: '$field' is not a number"
             }
             lset columns $index end+1 [expr {double($field)}]

@@ -19,7 +19,7 @@ proc shasize::spec::parse {text {where spec}} {
         if {![regexp {^[a-z][a-z0-9_]*(\.[a-z0-9_]+)+$} $name]} {
             error "$where:$number: bad name '$name'"
         }
-        if {![string is double -strict $value]} {
+        if {![shasize::finite $value]} {
             error "$where:$number: value of $name is not a number: '$value'"
         }
         if {[dict exists $spec $name]} {

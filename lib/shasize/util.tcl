@@ -31,9 +31,17 @@ proc shasize::write_file {path text} {
     close $handle
 }
 
+# A finite number: Tcl reads inf and nan as doubles, so they are refused here
+proc shasize::finite {value} {
+    if {![string is double -strict $value] || [catch {expr {double($value)}} number]} {
+        return 0
+    }
+    return [expr {$number == $number && $number > -Inf && $number < Inf}]
+}
+
 # A number as a Tcl double, or an error naming where it came from
 proc shasize::number {value where} {
-    if {![string is double -strict $value]} {
+    if {![finite $value]} {
         error "$where: '$value' is not a number"
     }
     return [expr {double($value)}]

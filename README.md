@@ -7,7 +7,7 @@ shasize is a Tcl tool, run with tclsh, that sizes analog blocks on IHP SG13G2 fr
 | command | what it does |
 |---|---|
 | `make` | the main job: gm/ID tables at five corners, sizing of stage 1 and the bias block, netlists, and the layouts of stage 1 and the bias block (build/gds/stage1.gds and bias.gds) |
-| `make test` | the unit tests, the stage-1 operating-point run at tt, ss and ff, and `signoff run signoff/channel.toml`, with the minutes of each group |
+| `make test` | the unit tests, the stage-1 operating-point run at tt, ss, ff and the fast-hot and slow-cold crossings, and `signoff run signoff/channel.toml`, with the minutes of each group |
 
 `bash .ci/run` installs what the project needs on a fresh machine and runs both.
 
@@ -24,7 +24,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. Items not 
     shasize cells design/channel.tcl ?-out cells?
     shasize op ?-design design/channel.tcl? ?-corners tt,ss,ff?
 
-`tables` writes one gm/ID table per device and corner from one ngspice run per corner. `size` reads the spec file as data, sizes the blocks and writes design/channel.tcl (sizes, bias currents and predicted figures) with cells/stage1.spice and cells/bias.spice. `op` runs stage 1 with its bias block at each corner and prints the OTA's input-to-output drop, the pair current and the tail VSD.
+`tables` writes one gm/ID table per device and corner from one ngspice run per corner. `size` reads the spec file as data, sizes the blocks and writes design/channel.tcl (sizes, bias currents and predicted figures) with cells/stage1.spice and cells/bias.spice. `op` runs stage 1 with its bias block at each corner and prints the OTA's input-to-output drop, the pair current, the tail VSD and the VDS margins of the NMOS loads and cascodes. It fails when the tail VSD falls below stage1.tail_vsd_min or the drop rises above stage1.drop_max.
 
 ## Repository
 
