@@ -32,13 +32,13 @@ Findings of the first review
    * - 1
      - Gate current of the thin-oxide pair. Its shot noise, referred through Cin, reached 28 uVrms in the first plan.
      - serious
-     - The tables carry the gate current (column ig). The sizing counts gate shot noise and pseudo-resistor shot noise as terms of their own and picks the pair area and current from them. The pair is 88.2/3 um a side at 1.5 uA (25 pA of gate current at tt), and Cin is 76 units, 30.5 pF. Predicted noise by term at tt is in design/channel.tcl (gate shot 1.47 uVrms, pseudo-resistor shot 2.08, total 7.58). The pair sits below the area where flicker and shot noise balance (flicker 4.65 against shot 2.73 uVrms at tt), because from L = 4 um (470 um2) up the gate current breaks the pseudo-resistor's fast-hot low edge, and at 3.5 um it breaks the noise budget at the crossings (reports/stage1_sizing.md).
-     - Unit tests that the table reader takes ig by name and fails without it (tests/lookup.test). The stage1_noise row of ``signoff run``, whose worst extracted figure is 8.86 uVrms at ff 70 C 1.08 V. Schematic sweep: 7.36 uVrms at tt 37 C 1.2 V. The channel noise bench does not exist yet.
+     - The tables carry the gate current (column ig). The sizing counts gate shot noise and pseudo-resistor shot noise as terms of their own and picks the pair area and current from them. The pair is 88.2/3 um a side at 1.5 uA (25 pA of gate current at tt), and Cin is 75 units, 30.1 pF. Predicted noise by term at tt is in design/channel.tcl (gate shot 1.49 uVrms, pseudo-resistor shot 2.11, total 7.60). The pair sits below the area where flicker and shot noise balance (flicker 4.65 against shot 2.73 uVrms at tt), because from L = 4 um (470 um2) up the gate current breaks the pseudo-resistor's fast-hot low edge, and at 3.5 um it breaks the noise budget at the crossings (reports/stage1_sizing.md).
+     - Unit tests that the table reader takes ig by name and fails without it (tests/lookup.test). The stage1_noise row of ``signoff run``, whose worst extracted figure is 9.00 uVrms at ff 70 C 1.08 V against its 9.5 uVrms share of the channel's limit. Schematic sweep: 7.47 uVrms at tt 37 C 1.2 V. The channel noise bench does not exist yet.
    * - 2
      - The gate current leaves through the pseudo-resistor and lifts the OTA input above the output, starving the tail.
      - serious
-     - The pseudo-resistor is sized to carry the gate current at every corner and crossing. Its drop reaches 176 mV at slow-cold, above the plan's 100 mV budget (see R1), but the tail keeps 230 mV of VSD there because the common-mode reference is PTAT and sits lower when cold.
-     - ``make op`` prints v(input) minus v(output) of the OTA, the pair current and the tail VSD, and fails below 0.1 V of tail VSD. The stage1_tail_vsd row of ``signoff run``, whose least extracted figure is 0.232 V at ss 0 C 1.08 V.
+     - The pseudo-resistor is sized to carry the gate current at every corner and crossing. Its drop reaches 176 mV at slow-cold, above the plan's 100 mV budget (see R1), but the tail keeps 185 mV of VSD there (``make op``) because the common-mode reference is set from the predicted drop at each corner and, being PTAT, sits lower when cold.
+     - ``make op`` prints v(input) minus v(output) of the OTA, the pair current and the tail VSD, and fails below 0.1 V of tail VSD. The stage1_tail_vsd row of ``signoff run``, whose least extracted figure is 0.188 V at ss 0 C 1.08 V. ``make op`` also prints the VDS margins of the NMOS loads and cascodes, at least 33 and 35 mV.
    * - 3
      - The noise gain left out the pair's gate capacitance.
      - serious
@@ -47,8 +47,8 @@ Findings of the first review
    * - 4
      - The pair's gate-drain overlap sits across Cf and is reported apart as cgdol.
      - serious
-     - The tables store cgs, cgd, cgsol and cgdol. The Cin count (76 over 5) is picked with cgdol and 5 fF of wiring counted across Cf, centred over tt, ss and ff.
-     - Unit tests on cgdol as above. Stage-1 gain of 14.28 V/V at tt 37 C 1.2 V in the schematic sweep. A unit test holds the predicted stage-1 gain with the overlap counted to the bench's .ac at tt within 1% (tests/stage.test), tighter than the 2.1% that the overlap adds to Cf (stage1.cf_total_ff less 5 fF of wiring, against stage1.cf_ff). The prediction check over every figure is not written yet.
+     - The tables store cgs, cgd, cgsol and cgdol. The Cin count (75 over 5) is picked with cgdol and 5 fF of wiring counted across Cf, centred over tt, ss and ff.
+     - Unit tests on cgdol as above. Stage-1 gain of 14.30 V/V at tt 37 C 1.2 V in the schematic sweep. A unit test holds the predicted stage-1 gain with the overlap counted to the bench's .ac at tt within 1% (tests/stage.test, stage-7.2), tighter than the 2.1% that the overlap adds to Cf (stage1.cf_total_ff less 5 fF of wiring, against stage1.cf_ff). It is a listed miss at 1.1%, because the 5 um-finger tables overstate the narrow load's output conductance. The prediction check over every figure is not written yet.
    * - 5
      - Two values for Cf.
      - minor
@@ -57,17 +57,17 @@ Findings of the first review
    * - 6
      - Halving the input width cannot fail the noise row.
      - serious
-     - The design is not weakened. shasize predicts stage-1 noise of 7.58 uVrms at W and 9.06 uVrms at W/2 (design/channel.tcl, stage1.noise.half_w_uv), so with 3 uVrms for the rest of the channel the half-width channel is expected near 9.5 uVrms, under the 10 uVrms limit, and the fault to pass unnoticed.
+     - The design is not weakened. shasize predicts stage-1 noise of 7.60 uVrms at W and 9.08 uVrms at W/2 (design/channel.tcl, stage1.noise.half_w_uv), so with 3 uVrms for the rest of the channel the half-width channel is expected near 9.6 uVrms, under the 10 uVrms limit, and the fault to pass unnoticed.
      - None yet. The fault waits for the noise bench and the channel layout (shasize:fault-half-width).
    * - 7
      - Removing two Cf units moves the gain less than the plan said.
      - serious
-     - Five Cf units per side. By hand, for an ideal OTA whose CMFB holds the output common mode, with inn grounded as in the bench and the overlap and wiring counted, one Cf falls from 2.05 pF to 1.25 pF and the differential gain rises from 14.85 to 18.75 V/V, which is +2.0 dB. The gate common mode moves with the imbalance, so the shift is less than the mean of the two sides' gains would give.
+     - Five Cf units per side. By hand, for an ideal OTA whose CMFB holds the output common mode, with inn grounded as in the bench and the overlap and wiring counted, one Cf falls from 2.05 pF to 1.25 pF and the differential gain rises from 14.66 to 18.51 V/V, which is +2.0 dB. The gate common mode moves with the imbalance, so the shift is less than the mean of the two sides' gains would give.
      - None yet (shasize:fault-cf-units).
    * - 8
      - Pseudo-resistor range from fast-hot to slow-cold.
      - serious
-     - See R1. The input nodes settle with a time constant near 0.09 s at slow-cold (pseudo-resistance times Cin, Cf and Cp).
+     - See R1. The input nodes settle with a time constant near 0.1 s at slow-cold (the pseudo-resistance of 2.9 GOhm that gives 27 Hz there, times Cin, Cf and Cp).
      - The stage1_f_low row of ``signoff run`` at ff 70 C. The start-up bench does not exist yet (shasize:benches).
    * - 9
      - Headroom at ss and 1.08 V, and fingers outside the model range.
@@ -105,8 +105,8 @@ Cases of the second review
    * - R1
      - Diode pseudo-resistors fail at fast-hot, which the sign-off corners never run.
      - serious, held
-     - The case held for the plan. With this pair's gate current a 10/1 um diode gives a 2088 Hz low edge at ff 70 C, two in series 1044 Hz and three 696 Hz (reports/stage1_sizing.md). A diode's own leakage rises by orders of magnitude from slow-cold to fast-hot while the gate current rises a few times, so a wide diode collapses when hot. shasize now sizes the pseudo-resistor from diode curves simulated at all six corners and crossings and picks a narrow long device (0.75/3 um, one a side) that holds f_low near Ig/(2 pi n UT Cf). The price is a 176 mV drop at slow-cold, above the plan's 100 mV budget, and no diode form in the study meets both. The tail VSD, which that budget protected, holds at 230 mV. A gate-biased pseudo-resistor from a replica bias is not built (shasize:pr-drop).
-     - The stage1_f_low, stage1_tail_vsd, stage1_f_high and stage1_noise rows of ``signoff run`` on the extracted stage 1 and bias block at 0, 37 and 70 C and at 1.08, 1.2 and 1.32 V. The worst extracted low edge is 213.6 Hz at ff 70 C 1.32 V (243.7 Hz in the schematic sweep). Stage 2's own low-edge budget comes with stage 2 (shasize:stage2).
+     - The case held for the plan. With this pair's gate current a 10/1 um diode gives a 2088 Hz low edge at ff 70 C, two in series 1044 Hz and three 696 Hz (reports/stage1_sizing.md). A diode's own leakage rises by orders of magnitude from slow-cold to fast-hot while the gate current rises a few times, so a wide diode collapses when hot. shasize now sizes the pseudo-resistor from diode curves simulated at all six corners and crossings and picks a narrow long device (0.75/3 um, one a side) that holds f_low near Ig/(2 pi n UT Cf). The price is a 176 mV drop at slow-cold, above the plan's 100 mV budget, and no diode form in the study meets both. The tail VSD, which that budget protected, holds at 185 mV. A gate-biased pseudo-resistor from a replica bias is not built (shasize:pr-drop).
+     - The stage1_f_low, stage1_tail_vsd, stage1_f_high and stage1_noise rows of ``signoff run`` on the extracted stage 1 and bias block at 0, 37 and 70 C and at 1.08, 1.2 and 1.32 V. The worst extracted low edge is 214.9 Hz at ff 70 C 1.32 V (247.6 Hz in the schematic sweep). Stage 2's own low-edge budget comes with stage 2 (shasize:stage2).
    * - R2
      - No output load is defined, so the high edge can pass unloaded.
      - serious, held

@@ -193,4 +193,43 @@ test stage-7.2 {predicted stage-1 gain at tt is within 1 percent of the bench, t
     expr {abs($error) < 0.01}
 } -result 1
 
+# Load and cascode margins
+test stage-8.1 {a load just below VDSAT fails} -body {
+    shasize::stage::check_margins {tt {load 0.03 casc 0.05} ff {load -0.0001 casc 0.05}}
+} -returnCodes error -result {stage 1: the load at ff is predicted 0.1 mV below VDSAT}
+
+test stage-8.2 {a cascode just below VDSAT fails} -body {
+    shasize::stage::check_margins {tt {load 0.03 casc 0.05} slow_cold {load 0.03 casc -0.0001}}
+} -returnCodes error -result {stage 1: the cascode at slow_cold is predicted 0.1 mV below VDSAT}
+
+test stage-8.3 {margins just above zero pass} -body {
+    shasize::stage::check_margins {tt {load 0.0001 casc 0.05} ff {load 0.03 casc 0.0002}}
+} -result {load tt 0.0001}
+
+test stage-8.4 {the least margin is found in either order} -body {
+    list [shasize::stage::check_margins {ff {load 0.02 casc 0.05} tt {load 0.03 casc 0.01}}] \
+        [shasize::stage::check_margins {tt {load 0.03 casc 0.01} ff {load 0.02 casc 0.05}}]
+} -result {{casc tt 0.01} {casc tt 0.01}}
+
+test stage-8.5 {a corner without a cascode margin fails} -body {
+    shasize::stage::check_margins {tt {load 0.03}}
+} -returnCodes error -result {corner tt has no casc margin}
+
+test stage-8.6 {a garbled margin fails} -body {
+    shasize::stage::check_margins {tt {load 30m casc 0.05}}
+} -returnCodes error -result {load margin at tt: '30m' is not a number}
+
+test stage-8.7 {no margins fail} -body {
+    shasize::stage::check_margins {}
+} -returnCodes error -result {no load or cascode margins to judge}
+
+test stage-8.8 {the design gives a load and a cascode margin at every corner, none below zero} -body {
+    set design [shasize::netlist::read_design design/channel.tcl]
+    set values {}
+    foreach name [shasize::corners::names] {
+        lappend values [dict get $design stage1.load_margin.${name}_v] [dict get $design stage1.casc_margin.${name}_v]
+    }
+    list [llength $values] [expr {[tcl::mathfunc::min {*}$values] >= 0}]
+} -result {12 1}
+
 cleanupTests

@@ -3,14 +3,17 @@
 namespace eval shasize::bias {
     # Devices in um. The stage's PMOS current sources are integer multiples of pmirror,
     # and its NMOS cascodes of ncasc, at the same L and finger width.
+    # The ncasc to vbn_bottom aspect ratio sets x1, the stage's load drain, and is chosen to keep
+    # the load 20 mV or more out of triode at ff and 0 C. vbn_bottom is kept off the 0.15 um
+    # minimum because the tables miss its narrow-width shift there by 40 mV at ff.
     variable devices {
         pmirror       {w 8    l 4  ng 2}
         vbn_source    {w 4    l 4  ng 1}
         ref_diode     {w 8    l 4  ng 2}
         ref_stack     {w 0.15 l 10 ng 1}
         ref_cascode   {w 8    l 4  ng 2}
-        ncasc         {w 1    l 1  ng 1}
-        vbn_bottom    {w 0.15 l 10 ng 1}
+        ncasc         {w 24   l 1  ng 3}
+        vbn_bottom    {w 0.3  l 10 ng 1}
         start_pull    {w 0.15 l 10 ng 1}
         start_sense   {w 0.15 l 10 ng 1}
         start_inject  {w 0.5  l 1  ng 1}
@@ -41,11 +44,55 @@ namespace eval shasize::bias {
         ss0  {corner ss temp min res wcs}
     }
 
-    # Common-mode headroom
+    # Stage corner each run stands for
+    variable run_corners {
+        tt37 tt ss70 ss ff0 ff ff70 {fast_hot_lo fast_hot_hi} ss0 slow_cold
+    }
+
+    # Common-mode headroom, with the pair's L and VDS until the stage has chosen them
     variable pair_l 3.0
     variable pair_vds 0.45
     variable vcm_margin 0.025
+    variable drop_margin 0.02
     variable cascode_vds_min 0.1
+}
+
+# Bias run that stands for a stage corner
+proc shasize::bias::run_of {corner} {
+    variable run_corners
+    dict for {run names} $run_corners {
+        if {$corner in $names} {
+            return $run
+        }
+    }
+    error "bias: no run stands for corner '$corner'"
+}
+
+# Pseudo-resistor drop the headroom is taken with at each run, from the stage's predicted drop
+# at the run's corners plus drop_margin and never above drop_max, or drop_max without one
+proc shasize::bias::run_drops {drop_max stage_drops} {
+    variable runs
+    variable run_corners
+    variable drop_margin
+    set result [dict create]
+    foreach run [dict keys $runs] {
+        set drop $drop_max
+        if {[dict size $stage_drops] > 0} {
+            set drop 0.0
+            foreach corner [dict get $run_corners $run] {
+                if {![dict exists $stage_drops $corner]} {
+                    error "bias: no stage drop at $corner"
+                }
+                set value [dict get $stage_drops $corner]
+                if {![string is double -strict $value] || $value < 0} {
+                    error "bias: stage drop at $corner is not a voltage: '$value'"
+                }
+                set drop [expr {max($drop, min($value + $drop_margin, $drop_max))}]
+            }
+        }
+        dict set result $run $drop
+    }
+    return $result
 }
 
 # Spec values the bias block reads
@@ -206,10 +253,8 @@ proc shasize::bias::replica {nmos temp current} {
 }
 
 # Source-gate voltage of the stage's input pair at the run's share of its tt current density
-proc shasize::bias::pair_vsg {pmos temp density} {
-    variable pair_l
-    variable pair_vds
-    return [vgs_for $pmos $temp $pair_l $pair_vds 0.0 $density]
+proc shasize::bias::pair_vsg {pmos temp l vds density} {
+    return [vgs_for $pmos $temp $l $vds 0.0 $density]
 }
 
 # Least and greatest of a dict of named values, as {least_name least greatest_name greatest}
@@ -235,7 +280,9 @@ proc shasize::bias::extremes {values} {
     return [list $least_name $least $greatest_name $greatest]
 }
 
-proc shasize::bias::size {spec tablesdir} {
+# STAGE_DROPS: corner -> predicted drop, empty for drop_max at every run.
+# PAIR: l_um and vds of the stage's pair, empty for pair_l and pair_vds.
+proc shasize::bias::size {spec tablesdir {stage_drops {}} {pair {}}} {
     variable runs
     variable ratio
     variable iref_target
@@ -248,6 +295,16 @@ proc shasize::bias::size {spec tablesdir} {
 
     set values [spec_values $spec]
     dict with values {}
+    set drops [run_drops $drop_max $stage_drops]
+    if {[dict size $pair] > 0} {
+        foreach key {l_um vds} {
+            if {![dict exists $pair $key]} {
+                error "bias: the pair has no $key"
+            }
+        }
+        set pair_l [shasize::number [dict get $pair l_um] "pair l_um"]
+        set pair_vds [shasize::number [dict get $pair vds] "pair vds"]
+    }
     set temps [dict create min $temp_min typ $temp_typ max $temp_max]
     set vbn_share [expr {double([device vbn_source w]) / [device pmirror w]}]
 
@@ -283,8 +340,9 @@ proc shasize::bias::size {spec tablesdir} {
         set corner [dict get $setting corner]
         set point [dict get $predicted $run]
         set share [expr {[dict get $point current] / $iref}]
-        set vsg_pair [pair_vsg [dict get [tables $tablesdir $corner] pmos] [dict get $point temp] [expr {$density * $share}]]
-        set limit [expr {$vdd_min - $tail_vsd - $drop_max - $vsg_pair}]
+        set vsg_pair [pair_vsg [dict get [tables $tablesdir $corner] pmos] [dict get $point temp] \
+            $pair_l $pair_vds [expr {$density * $share}]]
+        set limit [expr {$vdd_min - $tail_vsd - [dict get $drops $run] - $vsg_pair}]
         set scale [expr {[dict get $point current] * [dict get $point unit] / $scale_typ}]
         dict set predicted $run vsg_pair $vsg_pair
         dict set predicted $run vcm_limit $limit
@@ -336,6 +394,8 @@ proc shasize::bias::size {spec tablesdir} {
     dict set design bias.vbn_v [format %.4g [dict get $point vbn]]
     dict set design bias.vx_v [format %.4g [dict get $point vx]]
     dict set design bias.ratio $ratio
+    dict set design bias.pair.l_um $pair_l
+    dict set design bias.pair.vds_v $pair_vds
     dict set design bias.reference_ua [format %.4g [expr {$reference * 1e6}]]
     dict set design bias.vcm_branch_ua [format %.4g [expr {$vcm_current * 1e6}]]
     dict set design bias.startup_ua [format %.3g [expr {$pull * 1e6}]]
@@ -371,6 +431,7 @@ proc shasize::bias::size {spec tablesdir} {
         dict set design bias.$run.vx_v [format %.4g [dict get $point vx]]
         dict set design bias.$run.vsg_v [format %.4g [dict get $point vsg]]
         dict set design bias.$run.pair_vsg_v [format %.4g [dict get $point vsg_pair]]
+        dict set design bias.$run.drop_v [format %.4g [dict get $drops $run]]
         dict set design bias.$run.vcm_margin_v [format %.4g [expr {[dict get $point vcm_limit] - [dict get $point vcm]}]]
         dict set design bias.$run.idd_ua [format %.4g [expr {(3.0 + $vbn_share) * $current * 1e6}]]
     }

@@ -99,8 +99,28 @@ proc shasize::size_command {argv} {
     set spec [spec::read $path]
     set tables [dict get $options -tables]
 
+    # Bias with the worst-case drop first, then again with the stage's predicted drops and pair
+    # until the bias no longer changes
     set bias [bias::size $spec $tables]
     set stage [stage::size $spec $tables $bias]
+    set settled 0
+    for {set pass 1} {$pass <= 4} {incr pass} {
+        set drops [dict create]
+        foreach corner [corners::names] {
+            dict set drops $corner [dict get $stage stage1.drop.${corner}_v]
+        }
+        set pair [dict create l_um [dict get $stage stage1.pair.l_um] vds $stage::pair_vds]
+        set next [bias::size $spec $tables $drops $pair]
+        if {$next eq $bias} {
+            set settled 1
+            break
+        }
+        set bias $next
+        set stage [stage::size $spec $tables $bias]
+    }
+    if {!$settled} {
+        error "size: the bias and stage 1 did not settle in 4 passes"
+    }
     set design [dict merge $bias $stage]
 
     write_file [dict get $options -design] [design_text $design $generator]

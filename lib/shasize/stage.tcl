@@ -47,6 +47,77 @@ proc shasize::stage::bias_value {bias name} {
     return [shasize::number [dict get $bias $name] "bias $name"]
 }
 
+# Bias value at the run standing for a corner, or the tt value when the bias gives no runs
+proc shasize::stage::bias_at {bias name corner} {
+    set run [shasize::bias::run_of $corner]
+    if {[dict exists $bias bias.$run.$name]} {
+        return [bias_value $bias bias.$run.$name]
+    }
+    return [bias_value $bias bias.$name]
+}
+
+# VDS less VDSAT of the load and the cascode at each corner, with VDSAT taken as 2/(gm/ID) and
+# at least 4.5 UT. That lies 3 to 25 mV above the PSP vdss at the stage-1 operating points.
+proc shasize::stage::margins {tablesdir bias sizing} {
+    variable boltzmann
+    variable q
+    variable load_vds_v
+    set result [dict create]
+    dict with sizing {}
+    set iref [expr {[dict exists $bias bias.iref_ua] ? [bias_value $bias bias.iref_ua] : 0.0}]
+    foreach name [shasize::corners::names] {
+        set corner [shasize::corners::get $name]
+        set nmos [table $tablesdir [dict get $corner table] sg13_lv_nmos]
+        set temp [dict get $corner temp]
+        set ut [expr {$boltzmann * ($temp + 273.15) / $q}]
+        set current $i_side
+        if {$iref > 0} {
+            set current [expr {$i_side * [bias_at $bias iref_ua $name] / $iref}]
+        }
+        set x1 [expr {[dict exists $bias bias.vx_v] ? [bias_at $bias vx_v $name] : $load_vds_v}]
+        set vcm [bias_at $bias vcm_v $name]
+        set row [dict create x1 $x1 vcm $vcm]
+        foreach part {load casc} l [list $l_load $l_casc] w [list $w_load $w_casc] \
+                vds [list $x1 [expr {$vcm - $x1}]] vsb [list 0.0 $x1] {
+            if {$vds <= 0.05} {
+                dict set row $part [expr {$vds - 0.05}]
+                continue
+            }
+            set op [point $nmos $temp $l [expr {min($vds, 0.9)}] [expr {min($vsb, 0.4)}] [expr {$current / $w}]]
+            set vdsat [expr {max(2.0 * [dict get $op id] / [dict get $op gm], 4.5 * $ut)}]
+            dict set row $part [expr {$vds - $vdsat}]
+        }
+        dict set result $name $row
+    }
+    return $result
+}
+
+# Least load and cascode margin over corners, as {part corner margin}; below zero fails
+proc shasize::stage::check_margins {margins} {
+    if {[dict size $margins] == 0} {
+        error "no load or cascode margins to judge"
+    }
+    set least_corner ""
+    dict for {name row} $margins {
+        foreach part {load casc} {
+            if {![dict exists $row $part]} {
+                error "corner $name has no $part margin"
+            }
+            set value [shasize::number [dict get $row $part] "$part margin at $name"]
+            if {$least_corner eq "" || $value < $least} {
+                set least_part $part
+                set least_corner $name
+                set least $value
+            }
+        }
+    }
+    if {$least < 0} {
+        set device [dict get {load load casc cascode} $least_part]
+        error [format "stage 1: the %s at %s is predicted %.1f mV below VDSAT" $device $least_corner [expr {-1e3 * $least}]]
+    }
+    return [list $least_part $least_corner $least]
+}
+
 proc shasize::stage::table {dir corner device} {
     variable tables
     set path [file join $dir $corner $device.tsv]
@@ -474,7 +545,8 @@ proc shasize::stage::size {spec tablesdir bias {folder build/size/stage1}} {
                 set caps [network $side [shasize::corners::cap_factor $name] $n_in $n_f $op [dict get $sizing w_pair] [dict get $corner temp]]
                 dict set caps pr_noise_factor [dict get $pr_factor $name]
                 dict set per_corner $name [dict merge $caps [dict create op $op load_op $load_op \
-                    ig_curve [ig_curve $tablesdir $name $sizing] vsg [dict get $op vgs] vdd [dict get $corner vdd] vcm $vcm]]
+                    ig_curve [ig_curve $tablesdir $name $sizing] vsg [dict get $op vgs] vdd [dict get $corner vdd] \
+                    vcm [bias_at $bias vcm_v $name]]]
             }
             set study [study_pr $spec $curves $per_corner]
             set pr [pick_pr $study]
@@ -546,6 +618,9 @@ proc shasize::stage::size {spec tablesdir bias {folder build/size/stage1}} {
         set casc_density [density_at_gmid $nmos_tt $temp $l_casc [dict get $casc vds] [dict get $casc vsb] [dict get $casc gmid]]
         lassign [fingers [expr {$i_side / $casc_density}] 1 $w_max] w_casc ng_casc
     }
+    set margins [margins $tablesdir $bias [dict create i_side $i_side l_load $l_load w_load $w_load l_casc $l_casc w_casc $w_casc]]
+    check_margins $margins
+
     set cmfb_density [density_at_gmid $pmos_tt $temp [dict get $cmfb_pair l_um] [dict get $cmfb_pair vds] 0 [dict get $cmfb_pair gmid]]
     lassign [fingers [expr {max($cmfb_units * $unit_i / 2 / $cmfb_density, $w_min)}] 1 $w_max] w_cmfb ng_cmfb
 
@@ -689,6 +764,10 @@ proc shasize::stage::size {spec tablesdir bias {folder build/size/stage1}} {
     set terms_half [noise_terms $op_half $load_half $half $w_load $caps_half [expr {[dict get $op_half ig] * $half}] \
         [dict get $pr tt drop] [dict get $pr series] $band]
     dict set design stage1.noise.half_w_uv [format %.4g [expr {1e6 * sqrt([dict get $terms_half total])}]]
+    dict for {name row} $margins {
+        dict set design stage1.load_margin.${name}_v [format %.4g [dict get $row load]]
+        dict set design stage1.casc_margin.${name}_v [format %.4g [dict get $row casc]]
+    }
     dict set design stage1.noise.budget_uv [format %.4g [expr {$budget * 1e6}]]
     dict set design stage1.noise.crossing_budget_uv [format %.4g [expr {$crossing_budget * 1e6}]]
     return $design

@@ -6,25 +6,25 @@ Each form carries the chosen pair's gate current at every corner and crossing. E
 
 | W/L um | series | tt | ss | ff | fast_hot_lo | fast_hot_hi | slow_cold | tail VSD mV | holds |
 |---|---|---|---|---|---|---|---|---|---|
-| 0.15/10 | 1 | 54 Hz, 194 mV | 20 Hz, 195 mV | 143 Hz, 171 mV | 147 Hz, 106 mV | 147 Hz, 106 mV | 26 Hz, 279 mV | 43 | no |
+| 0.15/10 | 1 | 54 Hz, 194 mV | 20 Hz, 195 mV | 143 Hz, 171 mV | 147 Hz, 106 mV | 147 Hz, 106 mV | 26 Hz, 279 mV | 44 | no |
 | 0.3/10 | 1 | 55 Hz, 164 mV | 20 Hz, 149 mV | 141 Hz, 163 mV | 153 Hz, 93 mV | 153 Hz, 93 mV | 27 Hz, 240 mV | 82 | no |
 | 0.5/10 | 1 | 55 Hz, 148 mV | 21 Hz, 127 mV | 147 Hz, 156 mV | 161 Hz, 83 mV | 161 Hz, 83 mV | 27 Hz, 222 mV | 100 | no |
 | 1/10 | 1 | 59 Hz, 129 mV | 22 Hz, 102 mV | 149 Hz, 145 mV | 180 Hz, 68 mV | 180 Hz, 68 mV | 27 Hz, 203 mV | 119 | no |
-| 2/10 | 1 | 62 Hz, 110 mV | 23 Hz, 80 mV | 152 Hz, 131 mV | 204 Hz, 52 mV | 204 Hz, 52 mV | 27 Hz, 185 mV | 137 | yes |
+| 2/10 | 1 | 62 Hz, 110 mV | 23 Hz, 80 mV | 152 Hz, 131 mV | 204 Hz, 52 mV | 204 Hz, 52 mV | 27 Hz, 185 mV | 138 | yes |
 | 0.5/5 | 1 | 58 Hz, 127 mV | 21 Hz, 104 mV | 150 Hz, 139 mV | 183 Hz, 63 mV | 183 Hz, 63 mV | 28 Hz, 204 mV | 118 | no |
-| 0.5/2 | 1 | 60 Hz, 102 mV | 24 Hz, 76 mV | 155 Hz, 117 mV | 238 Hz, 41 mV | 238 Hz, 41 mV | 26 Hz, 182 mV | 140 | yes |
-| 1/2 | 1 | 64 Hz, 83 mV | 27 Hz, 54 mV | 158 Hz, 105 mV | 288 Hz, 30 mV | 288 Hz, 30 mV | 26 Hz, 162 mV | 160 | no |
+| 0.5/2 | 1 | 60 Hz, 102 mV | 24 Hz, 76 mV | 155 Hz, 117 mV | 238 Hz, 41 mV | 238 Hz, 41 mV | 26 Hz, 182 mV | 141 | yes |
+| 1/2 | 1 | 64 Hz, 83 mV | 27 Hz, 54 mV | 158 Hz, 105 mV | 288 Hz, 30 mV | 288 Hz, 30 mV | 26 Hz, 162 mV | 161 | no |
 | 10/1 | 1 | 149 Hz, 19 mV | 136 Hz, 7 mV | 219 Hz, 41 mV | 2088 Hz, 3 mV | 2088 Hz, 3 mV | 28 Hz, 85 mV | 237 | no |
 | 0.75/3 | 1 | 60 Hz, 102 mV | 24 Hz, 74 mV | 150 Hz, 120 mV | 230 Hz, 43 mV | 230 Hz, 43 mV | 27 Hz, 179 mV | 143 | yes |
-| 1/4 | 1 | 63 Hz, 102 mV | 24 Hz, 73 mV | 151 Hz, 122 mV | 230 Hz, 44 mV | 230 Hz, 44 mV | 27 Hz, 179 mV | 143 | yes |
-| 1.5/6 | 1 | 62 Hz, 103 mV | 24 Hz, 73 mV | 150 Hz, 124 mV | 215 Hz, 46 mV | 215 Hz, 46 mV | 27 Hz, 178 mV | 143 | yes |
-| 2/8 | 1 | 60 Hz, 103 mV | 24 Hz, 73 mV | 153 Hz, 125 mV | 217 Hz, 47 mV | 217 Hz, 47 mV | 27 Hz, 179 mV | 143 | yes |
-| 0.3/10 | 2 | 23 Hz, 313 mV | 9 Hz, 288 mV | 53 Hz, 311 mV | 62 Hz, 171 mV | 62 Hz, 171 mV | 12 Hz, 475 mV | -154 | no |
+| 1/4 | 1 | 63 Hz, 102 mV | 24 Hz, 73 mV | 151 Hz, 122 mV | 230 Hz, 44 mV | 230 Hz, 44 mV | 27 Hz, 179 mV | 144 | yes |
+| 1.5/6 | 1 | 62 Hz, 103 mV | 24 Hz, 73 mV | 150 Hz, 124 mV | 215 Hz, 46 mV | 215 Hz, 46 mV | 27 Hz, 178 mV | 144 | yes |
+| 2/8 | 1 | 60 Hz, 103 mV | 24 Hz, 73 mV | 153 Hz, 125 mV | 217 Hz, 47 mV | 217 Hz, 47 mV | 27 Hz, 179 mV | 144 | yes |
+| 0.3/10 | 2 | 23 Hz, 313 mV | 9 Hz, 288 mV | 53 Hz, 311 mV | 62 Hz, 171 mV | 62 Hz, 171 mV | 12 Hz, 475 mV | -153 | no |
 | 1/10 | 2 | 26 Hz, 248 mV | 10 Hz, 199 mV | 56 Hz, 276 mV | 77 Hz, 126 mV | 77 Hz, 126 mV | 12 Hz, 399 mV | -77 | no |
 | 2/10 | 2 | 26 Hz, 212 mV | 11 Hz, 155 mV | 62 Hz, 249 mV | 92 Hz, 98 mV | 92 Hz, 98 mV | 12 Hz, 362 mV | -40 | no |
 | 0.5/2 | 2 | 28 Hz, 196 mV | 11 Hz, 148 mV | 65 Hz, 223 mV | 113 Hz, 76 mV | 113 Hz, 76 mV | 12 Hz, 356 mV | -34 | no |
-| 10/1 | 2 | 74 Hz, 37 mV | 68 Hz, 13 mV | 102 Hz, 80 mV | 1044 Hz, 7 mV | 1044 Hz, 7 mV | 13 Hz, 168 mV | 154 | no |
-| 1/10 | 3 | 13 Hz, 353 mV | 6 Hz, 287 mV | 28 Hz, 389 mV | 46 Hz, 176 mV | 46 Hz, 176 mV | 8 Hz, 599 mV | -277 | no |
+| 10/1 | 2 | 74 Hz, 37 mV | 68 Hz, 13 mV | 102 Hz, 80 mV | 1044 Hz, 7 mV | 1044 Hz, 7 mV | 13 Hz, 168 mV | 155 | no |
+| 1/10 | 3 | 13 Hz, 353 mV | 6 Hz, 287 mV | 28 Hz, 389 mV | 46 Hz, 176 mV | 46 Hz, 176 mV | 8 Hz, 599 mV | -276 | no |
 | 10/1 | 3 | 50 Hz, 54 mV | 45 Hz, 20 mV | 68 Hz, 115 mV | 696 Hz, 10 mV | 696 Hz, 10 mV | 9 Hz, 247 mV | 75 | no |
 
 # Pair length at the chosen tail current
