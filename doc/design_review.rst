@@ -88,7 +88,7 @@ Findings of the first review
      - CI time.
      - serious
      - The tables take under half a minute, and sign-off runs on stage 1 and the bias block for now.
-     - .ci/run prints the minutes of each group. A clean-clone run of .ci/run held to two cores with taskset, outside CI, took 2.5 minutes in all (reports/ci_minutes.txt).
+     - .ci/run prints the minutes of each group. A clean-clone run of .ci/run held to two cores with taskset, outside CI, took 3.2 minutes in all (reports/ci_minutes.txt).
 
 Cases of the second review
 --------------------------
