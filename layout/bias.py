@@ -3,13 +3,12 @@
 import os
 import sys
 
-import pya
 
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__ if '__file__' in globals() else 'layout/bias.py')))
 
 from devices import Canvas, PIN_Y, mos, resistor, ring, tap  # noqa: E402
-from floorplan import Channel, Design, well_ties  # noqa: E402
+from floorplan import Channel, Design, new_top, well_ties  # noqa: E402
 
 PIN_SPACE = 0.75
 PORTS = ['vbp', 'vbn', 'vcm', 'vdd', 'vss']
@@ -205,11 +204,7 @@ def resistor_array(layout, design, canvas, x0, y0):
 
 def build(design_path, out_path, block='bias'):
     design = Design(design_path, block)
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = 'sg13g2'
-    top = layout.create_cell(block)
-    canvas = Canvas(layout, top)
+    layout, top, canvas = new_top(block)
 
     # devices
     mirror = mirror_block(layout, design)

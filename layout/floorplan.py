@@ -1,8 +1,10 @@
 # Design-file reader and routing channel shared by the layout generators
 import re
 
+import pya
+
 from caps import LINE
-from devices import PIN_Y, WIRE, Part, tap
+from devices import Canvas, PIN_Y, WIRE, Part, tap
 
 TRACK_PITCH = 0.7
 
@@ -90,3 +92,12 @@ def well_ties(canvas, devices, pins, x1, x2, tie_net):
     canvas.box('nwell', x1 + 0.5, -1.02, tap_x + 0.8, strip_y + 0.8)
     pins.append((tie_net, tap_x + 0.25, 'm2'))
     return Part(canvas.cell, x1, PIN_Y, tap_x + 1.1, strip_y + 0.8, pins)
+
+
+def new_top(name):
+    """A new layout in the kit's technology with one top cell and its canvas."""
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = 'sg13g2'
+    top = layout.create_cell(name)
+    return layout, top, Canvas(layout, top)

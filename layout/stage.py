@@ -3,14 +3,13 @@
 import os
 import sys
 
-import pya
 
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__ if '__file__' in globals() else 'layout/stage.py')))
 
 from devices import Canvas, Part, PIN_Y, WIRE, mos, ring, tap  # noqa: E402
 from caps import CapArray, BUS_WIDTH, LINE  # noqa: E402
-from floorplan import Channel, Design, well_ties  # noqa: E402
+from floorplan import Channel, Design, new_top, well_ties  # noqa: E402
 
 PIN_SPACE = 0.75
 PORTS = ['inp', 'inn', 'outp', 'outn', 'vcm', 'vbp', 'vbn', 'vdd', 'vss']
@@ -174,11 +173,7 @@ def substrate_strip(layout, name, width):
 
 def build(design_path, out_path, stage='stage1'):
     design = Design(design_path, stage)
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = 'sg13g2'
-    top = layout.create_cell(stage)
-    canvas = Canvas(layout, top)
+    layout, top, canvas = new_top(stage)
 
     # pseudo-resistors, each in its own well tied to its source
     series = design.count('pr.series')
