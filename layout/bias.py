@@ -3,7 +3,6 @@
 import os
 import sys
 
-
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__ if '__file__' in globals() else 'layout/bias.py')))
 
