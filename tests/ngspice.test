@@ -117,6 +117,10 @@ test ngspice-2.2b {an inf printed by ngspice fails} -body {
     shasize::ngspice::run [file join $work printed_inf] [divider {{echo "v_mid = inf"}}]
 } -returnCodes error -match glob -result {*not a number*v_mid = inf*}
 
+test ngspice-2.2c {a save line too long for ngspice fails instead of saving nothing} -body {
+    shasize::ngspice::run [file join $work long_save] [divider [list "save [string repeat {v(mid) } 1200]" {echo "v_mid = 0.8"}]]
+} -returnCodes error -match glob -result {*too many args*}
+
 test ngspice-3.4 {garbled wrdata number fails with its line} -body {
     shasize::write_file [file join $work garbled.dat] " 0 1\n 0.5 0.4x\n"
     shasize::ngspice::read_wrdata [file join $work garbled.dat]

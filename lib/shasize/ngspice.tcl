@@ -15,6 +15,7 @@ namespace eval shasize::ngspice {
         {failed}
         {aborted}
         {[Tt]imestep too small}
+        {too many args}
     }
     variable benign_patterns {
         {stepping failed}
