@@ -38,7 +38,7 @@ Findings of the first review
      - The gate current leaves through the pseudo-resistor and lifts the OTA input above the output, starving the tail.
      - serious
      - The pseudo-resistor is sized to carry the gate current at every corner and crossing. Its drop reaches 176 mV at slow-cold, above the plan's 100 mV budget (see R1), but the tail keeps 185 mV of VSD there (``make op``) because the common-mode reference is set from the predicted drop at each corner and, being PTAT, sits lower when cold.
-     - ``make op`` prints v(input) minus v(output) of the OTA, the pair current and the tail VSD, and fails below 0.1 V of tail VSD. The stage1_tail_vsd row of ``signoff run``, whose least extracted figure is 0.188 V at ss 0 C 1.08 V. ``make op`` also prints the VDS margins of the NMOS loads and cascodes, at least 33 and 35 mV.
+     - ``make op`` prints v(input) minus v(output) of the OTA, the pair current and the tail VSD, and fails below 0.1 V of tail VSD. The stage1_tail_vsd row of ``signoff run``, whose least extracted figure is 0.188 V at ss 0 C 1.08 V. ``make op`` also prints the VDS margins of the NMOS loads and cascodes (at least 33 and 35 mV) and fails on a negative one.
    * - 3
      - The noise gain left out the pair's gate capacitance.
      - serious
@@ -88,7 +88,7 @@ Findings of the first review
      - CI time.
      - serious
      - The tables take under half a minute, and sign-off runs on stage 1 and the bias block for now.
-     - .ci/run prints the minutes of each group. A clean-clone run of .ci/run held to two cores with taskset, outside CI, took 3.2 minutes in all (reports/ci_minutes.txt).
+     - .ci/run prints the minutes of each group. A clean-clone run of .ci/run held to two cores with taskset, outside CI, took 2.9 minutes in all (reports/ci_minutes.txt).
 
 Cases of the second review
 --------------------------

@@ -66,13 +66,18 @@ test stage-3.3 {Cin of three times Cp and more is kept} -body {
     list [shasize::stage::check_cin 3000 1000] [format %.2f [shasize::stage::check_cin 30490 1077]]
 } -result {3.0 28.31}
 
-# Rows of operating points: tail VSD, then the drops of both sides
+# Rows of operating points: tail VSD, then the drops of both sides, with load and cascode margins of 50 mV
 proc rows {args} {
     set rows [dict create]
     foreach {name vsd drop_p drop_n} $args {
-        dict set rows $name [dict create tail_vsd $vsd drop_p $drop_p drop_n $drop_n]
+        dict set rows $name [dict create tail_vsd $vsd drop_p $drop_p drop_n $drop_n load_margin 0.05 casc_margin 0.05]
     }
     return $rows
+}
+
+proc margin_verdict {rows} {
+    set result [shasize::stage::op_verdict $rows 0.1 0.2]
+    return [dict values [dict filter $result key ok margin_corner margin_least]]
 }
 
 proc verdict {rows} {
@@ -97,11 +102,11 @@ test stage-4.4 {the least tail VSD is found when it comes last} -body {
 } -result {0 slow_cold 0.0999 {ff side p} 0.1}
 
 test stage-4.5 {a corner without a tail VSD fails} -body {
-    shasize::stage::op_verdict {tt {tail_vsd 0.3 drop_p 0.1 drop_n 0.1} ss {drop_p 0.1 drop_n 0.1}} 0.1 0.2
+    shasize::stage::op_verdict {tt {tail_vsd 0.3 drop_p 0.1 drop_n 0.1 load_margin 0.05 casc_margin 0.05} ss {drop_p 0.1 drop_n 0.1 load_margin 0.05 casc_margin 0.05}} 0.1 0.2
 } -returnCodes error -result {corner ss has no tail_vsd}
 
 test stage-4.6 {a garbled tail VSD fails} -body {
-    shasize::stage::op_verdict {tt {tail_vsd nan0 drop_p 0.1 drop_n 0.1}} 0.1 0.2
+    shasize::stage::op_verdict {tt {tail_vsd nan0 drop_p 0.1 drop_n 0.1 load_margin 0.05 casc_margin 0.05}} 0.1 0.2
 } -returnCodes error -result {tail VSD at tt: 'nan0' is not a number}
 
 test stage-4.7 {no operating points fail} -body {
@@ -121,8 +126,28 @@ test stage-4.11 {the larger drop is found in either order of the corners} -body 
 } -result {{1 ss 0.3 {slow_cold side p} 0.18} {1 slow_cold 0.3 {slow_cold side p} 0.18}}
 
 test stage-4.12 {a corner without a drop fails} -body {
-    shasize::stage::op_verdict {tt {tail_vsd 0.3 drop_p 0.1}} 0.1 0.2
+    shasize::stage::op_verdict {tt {tail_vsd 0.3 drop_p 0.1 load_margin 0.05 casc_margin 0.05}} 0.1 0.2
 } -returnCodes error -result {corner tt has no drop_n}
+
+test stage-4.13 {a load just below VDSAT fails and just above passes} -body {
+    set below [rows tt 0.3 0.1 0.1]
+    dict set below tt load_margin -0.0001
+    set above [rows tt 0.3 0.1 0.1]
+    dict set above tt load_margin 0.0001
+    list [margin_verdict $below] [margin_verdict $above]
+} -result {{0 {tt load} -0.0001} {1 {tt load} 0.0001}}
+
+test stage-4.14 {the least margin is found in either order of the corners and parts} -body {
+    set first [rows ss 0.3 0.1 0.1 ff 0.3 0.1 0.1]
+    dict set first ff casc_margin 0.02
+    set second [rows ff 0.3 0.1 0.1 ss 0.3 0.1 0.1]
+    dict set second ff casc_margin 0.02
+    list [margin_verdict $first] [margin_verdict $second]
+} -result {{1 {ff casc} 0.02} {1 {ff casc} 0.02}}
+
+test stage-4.15 {a corner without a cascode margin fails} -body {
+    shasize::stage::op_verdict {tt {tail_vsd 0.3 drop_p 0.1 drop_n 0.1 load_margin 0.05}} 0.1 0.2
+} -returnCodes error -result {corner tt has no casc_margin}
 
 test stage-4.9 {an unknown corner in the op command fails} -body {
     shasize::stage::op_command {-design tests/cases/design_example.tcl -corners tt,hot}

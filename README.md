@@ -24,7 +24,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. Items not 
     shasize cells design/channel.tcl ?-out cells?
     shasize op ?-design design/channel.tcl? ?-corners tt,ss,ff?
 
-`tables` writes one gm/ID table per device and corner from one ngspice run per corner. `size` reads the spec file as data, sizes the blocks and writes design/channel.tcl (sizes, bias currents and predicted figures) with cells/stage1.spice and cells/bias.spice. `op` runs stage 1 with its bias block at each corner and prints the OTA's input-to-output drop, the pair current, the tail VSD and the VDS margins of the NMOS loads and cascodes. It fails when the tail VSD falls below stage1.tail_vsd_min or the drop rises above stage1.drop_max.
+`tables` writes one gm/ID table per device and corner from one ngspice run per corner. `size` reads the spec file as data, sizes the blocks and writes design/channel.tcl (sizes, bias currents and predicted figures) with cells/stage1.spice and cells/bias.spice. `op` runs stage 1 with its bias block at each corner and prints the OTA's input-to-output drop, the pair current, the tail VSD and the VDS margins of the NMOS loads and cascodes. It fails when the tail VSD falls below stage1.tail_vsd_min, the drop rises above stage1.drop_max, or a load or cascode falls below VDSAT.
 
 ## Repository
 
