@@ -62,7 +62,7 @@ Findings of the first review
    * - 7
      - Removing two Cf units moves the gain less than the plan said.
      - serious
-     - Five Cf units per side. By hand, for an ideal OTA whose CMFB holds the output common mode, with inn grounded as in the bench and the overlap and wiring counted, one Cf falls from 2.05 pF to 1.25 pF and the differential gain rises from 14.66 to 18.51 V/V, which is +2.0 dB. The gate common mode moves with the imbalance, so the shift is less than the mean of the two sides' gains would give.
+     - Five Cf units per side. Worked out in closed form for an ideal OTA whose CMFB holds the output common mode, with inn grounded as in the bench and the overlap and wiring counted, one Cf falls from 2.05 pF to 1.25 pF and the differential gain rises from 14.66 to 18.51 V/V, which is +2.0 dB. The gate common mode moves with the imbalance, so the shift is less than the mean of the two sides' gains would give.
      - None yet (shasize:fault-cf-units).
    * - 8
      - Pseudo-resistor range from fast-hot to slow-cold.
