@@ -84,7 +84,7 @@ proc shasize::bias::run_drops {drop_max stage_drops} {
                     error "bias: no stage drop at $corner"
                 }
                 set value [dict get $stage_drops $corner]
-                if {![string is double -strict $value] || $value < 0} {
+                if {![shasize::finite $value] || $value < 0} {
                     error "bias: stage drop at $corner is not a voltage: '$value'"
                 }
                 set drop [expr {max($drop, min($value + $drop_margin, $drop_max))}]
@@ -265,7 +265,7 @@ proc shasize::bias::extremes {values} {
     set least_name ""
     set greatest_name ""
     dict for {name value} $values {
-        if {![string is double -strict $value]} {
+        if {![shasize::finite $value]} {
             error "bias: value of $name is not a number: '$value'"
         }
         if {$least_name eq "" || $value < $least} {
