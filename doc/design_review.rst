@@ -67,7 +67,7 @@ Findings of the first review
    * - 8
      - Pseudo-resistor range from fast-hot to slow-cold.
      - serious
-     - See R1. The input nodes settle with a time constant near 0.1 s at slow-cold (the pseudo-resistance of 2.9 GOhm that gives 27 Hz there, times Cin, Cf and Cp).
+     - See R1. The input nodes settle with a time constant near 0.1 s at slow-cold (the pseudo-resistance of 2.9 GOhm that gives the 27 Hz of reports/stage1_sizing.md there, times Cin, Cf and Cp).
      - The stage1_f_low row of ``signoff run`` at ff 70 C. The start-up bench does not exist yet (shasize:benches).
    * - 9
      - Headroom at ss and 1.08 V, and fingers outside the model range.
@@ -82,12 +82,12 @@ Findings of the first review
    * - 11
      - Bias current at the hot crossing with rhigh.
      - serious
-     - The reference uses rppd (cells/bias.spice), drawn as one row of units with the reference units spread through it and two dummy units at each end. Its current rises 25% at ff 70 C, which the stage currents follow.
+     - The reference uses rppd (cells/bias.spice), drawn as one row of units with the reference units spread through it and two dummy units at each end. Its current is predicted 24% higher at ff 70 C than at tt (bias.ff70.iref_ua against bias.iref_ua in design/channel.tcl), and the stage currents follow it.
      - ``make op`` at fast_hot_hi prints the supply current of stage 1 with the bias block (5.5 uA against 4.3 uA at tt). The channel op bench does not exist yet.
    * - 12
      - CI time.
      - serious
-     - The tables take under half a minute, and sign-off runs on stage 1 and the bias block for now.
+     - The tables take under half a minute (the progress lines of shasize tables in the run below), and sign-off runs on stage 1 and the bias block for now.
      - .ci/run prints the minutes of each group. A clean-clone run of .ci/run held to two cores with taskset, outside CI, took 2.9 minutes in all (reports/ci_minutes.txt).
 
 Cases of the second review

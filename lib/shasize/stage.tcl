@@ -775,9 +775,8 @@ proc shasize::stage::size {spec tablesdir bias {folder build/size/stage1}} {
 
 # Operating-point check of stage 1 with its bias block at each corner
 
-# Larger of the two input-to-output drops, as {side drop}
-
-# Verdict over corners from a dict corner -> {tail_vsd V ...}: {ok least_corner least_vsd}
+# Verdict over corners from a dict corner -> {tail_vsd drop_p drop_n load_margin casc_margin}:
+# the least tail VSD, the largest drop and the least VDS margin, each with where it lies
 proc shasize::stage::op_verdict {rows vsd_min drop_max} {
     shasize::number $vsd_min "tail VSD limit"
     shasize::number $drop_max "drop limit"
