@@ -87,8 +87,8 @@ Findings of the first review
    * - 12
      - CI time.
      - serious
-     - The tables take under half a minute (the progress lines of shasize tables in the run below), and sign-off runs on stage 1 and the bias block for now.
-     - .ci/run prints the minutes of each group. A clean-clone run of .ci/run held to two cores with taskset, outside CI, took 2.9 minutes in all (reports/ci_minutes.txt).
+     - The tables take under half a minute (the progress lines of shasize tables in reports/ci_minutes.txt, five corners on two jobs), and sign-off runs on stage 1 and the bias block for now.
+     - .ci/run prints the minutes of each group. A clean-clone run of .ci/run held to two cores with taskset, outside CI, took 2.7 minutes in all (reports/ci_minutes.txt).
 
 Cases of the second review
 --------------------------
