@@ -174,7 +174,7 @@ def build(design_path, out_path, stage='stage1'):
     design = Design(design_path, stage)
     layout, top, canvas = new_top(stage)
 
-    # pseudo-resistors, each in its own well tied to its source
+    # pseudo-resistors, each device in its own well tied to its source, one each way per element
     series = design.count('pr.series')
     pr_w, pr_l, pr_ng = design.device('pr')
     resistors = {}
@@ -185,6 +185,8 @@ def build(design_path, out_path, stage='stage1'):
             nxt = output if index == series else 'pr%s_%d' % (side, index)
             parts.append(mos(layout, 'xpr_%s%d' % (side, index), 'pmos', pr_w, pr_l, pr_ng,
                              (nxt, nxt, node), tap_kind='n'))
+            parts.append(mos(layout, 'xprr_%s%d' % (side, index), 'pmos', pr_w, pr_l, pr_ng,
+                             (node, node, nxt), tap_kind='n'))
             node = nxt
         resistors[side] = parts
 

@@ -88,6 +88,11 @@ test ngspice-2.9 {aborted run fails} -body {
     shasize::ngspice::read_log [file join $work aborted.log]
 } -returnCodes error -match glob -result {ngspice error at *aborted.log:2: run simulation(s) aborted}
 
+test ngspice-2.10 {an operating point reached by the transient fallback fails} -body {
+    shasize::write_file [file join $work fallback.log] "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\nv_out = 0.6\n"
+    shasize::ngspice::read_log [file join $work fallback.log]
+} -returnCodes error -match glob -result {ngspice error at *fallback.log:2: Note: Transient op started}
+
 # wrdata files
 
 test ngspice-3.1 {wrdata pairs come back as columns} -body {

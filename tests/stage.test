@@ -182,7 +182,8 @@ test stage-6.1 {a sized stage keeps every key, finger and segment rule} -body {
     foreach key {stage1.pr.series stage1.cap.w_um stage1.cap.l_um stage1.cap.n_in stage1.cap.n_f
         stage1.pair.i_ua stage1.cmfb.i_ua stage1.pair.gm_us stage1.pair.gmid stage1.cp_ff stage1.cin_ff
         stage1.cf_ff stage1.gain_vv stage1.ugf_hz stage1.tail_vsd_v stage1.noise.total_uv
-        stage1.f_low.fast_hot_lo_hz stage1.drop.slow_cold_v} {
+        stage1.f_low.fast_hot_lo_hz stage1.drop.slow_cold_v stage1.startup_s
+        stage1.f_low.share_hz stage2.f_low.share_hz} {
         if {![dict exists $design $key]} {
             lappend problems "no $key"
         }
@@ -256,5 +257,127 @@ test stage-8.8 {the design gives a load and a cascode margin at every corner, no
     }
     list [llength $values] [expr {[tcl::mathfunc::min {*}$values] >= 0}]
 } -result {12 1}
+
+# Low-edge budget of the two stages
+test stage-9.1 {two equal first-order edges reach -3 dB together at f0 over the root of root 2 less 1} -body {
+    format %.4f [expr {[shasize::stage::cascade_edge {100 100}] / (100 / sqrt(sqrt(2) - 1))}]
+} -result 1.0000
+
+test stage-9.2 {unequal edges give one cascade edge in either order, above the larger edge} -body {
+    set one [shasize::stage::cascade_edge {250 40}]
+    set two [shasize::stage::cascade_edge {40 250}]
+    list [format %.3f $one] [expr {$one == $two}] [expr {$one > 250}]
+} -result {256.171 1 1}
+
+test stage-9.3 {no edges, a zero edge and a garbled edge fail} -body {
+    list [catch {shasize::stage::cascade_edge {}} a] $a \
+        [catch {shasize::stage::cascade_edge {100 0}} b] $b \
+        [catch {shasize::stage::cascade_edge {100 1OO}} c] $c
+} -result {1 {no low edges to combine} 1 {low edge '0.0' is not above zero} 1 {low edge: '1OO' is not a number}}
+
+test stage-9.4 {the shares at a ratio of 0.4 meet the channel's limit in cascade} -body {
+    set shares [shasize::stage::f_low_shares $spec]
+    list [format %.1f [dict get $shares stage1]] [format %.1f [dict get $shares stage2]] \
+        [format %.3f [shasize::stage::cascade_edge [dict values $shares]]]
+} -result {264.7 105.9 300.000}
+
+test stage-9.5 {a ratio of 1 gives equal shares and one just past it fails} -body {
+    set equal [shasize::stage::f_low_shares [dict replace $spec stage2.f_low_ratio {1.0 {}}]]
+    list [format %.1f [dict get $equal stage1]] [format %.1f [dict get $equal stage2]] \
+        [catch {shasize::stage::f_low_shares [dict replace $spec stage2.f_low_ratio {1.0001 {}}]} message] $message
+} -result {193.1 193.1 1 {stage2.f_low_ratio '1.0001' is not above 0 and at most 1}}
+
+test stage-9.6 {a ratio of zero fails and a small one leaves nearly all of the limit to stage 1} -body {
+    set small [shasize::stage::f_low_shares [dict replace $spec stage2.f_low_ratio {0.001 {}}]]
+    list [catch {shasize::stage::f_low_shares [dict replace $spec stage2.f_low_ratio {0.0 {}}]} message] $message \
+        [format %.1f [dict get $small stage1]]
+} -result {1 {stage2.f_low_ratio '0.0' is not above 0 and at most 1} 300.0}
+
+test stage-9.7 {a spec without the ratio fails} -body {
+    shasize::stage::f_low_shares [dict remove $spec stage2.f_low_ratio]
+} -returnCodes error -result {spec has no entry 'stage2.f_low_ratio'}
+
+# Predicted gain against the stage's tolerance: 14.14 V/V is 23.009 dB, so 22.509 to 23.509 dB
+test stage-9.8 {a gain just inside the band passes and just outside fails, on either side} -body {
+    list [lindex [shasize::stage::check_gain {g.tt 13.350} 14.14 0.5] 0] \
+        [catch {shasize::stage::check_gain {g.tt 13.348} 14.14 0.5}] \
+        [lindex [shasize::stage::check_gain {g.ff 14.976} 14.14 0.5] 0] \
+        [catch {shasize::stage::check_gain {g.ff 14.980} 14.14 0.5}]
+} -result {g.tt 1 g.ff 1}
+
+test stage-9.9 {the furthest gain is named in either order} -body {
+    list [catch {shasize::stage::check_gain {g.tt 14.1 g.ss 13.0} 14.14 0.5} a] $a \
+        [catch {shasize::stage::check_gain {g.ss 13.0 g.tt 14.1} 14.14 0.5} b] $b
+} -result {1 {g.ss is 22.28 dB, more than 0.5 dB from 23.01 dB} 1 {g.ss is 22.28 dB, more than 0.5 dB from 23.01 dB}}
+
+test stage-9.10 {no gains and a garbled gain fail} -body {
+    list [catch {shasize::stage::check_gain {} 14.14 0.5} a] $a [catch {shasize::stage::check_gain {g.tt 14,1} 14.14 0.5} b] $b
+} -result {1 {no predicted gains to judge} 1 {g.tt: '14,1' is not a number}}
+
+# A transient from the operating point with the bench's simulator options holds the input nodes.
+# At the default gmin of 1e-12 S the same deck drifts gp down by about 50 mV in 50 ms.
+test stage-12.1 {gp moves under 5 mV in 50 ms of transient from the operating point at tt} -body {
+    set design [shasize::netlist::read_design design/channel.tcl]
+    set option [lsearch -inline [split [shasize::netlist::stage_bench $design stage1] \n] {.option gmin=*}]
+    set deck [join [list "* stage-1 input node in a quiet transient" [shasize::corners::header tt] $option \
+        ".include [file normalize cells/bias.spice]" ".include [file normalize cells/stage1.spice]" \
+        "vdd vdd 0 1.2" "xb vbp vbn vcm vdd 0 bias" "vinp inp 0 0" "vinn inn 0 0" \
+        "xs inp inn outp outn vcm vbp vbn vdd 0 stage1" "cp outp 0 3.55p" "cn outn 0 3.55p" \
+        ".control" "set num_threads=1" "tran 100u 50m" \
+        "meas tran gp_start find v(xs.gp) at=0.1m" "meas tran gp_end find v(xs.gp) at=50m" ".endc" ".end" ""] \n]
+    set result [shasize::ngspice::run $scratch/quiet $deck]
+    list $option [expr {abs([dict get $result gp_end] - [dict get $result gp_start]) < 0.005}]
+} -result {{.option gmin=1e-15 noopiter} 1}
+
+# Start-up estimate
+test stage-10.1 {start-up time against the hand value for 33.2 pF on the node and 2.06 pF of Cf} -body {
+    set hand [expr {33.2e-12 / (2 * acos(-1) * 2.06e-12 * 1000 * sqrt(10 ** 0.1 - 1))}]
+    list [format %.3e $hand] [format %.3e [shasize::stage::startup_time 33200 2060 1000 1]]
+} -result {5.041e-03 5.041e-03}
+
+test stage-10.2 {a zero Cf and a garbled node capacitance fail} -body {
+    list [catch {shasize::stage::startup_time 33200 0 1000 1} a] $a \
+        [catch {shasize::stage::startup_time 33.2p 2060 1000 1} b] $b
+} -result {1 {start-up input '0' is not above zero} 1 {start-up input: '33.2p' is not a number}}
+
+# The sign-off rows that hold stage 1 to numbers of the spec file
+proc row_bound {name key} {
+    set text [shasize::read_file signoff/channel.toml]
+    set found {}
+    foreach block [lrange [regexp -all -inline -indices {\[\[spec\]\]} $text] 0 end] {
+        set start [lindex $block 1]
+        set end [string first {[[} $text $start]
+        set body [string range $text $start [expr {$end < 0 ? "end" : $end - 1}]]
+        if {[regexp "\nname = \"$name\"\n" $body] && [regexp -line "^$key = (\\S+)$" $body -> value]} {
+            lappend found $value
+        }
+    }
+    if {[llength $found] != 1} {
+        error "signoff/channel.toml: [llength $found] rows named $name with a $key"
+    }
+    return [lindex $found 0]
+}
+
+test stage-11.1 {both stage-1 low-edge rows hold stage 1 to its share} -body {
+    set share [format %.1f [dict get [shasize::stage::f_low_shares [shasize::spec::read spec/channel.spec]] stage1]]
+    list [expr {[row_bound stage1_f_low max] == $share}] [expr {[row_bound stage1_f_low_mc max] == $share}]
+} -result {1 1}
+
+test stage-11.2 {the stage-1 gain row is the spec's gain within its tolerance} -body {
+    set channel [shasize::spec::read spec/channel.spec]
+    set middle [expr {20 * log10([shasize::spec::get $channel stage1.gain])}]
+    set tolerance [shasize::spec::get $channel stage1.gain_tol_db]
+    list [format %.2f [expr {$middle - $tolerance}]] [row_bound stage1_gain_mc min] \
+        [format %.2f [expr {$middle + $tolerance}]] [row_bound stage1_gain_mc max]
+} -result {22.51 22.51 23.51 23.51}
+
+test stage-11.3 {the drop rows hold the spec's drop limit} -body {
+    set limit [expr {1000 * [shasize::spec::get [shasize::spec::read spec/channel.spec] stage1.drop_max]}]
+    list [expr {[row_bound stage1_drop_p_mc max] == $limit}] [expr {[row_bound stage1_drop_n_mc max] == $limit}]
+} -result {1 1}
+
+test stage-11.4 {a row that is not there fails} -body {
+    row_bound stage1_nothing max
+} -returnCodes error -result {signoff/channel.toml: 0 rows named stage1_nothing with a max}
 
 cleanupTests

@@ -6,7 +6,10 @@ namespace eval shasize::ngspice {
 
     # Lines of the log that make a run fail. Gmin and source stepping print
     # "failed" on the way to a good operating point, so those are let through.
+    # An operating point found only by the transient fallback is refused, because it
+    # can leave a node held by picoamperes hundreds of millivolts from its true value.
     variable fatal_patterns {
+        {Transient op started}
         {Error}
         {error:}
         {no such vector}

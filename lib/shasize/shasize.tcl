@@ -128,8 +128,10 @@ proc shasize::size_command {argv} {
     write_file [file join $cells stage1.spice] [netlist::stage $design stage1 $generator]
     write_file [file join $cells bias.spice] [bias::netlist $design $generator]
     set report [file join [dict get $options -reports] stage1_sizing.md]
-    write_file $report "[stage::study_markdown $stage::last_study $generator]\n[stage::candidates_markdown $stage::last_candidates]"
+    write_file $report "[stage::study_markdown $stage::last_study $generator]\n[stage::budget_markdown $spec $design]\n[stage::candidates_markdown $stage::last_candidates]"
     set bench [file join [dict get $options -benches] stage1.sp]
     write_file $bench [netlist::stage_bench $design stage1 $generator]
-    puts "size: wrote [dict get $options -design], [file join $cells stage1.spice], [file join $cells bias.spice] $bench and $report"
+    set startup [file join [dict get $options -benches] startup1.sp]
+    write_file $startup [netlist::startup_bench $design stage1 [spec::get $spec stage1.startup_loss_db] $generator]
+    puts "size: wrote [dict get $options -design], [file join $cells stage1.spice], [file join $cells bias.spice], $bench, $startup and $report"
 }

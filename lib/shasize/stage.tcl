@@ -216,8 +216,23 @@ proc shasize::stage::noise_terms {pair load_op w_pair w_load caps ig_total pr_dr
     return $terms
 }
 
+# Gate capacitance of the pseudo-resistor across Cf at one corner (fF). Both devices of an element
+# have gate and bulk on opposite nodes, so each adds its cgg and source overlap, and elements in
+# series divide it. The forward device sits at VSG equal to its drop and the reverse one at zero.
+proc shasize::stage::pr_cap {tablesdir name w l series drop} {
+    set corner [shasize::corners::get $name]
+    set pmos [table $tablesdir [dict get $corner table] sg13_lv_pmos]
+    set per_device [expr {max($drop / $series, 0.05)}]
+    set total 0.0
+    foreach vgs [list $per_device 0.0] {
+        set arguments [list -temp [dict get $corner temp] -l $l -vds $per_device -vsb 0 -vgs $vgs]
+        set total [expr {$total + ([shasize::lookup::at $pmos cgg {*}$arguments] + [shasize::lookup::at $pmos cgsol {*}$arguments]) * $w}]
+    }
+    return [expr {$total * 1e15 / $series}]
+}
+
 # Capacitances of the feedback network at one corner (fF), with the pair's own
-proc shasize::stage::network {side factor n_in n_f pair w_pair temp} {
+proc shasize::stage::network {side factor n_in n_f pair w_pair temp {pr_ff 0.0}} {
     variable wire_cf_ff
     variable boltzmann
     variable q
@@ -226,9 +241,9 @@ proc shasize::stage::network {side factor n_in n_f pair w_pair temp} {
     set cf [expr {$n_f * $unit}]
     set cgdol [expr {[dict get $pair cgdol] * $w_pair * 1e15}]
     set cp [expr {([dict get $pair cgg] + [dict get $pair cgsol] + [dict get $pair cgdol]) * $w_pair * 1e15}]
-    set cf_total [expr {$cf + $cgdol + $wire_cf_ff}]
+    set cf_total [expr {$cf + $cgdol + $wire_cf_ff + $pr_ff}]
     return [dict create unit_ff $unit cin_ff $cin cf_ff $cf cf_total_ff $cf_total cp_ff $cp \
-        cgdol_ff $cgdol noise_gain [expr {($cin + $cf + $cp + $wire_cf_ff) / $cin}] \
+        cgdol_ff $cgdol noise_gain [expr {($cin + $cf + $cp + $wire_cf_ff + $pr_ff) / $cin}] \
         ut [expr {$boltzmann * ($temp + 273.15) / $q}]]
 }
 
@@ -268,12 +283,15 @@ proc shasize::stage::pair_candidates {spec tablesdir i_side} {
     return $list
 }
 
-# Diode pseudo-resistor curves I(V) for every form at one corner, by a direct ngspice run
+# Pseudo-resistor curves I(V) for every form at one corner, by a direct ngspice run. Each element is
+# a diode-connected PMOS carrying the gate current forward and its mirror image across the same two
+# nodes, so the element conducts both ways; the curve is their sum with the input node V above the output.
 proc shasize::stage::diode_curves {folder name} {
     variable pr_forms
     variable pr_step_v
     variable pr_stop_v
-    set lines [list "* shasize stage1 pseudo-resistor study, corner $name" [shasize::corners::header $name] "vsweep s0 0 0"]
+    set lines [list "* shasize stage1 pseudo-resistor study, corner $name" [shasize::corners::header $name] \
+        ".option gmin=1e-15" "vsweep s0 0 0"]
     set saves {}
     set forms [lsort -unique [lmap form $pr_forms {lrange $form 0 1}]]
     set index 0
@@ -282,20 +300,27 @@ proc shasize::stage::diode_curves {folder name} {
         incr index
         lappend lines "vs$index s$index x$index 0" "ex$index x$index 0 s0 0 1"
         lappend lines "xd$index 0 0 s$index s$index sg13_lv_pmos w=${w}u l=${l}u ng=1"
-        lappend saves "i(vs$index)"
+        lappend lines "vr$index r$index y$index 0" "ey$index y$index 0 s0 0 1"
+        lappend lines "xr$index r$index r$index 0 0 sg13_lv_pmos w=${w}u l=${l}u ng=1"
+        lappend saves "i(vs$index)" "i(vr$index)"
     }
     lappend lines ".control" "set num_threads=1" "set wr_singlescale" \
         "dc vsweep 0 $pr_stop_v $pr_step_v" "wrdata diode.dat [join $saves { }]" \
         "echo points = 1" ".endc" ".end" ""
     shasize::ngspice::run $folder [join $lines \n]
     set columns [shasize::ngspice::read_wrdata [file join $folder diode.dat]]
+    if {[llength $columns] != 2 * [llength $forms] + 1} {
+        error "pseudo-resistor study at $name: expected [expr {2 * [llength $forms] + 1}] columns, found [llength $columns]"
+    }
     set voltage [lindex $columns 0]
     set curves [dict create]
     set index 0
     foreach form $forms {
+        # each sweep source sees its device's current flowing out of its plus node
+        set forward [lindex $columns [expr {2 * $index + 1}]]
+        set reverse [lindex $columns [expr {2 * $index + 2}]]
+        dict set curves $form [list $voltage [lmap a $forward b $reverse {expr {-$a - $b}}]]
         incr index
-        # the sweep source sees the diode current flowing out of its plus node
-        dict set curves $form [list $voltage [lmap value [lindex $columns $index] {expr {-$value}}]]
     }
     return $curves
 }
@@ -346,10 +371,74 @@ proc shasize::stage::diode_at {curve current} {
     error "diode does not reach [format %.3g $current] A within the sweep"
 }
 
+# Low edge of first-order high-pass edges in cascade: the f where the product of
+# 1 + (edge / f)^2 over the edges reaches 2, found by bisection
+proc shasize::stage::cascade_edge {edges} {
+    if {[llength $edges] == 0} {
+        error "no low edges to combine"
+    }
+    set high 0.0
+    foreach edge $edges {
+        set edge [shasize::number $edge "low edge"]
+        if {$edge <= 0} {
+            error "low edge '$edge' is not above zero"
+        }
+        set high [expr {$high + $edge * $edge}]
+    }
+    set low 0.0
+    set high [expr {2 * sqrt($high)}]
+    for {set step 0} {$step < 100} {incr step} {
+        set f [expr {($low + $high) / 2}]
+        set product 1.0
+        foreach edge $edges {
+            set product [expr {$product * (1 + ($edge / $f) ** 2)}]
+        }
+        if {$product > 2} {
+            set low $f
+        } else {
+            set high $f
+        }
+    }
+    return [expr {($low + $high) / 2}]
+}
+
+# Shares of the channel's low-edge limit for the two stages. Stage 2 takes stage2.f_low_ratio of
+# stage 1's edge, and the two edges in cascade reach channel.f_low_max exactly: with u = (f1 / limit)^2
+# and a = ratio^2, (1 + u)(1 + a u) = 2.
+proc shasize::stage::f_low_shares {spec} {
+    set limit [need $spec channel.f_low_max]
+    set ratio [need $spec stage2.f_low_ratio]
+    if {$limit <= 0} {
+        error "channel.f_low_max '$limit' is not above zero"
+    }
+    if {$ratio <= 0 || $ratio > 1} {
+        error "stage2.f_low_ratio '$ratio' is not above 0 and at most 1"
+    }
+    set a [expr {$ratio ** 2}]
+    set u [expr {(sqrt((1 + $a) ** 2 + 4 * $a) - (1 + $a)) / (2 * $a)}]
+    set first [expr {$limit * sqrt($u)}]
+    return [dict create stage1 $first stage2 [expr {$ratio * $first}]]
+}
+
+# Time after power-up until the gain at f_test is within loss_db of its final value. The input node
+# rises to its output through the reverse device, whose conductance falls as C / t while the current
+# decays, and that conductance across Cf is a low edge of C / (2 pi Cf t). The time is where that edge
+# costs loss_db at f_test. A reverse device too weak to reach that decay is slower, which only the
+# start-up bench shows.
+proc shasize::stage::startup_time {node_ff cf_ff f_test loss_db} {
+    foreach value [list $node_ff $cf_ff $f_test $loss_db] {
+        if {[shasize::number $value "start-up input"] <= 0} {
+            error "start-up input '$value' is not above zero"
+        }
+    }
+    set edge [expr {$f_test * sqrt(10 ** ($loss_db / 10.0) - 1)}]
+    return [expr {$node_ff / (2 * acos(-1) * $cf_ff * $edge)}]
+}
+
 # Every pseudo-resistor form at every corner: drop, resistance, low edge and the tail VSD at slow-cold
 proc shasize::stage::study_pr {spec curves per_corner} {
     variable pr_forms
-    set f_limit [expr {[need $spec channel.f_low_max] * (1 - [need $spec margin.f_low])}]
+    set f_limit [expr {[dict get [f_low_shares $spec] stage1] * (1 - [need $spec margin.f_low])}]
     set vsd_min [need $spec stage1.tail_vsd_min]
     set drop_max [need $spec stage1.drop_max]
     set study {}
@@ -401,6 +490,25 @@ proc shasize::stage::pick_pr {study} {
     return $chosen
 }
 
+# Predicted gain at every corner within tolerance_db of the target, as {key dB} of the furthest
+proc shasize::stage::check_gain {gains target tolerance_db} {
+    if {[dict size $gains] == 0} {
+        error "no predicted gains to judge"
+    }
+    set middle [expr {20 * log10($target)}]
+    set furthest {}
+    dict for {key value} $gains {
+        set db [expr {20 * log10([shasize::number $value $key])}]
+        if {$furthest eq "" || abs($db - $middle) > abs([lindex $furthest 1] - $middle)} {
+            set furthest [list $key $db]
+        }
+    }
+    if {abs([lindex $furthest 1] - $middle) > $tolerance_db} {
+        error [format "%s is %.2f dB, more than %g dB from %.2f dB" [lindex $furthest 0] [lindex $furthest 1] $tolerance_db $middle]
+    }
+    return $furthest
+}
+
 # Cin must be at least three times the pair's gate capacitance, to hold the noise gain near one
 proc shasize::stage::check_cin {cin_ff cp_ff} {
     if {$cin_ff < 3 * $cp_ff} {
@@ -413,7 +521,7 @@ proc shasize::stage::check_cin {cin_ff cp_ff} {
 proc shasize::stage::study_markdown {study generator} {
     set names [shasize::corners::names]
     set lines [list "Generated by $generator" "" "# Pseudo-resistor forms for stage 1" "" \
-        "Each form carries the chosen pair's gate current at every corner and crossing. Every cell gives the low edge in Hz and the drop in mV, from diode curves simulated with the kit's models. The tail VSD is at slow_cold." "" \
+        "Each element of a form is a diode-connected PMOS that carries the gate current from the input node to the output, with a second one across the same nodes the other way round, so the element conducts in both directions. Each form carries the chosen pair's gate current at every corner and crossing. Every cell gives the low edge in Hz and the drop in mV, from curves of both devices simulated with the kit's models. The tail VSD is at slow_cold." "" \
         "| W/L um | series | [join $names { | }] | tail VSD mV | holds |" \
         "|---|---|[string repeat ---| [llength $names]]---|---|"]
     foreach row $study {
@@ -423,6 +531,34 @@ proc shasize::stage::study_markdown {study generator} {
         }
         lappend cells [format %.0f [expr {1000 * [dict get $row tail_vsd]}]] [expr {[dict get $row ok] ? "yes" : "no"}]
         lappend lines "| [join $cells { | }] |"
+    }
+    return "[join $lines \n]\n"
+}
+
+# Low-edge budget of the two stages, with stage 1's worst predicted edge, as a Markdown table
+proc shasize::stage::budget_markdown {spec design} {
+    set shares [f_low_shares $spec]
+    set margin [need $spec margin.f_low]
+    set worst {}
+    foreach name [shasize::corners::names] {
+        set value [shasize::number [shasize::netlist::value $design stage1.f_low.${name}_hz] "stage1.f_low.${name}_hz"]
+        if {$worst eq "" || $value > [lindex $worst 1]} {
+            set worst [list $name $value]
+        }
+    }
+    set lines [list "# Low-edge budget" "" \
+        [format "The channel's low edge may reach %g Hz. Stage 2's edge is held to %g of stage 1's, and the two first-order edges in cascade then reach the limit exactly (%.1f Hz for these shares). Each stage is sized to its share less %g%%." \
+            [need $spec channel.f_low_max] [need $spec stage2.f_low_ratio] [cascade_edge [dict values $shares]] [expr {100 * $margin}]] "" \
+        "| stage | share Hz | sized to Hz | predicted worst Hz | where |" "|---|---|---|---|---|"]
+    foreach stage {stage1 stage2} {
+        set share [dict get $shares $stage]
+        set row [format "| %s | %.1f | %.1f |" $stage $share [expr {$share * (1 - $margin)}]]
+        if {$stage eq "stage1"} {
+            append row [format " %.1f | %s |" [lindex $worst 1] [lindex $worst 0]]
+        } else {
+            append row " not sized yet | |"
+        }
+        lappend lines $row
     }
     return "[join $lines \n]\n"
 }
@@ -482,7 +618,7 @@ proc shasize::stage::size {spec tablesdir bias {folder build/size/stage1}} {
         channel.noise_max channel.noise_rest channel.f_low_max channel.f_high_min channel.band_low channel.band_high
         margin.noise margin.f_low margin.f_high stage1.gain stage1.cap_unit stage1.cf_units
         stage1.pair_gmid stage1.tail_vsd_min stage1.drop_max stage1.supply_budget
-        stage2.cap_unit stage2.gain stage2.cf_units cmfb.supply_budget
+        stage2.cap_unit stage2.gain stage2.cf_units stage2.f_low_ratio stage1.startup_loss_db stage1.gain_tol_db cmfb.supply_budget
         device.finger_w_min device.finger_w_max} {
         need $spec $name
     }
@@ -595,6 +731,12 @@ proc shasize::stage::size {spec tablesdir bias {folder build/size/stage1}} {
         error $text
     }
     dict with chosen {}
+
+    # Pseudo-resistor capacitance across Cf at every corner
+    set pr_ff [dict create]
+    foreach name [shasize::corners::names] {
+        dict set pr_ff $name [pr_cap $tablesdir $name [dict get $pr w] [dict get $pr l] [dict get $pr series] [dict get $pr $name drop]]
+    }
     variable last_study $study
     set w_pair $w
     set l_pair $l
@@ -643,14 +785,14 @@ proc shasize::stage::size {spec tablesdir bias {folder build/size/stage1}} {
     set gm [dict get $loop_gain tt gm]
     set tt [dict get $per_corner tt]
 
-    # Cin count that centres the gain, in dB, between the least and greatest over the sign-off corners
+    # Cin count that centres the gain, in dB, between the least and greatest over the corners and crossings
     set target [need $spec stage1.gain]
     set best_error {}
-    for {set count [expr {$n_in - 3}]} {$count <= $n_in + 6} {incr count} {
+    for {set count [expr {$n_in - 3}]} {$count <= $n_in + 12} {incr count} {
         set values {}
-        foreach name $shasize::corners::signoff {
+        foreach name [shasize::corners::names] {
             set corner [shasize::corners::get $name]
-            set caps [network $side [shasize::corners::cap_factor $name] $count $n_f [dict get $per_corner $name op] $w_pair [dict get $corner temp]]
+            set caps [network $side [shasize::corners::cap_factor $name] $count $n_f [dict get $per_corner $name op] $w_pair [dict get $corner temp] [dict get $pr_ff $name]]
             lappend values [gain $caps [dict get $loop_gain $name gm] [dict get $loop_gain $name gds] [dict get $pr $name f_low]]
         }
         set middle [expr {sqrt([tcl::mathfunc::min {*}$values] * [tcl::mathfunc::max {*}$values])}]
@@ -667,7 +809,7 @@ proc shasize::stage::size {spec tablesdir bias {folder build/size/stage1}} {
     foreach name [shasize::corners::names] {
         set data [dict get $per_corner $name]
         set corner [shasize::corners::get $name]
-        set caps [network $side [shasize::corners::cap_factor $name] $n_in $n_f [dict get $data op] $w_pair [dict get $corner temp]]
+        set caps [network $side [shasize::corners::cap_factor $name] $n_in $n_f [dict get $data op] $w_pair [dict get $corner temp] [dict get $pr_ff $name]]
         dict set caps pr_noise_factor [dict get $pr_factor $name]
         set ig [dict get $pr $name ig]
         set terms [noise_terms [dict get $data op] [dict get $data load_op] $w_pair $w_load $caps $ig \
@@ -679,6 +821,9 @@ proc shasize::stage::size {spec tablesdir bias {folder build/size/stage1}} {
         dict set design stage1.gain.${name}_vv [format %.4g [gain $caps [dict get $loop_gain $name gm] \
             [dict get $loop_gain $name gds] [dict get $pr $name f_low]]]
     }
+
+    # Gain at every corner within the stage's share of the channel's tolerance
+    check_gain [dict filter $design key stage1.gain.*] [need $spec stage1.gain] [need $spec stage1.gain_tol_db]
 
     # Sizes
     set keys [dict create \
@@ -719,12 +864,13 @@ proc shasize::stage::size {spec tablesdir bias {folder build/size/stage1}} {
     dict set design stage1.cin_ff [format %.4g [dict get $caps cin_ff]]
     dict set design stage1.cf_ff [format %.4g [dict get $caps cf_ff]]
     dict set design stage1.cf_total_ff [format %.4g [dict get $caps cf_total_ff]]
+    dict set design stage1.pr.cap_ff [format %.4g [dict get $pr_ff tt]]
     dict set design stage1.noise_gain [format %.4g [dict get $caps noise_gain]]
     dict set design stage1.gain_vv [dict get $design stage1.gain.tt_vv]
 
     # Differential unity-gain frequency and high edge against stage 2's input, at ss
     set ss [dict get $per_corner ss]
-    set caps_ss [network $side [shasize::corners::cap_factor ss] $n_in $n_f [dict get $ss op] $w_pair [dict get [shasize::corners::get ss] temp]]
+    set caps_ss [network $side [shasize::corners::cap_factor ss] $n_in $n_f [dict get $ss op] $w_pair [dict get [shasize::corners::get ss] temp] [dict get $pr_ff ss]]
     set load_tt [expr {($load_ff + [dict get $caps cf_total_ff]) * 1e-15}]
     dict set design stage1.load_ff [format %.4g $load_ff]
     dict set design stage1.ugf_hz [format %.4g [expr {$gm / (2 * acos(-1) * $load_tt)}]]
@@ -746,12 +892,24 @@ proc shasize::stage::size {spec tablesdir bias {folder build/size/stage1}} {
         dict set design stage1.vbn_v [format %.4g [expr {$load_vds_v + [dict get $casc_op vgs]}]]
     }
 
-    # Headroom and settling at slow-cold
+    # Headroom at slow-cold
     set slow [dict get $per_corner slow_cold]
     dict set design stage1.tail_vsd_v [format %.4g [dict get $pr tail_vsd]]
     dict set design stage1.vcm_max_v [format %.4g [expr {[dict get $slow vdd] - [need $spec stage1.tail_vsd_min] - [dict get $pr slow_cold drop] - [dict get $slow vsg]}]]
-    set node [expr {([dict get $slow cin_ff] + [dict get $slow cf_ff] + [dict get $slow cp_ff]) * 1e-15}]
-    dict set design stage1.settle_s [format %.3g [expr {[dict get $pr slow_cold r] * $node}]]
+
+    # Start-up to within the spec's loss of the 1 kHz gain, the longest over corners
+    set startup 0.0
+    foreach name [shasize::corners::names] {
+        set data [dict get $figures $name caps]
+        set node [expr {[dict get $data cin_ff] + [dict get $data cf_total_ff] + [dict get $data cp_ff]}]
+        set startup [expr {max($startup, [startup_time $node [dict get $data cf_total_ff] 1000.0 [need $spec stage1.startup_loss_db]])}]
+    }
+    dict set design stage1.startup_s [format %.3g $startup]
+
+    # Low-edge shares of the two stages, and stage 1's worst predicted edge
+    set shares [f_low_shares $spec]
+    dict set design stage1.f_low.share_hz [format %.4g [dict get $shares stage1]]
+    dict set design stage2.f_low.share_hz [format %.4g [dict get $shares stage2]]
 
     # Noise by term at tt, and at half the pair width for the planted fault
     foreach term {pair_thermal pair_flicker gate_shot pr_shot load cmfb total} {
@@ -759,7 +917,7 @@ proc shasize::stage::size {spec tablesdir bias {folder build/size/stage1}} {
     }
     set half [expr {$w_pair / 2}]
     lassign [corner_points $tablesdir tt [dict create l_pair $l_pair w_pair $half i_side $i_side w_load $w_load]] op_half load_half
-    set caps_half [network $side 1.0 $n_in $n_f $op_half $half $temp]
+    set caps_half [network $side 1.0 $n_in $n_f $op_half $half $temp [dict get $pr_ff tt]]
     dict set caps_half pr_noise_factor [dict get $pr_factor tt]
     set terms_half [noise_terms $op_half $load_half $half $w_load $caps_half [expr {[dict get $op_half ig] * $half}] \
         [dict get $pr tt drop] [dict get $pr series] $band]
@@ -836,6 +994,7 @@ proc shasize::stage::op_deck {name cells} {
     return [join [list \
         "* shasize op: stage 1 with its bias block, corner $name" \
         [shasize::corners::header $name] \
+        ".option gmin=1e-15 noopiter" \
         ".include $bias" \
         ".include $stage" \
         "vdd vdd 0 {vsupply}" \

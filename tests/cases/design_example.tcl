@@ -28,3 +28,4 @@ set stage1.cap.w_um 16.3
 set stage1.cap.l_um 16.3
 set stage1.cap.n_in 71
 set stage1.cap.n_f 5
+set stage1.load_ff 3550

@@ -6,11 +6,11 @@ Stage 1 and its bias block from cells, at each corner's supply and temperature. 
 
 | corner | v(gp)-v(outn) mV | v(gn)-v(outp) mV | pair p uA | pair n uA | tail VSD mV | vcm mV | output CM mV | supply uA | load margin mV | cascode margin mV |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 101.6 | 101.5 | 1.436 | 1.436 | 370.2 | 415.7 | 413.8 | 4.312 | 48.1 | 63.6 |
-| ss | 74.8 | 74.5 | 1.430 | 1.430 | 223.0 | 459.7 | 447.5 | 4.288 | 60.4 | 54.8 |
-| ff | 119.4 | 119.4 | 1.432 | 1.432 | 524.2 | 370.5 | 383.8 | 4.298 | 32.9 | 82.6 |
-| fast_hot_lo | 45.8 | 45.8 | 1.780 | 1.780 | 302.8 | 466.1 | 483.2 | 5.341 | 47.9 | 91.7 |
-| fast_hot_hi | 46.4 | 46.4 | 1.846 | 1.846 | 525.7 | 481.6 | 498.2 | 5.537 | 48.0 | 104.2 |
-| slow_cold | 175.5 | 175.6 | 1.123 | 1.123 | 185.3 | 359.7 | 339.8 | 3.381 | 45.9 | 35.3 |
+| tt | 118.0 | 118.1 | 1.566 | 1.566 | 357.0 | 415.7 | 409.8 | 4.571 | 48.5 | 59.8 |
+| ss | 84.8 | 84.8 | 1.559 | 1.559 | 216.5 | 459.7 | 443.0 | 4.547 | 60.9 | 50.6 |
+| ff | 138.4 | 138.5 | 1.561 | 1.561 | 508.2 | 370.5 | 380.0 | 4.556 | 33.3 | 78.9 |
+| fast_hot_lo | 56.8 | 56.7 | 1.940 | 1.940 | 294.9 | 466.0 | 479.2 | 5.663 | 48.5 | 87.8 |
+| fast_hot_hi | 57.5 | 57.5 | 2.013 | 2.013 | 517.6 | 481.6 | 494.2 | 5.871 | 48.6 | 100.3 |
+| slow_cold | 189.7 | 189.6 | 1.224 | 1.224 | 174.6 | 359.7 | 335.8 | 3.583 | 46.3 | 31.4 |
 
-Least tail VSD 185.3 mV at slow_cold, at or above the limit. Largest drop 175.6 mV at slow_cold side n, at or below the limit. Least VDS margin 32.9 mV at ff load, in saturation.
+Least tail VSD 174.6 mV at slow_cold, at or above the limit. Largest drop 189.7 mV at slow_cold side p, at or below the limit. Least VDS margin 31.4 mV at slow_cold casc, in saturation.
