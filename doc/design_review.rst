@@ -125,3 +125,79 @@ Cases of the second review
      - serious, held
      - The comparator's description takes bottom-plate sampling with Vcm-based switching and a common-mode range of 0.35 to 0.6 V, and every comparator bench runs at both ends.
      - The comparator is not built yet (shasize:comparator).
+
+Cases of the review of the built stage 1
+----------------------------------------
+
+The "before" figures below are from the stage 1 that landed at commit 51e0685 (one diode a side, 0.75/3 um), the "after" figures from the committed design. Both were run on extracted netlists unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - S1
+     - Mismatch samples land in a dead state. Reproduced with ``signoff sim signoff/channel.toml stage1 --corner tt --samples 40`` on the landed design: 14 of 40 samples fall back to ngspice's transient operating point and read 0.12 to 0.47 V/V of gain, 11 to 20 uVrms of noise and no high edge. Of the 40 samples, 26 held the gain, high-edge and noise rows and 33 held the drop (the bench printed only the larger side), while all 40 passed the low edge, 14 of them falsely. The schematic fell back in 3 of 40 samples (seeds 8, 23 and 26, run with ngspice directly).
+     - serious
+     - The one-way diode gives the node no path when it sits below its output, but the trigger in ngspice is its default gmin of 1e-12 S. With gmin at 1e-13 S all 14 failing samples of the landed design converge, and a reverse device added to the landed netlist alone still left 7 of 40 falling back at the default gmin. Two changes were made. Each pseudo-resistor element is now a pair of equal diode PMOS devices, one each way (doc/stage1_input_nodes.md), and every deck that holds stage 1 sets ``gmin=1e-15`` and ``noopiter``. The plain Newton solve from zero failed in one sample in 40 of the new design, in the bias block's resistor chain, and ``noopiter`` cleared it. shasize's own runs now fail on a log that shows the transient fallback.
+     - After: the mismatch rows of ``signoff run`` (gain 22.51 to 23.51 dB, drop of each side 0 to 200 mV, low edge, high edge, noise) hold in 40 of 40 samples each. The drop rows' lower bound of 0 mV fails a dead state even where the gain looks right. The mismatch draw holds every one of those rows in 300 of 300 samples with no fallback. The schematic sweep holds them in 40 of 40 samples at tt, ss and ff. Unit test ngspice-2.10 refuses a log with the fallback.
+   * - S2
+     - Power-up is slow. With the one-way diode only gate leakage charges the 33 pF at each input node while the outputs rise, so the input common mode came within 10 mV of its final value 0.43 s after a 1 us ramp at tt and 1.57 s at ss 0 C 1.08 V, against 0.092 s predicted.
+     - serious
+     - The reverse device of each element pulls the input node up towards its output. shasize's start-up figure is now the time until the 1 kHz gain is within 1 dB (design/channel.tcl, stage1.startup_s, 5.2 ms), from the decay of the reverse device's current through the node capacitance. Weaker reverse devices were tried on the earlier sizing and took 32 ms (0.3/10 um) and 60 ms (0.15/10 um) at ss 0 C 1.08 V, so the reverse device equals the forward one.
+     - The start-up bench (benches/startup1.sp) and its three rows in ``signoff run``. Before, with the same bench and 10 ms windows on the landed netlist: 200 ms at tt, 340 ms at ss 0 C 1.08 V and 30 ms at ff 70 C 1.32 V after a 1 us ramp. After: 7, 7 and 4 ms after a 1 us ramp, and within 1 dB before the end of a 10 ms ramp at all three.
+   * - S3
+     - Stage 1 alone reaches a 215 Hz low edge at ff 70 C 1.32 V, sized against the whole channel's limit, so two such stages land near 317 to 350 Hz.
+     - serious
+     - shasize splits the budget. Stage 2's edge is held to 0.4 of stage 1's (spec/channel.spec, stage2.f_low_ratio), and the two first-order edges in cascade reach 300 Hz at shares of 264.7 Hz for stage 1 and 105.9 Hz for stage 2. Each stage is sized to its share less 10%, and reports/stage1_sizing.md prints the shares with stage 1's worst predicted edge (218.9 Hz at fast_hot_lo).
+     - The stage1_f_low and stage1_f_low_mc rows of ``signoff run`` hold stage 1 to 264.7 Hz: worst extracted 212.9 Hz at ff 70 C 1.32 V, 244.4 Hz in the schematic sweep. Unit tests of the cascade edge, the shares at and past their limits, and that both rows equal the share (tests/stage.test, stage-9.1 to 9.7 and 11.1). Stage 2's share waits for stage 2 (shasize:stage2).
+   * - S4
+     - A transient with cap_cmim drifts the gate nodes: from a valid operating point gp fell from 515 to 470 mV in 50 ms and to about 365 mV after 2 s, and the review traced it to the 55 mOhm in series with each cap_cmim core.
+     - moderate
+     - The cause is ngspice's default gmin, not the value of the series resistance. On the landed netlist with the kit's model and the default gmin, gp fell from 511 to 460 mV in 50 ms and to 386 mV in 200 ms, and the same with the series resistor raised to 1 Ohm or 1 kOhm in a copy of the model (459 and 387 mV with 1 kOhm). With 1 kOhm and a plain capacitor in each unit it fell the same way, to 460 mV at 50 ms with a 10 us step and 459 mV with a 1 ms step. With gmin at 1e-15 S gp moves by 2.2 mV or less in 200 ms for every resistor value. With plain capacitors and no series element it moved 10 mV in 200 ms at the default gmin, so the inner node of each unit matters, but how ngspice's gmin reaches it in a transient and not at the operating point was not traced. Round-off from the 18 S of each unit is real but measured at 0.2 to 0.7 pA on gp, a few mV. The benches set ``gmin=1e-15`` and say why in a comment. The start-up bench carries the same line.
+     - Unit test stage-12.1: with the bench's options gp moves under 5 mV in 50 ms of transient from the operating point at tt (43 mV with the default gmin on the same deck).
+   * - S5
+     - The CMRR stretch row reads 67.5 dB at ff 70 C 1.32 V on one of 40 extracted samples (71.3 dB on the schematic), because mismatched low edges convert common mode near 1 kHz.
+     - minor (stretch)
+     - Recorded, not fixed. A CMRR deck of our own (common-mode source on both inputs, 40 samples, outside CI) confirms the mechanism at ff, where the low edge sits at 210 to 250 Hz: the common-mode gain falls about 11 dB from 100 Hz to 1 kHz, is in quadrature with the signal, and tracks the difference of the two sides' low edges (about 0.078 times that difference over f), so 80 dB needs the edges within about 1.3 Hz. Its worst landed samples were 61.5 dB extracted and 64.8 dB on the schematic, so its draw differs from the review's. The two-way pseudo-resistor narrows the spread of the edge difference at ff from about 4 Hz to 1.7 Hz and lifts the worst sample to 70.6 dB extracted and 70.2 dB on the schematic (35 and 22 of 40 still under 80 dB). The extracted netlists have a second, flat term: the layout couples gp to outn about 2.7 fF more than gn to outp (34.7 against 32.0 fF), which alone holds stage-1 CMRR near 80 dB without mismatch and sets it at tt (shasize:cmrr-floor).
+     - None in CI. The cmrr bench of the channel is not written yet (shasize:benches), and the row is a stretch row.
+
+Survivors of a random fault draw
+--------------------------------
+
+A random draw at review (seed 20261224) made eight single-device changes to cells/stage1.spice and cells/bias.spice and ran the stage1 bench on the schematic at tt, ss and ff. The stage-1 rows caught three of them (a CMFB pair gate tied to vss, a pair finger at twice its length, a CMFB tail gate tied to its drain). This is a score for review, not a gate of CI. The five survivors were applied one at a time to the committed schematics and run without mismatch at tt, ss, ff and both crossings, with the load and cascode margins printed, and CMRR and PSRR at tt and at ff 70 C 1.32 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 18 24
+
+   * - change
+     - what moves
+     - matters to the specification
+     - caught by
+   * - bias reference xmn2 at half width
+     - The reference current falls about 30% (supply 4.57 to 3.15 uA at tt). The common-mode reference comes from that current, so the output common mode falls 104 to 144 mV and the cascodes xm5 and xm6 fall 7 to 64 mV below VDSAT at every corner and crossing. f_high falls 25 to 27% (worst 44.9 kHz), noise rises by up to 0.56 uVrms (8.97 uVrms at ff 70 C 1.08 V).
+     - yes, cascodes in triode; no stage or channel row breaks
+     - ``make op`` now, checked by running ``shasize op`` on the changed netlist (cascode 64 mV below VDSAT at ss)
+   * - CMFB pair device xmc3 at half width
+     - The CMFB weighs the outputs unequally, so the output common mode falls 18 to 30 mV and the cascode margin falls to 7 mV at ss 0 C 1.08 V. CMRR without mismatch 94.9 dB at tt.
+     - no, it eats margin
+     - none
+   * - xmc3 at twice its width
+     - The output common mode rises 18 to 26 mV and the tail VSD falls to 0.155 V at ss 0 C 1.08 V against 0.1 V. CMRR without mismatch 96.5 dB at tt.
+     - no, it eats margin
+     - none
+   * - stage-1 input unit xcin_n3 removed
+     - The n side has 79 input units, so the gain falls 0.05 dB and the common-mode gain becomes a flat -38.7 dB: CMRR 61.9 dB at tt and 61.6 dB at ff 70 C 1.32 V, PSRR 96.4 and 78.4 dB.
+     - yes, the CMRR stretch row by about 18 dB without mismatch
+     - the channel's cmrr bench once it exists, as a stretch row that gates nothing; no stage-1 row sees it
+   * - cascode xm5 at twice its length
+     - One side's load and cascode margins move by up to 7 mV, and the common-mode gain rises at high frequency (CMRR 94.2 dB at ff 70 C 1.32 V without mismatch).
+     - no, it eats margin
+     - none
+
+Mismatch and extracted versions of the changes, loop stability with the xmc3 and xm5 changes, and THD were not run.

@@ -1,6 +1,6 @@
 # Stage 1 input nodes
 
-Each OTA input of stage 1 (gp, gn) sits behind about 33 pF of input and feedback capacitance and is held at DC only by its pseudo-resistor. The thin-oxide input pair leaks 25 to 130 pA of gate current into that node, and the pseudo-resistor must carry it to the output (outn, outp) with a bounded drop. This note describes how the node is defined, how the low-edge budget is split between the two stages, and how start-up is measured.
+Each OTA input of stage 1 (gp, gn) sits behind about 33 pF of input and feedback capacitance and is held at DC only by its pseudo-resistor. The thin-oxide input pair leaks tens of picoamperes of gate current into that node (34 pA at tt, several times more at ff and 70 C), and the pseudo-resistor must carry it to the output (outn, outp) with a bounded drop. This note describes how the node is defined, how the low-edge budget is split between the two stages, and how start-up is measured.
 
 ## Pseudo-resistor
 
@@ -21,7 +21,7 @@ A weaker reverse device was tried on the earlier sizing. With 0.3/10 um the star
 
 ## Simulation settings
 
-ngspice's default gmin of 1e-12 S is of the order of the conductance that holds the input node. With it, the operating point failed in some mismatch samples even with the two-way element, and a transient from a valid operating point drifted gp down by about 50 mV in 50 ms and 125 mV in 200 ms. Every deck that holds stage 1 sets `.option gmin=1e-15 noopiter`. With gmin at 1e-15 S the same transient moves gp by under 2 mV in 200 ms. The plain Newton solve from zero still failed in one sample in 40, and `noopiter` sends ngspice straight to gmin stepping, which converged in all 300 extracted samples tried at tt. A run whose log shows the transient fallback is an error in shasize's own runs.
+ngspice's default gmin of 1e-12 S is of the order of the conductance that holds the input node. With it, the operating point failed in some mismatch samples even with the two-way element, and a transient from a valid operating point drifted gp down by about 50 mV in 50 ms and 125 mV in 200 ms. Every deck that holds stage 1 sets `.option gmin=1e-15 noopiter`. With gmin at 1e-15 S the same transient moves gp by under 2 mV in 200 ms. The plain Newton solve from zero still failed in one sample in 40, in the bias block's resistor chain, and `noopiter` sends ngspice straight to gmin stepping, which converged in all 300 extracted samples tried at tt. A run whose log shows the transient fallback is an error in shasize's own runs.
 
 ## Low-edge budget
 
