@@ -109,7 +109,7 @@ Cases of the second review
      - Diode pseudo-resistors fail at fast-hot, which the sign-off corners never run.
      - serious, held
      - The case held for the plan. A wide diode's own leakage rises by orders of magnitude from slow-cold to fast-hot while the gate current rises a few times, so a wide diode collapses when hot (a 10/1 um element gives 3911 Hz at ff 70 C with this pair, reports/stage1_sizing.md). shasize sizes the pseudo-resistor from curves simulated at all six corners and crossings and picks a narrow long element (2/10 um, one device each way a side) that holds f_low near Ig/(2 pi n UT Cf). The price is a 190 mV drop at slow-cold, above the plan's 100 mV budget, and no diode form in the study meets both. The tail VSD, which that budget protected, holds at 175 mV. A gate-biased pseudo-resistor from a replica bias is not built (shasize:pr-drop).
-     - The stage1_f_low, stage1_tail_vsd, stage1_f_high and stage1_noise rows of ``signoff run`` on the extracted stage 1 and bias block at 0, 37 and 70 C and at 1.08, 1.2 and 1.32 V. The worst extracted low edge is 212.9 Hz at ff 70 C 1.32 V (244.4 Hz in the schematic sweep), against stage 1's share of 264.7 Hz.
+     - The stage1_f_low, stage1_tail_vsd, stage1_f_high and stage1_noise rows of ``signoff run`` on the extracted stage 1 and bias block at 0, 37 and 70 C and at 1.08, 1.2 and 1.32 V. The worst extracted low edge is 222.0 Hz at ff 70 C 1.32 V (258.9 Hz in the schematic sweep), against stage 1's share of 264.7 Hz, both referred to the passband peak.
    * - R2
      - No output load is defined, so the high edge can pass unloaded.
      - serious, held
@@ -149,12 +149,12 @@ The "before" figures below are from the stage 1 that landed at commit 51e0685 (o
      - Power-up is slow. With the one-way diode only gate leakage charges the 33 pF at each input node while the outputs rise, so the input common mode came within 10 mV of its final value 0.43 s after a 1 us ramp at tt and 1.57 s at ss 0 C 1.08 V, against 0.092 s predicted.
      - serious
      - The reverse device of each element pulls the input node up towards its output. shasize's start-up figure is now the time until the 1 kHz gain is within 1 dB (design/channel.tcl, stage1.startup_s, 5.2 ms), from the decay of the reverse device's current through the node capacitance. Weaker reverse devices were tried on the earlier sizing and took 32 ms (0.3/10 um) and 60 ms (0.15/10 um) at ss 0 C 1.08 V, so the reverse device equals the forward one.
-     - The start-up bench (benches/startup1.sp) and its three rows in ``signoff run``. Before, with the same bench and 10 ms windows on the landed netlist: 200 ms at tt, 340 ms at ss 0 C 1.08 V and 30 ms at ff 70 C 1.32 V after a 1 us ramp. After: 7, 7 and 4 ms after a 1 us ramp, and within 1 dB before the end of a 10 ms ramp at all three.
+     - The start-up bench (benches/startup1.sp) and its three rows in ``signoff run``. Before, with the same bench and 10 ms windows on the landed netlist: 200 ms at tt, 340 ms at ss 0 C 1.08 V and 30 ms at ff 70 C 1.32 V after a 1 us ramp. After: 7, 7 and 4 ms after a 1 us ramp, and within 1 dB before the end of a 10 ms ramp at all three. The input nodes themselves still take 0.24 to 1.3 s to settle (P1), and at 250 Hz the gain takes 16 to 36 ms (P2).
    * - S3
      - Stage 1 alone reaches a 215 Hz low edge at ff 70 C 1.32 V, sized against the whole channel's limit, so two such stages land near 317 to 350 Hz.
      - serious
      - shasize splits the budget. Stage 2's edge is held to 0.4 of stage 1's (spec/channel.spec, stage2.f_low_ratio), and the two first-order edges in cascade reach 300 Hz at shares of 264.7 Hz for stage 1 and 105.9 Hz for stage 2. Each stage is sized to its share less 10%, and reports/stage1_sizing.md prints the shares with stage 1's worst predicted edge (218.9 Hz at fast_hot_lo).
-     - The stage1_f_low and stage1_f_low_mc rows of ``signoff run`` hold stage 1 to 264.7 Hz: worst extracted 212.9 Hz at ff 70 C 1.32 V, 244.4 Hz in the schematic sweep. Unit tests of the cascade edge, the shares at and past their limits, and that both rows equal the share (tests/stage.test, stage-9.1 to 9.7 and 11.1). Stage 2's share waits for stage 2 (shasize:stage2).
+     - The stage1_f_low and stage1_f_low_mc rows of ``signoff run`` hold stage 1 to 264.7 Hz: worst extracted 222.0 Hz at ff 70 C 1.32 V, 258.9 Hz in the schematic sweep, both referred to the passband peak. Unit tests of the cascade edge, the shares at and past their limits, and that both rows equal the share (tests/stage.test, stage-9.1 to 9.7 and 11.1). Stage 2's share waits for stage 2 (shasize:stage2).
    * - S4
      - A transient with cap_cmim drifts the gate nodes: from a valid operating point gp fell from 515 to 470 mV in 50 ms and to about 365 mV after 2 s, and the review traced it to the 55 mOhm in series with each cap_cmim core.
      - moderate
@@ -201,3 +201,58 @@ A random draw at review (seed 20261224) made eight single-device changes to cell
      - none
 
 Mismatch and extracted versions of the changes, loop stability with the xmc3 and xm5 changes, and THD were not run.
+
+Review of the two-way pseudo-resistor
+-------------------------------------
+
+The change that answered S1 and S2 went to one reviewer who saw only the specification, doc/stage1_input_nodes.md, the netlists and the benches, and who simulated the schematic and extracted stage 1 with the bias block at the corners, the crossings and in mismatch. Findings P1 to P8 are theirs. Their checks that held include no transient fallback in 1000 operating points (100 samples at each of five corners and crossings, schematic and extracted), a worst drop of 191.8 mV and a least tail VSD of 0.153 V at ss 0 C 1.08 V, gain of 22.84 to 23.40 dB over the grid and the samples, PSRR of at least 81.6 dB, and start-up within 8 ms at 1 kHz with electrode offsets up to 200 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - P1
+     - The input nodes still settle slowly. After a 1 us ramp gp comes within 10 mV of its operating point after 237 ms at tt and 1.2 s at ss 0 C 1.08 V on the schematic (267 ms and 1.3 s extracted), against 413 ms and 1.82 s for the landed one-way design, because neither device pulls hard while the drop lies between zero and its final value. The 1 kHz start-up figure cannot see it.
+     - moderate
+     - Not fixed. The gain is right within 8 ms, and while gp is low the tail has more headroom, not less. A power-on precharge of gp and gn to the output common mode plus the drop is the next attempt. doc/stage1_input_nodes.md now says what the reverse device does and does not fix.
+     - None yet (shasize:input-settling).
+   * - P2
+     - The 1 kHz start-up criterion lets stage 1's low edge sit near 390 Hz at the reported start-up time. A 250 Hz tone is within 1 dB only after 12 ms (tt) and 20 ms (ss).
+     - moderate
+     - The start-up bench takes its tone as a parameter (ftone) and reads one tone period at a time. Rows at 250 Hz, under stage 1's share, stand beside the 1 kHz rows with the same 10 ms target. They are not met: 16.0 ms at tt, 20.0 ms at ss 0 C 1.08 V and 36.0 ms at ff 70 C 1.32 V after a 1 us ramp, and within the ramp for 10 ms.
+     - The stage1_startup_band rows of ``signoff run``, open in signoff/pending with these figures.
+   * - P3
+     - The start-up bench stopped on "Timestep too small" at vbp for ramps between 10 us and 1 ms and still printed 59 to 60 ms.
+     - moderate
+     - The bench runs with reltol 1e-4 and a 2 us largest step, and prints no figure when the transient ends before 60 ms. With reltol alone some runs still stopped, and with a 10 us step some ran to the end with the bias block never started. With both, 36 runs (ramps of 1 us to 10 ms, tt, ss 0 C 1.08 V and ff 70 C 1.32 V, both tones) all completed, the worst 1 kHz figure being 7.7 ms (ss, 300 us ramp). A run takes about 80 s.
+     - The 1 kHz start-up rows now include ramps of 100 us and 1 ms. Unit test startup-bench checks the option line, the step and the early-stop branch.
+   * - P4
+     - The low edge at ff 70 C 1.32 V leaves no margin. The schematic gives 244.4 Hz nominal and 247.5 Hz in the worst of 100 samples against the 1 kHz gain, and about 259 and 262 Hz against the passband peak, against a share of 264.7 Hz derived for peak-referred edges. The extracted netlist is lower.
+     - moderate
+     - The stage bench now refers both band edges to the passband peak, as the shares are derived. The sign-off rows run on the extracted netlist, where the worst edge is 222.0 Hz at ff 70 C 1.32 V. shasize's prediction (218.9 Hz) is close to the extracted figure but 15% under the schematic one. A case with the gate current scaled up was not added to the sizing.
+     - The stage1_f_low rows of ``signoff run`` with the peak-referred bench.
+   * - P5
+     - Stage-1 noise at ff 70 C 1.08 V (8.84 uVrms schematic, 8.64 extracted) is above the 8.49 uVrms left once 3 uVrms for the rest of the channel and the 10% margin are taken.
+     - minor
+     - Accepted as designed. The sizing holds the sign-off corners to the noise limit less 10% and the crossings to the limit itself (9.54 uVrms for stage 1), and the channel estimate at that crossing is 9.34 uVrms.
+     - The stage1_noise row of ``signoff run`` (9.5 uVrms).
+   * - P6
+     - With ngspice's default gmin the operating point at ss 0 C 1.08 V falls back to a transient and reports the slow start-up state (drop -245 mV, f_low 236 Hz) without an error.
+     - minor
+     - signoff/channel.toml now gives ``gmin=1e-15 noopiter`` to every simulation of the channel, so a later bench that holds stage 1 inherits it. shasize's own runs fail on the fallback. An n-well diode on each pseudo-resistor well moves the drop by under 0.3 mV, so the circuit itself is not at risk.
+     - Unit tests ngspice-2.10 and stage-12.1.
+   * - P7
+     - A +100 mV common-mode step on both inputs at ss 0 C 1.08 V takes the tail VSD to 83 mV for a few milliseconds. A -100 mV step leaves gp 46 mV low after 195 ms, the slow settling of P1.
+     - minor
+     - Recorded. The 0.1 V tail VSD bound is a steady-state check, and the 1 kHz gain recovers within 2 ms.
+     - None.
+   * - P8
+     - The split mixes edge definitions: the shares are peak-referred while the bench referred the edge to the 1 kHz gain, and stage 2 needs an absolute limit.
+     - minor
+     - With P4 the bench and the shares use the same definition. Stage 2's share is an absolute 105.9 Hz (design/channel.tcl, stage2.f_low.share_hz). Checking both stages together at ff 70 C waits for stage 2.
+     - Unit tests stage-9.1 to 9.7 and 11.1. Stage 2 is not built (shasize:stage2).

@@ -29,6 +29,8 @@ The channel's low edge is the cascade of the two stages' first-order edges. Stag
 
 ## Start-up
 
-The start-up bench (benches/startup1.sp) starts every node at zero and ramps the supply in 1 us or 10 ms, with a 1 mV, 1 kHz tone on the inputs. The output amplitude is read in 1 ms windows against the small-signal gain at the operating point, and the figure is the time from the end of the ramp to the end of the last window more than 1 dB off. The target is 10 ms at tt, at ss, 0 C, 1.08 V and at ff, 70 C, 1.32 V.
+The start-up bench (benches/startup1.sp) starts every node at zero and ramps the supply in 1 us to 10 ms, with a 1 mV tone on the inputs (1 kHz, or 250 Hz under stage 1's share). The output amplitude is read one tone period at a time against the small-signal gain at the operating point, and the figure is the time from the end of the ramp to the end of the last period more than 1 dB off. The target is 10 ms at tt, at ss, 0 C, 1.08 V and at ff, 70 C, 1.32 V. The transient runs with reltol 1e-4 and steps of at most 2 us, because coarser settings stop the run or leave the bias block unstarted for some ramps between 10 us and 1 ms, and a run that stops early gives no figure.
 
 After a fast ramp the input node starts well below its output and rises through xprr. While it rises, xprr's conductance across Cf is a low edge of its own, and it falls as the charging current decays. The gain at 1 kHz is within 1 dB once that edge is under 509 Hz, which for a node charged through an exponential device happens after about (Cin + Cf + Cp) / (2 pi Cf 509 Hz), near 5 ms here (design/channel.tcl, stage1.startup_s). The estimate holds only while xprr is strong enough to reach that regime, which the weaker devices above were not.
+
+Two things are not fixed by xprr. First, the input node itself settles slowly. It comes within 10 mV of its operating point 0.24 s (tt) to 1.2 s (ss, 0 C, 1.08 V) after a 1 us ramp, because neither device pulls hard while the drop lies between zero and its final value. Second, the rising node's low edge passes 300 Hz for the first 10 to 20 ms, so a 250 Hz tone takes 16 to 36 ms to come within 1 dB. The bench runs at both tones, and the 250 Hz rows stay open. A power-on precharge of gp and gn is the next attempt.
