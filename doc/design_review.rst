@@ -91,7 +91,7 @@ Findings of the first review
      - CI time.
      - serious
      - The tables take under half a minute (the progress lines of shasize tables in reports/ci_minutes.txt, five corners on two jobs), and sign-off runs on stage 1 and the bias block for now.
-     - .ci/run prints the minutes of each group. The minutes of the latest clean-clone run held to two cores are in reports/ci_minutes.txt.
+     - .ci/run prints the minutes of each group. A clean-clone run held to two cores took 15.1 minutes, 12.7 of them in sign-off, most of that the start-up bench at about 80 s a run (reports/ci_minutes.txt).
 
 Cases of the second review
 --------------------------

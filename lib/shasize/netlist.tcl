@@ -80,7 +80,7 @@ proc shasize::netlist::stage {design stage {generator "shasize size spec/channel
     }
 
     # Each element conducts both ways: xpr carries the gate current from the input node, and xprr
-    # pulls the node up towards its output at power-up and in every operating point
+    # lets the output pull the node up whenever it sits below, as after power-up
     lappend lines "* pseudo-resistors"
     set series [value $design $stage.pr.series]
     foreach side {p n} gate {gp gn} output {outn outp} {

@@ -4,7 +4,7 @@ Each OTA input of stage 1 (gp, gn) sits behind about 33 pF of input and feedback
 
 ## Pseudo-resistor
 
-The first stage 1 used one diode-connected PMOS per side, source and well on the input node, gate and drain on the output. It conducts only while the input node is above the output. Below it, nothing but the gate leakage pulls the node up, so after power-up the input common mode needed 0.43 s (tt) to 1.57 s (ss, 0 C, 1.08 V) to settle, and ngspice could not find the operating point in 14 of 40 extracted mismatch samples at tt.
+The first stage 1 used one diode-connected PMOS per side, source and well on the input node, gate and drain on the output. It conducts only while the input node is above the output. Below it, nothing but the gate leakage pulls the node up, so after power-up the input common mode needed 0.43 s (tt) to 1.57 s (ss, 0 C, 1.08 V) to settle, and ngspice could not find the operating point in 14 of 40 extracted mismatch samples at tt (the review of the built stage 1, cases S1 and S2 of doc/design_review.rst).
 
 Each element of the pseudo-resistor is now a pair of equal diode-connected PMOS devices across the same two nodes, one each way, each in its own n-well tied to its source:
 
@@ -15,13 +15,13 @@ Each element of the pseudo-resistor is now a pair of equal diode-connected PMOS 
 | xpr_n1 | outp | gn | gn is above outp |
 | xprr_n1 | gn | outp | outp is above gn |
 
-In operation the input node sits above its output by the drop, so xprr has its gate on its higher terminal and conducts only its zero-VSG current, which carries part of the gate current. Its own conductance there is small, so the low edge does not rise. It does raise the shot noise of the element, because the drop per device is smaller. shasize sizes both devices from simulated curves of the pair at every corner and crossing, counts their gate capacitance across Cf when it picks the Cin count, and includes the extra shot noise in its noise terms. The form in the committed design is 2/10 um (design/channel.tcl, stage1.pr).
+In operation the input node sits above its output by the drop, so xprr has its gate on its higher terminal and conducts only its zero-VSG current, which carries part of the gate current. Its own conductance there is small, and it takes current from xpr, so the low edge falls a little (244 against 268 Hz without xprr at ff, 70 C, 1.32 V on the schematic, in the review of this change). It does raise the shot noise of the element, because the drop per device is smaller. shasize sizes both devices from simulated curves of the pair at every corner and crossing, counts their gate capacitance across Cf when it picks the Cin count, and includes the extra shot noise in its noise terms. The form in the committed design is 2/10 um (design/channel.tcl, stage1.pr).
 
 A weaker reverse device was tried on the earlier sizing. With 0.3/10 um the start-up at ss, 0 C, 1.08 V took 32 ms, and with 0.15/10 um 60 ms, against 7 ms for the equal device. The equal device is kept, at the cost of about 0.27 uA more tail current, which the noise budget at the fast-hot crossing asked for once the extra shot noise was counted.
 
 ## Simulation settings
 
-ngspice's default gmin of 1e-12 S is of the order of the conductance that holds the input node. With it, the operating point failed in some mismatch samples even with the two-way element, and a transient from a valid operating point drifted gp down by about 50 mV in 50 ms and 125 mV in 200 ms. Every deck that holds stage 1 sets `.option gmin=1e-15 noopiter`. With gmin at 1e-15 S the same transient moves gp by under 2 mV in 200 ms. The plain Newton solve from zero still failed in one sample in 40, in the bias block's resistor chain, and `noopiter` sends ngspice straight to gmin stepping, which converged in all 300 extracted samples tried at tt. A run whose log shows the transient fallback is an error in shasize's own runs.
+ngspice's default gmin of 1e-12 S is of the order of the conductance that holds the input node. With it, the operating point failed in some mismatch samples even with the two-way element, and a transient from a valid operating point drifted gp down by about 50 mV in 50 ms and 125 mV in 200 ms. Every deck that holds stage 1 sets `.option gmin=1e-15 noopiter`. With gmin at 1e-15 S the same transient moves gp by 2.2 mV or less in 200 ms (case S4 of doc/design_review.rst). The plain Newton solve from zero still failed in one sample in 40, in the bias block's resistor chain, and `noopiter` sends ngspice straight to gmin stepping, which converged in all 300 extracted samples of the mismatch draw at tt. A run whose log shows the transient fallback is an error in shasize's own runs.
 
 ## Low-edge budget
 
@@ -33,4 +33,4 @@ The start-up bench (benches/startup1.sp) starts every node at zero and ramps the
 
 After a fast ramp the input node starts well below its output and rises through xprr. While it rises, xprr's conductance across Cf is a low edge of its own, and it falls as the charging current decays. The gain at 1 kHz is within 1 dB once that edge is under 509 Hz, which for a node charged through an exponential device happens after about (Cin + Cf + Cp) / (2 pi Cf 509 Hz), near 5 ms here (design/channel.tcl, stage1.startup_s). The estimate holds only while xprr is strong enough to reach that regime, which the weaker devices above were not.
 
-Two things are not fixed by xprr. First, the input node itself settles slowly. It comes within 10 mV of its operating point 0.24 s (tt) to 1.2 s (ss, 0 C, 1.08 V) after a 1 us ramp, because neither device pulls hard while the drop lies between zero and its final value. Second, the rising node's low edge passes 300 Hz for the first 10 to 20 ms, so a 250 Hz tone takes 16 to 36 ms to come within 1 dB. The bench runs at both tones, and the 250 Hz rows stay open. A power-on precharge of gp and gn is the next attempt.
+Two things are not fixed by xprr. First, the input node itself settles slowly. It comes within 10 mV of its operating point 0.24 s (tt) to 1.2 s (ss, 0 C, 1.08 V) after a 1 us ramp on the schematic (the review of this change), because neither device pulls hard while the drop lies between zero and its final value. Second, the rising node's low edge lies above 300 Hz for roughly the first 10 ms (near 390 Hz at 4 to 8 ms at ss in the review of this change), so a 250 Hz tone takes 16 to 36 ms to come within 1 dB (`signoff run`, stage1_startup_band rows). The bench runs at both tones, and the 250 Hz rows stay open. A power-on precharge of gp and gn is the next attempt.
