@@ -18,7 +18,7 @@ The runs named below are these.
    ``signoff sim signoff/channel.toml stage1 --schematic --corner C`` for C in tt, ss and ff, on the committed design, run outside CI. It includes 40 mismatch samples at each of the three corners. Its output is kept in reports/stage1_schematic.txt. The figures quoted from it are at the temperature and supply named with them.
 
 ``mismatch draw``
-   The stage1 bench on the extracted stage 1 and bias block of the committed design, at tt, for 300 mismatch samples (seeds 1 to 300), run outside CI with ngspice directly.
+   The stage1 bench on the extracted stage 1 and bias block of the committed design, at tt, for 300 mismatch samples (seeds 1 to 300), run outside CI with ngspice directly. It ran before the bench referred its band edges to the passband peak, so its low edges are referred to the 1 kHz gain (69.1 Hz at most).
 
 Findings of the first review
 ----------------------------
@@ -229,7 +229,7 @@ The change that answered S1 and S2 went to one reviewer who saw only the specifi
    * - P3
      - The start-up bench stopped on "Timestep too small" at vbp for ramps between 10 us and 1 ms and still printed 59 to 60 ms.
      - moderate
-     - The bench runs with reltol 1e-4 and a 2 us largest step, and prints no figure when the transient ends before 60 ms. With reltol alone some runs still stopped, and with a 10 us step some ran to the end with the bias block never started. With both, 36 runs (ramps of 1 us to 10 ms, tt, ss 0 C 1.08 V and ff 70 C 1.32 V, both tones) all completed, the worst 1 kHz figure being 7.7 ms (ss, 300 us ramp). A run takes about 80 s.
+     - The bench runs with reltol 1e-4 and a 2 us largest step, and prints no figure when the transient ends before 60 ms. With reltol 1e-4 alone, 3 of 36 runs still stopped. With both, the same 36 runs (ramps of 1 us to 10 ms, tt, ss 0 C 1.08 V and ff 70 C 1.32 V, both tones, ngspice run directly on the extracted netlist outside CI) all completed, the worst 1 kHz figure being 7.7 ms (ss, 300 us ramp). A run takes about 80 s.
      - The 1 kHz start-up rows now include ramps of 100 us and 1 ms. Unit test startup-bench checks the option line, the step and the early-stop branch.
    * - P4
      - The low edge at ff 70 C 1.32 V leaves no margin. The schematic gives 244.4 Hz nominal and 247.5 Hz in the worst of 100 samples against the 1 kHz gain, and about 259 and 262 Hz against the passband peak, against a share of 264.7 Hz derived for peak-referred edges. The extracted netlist is lower.

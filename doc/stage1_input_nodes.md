@@ -29,7 +29,7 @@ The channel's low edge is the cascade of the two stages' first-order edges. Stag
 
 ## Start-up
 
-The start-up bench (benches/startup1.sp) starts every node at zero and ramps the supply in 1 us to 10 ms, with a 1 mV tone on the inputs (1 kHz, or 250 Hz under stage 1's share). The output amplitude is read one tone period at a time against the small-signal gain at the operating point, and the figure is the time from the end of the ramp to the end of the last period more than 1 dB off. The target is 10 ms at tt, at ss, 0 C, 1.08 V and at ff, 70 C, 1.32 V. The transient runs with reltol 1e-4 and steps of at most 2 us, because coarser settings stop the run or leave the bias block unstarted for some ramps between 10 us and 1 ms, and a run that stops early gives no figure.
+The start-up bench (benches/startup1.sp) starts every node at zero and ramps the supply in 1 us to 10 ms, with a 1 mV tone on the inputs (1 kHz, or 250 Hz under stage 1's share). The output amplitude is read one tone period at a time against the small-signal gain at the operating point, and the figure is the time from the end of the ramp to the end of the last period more than 1 dB off. The target is 10 ms at tt, at ss, 0 C, 1.08 V and at ff, 70 C, 1.32 V. The transient runs with reltol 1e-4 and steps of at most 2 us, because coarser settings let the run stop on a time step too small for some ramps between 10 us and 1 ms, and a run that stops early gives no figure.
 
 After a fast ramp the input node starts well below its output and rises through xprr. While it rises, xprr's conductance across Cf is a low edge of its own, and it falls as the charging current decays. The gain at 1 kHz is within 1 dB once that edge is under 509 Hz, which for a node charged through an exponential device happens after about (Cin + Cf + Cp) / (2 pi Cf 509 Hz), near 5 ms here (design/channel.tcl, stage1.startup_s). The estimate holds only while xprr is strong enough to reach that regime, which the weaker devices above were not.
 
