@@ -322,7 +322,7 @@ test stage-12.1 {gp moves under 5 mV in 50 ms of transient from the operating po
     set deck [join [list "* stage-1 input node in a quiet transient" [shasize::corners::header tt] $option \
         ".include [file normalize cells/bias.spice]" ".include [file normalize cells/stage1.spice]" \
         "vdd vdd 0 1.2" "xb vbp vbn vcm vdd 0 bias" "vinp inp 0 0" "vinn inn 0 0" \
-        "xs inp inn outp outn vcm vbp vbn vdd 0 stage1" "cp outp 0 3.55p" "cn outn 0 3.55p" \
+        "xs inp inn outp outn vcm vbp vbn vcmfb vcmfb vdd 0 stage1" "cp outp 0 3.55p" "cn outn 0 3.55p" \
         ".control" "set num_threads=1" "tran 100u 50m" \
         "meas tran gp_start find v(xs.gp) at=0.1m" "meas tran gp_end find v(xs.gp) at=50m" ".endc" ".end" ""] \n]
     set result [shasize::ngspice::run $scratch/quiet $deck]

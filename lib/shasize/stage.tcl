@@ -1001,7 +1001,7 @@ proc shasize::stage::op_deck {name cells} {
         "xb vbp vbn vcm vdd 0 bias" \
         "vinp inp vcm 0" \
         "vinn inn vcm 0" \
-        "xs inp inn outp outn vcm vbp vbn vdd 0 stage1" \
+        "xs inp inn outp outn vcm vbp vbn vcmfb vcmfb vdd 0 stage1" \
         ".control" \
         "set num_threads=1" \
         "op" \
