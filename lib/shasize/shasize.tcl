@@ -102,7 +102,7 @@ proc shasize::size_command {argv} {
     # Bias with the worst-case drop first, then again with the stage's predicted drops and pair
     # until the bias no longer changes
     set bias [bias::size $spec $tables]
-    set stage [stage::size $spec $tables $bias]
+    set stage [stage::size $spec $tables $bias build/size/stage1]
     set settled 0
     for {set pass 1} {$pass <= 4} {incr pass} {
         set drops [dict create]
@@ -116,22 +116,43 @@ proc shasize::size_command {argv} {
             break
         }
         set bias $next
-        set stage [stage::size $spec $tables $bias]
+        set stage [stage::size $spec $tables $bias build/size/stage1]
     }
     if {!$settled} {
         error "size: the bias and stage 1 did not settle in 4 passes"
     }
-    set design [dict merge $bias $stage]
 
+    # Stage 2 from the same bias, behind stage 1, then the channel's predicted figures
+    set second [stage::size $spec $tables $bias build/size/stage2 stage2 $stage]
+    set design [dict merge $bias $stage $second]
+    set design [dict merge $design [stage::channel_figures $spec $design]]
+
+    set written [list [dict get $options -design]]
     write_file [dict get $options -design] [design_text $design $generator]
     set cells [dict get $options -cells]
-    write_file [file join $cells stage1.spice] [netlist::stage $design stage1 $generator]
+    foreach name {stage1 stage2} {
+        lappend written [file join $cells $name.spice]
+        write_file [file join $cells $name.spice] [netlist::stage $design $name $generator]
+    }
+    lappend written [file join $cells bias.spice] [file join $cells channel.spice]
     write_file [file join $cells bias.spice] [bias::netlist $design $generator]
-    set report [file join [dict get $options -reports] stage1_sizing.md]
-    write_file $report "[stage::study_markdown $stage::last_study $generator]\n[stage::budget_markdown $spec $design]\n[stage::candidates_markdown $stage::last_candidates]"
+    write_file [file join $cells channel.spice] [netlist::channel $generator]
+
+    foreach name {stage1 stage2} {
+        set report [file join [dict get $options -reports] ${name}_sizing.md]
+        lappend written $report
+        set text [stage::study_markdown [dict get $stage::last_study $name] $name $generator]
+        if {$name eq "stage1"} {
+            append text "\n[stage::budget_markdown $spec $design]"
+        }
+        append text "\n[stage::candidates_markdown [dict get $stage::last_candidates $name]]"
+        write_file $report $text
+    }
+
     set bench [file join [dict get $options -benches] stage1.sp]
     write_file $bench [netlist::stage_bench $design stage1 $generator]
     set startup [file join [dict get $options -benches] startup1.sp]
     write_file $startup [netlist::startup_bench $design stage1 [spec::get $spec stage1.startup_loss_db] $generator]
-    puts "size: wrote [dict get $options -design], [file join $cells stage1.spice], [file join $cells bias.spice], $bench, $startup and $report"
+    lappend written $bench $startup
+    puts "size: wrote [join $written {, }]"
 }

@@ -1,4 +1,4 @@
-# Stage 1 of the recording channel sized from design equations and the gm/ID tables
+# The stages of the recording channel sized from design equations and the gm/ID tables
 
 namespace eval shasize::stage {
     variable q 1.602176634e-19
@@ -29,6 +29,9 @@ namespace eval shasize::stage {
         {0.3 10 2} {1 10 2} {2 10 2} {0.5 2 2} {10 1 2}
         {1 10 3} {10 1 3}
     }
+    # Gate capacitance of a pseudo-resistor across Cf, at most this share of Cf at tt, so that it
+    # moves the gain and its spread little
+    variable pr_cap_share 0.05
     variable pr_step_v 0.002
     variable pr_stop_v 0.6
 
@@ -57,7 +60,8 @@ proc shasize::stage::bias_at {bias name corner} {
 }
 
 # VDS less VDSAT of the load and the cascode at each corner, with VDSAT taken as 2/(gm/ID) and
-# at least 4.5 UT. That lies 3 to 25 mV above the PSP vdss at the stage-1 operating points.
+# at least 4.5 UT. That lies 3 to 25 mV above the PSP vdss at the stage-1 operating points. The
+# cascode is judged with its output at the low end of the stage's swing.
 proc shasize::stage::margins {tablesdir bias sizing} {
     variable boltzmann
     variable q
@@ -77,8 +81,9 @@ proc shasize::stage::margins {tablesdir bias sizing} {
         set x1 [expr {[dict exists $bias bias.vx_v] ? [bias_at $bias vx_v $name] : $load_vds_v}]
         set vcm [bias_at $bias vcm_v $name]
         set row [dict create x1 $x1 vcm $vcm]
+        set low [expr {$vcm - ([dict exists $sizing swing] ? [dict get $sizing swing] : 0.0)}]
         foreach part {load casc} l [list $l_load $l_casc] w [list $w_load $w_casc] \
-                vds [list $x1 [expr {$vcm - $x1}]] vsb [list 0.0 $x1] {
+                vds [list $x1 [expr {$low - $x1}]] vsb [list 0.0 $x1] {
             if {$vds <= 0.05} {
                 dict set row $part [expr {$vds - 0.05}]
                 continue
@@ -113,7 +118,7 @@ proc shasize::stage::check_margins {margins} {
     }
     if {$least < 0} {
         set device [dict get {load load casc cascode} $least_part]
-        error [format "stage 1: the %s at %s is predicted %.1f mV below VDSAT" $device $least_corner [expr {-1e3 * $least}]]
+        error [format "the %s at %s is predicted %.1f mV below VDSAT" $device $least_corner [expr {-1e3 * $least}]]
     }
     return [list $least_part $least_corner $least]
 }
@@ -264,11 +269,11 @@ proc shasize::stage::corner_points {tablesdir name sizing} {
 }
 
 # Pair width at the spec's gm/ID for each candidate L, with the load width
-proc shasize::stage::pair_candidates {spec tablesdir i_side} {
+proc shasize::stage::pair_candidates {spec tablesdir i_side stage} {
     variable pair_lengths
     variable pair_vds
     variable load
-    set gmid [need $spec stage1.pair_gmid]
+    set gmid [need $spec $stage.pair_gmid]
     set temp [need $spec temp.typ]
     set w_max [need $spec device.finger_w_max]
     set pmos [table $tablesdir tt sg13_lv_pmos]
@@ -290,7 +295,7 @@ proc shasize::stage::diode_curves {folder name} {
     variable pr_forms
     variable pr_step_v
     variable pr_stop_v
-    set lines [list "* shasize stage1 pseudo-resistor study, corner $name" [shasize::corners::header $name] \
+    set lines [list "* shasize pseudo-resistor study, corner $name" [shasize::corners::header $name] \
         ".option gmin=1e-15" "vsweep s0 0 0"]
     set saves {}
     set forms [lsort -unique [lmap form $pr_forms {lrange $form 0 1}]]
@@ -402,6 +407,19 @@ proc shasize::stage::cascade_edge {edges} {
     return [expr {($low + $high) / 2}]
 }
 
+# High edge of first-order low-pass edges in cascade, the same bisection on the reciprocals
+proc shasize::stage::high_edge {edges} {
+    set reciprocals {}
+    foreach edge $edges {
+        set edge [shasize::number $edge "high edge"]
+        if {$edge <= 0} {
+            error "high edge '$edge' is not above zero"
+        }
+        lappend reciprocals [expr {1.0 / $edge}]
+    }
+    return [expr {1.0 / [cascade_edge $reciprocals]}]
+}
+
 # Shares of the channel's low-edge limit for the two stages. Stage 2 takes stage2.f_low_ratio of
 # stage 1's edge, and the two edges in cascade reach channel.f_low_max exactly: with u = (f1 / limit)^2
 # and a = ratio^2, (1 + u)(1 + a u) = 2.
@@ -435,12 +453,14 @@ proc shasize::stage::startup_time {node_ff cf_ff f_test loss_db} {
     return [expr {$node_ff / (2 * acos(-1) * $cf_ff * $edge)}]
 }
 
-# Every pseudo-resistor form at every corner: drop, resistance, low edge and the tail VSD at slow-cold
-proc shasize::stage::study_pr {spec curves per_corner} {
+# Every pseudo-resistor form at every corner: drop, resistance, low edge, the tail VSD at slow-cold
+# and its gate capacitance across Cf at tt
+proc shasize::stage::study_pr {spec tablesdir curves per_corner stage} {
     variable pr_forms
-    set f_limit [expr {[dict get [f_low_shares $spec] stage1] * (1 - [need $spec margin.f_low])}]
-    set vsd_min [need $spec stage1.tail_vsd_min]
-    set drop_max [need $spec stage1.drop_max]
+    variable pr_cap_share
+    set f_limit [expr {[dict get [f_low_shares $spec] $stage] * (1 - [need $spec margin.f_low])}]
+    set vsd_min [need $spec $stage.tail_vsd_min]
+    set drop_max [need $spec $stage.drop_max]
     set study {}
     foreach form $pr_forms {
         lassign $form w l series
@@ -467,6 +487,11 @@ proc shasize::stage::study_pr {spec curves per_corner} {
         set vsd [expr {[dict get $slow vdd] - [dict get $slow vcm] - [dict get $row slow_cold drop] - [dict get $slow vsg]}]
         dict set row tail_vsd $vsd
         if {$vsd < $vsd_min} {
+            dict set row ok 0
+        }
+        set cap [pr_cap $tablesdir tt $w $l $series [dict get $row tt drop]]
+        dict set row cap_ff $cap
+        if {$cap > $pr_cap_share * [dict get $per_corner tt cf_ff]} {
             dict set row ok 0
         }
         lappend study $row
@@ -518,34 +543,41 @@ proc shasize::stage::check_cin {cin_ff cp_ff} {
 }
 
 # Pseudo-resistor study of the chosen pair as a Markdown table
-proc shasize::stage::study_markdown {study generator} {
+proc shasize::stage::study_markdown {study stage generator} {
+    variable pr_cap_share
     set names [shasize::corners::names]
-    set lines [list "Generated by $generator" "" "# Pseudo-resistor forms for stage 1" "" \
-        "Each element of a form is a diode-connected PMOS that carries the gate current from the input node to the output, with a second one across the same nodes the other way round, so the element conducts in both directions. Each form carries the chosen pair's gate current at every corner and crossing. Every cell gives the low edge in Hz and the drop in mV, from curves of both devices simulated with the kit's models. The tail VSD is at slow_cold." "" \
-        "| W/L um | series | [join $names { | }] | tail VSD mV | holds |" \
-        "|---|---|[string repeat ---| [llength $names]]---|---|"]
+    set lines [list "Generated by $generator" "" "# Pseudo-resistor forms for [string map {stage {stage }} $stage]" "" \
+        "Each element of a form is a diode-connected PMOS that carries the gate current from the input node to the output, with a second one across the same nodes the other way round, so the element conducts in both directions. Each form carries the chosen pair's gate current at every corner and crossing. Every cell gives the low edge in Hz and the drop in mV, from curves of both devices simulated with the kit's models. The tail VSD is at slow_cold. The gate capacitance of both devices across Cf is at tt, and may be at most [format %g [expr {100 * $pr_cap_share}]]% of Cf." "" \
+        "| W/L um | series | [join $names { | }] | tail VSD mV | cap fF | holds |" \
+        "|---|---|[string repeat ---| [llength $names]]---|---|---|"]
     foreach row $study {
         set cells [list [format %g/%g [dict get $row w] [dict get $row l]] [dict get $row series]]
         foreach name $names {
             lappend cells [format "%.0f Hz, %.0f mV" [dict get $row $name f_low] [expr {1000 * [dict get $row $name drop]}]]
         }
-        lappend cells [format %.0f [expr {1000 * [dict get $row tail_vsd]}]] [expr {[dict get $row ok] ? "yes" : "no"}]
+        lappend cells [format %.0f [expr {1000 * [dict get $row tail_vsd]}]] [format %.1f [dict get $row cap_ff]] \
+            [expr {[dict get $row ok] ? "yes" : "no"}]
         lappend lines "| [join $cells { | }] |"
     }
     return "[join $lines \n]\n"
 }
 
-# Low-edge budget of the two stages, with stage 1's worst predicted edge, as a Markdown table
-proc shasize::stage::budget_markdown {spec design} {
-    set shares [f_low_shares $spec]
-    set margin [need $spec margin.f_low]
+# Worst predicted low edge of a stage over corners and crossings, as {corner Hz}
+proc shasize::stage::worst_f_low {design stage} {
     set worst {}
     foreach name [shasize::corners::names] {
-        set value [shasize::number [shasize::netlist::value $design stage1.f_low.${name}_hz] "stage1.f_low.${name}_hz"]
+        set value [shasize::number [shasize::netlist::value $design $stage.f_low.${name}_hz] "$stage.f_low.${name}_hz"]
         if {$worst eq "" || $value > [lindex $worst 1]} {
             set worst [list $name $value]
         }
     }
+    return $worst
+}
+
+# Low-edge budget of the two stages, with each stage's worst predicted edge, as a Markdown table
+proc shasize::stage::budget_markdown {spec design} {
+    set shares [f_low_shares $spec]
+    set margin [need $spec margin.f_low]
     set lines [list "# Low-edge budget" "" \
         [format "The channel's low edge may reach %g Hz. Stage 2's edge is held to %g of stage 1's, and the two first-order edges in cascade then reach the limit exactly (%.1f Hz for these shares). Each stage is sized to its share less %g%%." \
             [need $spec channel.f_low_max] [need $spec stage2.f_low_ratio] [cascade_edge [dict values $shares]] [expr {100 * $margin}]] "" \
@@ -553,8 +585,9 @@ proc shasize::stage::budget_markdown {spec design} {
     foreach stage {stage1 stage2} {
         set share [dict get $shares $stage]
         set row [format "| %s | %.1f | %.1f |" $stage $share [expr {$share * (1 - $margin)}]]
-        if {$stage eq "stage1"} {
-            append row [format " %.1f | %s |" [lindex $worst 1] [lindex $worst 0]]
+        if {[dict exists $design $stage.f_low.tt_hz]} {
+            lassign [worst_f_low $design $stage] where worst
+            append row [format " %.1f | %s |" $worst $where]
         } else {
             append row " not sized yet | |"
         }
@@ -605,7 +638,7 @@ proc shasize::stage::gain {caps gm gds f_low} {
     return [expr {$cin / $cf / (1 + 1.0 / $loop) * $high_pass}]
 }
 
-proc shasize::stage::size {spec tablesdir bias {folder build/size/stage1}} {
+proc shasize::stage::size {spec tablesdir bias folder {stage stage1} {previous {}}} {
     variable q
     variable load
     variable casc
@@ -614,13 +647,21 @@ proc shasize::stage::size {spec tablesdir bias {folder build/size/stage1}} {
     variable load_vds_v
 
     # Spec entries used below, so that a missing one fails first
-    foreach name {supply.vdd_min supply.vdd_typ supply.vdd_max temp.min temp.typ temp.max
-        channel.noise_max channel.noise_rest channel.f_low_max channel.f_high_min channel.band_low channel.band_high
-        margin.noise margin.f_low margin.f_high stage1.gain stage1.cap_unit stage1.cf_units
-        stage1.pair_gmid stage1.tail_vsd_min stage1.drop_max stage1.supply_budget
-        stage2.cap_unit stage2.gain stage2.cf_units stage2.f_low_ratio stage1.startup_loss_db stage1.gain_tol_db cmfb.supply_budget
-        device.finger_w_min device.finger_w_max} {
+    if {$stage ni {stage1 stage2}} {
+        error "unknown stage '$stage' (known: stage1, stage2)"
+    }
+    foreach name [list supply.vdd_min supply.vdd_typ supply.vdd_max temp.min temp.typ temp.max \
+        channel.noise_max channel.noise_rest channel.f_low_max channel.f_high_min channel.band_low channel.band_high \
+        channel.load_max margin.noise margin.f_low margin.f_high stage2.cap_unit stage2.gain stage2.cf_units stage2.f_low_ratio \
+        $stage.gain $stage.cap_unit $stage.cf_units $stage.pair_gmid $stage.tail_vsd_min $stage.drop_max \
+        $stage.supply_budget $stage.startup_loss_db $stage.gain_tol_db $stage.swing_v cmfb.supply_budget \
+        device.finger_w_min device.finger_w_max] {
         need $spec $name
+    }
+    if {$stage eq "stage2"} {
+        foreach name {stage1.gain_vv stage1.f_high.ss_hz} {
+            shasize::number [shasize::netlist::value $previous $name] $name
+        }
     }
     set w_min [need $spec device.finger_w_min]
     set w_max [need $spec device.finger_w_max]
@@ -639,11 +680,16 @@ proc shasize::stage::size {spec tablesdir bias {folder build/size/stage1}} {
         }
     }
 
-    # Capacitor unit and counts
-    set side [cap_side [need $spec stage1.cap_unit]]
-    set n_f [expr {int([need $spec stage1.cf_units])}]
-    set n_in [expr {int(round([need $spec stage1.gain] * $n_f))}]
-    set load_ff [expr {round([need $spec stage2.gain] * [need $spec stage2.cf_units]) * [need $spec stage2.cap_unit]}]
+    # Capacitor unit and counts. Stage 1 is loaded by stage 2's input capacitors, and stage 2 by the
+    # converter's input on each output.
+    set side [cap_side [need $spec $stage.cap_unit]]
+    set n_f [expr {int([need $spec $stage.cf_units])}]
+    set n_in [expr {int(round([need $spec $stage.gain] * $n_f))}]
+    if {$stage eq "stage1"} {
+        set load_ff [expr {round([need $spec stage2.gain] * [need $spec stage2.cf_units]) * [need $spec stage2.cap_unit]}]
+    } else {
+        set load_ff [expr {[need $spec channel.load_max] * 1000.0}]
+    }
 
     # Diode curves of every pseudo-resistor form at every corner, and the PMOS noise factor in weak inversion
     set curves [dict create]
@@ -658,20 +704,28 @@ proc shasize::stage::size {spec tablesdir bias {folder build/size/stage1}} {
 
     # Least tail current, in whole mirror units, with a pair L whose pseudo-resistor holds the
     # low edge and headroom and whose worst sign-off noise meets the budget
-    # The crossings are held to the noise limit itself, the sign-off corners to it less the margin
+    # The crossings are held to the noise limit itself, the sign-off corners to it less the margin.
+    # Stage 1 takes what channel.noise_rest leaves, and stage 2 takes channel.noise_rest referred
+    # to its own input through stage 1's gain.
     set rest_noise_uv [need $spec channel.noise_rest]
-    set budget [expr {sqrt(([need $spec channel.noise_max] * (1 - [need $spec margin.noise])) ** 2 - $rest_noise_uv ** 2) * 1e-6}]
-    set crossing_budget [expr {sqrt([need $spec channel.noise_max] ** 2 - $rest_noise_uv ** 2) * 1e-6}]
+    if {$stage eq "stage1"} {
+        set budget [expr {sqrt(([need $spec channel.noise_max] * (1 - [need $spec margin.noise])) ** 2 - $rest_noise_uv ** 2) * 1e-6}]
+        set crossing_budget [expr {sqrt([need $spec channel.noise_max] ** 2 - $rest_noise_uv ** 2) * 1e-6}]
+    } else {
+        set ahead [need $spec stage1.gain]
+        set budget [expr {$rest_noise_uv * (1 - [need $spec margin.noise]) * $ahead * 1e-6}]
+        set crossing_budget [expr {$rest_noise_uv * $ahead * 1e-6}]
+    }
     set cmfb_units [expr {max(1, int(floor([need $spec cmfb.supply_budget] * 1e-6 / 2 / $unit_i + 1e-9)))}]
     set cmfb_i [expr {2 * $cmfb_units * $unit_i}]
     set band [list [need $spec channel.band_low] [need $spec channel.band_high]]
     set temp [need $spec temp.typ]
     set chosen {}
     set closest {}
-    for {set units 2} {$units * $unit_i + $cmfb_i <= [need $spec stage1.supply_budget] * 1e-6 + 1e-12} {incr units} {
+    for {set units 2} {$units * $unit_i + $cmfb_i <= [need $spec $stage.supply_budget] * 1e-6 + 1e-12} {incr units} {
         set i_side [expr {$units * $unit_i / 2}]
         set tried {}
-        foreach candidate [pair_candidates $spec $tablesdir $i_side] {
+        foreach candidate [pair_candidates $spec $tablesdir $i_side $stage] {
             set sizing [dict create l_pair [dict get $candidate l] w_pair [dict get $candidate w] \
                 i_side $i_side w_load [dict get $candidate w_load]]
             set per_corner [dict create]
@@ -684,7 +738,7 @@ proc shasize::stage::size {spec tablesdir bias {folder build/size/stage1}} {
                     ig_curve [ig_curve $tablesdir $name $sizing] vsg [dict get $op vgs] vdd [dict get $corner vdd] \
                     vcm [bias_at $bias vcm_v $name]]]
             }
-            set study [study_pr $spec $curves $per_corner]
+            set study [study_pr $spec $tablesdir $curves $per_corner $stage]
             set pr [pick_pr $study]
             set record [dict create l [dict get $candidate l] w [dict get $candidate w] pr [expr {$pr ne ""}]]
             if {$pr eq ""} {
@@ -719,12 +773,13 @@ proc shasize::stage::size {spec tablesdir bias {folder build/size/stage1}} {
             }
         }
         if {$chosen ne ""} {
-            variable last_candidates $tried
+            variable last_candidates
+            dict set last_candidates $stage $tried
             break
         }
     }
     if {$chosen eq ""} {
-        set text "no tail current within stage1.supply_budget meets the stage-1 noise budget of [format %.2f [expr {$budget * 1e6}]] uVrms with a diode pseudo-resistor"
+        set text "no tail current within $stage.supply_budget meets the $stage noise budget of [format %.2f [expr {$budget * 1e6}]] uVrms with a diode pseudo-resistor"
         if {$closest ne ""} {
             append text " (pseudo-resistor study at the least current:\n[study_text $closest])"
         }
@@ -737,7 +792,8 @@ proc shasize::stage::size {spec tablesdir bias {folder build/size/stage1}} {
     foreach name [shasize::corners::names] {
         dict set pr_ff $name [pr_cap $tablesdir $name [dict get $pr w] [dict get $pr l] [dict get $pr series] [dict get $pr $name drop]]
     }
-    variable last_study $study
+    variable last_study
+    dict set last_study $stage $study
     set w_pair $w
     set l_pair $l
     set ng_pair $ng
@@ -760,7 +816,8 @@ proc shasize::stage::size {spec tablesdir bias {folder build/size/stage1}} {
         set casc_density [density_at_gmid $nmos_tt $temp $l_casc [dict get $casc vds] [dict get $casc vsb] [dict get $casc gmid]]
         lassign [fingers [expr {$i_side / $casc_density}] 1 $w_max] w_casc ng_casc
     }
-    set margins [margins $tablesdir $bias [dict create i_side $i_side l_load $l_load w_load $w_load l_casc $l_casc w_casc $w_casc]]
+    set margins [margins $tablesdir $bias [dict create i_side $i_side l_load $l_load w_load $w_load \
+        l_casc $l_casc w_casc $w_casc swing [need $spec $stage.swing_v]]]
     check_margins $margins
 
     set cmfb_density [density_at_gmid $pmos_tt $temp [dict get $cmfb_pair l_um] [dict get $cmfb_pair vds] 0 [dict get $cmfb_pair gmid]]
@@ -786,7 +843,7 @@ proc shasize::stage::size {spec tablesdir bias {folder build/size/stage1}} {
     set tt [dict get $per_corner tt]
 
     # Cin count that centres the gain, in dB, between the least and greatest over the corners and crossings
-    set target [need $spec stage1.gain]
+    set target [need $spec $stage.gain]
     set best_error {}
     for {set count [expr {$n_in - 3}]} {$count <= $n_in + 12} {incr count} {
         set values {}
@@ -815,105 +872,109 @@ proc shasize::stage::size {spec tablesdir bias {folder build/size/stage1}} {
         set terms [noise_terms [dict get $data op] [dict get $data load_op] $w_pair $w_load $caps $ig \
             [dict get $pr $name drop] [dict get $pr series] $band]
         dict set figures $name [dict create caps $caps terms $terms]
-        dict set design stage1.f_low.${name}_hz [format %.4g [expr {1.0 / (2 * acos(-1) * [dict get $pr $name r] * [dict get $caps cf_total_ff] * 1e-15)}]]
-        dict set design stage1.drop.${name}_v [format %.4g [dict get $pr $name drop]]
-        dict set design stage1.noise.${name}_uv [format %.4g [expr {1e6 * sqrt([dict get $terms total])}]]
-        dict set design stage1.gain.${name}_vv [format %.4g [gain $caps [dict get $loop_gain $name gm] \
+        dict set design $stage.f_low.${name}_hz [format %.4g [expr {1.0 / (2 * acos(-1) * [dict get $pr $name r] * [dict get $caps cf_total_ff] * 1e-15)}]]
+        dict set design $stage.drop.${name}_v [format %.4g [dict get $pr $name drop]]
+        dict set design $stage.noise.${name}_uv [format %.4g [expr {1e6 * sqrt([dict get $terms total])}]]
+        dict set design $stage.gain.${name}_vv [format %.4g [gain $caps [dict get $loop_gain $name gm] \
             [dict get $loop_gain $name gds] [dict get $pr $name f_low]]]
     }
 
     # Gain at every corner within the stage's share of the channel's tolerance
-    check_gain [dict filter $design key stage1.gain.*] [need $spec stage1.gain] [need $spec stage1.gain_tol_db]
+    check_gain [dict filter $design key $stage.gain.*] [need $spec $stage.gain] [need $spec $stage.gain_tol_db]
 
     # Sizes
     set keys [dict create \
-        stage1.pair.w_um $w_pair stage1.pair.l_um $l_pair stage1.pair.ng $ng_pair \
-        stage1.tail.w_um [expr {$units * $unit_w}] stage1.tail.l_um $unit_l stage1.tail.ng [expr {$units * $unit_ng}] \
-        stage1.load.w_um $w_load stage1.load.l_um $l_load stage1.load.ng $ng_load \
-        stage1.casc.w_um $w_casc stage1.casc.l_um $l_casc stage1.casc.ng $ng_casc \
-        stage1.cmfb_pair.w_um $w_cmfb stage1.cmfb_pair.l_um [dict get $cmfb_pair l_um] stage1.cmfb_pair.ng $ng_cmfb \
-        stage1.cmfb_tail.w_um [expr {$cmfb_units * $unit_w}] stage1.cmfb_tail.l_um $unit_l stage1.cmfb_tail.ng [expr {$cmfb_units * $unit_ng}] \
-        stage1.cmfb_diode.w_um $w_diode stage1.cmfb_diode.l_um $l_load stage1.cmfb_diode.ng $ng_diode \
-        stage1.pr.w_um [dict get $pr w] stage1.pr.l_um [dict get $pr l] stage1.pr.ng 1 stage1.pr.series [dict get $pr series] \
-        stage1.cap.w_um $side stage1.cap.l_um $side stage1.cap.n_in $n_in stage1.cap.n_f $n_f]
+        $stage.pair.w_um $w_pair $stage.pair.l_um $l_pair $stage.pair.ng $ng_pair \
+        $stage.tail.w_um [expr {$units * $unit_w}] $stage.tail.l_um $unit_l $stage.tail.ng [expr {$units * $unit_ng}] \
+        $stage.load.w_um $w_load $stage.load.l_um $l_load $stage.load.ng $ng_load \
+        $stage.casc.w_um $w_casc $stage.casc.l_um $l_casc $stage.casc.ng $ng_casc \
+        $stage.cmfb_pair.w_um $w_cmfb $stage.cmfb_pair.l_um [dict get $cmfb_pair l_um] $stage.cmfb_pair.ng $ng_cmfb \
+        $stage.cmfb_tail.w_um [expr {$cmfb_units * $unit_w}] $stage.cmfb_tail.l_um $unit_l $stage.cmfb_tail.ng [expr {$cmfb_units * $unit_ng}] \
+        $stage.cmfb_diode.w_um $w_diode $stage.cmfb_diode.l_um $l_load $stage.cmfb_diode.ng $ng_diode \
+        $stage.pr.w_um [dict get $pr w] $stage.pr.l_um [dict get $pr l] $stage.pr.ng 1 $stage.pr.series [dict get $pr series] \
+        $stage.cap.w_um $side $stage.cap.l_um $side $stage.cap.n_in $n_in $stage.cap.n_f $n_f]
     foreach {prefix} {pair tail load casc cmfb_pair cmfb_tail cmfb_diode pr} {
-        shasize::netlist::check_fingers stage1.$prefix [dict get $keys stage1.$prefix.w_um] [dict get $keys stage1.$prefix.ng] $w_min $w_max
+        shasize::netlist::check_fingers $stage.$prefix [dict get $keys $stage.$prefix.w_um] [dict get $keys $stage.$prefix.ng] $w_min $w_max
     }
     set pair_segment_ng [expr {$ng_pair / 4}]
-    shasize::netlist::check_fingers stage1.pair [expr {$w_pair / 4.0}] $pair_segment_ng $w_min $w_max
+    shasize::netlist::check_fingers $stage.pair [expr {$w_pair / 4.0}] $pair_segment_ng $w_min $w_max
     dict for {key value} $keys {
         dict set design $key [format %.6g $value]
     }
 
     # Currents
-    dict set design stage1.pair.i_ua [format %.4g [expr {$i_side * 1e6}]]
-    dict set design stage1.tail.i_ua [format %.4g [expr {2 * $i_side * 1e6}]]
-    dict set design stage1.cmfb.i_ua [format %.4g [expr {$cmfb_i * 1e6}]]
-    dict set design stage1.supply_ua [format %.4g [expr {(2 * $i_side + $cmfb_i) * 1e6}]]
+    dict set design $stage.pair.i_ua [format %.4g [expr {$i_side * 1e6}]]
+    dict set design $stage.tail.i_ua [format %.4g [expr {2 * $i_side * 1e6}]]
+    dict set design $stage.cmfb.i_ua [format %.4g [expr {$cmfb_i * 1e6}]]
+    dict set design $stage.supply_ua [format %.4g [expr {(2 * $i_side + $cmfb_i) * 1e6}]]
 
     # Predicted figures at tt
     set caps [dict get $figures tt caps]
     set terms [dict get $figures tt terms]
     set op [dict get $per_corner tt op]
-    dict set design stage1.pair.gm_us [format %.4g [expr {$gm * 1e6}]]
-    dict set design stage1.pair.gmid [format %.4g [expr {[dict get $op gm] / [dict get $op id]}]]
-    dict set design stage1.pair.vsg_v [format %.4g [dict get $op vgs]]
-    dict set design stage1.pair.ig_pa [format %.4g [expr {[dict get $pr tt ig] * 1e12}]]
+    dict set design $stage.pair.gm_us [format %.4g [expr {$gm * 1e6}]]
+    dict set design $stage.pair.gmid [format %.4g [expr {[dict get $op gm] / [dict get $op id]}]]
+    dict set design $stage.pair.vsg_v [format %.4g [dict get $op vgs]]
+    dict set design $stage.pair.ig_pa [format %.4g [expr {[dict get $pr tt ig] * 1e12}]]
     check_cin [dict get $caps cin_ff] [dict get $caps cp_ff]
-    dict set design stage1.cp_ff [format %.4g [dict get $caps cp_ff]]
-    dict set design stage1.cin_ff [format %.4g [dict get $caps cin_ff]]
-    dict set design stage1.cf_ff [format %.4g [dict get $caps cf_ff]]
-    dict set design stage1.cf_total_ff [format %.4g [dict get $caps cf_total_ff]]
-    dict set design stage1.pr.cap_ff [format %.4g [dict get $pr_ff tt]]
-    dict set design stage1.noise_gain [format %.4g [dict get $caps noise_gain]]
-    dict set design stage1.gain_vv [dict get $design stage1.gain.tt_vv]
+    dict set design $stage.cp_ff [format %.4g [dict get $caps cp_ff]]
+    dict set design $stage.cin_ff [format %.4g [dict get $caps cin_ff]]
+    dict set design $stage.cf_ff [format %.4g [dict get $caps cf_ff]]
+    dict set design $stage.cf_total_ff [format %.4g [dict get $caps cf_total_ff]]
+    dict set design $stage.pr.cap_ff [format %.4g [dict get $pr_ff tt]]
+    dict set design $stage.noise_gain [format %.4g [dict get $caps noise_gain]]
+    dict set design $stage.gain_vv [dict get $design $stage.gain.tt_vv]
 
-    # Differential unity-gain frequency and high edge against stage 2's input, at ss
+    # Differential unity-gain frequency and high edge against the stage's load, at tt and ss
     set ss [dict get $per_corner ss]
     set caps_ss [network $side [shasize::corners::cap_factor ss] $n_in $n_f [dict get $ss op] $w_pair [dict get [shasize::corners::get ss] temp] [dict get $pr_ff ss]]
     set load_tt [expr {($load_ff + [dict get $caps cf_total_ff]) * 1e-15}]
-    dict set design stage1.load_ff [format %.4g $load_ff]
-    dict set design stage1.ugf_hz [format %.4g [expr {$gm / (2 * acos(-1) * $load_tt)}]]
+    dict set design $stage.load_ff [format %.4g $load_ff]
+    dict set design $stage.ugf_hz [format %.4g [expr {$gm / (2 * acos(-1) * $load_tt)}]]
     foreach name {tt ss} data [list $tt $ss] caps_corner [list $caps $caps_ss] {
         set gm_corner [expr {[dict get $data op gm] * $w_pair}]
         set cf_total [expr {[dict get $caps_corner cf_total_ff] * 1e-15}]
         set beta [expr {$cf_total / (([dict get $caps_corner cin_ff] + [dict get $caps_corner cp_ff]) * 1e-15 + $cf_total)}]
         set load_corner [expr {$load_ff * 1e-15 + $cf_total * (1 - $beta)}]
-        dict set design stage1.f_high.${name}_hz [format %.4g [expr {$beta * $gm_corner / (2 * acos(-1) * $load_corner)}]]
+        dict set design $stage.f_high.${name}_hz [format %.4g [expr {$beta * $gm_corner / (2 * acos(-1) * $load_corner)}]]
     }
+    # Stage 2's edge is judged in cascade with stage 1's
     set f_high_need [expr {[need $spec channel.f_high_min] / (1 - [need $spec margin.f_high])}]
-    if {[dict get $design stage1.f_high.ss_hz] < $f_high_need} {
-        error "stage 1 high edge [dict get $design stage1.f_high.ss_hz] Hz at ss is under [format %.0f $f_high_need] Hz"
+    set f_high [dict get $design $stage.f_high.ss_hz]
+    if {$stage eq "stage2"} {
+        set f_high [high_edge [list [dict get $previous stage1.f_high.ss_hz] $f_high]]
+    }
+    if {$f_high < $f_high_need} {
+        error "$stage high edge [format %.4g $f_high] Hz at ss is under [format %.0f $f_high_need] Hz"
     }
 
     # Cascode gate bias asked of the bias block when it gives no replica device
     if {![dict exists $bias bias.ncasc.w_um]} {
         set casc_op [point $nmos_tt $temp $l_casc [dict get $casc vds] $load_vds_v [expr {$i_side / $w_casc}]]
-        dict set design stage1.vbn_v [format %.4g [expr {$load_vds_v + [dict get $casc_op vgs]}]]
+        dict set design $stage.vbn_v [format %.4g [expr {$load_vds_v + [dict get $casc_op vgs]}]]
     }
 
     # Headroom at slow-cold
     set slow [dict get $per_corner slow_cold]
-    dict set design stage1.tail_vsd_v [format %.4g [dict get $pr tail_vsd]]
-    dict set design stage1.vcm_max_v [format %.4g [expr {[dict get $slow vdd] - [need $spec stage1.tail_vsd_min] - [dict get $pr slow_cold drop] - [dict get $slow vsg]}]]
+    dict set design $stage.tail_vsd_v [format %.4g [dict get $pr tail_vsd]]
+    dict set design $stage.vcm_max_v [format %.4g [expr {[dict get $slow vdd] - [need $spec $stage.tail_vsd_min] - [dict get $pr slow_cold drop] - [dict get $slow vsg]}]]
 
     # Start-up to within the spec's loss of the 1 kHz gain, the longest over corners
     set startup 0.0
     foreach name [shasize::corners::names] {
         set data [dict get $figures $name caps]
         set node [expr {[dict get $data cin_ff] + [dict get $data cf_total_ff] + [dict get $data cp_ff]}]
-        set startup [expr {max($startup, [startup_time $node [dict get $data cf_total_ff] 1000.0 [need $spec stage1.startup_loss_db]])}]
+        set startup [expr {max($startup, [startup_time $node [dict get $data cf_total_ff] 1000.0 [need $spec $stage.startup_loss_db]])}]
     }
-    dict set design stage1.startup_s [format %.3g $startup]
+    dict set design $stage.startup_s [format %.3g $startup]
 
     # Low-edge shares of the two stages, and stage 1's worst predicted edge
     set shares [f_low_shares $spec]
-    dict set design stage1.f_low.share_hz [format %.4g [dict get $shares stage1]]
-    dict set design stage2.f_low.share_hz [format %.4g [dict get $shares stage2]]
+    dict set design $stage.f_low.share_hz [format %.4g [dict get $shares $stage]]
 
     # Noise by term at tt, and at half the pair width for the planted fault
     foreach term {pair_thermal pair_flicker gate_shot pr_shot load cmfb total} {
-        dict set design stage1.noise.${term}_uv [format %.4g [expr {1e6 * sqrt([dict get $terms $term])}]]
+        dict set design $stage.noise.${term}_uv [format %.4g [expr {1e6 * sqrt([dict get $terms $term])}]]
     }
     set half [expr {$w_pair / 2}]
     lassign [corner_points $tablesdir tt [dict create l_pair $l_pair w_pair $half i_side $i_side w_load $w_load]] op_half load_half
@@ -921,14 +982,48 @@ proc shasize::stage::size {spec tablesdir bias {folder build/size/stage1}} {
     dict set caps_half pr_noise_factor [dict get $pr_factor tt]
     set terms_half [noise_terms $op_half $load_half $half $w_load $caps_half [expr {[dict get $op_half ig] * $half}] \
         [dict get $pr tt drop] [dict get $pr series] $band]
-    dict set design stage1.noise.half_w_uv [format %.4g [expr {1e6 * sqrt([dict get $terms_half total])}]]
+    dict set design $stage.noise.half_w_uv [format %.4g [expr {1e6 * sqrt([dict get $terms_half total])}]]
     dict for {name row} $margins {
-        dict set design stage1.load_margin.${name}_v [format %.4g [dict get $row load]]
-        dict set design stage1.casc_margin.${name}_v [format %.4g [dict get $row casc]]
+        dict set design $stage.load_margin.${name}_v [format %.4g [dict get $row load]]
+        dict set design $stage.casc_margin.${name}_v [format %.4g [dict get $row casc]]
     }
-    dict set design stage1.noise.budget_uv [format %.4g [expr {$budget * 1e6}]]
-    dict set design stage1.noise.crossing_budget_uv [format %.4g [expr {$crossing_budget * 1e6}]]
+    dict set design $stage.noise.budget_uv [format %.4g [expr {$budget * 1e6}]]
+    dict set design $stage.noise.crossing_budget_uv [format %.4g [expr {$crossing_budget * 1e6}]]
     return $design
+}
+
+# Predicted figures of the whole channel from those of its stages: gain, band edges in cascade,
+# noise at the channel input with stage 2's referred through stage 1's gain, and supply current
+proc shasize::stage::channel_figures {spec design} {
+    set figures [dict create channel.load_ff [format %.4g [expr {[need $spec channel.load_max] * 1000.0}]]]
+    foreach name [shasize::corners::names] {
+        set value {}
+        foreach stage {stage1 stage2} {
+            foreach key {gain.${name}_vv f_low.${name}_hz noise.${name}_uv} {
+                set key [subst $key]
+                dict set value $stage $key [shasize::number [shasize::netlist::value $design $stage.$key] $stage.$key]
+            }
+        }
+        set first [dict get $value stage1]
+        set second [dict get $value stage2]
+        set gain [expr {[dict get $first gain.${name}_vv] * [dict get $second gain.${name}_vv]}]
+        dict set figures channel.gain.${name}_db [format %.4g [expr {20 * log10($gain)}]]
+        dict set figures channel.f_low.${name}_hz [format %.4g [cascade_edge [list [dict get $first f_low.${name}_hz] [dict get $second f_low.${name}_hz]]]]
+        dict set figures channel.noise.${name}_uv [format %.4g [expr {hypot([dict get $first noise.${name}_uv], \
+            [dict get $second noise.${name}_uv] / [dict get $first gain.${name}_vv])}]]
+    }
+    foreach name {tt ss} {
+        dict set figures channel.f_high.${name}_hz [format %.4g [high_edge [list \
+            [shasize::netlist::value $design stage1.f_high.${name}_hz] [shasize::netlist::value $design stage2.f_high.${name}_hz]]]]
+    }
+    dict set figures channel.noise.stage2_uv [format %.4g [expr {[shasize::netlist::value $design stage2.noise.total_uv] \
+        / [shasize::netlist::value $design stage1.gain.tt_vv]}]]
+    set supply 0.0
+    foreach key {stage1.supply_ua stage2.supply_ua bias.idd_ua} {
+        set supply [expr {$supply + [shasize::number [shasize::netlist::value $design $key] $key]}]
+    }
+    dict set figures channel.supply_ua [format %.4g $supply]
+    return $figures
 }
 
 # Operating-point check of stage 1 with its bias block at each corner
