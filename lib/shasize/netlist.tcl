@@ -80,15 +80,24 @@ proc shasize::netlist::stage {design stage {generator "shasize size spec/channel
     }
 
     # Each element conducts both ways: xpr carries the gate current from the input node, and xprr
-    # lets the output pull the node up whenever it sits below, as after power-up
+    # lets the output pull the node up whenever it sits below, as after power-up. A stack puts its
+    # devices in one well at the element's upper node, every gate on the lower node.
     lappend lines "* pseudo-resistors"
     set series [value $design $stage.pr.series]
+    set stack [expr {[dict exists $design $stage.pr.stack] ? [value $design $stage.pr.stack] : 1}]
     foreach side {p n} gate {gp gn} output {outn outp} {
         set from $gate
         for {set index 1} {$index <= $series} {incr index} {
             set to [expr {$index == $series ? $output : "pr${side}_$index"}]
-            lappend lines [device $design $stage.pr xpr_$side$index $to $to $from $from $pmos]
-            lappend lines [device $design $stage.pr xprr_$side$index $from $from $to $to $pmos]
+            foreach name [list xpr_$side$index xprr_$side$index] upper [list $from $to] lower [list $to $from] {
+                set source $upper
+                for {set level 1} {$level <= $stack} {incr level} {
+                    set drain [expr {$level == $stack ? $lower : "${name}_m$level"}]
+                    set label [expr {$stack == 1 ? $name : "${name}_$level"}]
+                    lappend lines [device $design $stage.pr $label $drain $lower $source $upper $pmos]
+                    set source $drain
+                }
+            }
             set from $to
         }
     }

@@ -55,8 +55,17 @@ proc shasize::cells_command {argv} {
     }
     set design [netlist::read_design $path]
     set out [dict get $options -out]
-    write_file [file join $out stage1.spice] [netlist::stage $design stage1 "shasize cells $path"]
-    puts "cells: wrote [file join $out stage1.spice]"
+    set written {}
+    foreach stage {stage1 stage2} {
+        if {[dict exists $design $stage.pair.w_um]} {
+            lappend written [file join $out $stage.spice]
+            write_file [lindex $written end] [netlist::stage $design $stage "shasize cells $path"]
+        }
+    }
+    if {[llength $written] == 0} {
+        error "cells: $path sizes no stage"
+    }
+    puts "cells: wrote [join $written {, }]"
 }
 
 # Design file text: one `set NAME VALUE` line per entry, grouped by block
@@ -122,7 +131,10 @@ proc shasize::size_command {argv} {
         error "size: the bias and stage 1 did not settle in 4 passes"
     }
 
-    # Stage 2 from the same bias, behind stage 1, then the channel's predicted figures
+    # Stage 2 from the same bias, behind stage 1, and stage 1 again into stage 2's own input
+    # capacitance, then the channel's predicted figures
+    set second [stage::size $spec $tables $bias build/size/stage2 stage2 $stage]
+    set stage [stage::size $spec $tables $bias build/size/stage1 stage1 {} [dict get $second stage2.cin_ff]]
     set second [stage::size $spec $tables $bias build/size/stage2 stage2 $stage]
     set design [dict merge $bias $stage $second]
     set design [dict merge $design [stage::channel_figures $spec $design]]

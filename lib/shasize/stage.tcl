@@ -13,21 +13,25 @@ namespace eval shasize::stage {
     variable wire_cf_ff 5.0
 
     # Device choices: L in um, gm/ID at tt and 37 C, and the VDS the tables are read at
-    variable pair_lengths {1.5 2 2.5 3 3.5 4 5 6}
+    variable pair_lengths {1 1.5 2 2.5 3 3.5 4 5 6}
     variable pair_vds 0.4
-    variable load {l_um 10 gmid 10 vds 0.2}
+    variable load {l_um 10 vds 0.2}
     variable casc {l_um 2 gmid 20 vds 0.2 vsb 0.25}
     # Load drain (cascode source) at tt, which sets vbn with the cascode's VGS
     variable load_vds_v 0.25
     variable cmfb_pair {l_um 4 gmid 12 vds 0.3}
     variable finger_grid_um 0.05
 
-    # Pseudo-resistor forms studied at every corner: W um, L um, devices in series
+    # Pseudo-resistor forms studied at every corner: W um, L um, elements in series, and devices
+    # stacked with one gate in each direction of an element (1 when not given). A stack of k devices
+    # leaks like one device k times as long at the fast-hot crossing, yet drops only some tens of mV
+    # more at slow-cold, where k elements in series would drop k times as much.
     variable pr_forms {
         {0.15 10 1} {0.3 10 1} {0.5 10 1} {1 10 1} {2 10 1} {0.5 5 1} {0.5 2 1} {1 2 1} {10 1 1}
         {0.75 3 1} {1 4 1} {1.5 6 1} {2 8 1}
         {0.3 10 2} {1 10 2} {2 10 2} {0.5 2 2} {10 1 2}
         {1 10 3} {10 1 3}
+        {0.15 10 1 2} {0.15 10 1 3} {0.3 10 1 2} {0.3 10 1 3}
     }
     # Gate capacitance of a pseudo-resistor across Cf, at most this share of Cf at tt, so that it
     # moves the gain and its spread little
@@ -79,6 +83,15 @@ proc shasize::stage::margins {tablesdir bias sizing} {
             set current [expr {$i_side * [bias_at $bias iref_ua $name] / $iref}]
         }
         set x1 [expr {[dict exists $bias bias.vx_v] ? [bias_at $bias vx_v $name] : $load_vds_v}]
+
+        # A cascode denser than the replica sits higher in VGS under the same vbn, and lowers x1 by that much
+        if {[dict exists $sizing rep_density] && abs($i_side / $w_casc / $rep_density - 1) > 1e-6} {
+            set scale [expr {$current / $i_side}]
+            set vsb [expr {min($x1, 0.4)}]
+            set replica [point $nmos $temp $l_casc 0.2 $vsb [expr {$rep_density * $scale}]]
+            set own [point $nmos $temp $l_casc 0.2 $vsb [expr {$current / $w_casc}]]
+            set x1 [expr {$x1 - ([dict get $own vgs] - [dict get $replica vgs])}]
+        }
         set vcm [bias_at $bias vcm_v $name]
         set row [dict create x1 $x1 vcm $vcm]
         set low [expr {$vcm - ([dict exists $sizing swing] ? [dict get $sizing swing] : 0.0)}]
@@ -88,13 +101,27 @@ proc shasize::stage::margins {tablesdir bias sizing} {
                 dict set row $part [expr {$vds - 0.05}]
                 continue
             }
-            set op [point $nmos $temp $l [expr {min($vds, 0.9)}] [expr {min($vsb, 0.4)}] [expr {$current / $w}]]
+            set op [point $nmos $temp $l [expr {min($vds, 0.9)}] [expr {min(max($vsb, 0.0), 0.4)}] [expr {$current / $w}]]
             set vdsat [expr {max(2.0 * [dict get $op id] / [dict get $op gm], 4.5 * $ut)}]
             dict set row $part [expr {$vds - $vdsat}]
         }
         dict set result $name $row
     }
     return $result
+}
+
+# Least of the load and cascode margins over corners
+proc shasize::stage::least_margin {margins} {
+    set least {}
+    dict for {name row} $margins {
+        foreach part {load casc} {
+            set value [dict get $row $part]
+            if {$least eq "" || $value < $least} {
+                set least $value
+            }
+        }
+    }
+    return $least
 }
 
 # Least load and cascode margin over corners, as {part corner margin}; below zero fails
@@ -224,7 +251,8 @@ proc shasize::stage::noise_terms {pair load_op w_pair w_load caps ig_total pr_dr
 # Gate capacitance of the pseudo-resistor across Cf at one corner (fF). Both devices of an element
 # have gate and bulk on opposite nodes, so each adds its cgg and source overlap, and elements in
 # series divide it. The forward device sits at VSG equal to its drop and the reverse one at zero.
-proc shasize::stage::pr_cap {tablesdir name w l series drop} {
+# A stack counts each of its devices whole, which overstates it, because the lower channel lies near the gate.
+proc shasize::stage::pr_cap {tablesdir name w l series drop {stack 1}} {
     set corner [shasize::corners::get $name]
     set pmos [table $tablesdir [dict get $corner table] sg13_lv_pmos]
     set per_device [expr {max($drop / $series, 0.05)}]
@@ -233,7 +261,34 @@ proc shasize::stage::pr_cap {tablesdir name w l series drop} {
         set arguments [list -temp [dict get $corner temp] -l $l -vds $per_device -vsb 0 -vgs $vgs]
         set total [expr {$total + ([shasize::lookup::at $pmos cgg {*}$arguments] + [shasize::lookup::at $pmos cgsol {*}$arguments]) * $w}]
     }
-    return [expr {$total * 1e15 / $series}]
+    return [expr {$total * 1e15 * $stack / $series}]
+}
+
+# A pseudo-resistor form as the list w l series stack
+proc shasize::stage::form_parts {form} {
+    if {[llength $form] ni {3 4}} {
+        error "pseudo-resistor form '$form' is not 'W L series ?stack?'"
+    }
+    lassign $form w l series stack
+    if {$stack eq ""} {
+        set stack 1
+    }
+    foreach value [list $w $l $series $stack] {
+        shasize::number $value "pseudo-resistor form '$form'"
+    }
+    if {$series < 1 || $stack < 1 || $series != int($series) || $stack != int($stack)} {
+        error "pseudo-resistor form '$form' needs whole series and stack counts of at least 1"
+    }
+    return [list $w $l [expr {int($series)}] [expr {int($stack)}]]
+}
+
+# Label of a form in reports
+proc shasize::stage::form_label {w l stack} {
+    set label [format %g/%g $w $l]
+    if {$stack > 1} {
+        append label " stack $stack"
+    }
+    return $label
 }
 
 # Capacitances of the feedback network at one corner (fF), with the pair's own
@@ -278,7 +333,7 @@ proc shasize::stage::pair_candidates {spec tablesdir i_side stage} {
     set w_max [need $spec device.finger_w_max]
     set pmos [table $tablesdir tt sg13_lv_pmos]
     set nmos [table $tablesdir tt sg13_lv_nmos]
-    set load_density [density_at_gmid $nmos $temp [dict get $load l_um] [dict get $load vds] 0 [dict get $load gmid]]
+    set load_density [density_at_gmid $nmos $temp [dict get $load l_um] [dict get $load vds] 0 [need $spec $stage.load_gmid]]
     set list {}
     foreach l $pair_lengths {
         set density [density_at_gmid $pmos $temp $l $pair_vds 0 $gmid]
@@ -298,15 +353,33 @@ proc shasize::stage::diode_curves {folder name} {
     set lines [list "* shasize pseudo-resistor study, corner $name" [shasize::corners::header $name] \
         ".option gmin=1e-15" "vsweep s0 0 0"]
     set saves {}
-    set forms [lsort -unique [lmap form $pr_forms {lrange $form 0 1}]]
+    set forms [lsort -unique [lmap form $pr_forms {
+        lassign [form_parts $form] w l series stack
+        list $w $l $stack
+    }]]
     set index 0
     foreach form $forms {
-        lassign $form w l
+        lassign $form w l stack
         incr index
+        set size "w=${w}u l=${l}u ng=1"
+
+        # forward: source and well at the swept node, every gate on the far end
         lappend lines "vs$index s$index x$index 0" "ex$index x$index 0 s0 0 1"
-        lappend lines "xd$index 0 0 s$index s$index sg13_lv_pmos w=${w}u l=${l}u ng=1"
+        set from s$index
+        for {set level 1} {$level <= $stack} {incr level} {
+            set to [expr {$level == $stack ? 0 : "fm${index}_$level"}]
+            lappend lines "xd${index}_$level $to 0 $from s$index sg13_lv_pmos $size"
+            set from $to
+        }
+
+        # reverse: source and well at ground, every gate on the swept node
         lappend lines "vr$index r$index y$index 0" "ey$index y$index 0 s0 0 1"
-        lappend lines "xr$index r$index r$index 0 0 sg13_lv_pmos w=${w}u l=${l}u ng=1"
+        set from 0
+        for {set level 1} {$level <= $stack} {incr level} {
+            set to [expr {$level == $stack ? "r$index" : "rm${index}_$level"}]
+            lappend lines "xr${index}_$level $to r$index $from 0 sg13_lv_pmos $size"
+            set from $to
+        }
         lappend saves "i(vs$index)" "i(vr$index)"
     }
     lappend lines ".control" "set num_threads=1" "set wr_singlescale" \
@@ -463,11 +536,11 @@ proc shasize::stage::study_pr {spec tablesdir curves per_corner stage} {
     set drop_max [need $spec $stage.drop_max]
     set study {}
     foreach form $pr_forms {
-        lassign $form w l series
-        set row [dict create w $w l $l series $series ok 1]
+        lassign [form_parts $form] w l series stack
+        set row [dict create w $w l $l series $series stack $stack ok 1 fails {}]
         foreach name [dict keys $per_corner] {
             set data [dict get $per_corner $name]
-            set curve [dict get $curves $name [list $w $l]]
+            set curve [dict get $curves $name [list $w $l $stack]]
 
             # The pair's VSD is its VSG plus the drop, and its gate current follows VSD
             set drop 0.1
@@ -479,8 +552,13 @@ proc shasize::stage::study_pr {spec tablesdir curves per_corner stage} {
             set resistance [expr {$r * $series}]
             set f_low [expr {1.0 / (2 * acos(-1) * $resistance * [dict get $data cf_total_ff] * 1e-15)}]
             dict set row $name [dict create drop $drop r $resistance f_low $f_low ig $ig]
-            if {$f_low > $f_limit || $drop > $drop_max} {
+            if {$f_low > $f_limit} {
                 dict set row ok 0
+                dict lappend row fails "low edge at $name"
+            }
+            if {$drop > $drop_max} {
+                dict set row ok 0
+                dict lappend row fails "drop at $name"
             }
         }
         set slow [dict get $per_corner slow_cold]
@@ -488,11 +566,13 @@ proc shasize::stage::study_pr {spec tablesdir curves per_corner stage} {
         dict set row tail_vsd $vsd
         if {$vsd < $vsd_min} {
             dict set row ok 0
+            dict lappend row fails "tail VSD"
         }
-        set cap [pr_cap $tablesdir tt $w $l $series [dict get $row tt drop]]
+        set cap [pr_cap $tablesdir tt $w $l $series [dict get $row tt drop] $stack]
         dict set row cap_ff $cap
         if {$cap > $pr_cap_share * [dict get $per_corner tt cf_ff]} {
             dict set row ok 0
+            dict lappend row fails "gate capacitance"
         }
         lappend study $row
     }
@@ -508,7 +588,7 @@ proc shasize::stage::pick_pr {study} {
         }
         if {$chosen eq "" || [dict get $row tail_vsd] > [dict get $chosen tail_vsd] + 1e-3
                 || ([dict get $row tail_vsd] > [dict get $chosen tail_vsd] - 1e-3
-                    && [dict get $row series] < [dict get $chosen series])} {
+                    && [dict get $row series] * [dict get $row stack] < [dict get $chosen series] * [dict get $chosen stack])} {
             set chosen $row
         }
     }
@@ -551,7 +631,7 @@ proc shasize::stage::study_markdown {study stage generator} {
         "| W/L um | series | [join $names { | }] | tail VSD mV | cap fF | holds |" \
         "|---|---|[string repeat ---| [llength $names]]---|---|---|"]
     foreach row $study {
-        set cells [list [format %g/%g [dict get $row w] [dict get $row l]] [dict get $row series]]
+        set cells [list [form_label [dict get $row w] [dict get $row l] [dict get $row stack]] [dict get $row series]]
         foreach name $names {
             lappend cells [format "%.0f Hz, %.0f mV" [dict get $row $name f_low] [expr {1000 * [dict get $row $name drop]}]]
         }
@@ -619,9 +699,13 @@ proc shasize::stage::candidates_markdown {candidates} {
 proc shasize::stage::study_text {study} {
     set lines {}
     foreach row $study {
-        set text [format "%g/%g um x%d: tail VSD %.3f V" [dict get $row w] [dict get $row l] [dict get $row series] [dict get $row tail_vsd]]
+        set text [format "%s um x%d: tail VSD %.3f V" [form_label [dict get $row w] [dict get $row l] [dict get $row stack]] [dict get $row series] [dict get $row tail_vsd]]
         foreach name [shasize::corners::names] {
             append text [format ", %s %.0f Hz %.0f mV" $name [dict get $row $name f_low] [expr {1000 * [dict get $row $name drop]}]]
+        }
+        append text [format ", %.1f fF" [dict get $row cap_ff]]
+        if {[llength [dict get $row fails]] > 0} {
+            append text " (fails: [join [dict get $row fails] {, }])"
         }
         lappend lines $text
     }
@@ -638,7 +722,7 @@ proc shasize::stage::gain {caps gm gds f_low} {
     return [expr {$cin / $cf / (1 + 1.0 / $loop) * $high_pass}]
 }
 
-proc shasize::stage::size {spec tablesdir bias folder {stage stage1} {previous {}}} {
+proc shasize::stage::size {spec tablesdir bias folder {stage stage1} {previous {}} {load_ff {}}} {
     variable q
     variable load
     variable casc
@@ -653,7 +737,7 @@ proc shasize::stage::size {spec tablesdir bias folder {stage stage1} {previous {
     foreach name [list supply.vdd_min supply.vdd_typ supply.vdd_max temp.min temp.typ temp.max \
         channel.noise_max channel.noise_rest channel.f_low_max channel.f_high_min channel.band_low channel.band_high \
         channel.load_max margin.noise margin.f_low margin.f_high stage2.cap_unit stage2.gain stage2.cf_units stage2.f_low_ratio \
-        $stage.gain $stage.cap_unit $stage.cf_units $stage.pair_gmid $stage.tail_vsd_min $stage.drop_max \
+        $stage.gain $stage.cap_unit $stage.cf_units $stage.pair_gmid $stage.load_gmid $stage.tail_vsd_min $stage.drop_max \
         $stage.supply_budget $stage.startup_loss_db $stage.gain_tol_db $stage.swing_v cmfb.supply_budget \
         device.finger_w_min device.finger_w_max] {
         need $spec $name
@@ -680,12 +764,16 @@ proc shasize::stage::size {spec tablesdir bias folder {stage stage1} {previous {
         }
     }
 
-    # Capacitor unit and counts. Stage 1 is loaded by stage 2's input capacitors, and stage 2 by the
-    # converter's input on each output.
+    # Capacitor unit and counts. Stage 1 is loaded by stage 2's input capacitors (estimated from the
+    # spec until stage 2 is sized), and stage 2 by the converter's input on each output.
     set side [cap_side [need $spec $stage.cap_unit]]
     set n_f [expr {int([need $spec $stage.cf_units])}]
     set n_in [expr {int(round([need $spec $stage.gain] * $n_f))}]
-    if {$stage eq "stage1"} {
+    if {$load_ff ne ""} {
+        if {[shasize::number $load_ff "load"] <= 0} {
+            error "load '$load_ff' fF is not above zero"
+        }
+    } elseif {$stage eq "stage1"} {
         set load_ff [expr {round([need $spec stage2.gain] * [need $spec stage2.cf_units]) * [need $spec stage2.cap_unit]}]
     } else {
         set load_ff [expr {[need $spec channel.load_max] * 1000.0}]
@@ -790,7 +878,7 @@ proc shasize::stage::size {spec tablesdir bias folder {stage stage1} {previous {
     # Pseudo-resistor capacitance across Cf at every corner
     set pr_ff [dict create]
     foreach name [shasize::corners::names] {
-        dict set pr_ff $name [pr_cap $tablesdir $name [dict get $pr w] [dict get $pr l] [dict get $pr series] [dict get $pr $name drop]]
+        dict set pr_ff $name [pr_cap $tablesdir $name [dict get $pr w] [dict get $pr l] [dict get $pr series] [dict get $pr $name drop] [dict get $pr stack]]
     }
     variable last_study
     dict set last_study $stage $study
@@ -805,19 +893,45 @@ proc shasize::stage::size {spec tablesdir bias folder {stage stage1} {previous {
     lassign [fingers [expr {$w_load / $ratio}] 1 $w_max] w_diode ng_diode
     set nmos_tt [table $tablesdir tt sg13_lv_nmos]
     set pmos_tt [table $tablesdir tt sg13_lv_pmos]
-    # Cascodes are whole copies of the bias block's vbn replica device when it gives one
+    # Cascodes are whole copies of the bias block's vbn replica device when it gives one. Where
+    # those leave a load or cascode below VDSAT at the stage's swing, a narrower cascode lowers
+    # x1, and the width with the most margin over corners is taken.
+    set margin_sizing [dict create i_side $i_side l_load $l_load w_load $w_load swing [need $spec $stage.swing_v]]
     if {[dict exists $bias bias.ncasc.w_um]} {
         set copies [expr {max(1, round($i_side / ([bias_value $bias bias.ncasc.i_ua] * 1e-6)))}]
         set w_casc [expr {$copies * [bias_value $bias bias.ncasc.w_um]}]
         set l_casc [bias_value $bias bias.ncasc.l_um]
         set ng_casc [expr {$copies * int([bias_value $bias bias.ncasc.ng])}]
+        dict set margin_sizing rep_density [expr {[bias_value $bias bias.ncasc.i_ua] * 1e-6 / [bias_value $bias bias.ncasc.w_um]}]
+        dict set margin_sizing l_casc $l_casc
+        dict set margin_sizing w_casc $w_casc
+        set margins [margins $tablesdir $bias $margin_sizing]
+        if {[least_margin $margins] < 0} {
+            set best [least_margin $margins]
+            foreach factor {1.5 2 3 4 6 8 12 16 24 32} {
+                lassign [fingers [expr {$w_casc / $factor}] 1 $w_max] w_try ng_try
+                if {$w_try < $w_min} {
+                    break
+                }
+                set trial [margins $tablesdir $bias [dict replace $margin_sizing w_casc $w_try]]
+                if {[least_margin $trial] > $best} {
+                    set best [least_margin $trial]
+                    set chosen_casc [list $w_try $ng_try]
+                }
+            }
+            if {[info exists chosen_casc]} {
+                lassign $chosen_casc w_casc ng_casc
+                dict set margin_sizing w_casc $w_casc
+            }
+        }
     } else {
         set l_casc [dict get $casc l_um]
         set casc_density [density_at_gmid $nmos_tt $temp $l_casc [dict get $casc vds] [dict get $casc vsb] [dict get $casc gmid]]
         lassign [fingers [expr {$i_side / $casc_density}] 1 $w_max] w_casc ng_casc
+        dict set margin_sizing l_casc $l_casc
+        dict set margin_sizing w_casc $w_casc
     }
-    set margins [margins $tablesdir $bias [dict create i_side $i_side l_load $l_load w_load $w_load \
-        l_casc $l_casc w_casc $w_casc swing [need $spec $stage.swing_v]]]
+    set margins [margins $tablesdir $bias $margin_sizing]
     check_margins $margins
 
     set cmfb_density [density_at_gmid $pmos_tt $temp [dict get $cmfb_pair l_um] [dict get $cmfb_pair vds] 0 [dict get $cmfb_pair gmid]]
@@ -826,6 +940,9 @@ proc shasize::stage::size {spec tablesdir bias folder {stage stage1} {previous {
     # Output conductance at each corner: the pair's own, and the cascoded load's with the load
     # drain at the bias block's x1 level when it gives one
     set x1 [expr {[dict exists $bias bias.vx_v] ? [bias_value $bias bias.vx_v] : $load_vds_v}]
+    if {[dict exists $bias bias.vx_v]} {
+        set x1 [expr {$x1 - ([bias_at $bias vx_v tt] - [dict get $margins tt x1])}]
+    }
     set loop_gain [dict create]
     foreach name [shasize::corners::names] {
         set corner [shasize::corners::get $name]
@@ -892,6 +1009,7 @@ proc shasize::stage::size {spec tablesdir bias folder {stage stage1} {previous {
         $stage.cmfb_tail.w_um [expr {$cmfb_units * $unit_w}] $stage.cmfb_tail.l_um $unit_l $stage.cmfb_tail.ng [expr {$cmfb_units * $unit_ng}] \
         $stage.cmfb_diode.w_um $w_diode $stage.cmfb_diode.l_um $l_load $stage.cmfb_diode.ng $ng_diode \
         $stage.pr.w_um [dict get $pr w] $stage.pr.l_um [dict get $pr l] $stage.pr.ng 1 $stage.pr.series [dict get $pr series] \
+        $stage.pr.stack [dict get $pr stack] \
         $stage.cap.w_um $side $stage.cap.l_um $side $stage.cap.n_in $n_in $stage.cap.n_f $n_f]
     foreach {prefix} {pair tail load casc cmfb_pair cmfb_tail cmfb_diode pr} {
         shasize::netlist::check_fingers $stage.$prefix [dict get $keys $stage.$prefix.w_um] [dict get $keys $stage.$prefix.ng] $w_min $w_max
