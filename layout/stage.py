@@ -11,7 +11,7 @@ from caps import CapArray, BUS_WIDTH, LINE  # noqa: E402
 from floorplan import Channel, Design, new_top, well_ties  # noqa: E402
 
 PIN_SPACE = 0.75
-PORTS = ['inp', 'inn', 'outp', 'outn', 'vcm', 'vbp', 'vbn', 'vdd', 'vss']
+PORTS = ['inp', 'inn', 'outp', 'outn', 'vcm', 'vbp', 'vbn', 'vcmfb', 'vload', 'vdd', 'vss']
 
 
 def conflicts(xs_a, xs_b, space=PIN_SPACE):
@@ -205,8 +205,8 @@ def build(design_path, out_path, stage='stage1'):
                         [cmfb['xmc1'], cmfb['xmc2'], xmct1, xmt, xmct2, cmfb['xmc4'], cmfb['xmc3']], 'vdd')
 
     w, l, ng = design.device('load')
-    xm3 = mos(layout, 'xm3', 'nmos', w, l, ng, ('x1', 'vcmfb', 'vss'), tap_kind='p')
-    xm4 = mos(layout, 'xm4', 'nmos', w, l, ng, ('x2', 'vcmfb', 'vss'), tap_kind='p')
+    xm3 = mos(layout, 'xm3', 'nmos', w, l, ng, ('x1', 'vload', 'vss'), tap_kind='p')
+    xm4 = mos(layout, 'xm4', 'nmos', w, l, ng, ('x2', 'vload', 'vss'), tap_kind='p')
     w, l, ng = design.device('casc')
     xm5 = mos(layout, 'xm5', 'nmos', w, l, ng, ('outn', 'vbn', 'x1'))
     xm6 = mos(layout, 'xm6', 'nmos', w, l, ng, ('outp', 'vbn', 'x2'))
@@ -225,7 +225,7 @@ def build(design_path, out_path, stage='stage1'):
     # the gate tracks keep away from the outputs, with the tail and a cascode source beside each
     nets = ['vdd', 'vbp', 'ct1', 'ct2'] + ['prp_%d' % i for i in range(1, series)]
     nets += ['outn', 'x1', 'gp', 'tail', 'gn', 'x2', 'outp'] + ['prn_%d' % i for i in range(1, series)]
-    nets += ['vcm', 'vcmfb', 'vbn', 'vss']
+    nets += ['vcm', 'vcmfb', 'vload', 'vbn', 'vss']
     channel = Channel(nets)
 
     # vertical plan, from the substrate strip up
