@@ -183,7 +183,7 @@ test stage-6.1 {a sized stage keeps every key, finger and segment rule} -body {
         stage1.pair.i_ua stage1.cmfb.i_ua stage1.pair.gm_us stage1.pair.gmid stage1.cp_ff stage1.cin_ff
         stage1.cf_ff stage1.gain_vv stage1.ugf_hz stage1.tail_vsd_v stage1.noise.total_uv
         stage1.f_low.fast_hot_lo_hz stage1.drop.slow_cold_v stage1.startup_s
-        stage1.f_low.share_hz stage2.f_low.share_hz} {
+        stage1.f_low.share_hz stage1.pr.stack} {
         if {![dict exists $design $key]} {
             lappend problems "no $key"
         }
@@ -379,5 +379,117 @@ test stage-11.3 {the drop rows hold the spec's drop limit} -body {
 test stage-11.4 {a row that is not there fails} -body {
     row_bound stage1_nothing max
 } -returnCodes error -result {signoff/channel.toml: 0 rows named stage1_nothing with a max}
+
+# Stage 2 behind stage 1
+test stage-6.2 {stage 2 sized behind stage 1 keeps every key, with its cascode margins at its own swing} -body {
+    set settled [dict filter [shasize::netlist::read_design design/channel.tcl] key bias.*]
+    set first [shasize::stage::size $spec $tables $settled $scratch/size]
+    set design [shasize::stage::size $spec $tables $settled $scratch/size2 stage2 $first]
+    set problems {}
+    foreach key {stage2.pair.w_um stage2.pr.stack stage2.casc.w_um stage2.cin_ff stage2.f_low.share_hz
+        stage2.f_high.ss_hz stage2.noise.total_uv stage2.tail_vsd_v} {
+        if {![dict exists $design $key]} {
+            lappend problems "no $key"
+        }
+    }
+    foreach name [shasize::corners::names] {
+        foreach part {load casc} {
+            if {[dict get $design stage2.${part}_margin.${name}_v] < 0} {
+                lappend problems "$part below VDSAT at $name"
+            }
+        }
+    }
+    set problems
+} -result {}
+
+test stage-6.3 {stage 2 without stage 1's figures fails} -body {
+    shasize::stage::size $spec $tables $bias $scratch/refuse stage2 {}
+} -returnCodes error -result {design has no entry 'stage1.gain_vv'}
+
+test stage-6.4 {an unknown stage, a zero load and a garbled load fail} -body {
+    list [catch {shasize::stage::size $spec $tables $bias $scratch/refuse stage3} a] $a \
+        [catch {shasize::stage::size $spec $tables $bias $scratch/refuse stage1 {} 0} b] $b \
+        [catch {shasize::stage::size $spec $tables $bias $scratch/refuse stage1 {} 4.8p} c] $c
+} -result {1 {unknown stage 'stage3' (known: stage1, stage2)} 1 {load '0' fF is not above zero} 1 {load: '4.8p' is not a number}}
+
+# Pseudo-resistor forms
+test stage-13.1 {a form gives its stack, or one when it names none} -body {
+    list [shasize::stage::form_parts {0.15 10 1}] [shasize::stage::form_parts {0.15 10 1 2}]
+} -result {{0.15 10 1 1} {0.15 10 1 2}}
+
+test stage-13.2 {a form with a zero stack, a half series count or too few words fails} -body {
+    list [catch {shasize::stage::form_parts {0.15 10 1 0}} a] $a \
+        [catch {shasize::stage::form_parts {0.15 10 1.5}} b] $b \
+        [catch {shasize::stage::form_parts {0.15 10}} c] $c \
+        [catch {shasize::stage::form_parts {0.15 1O 1}} d] $d
+} -result {1 {pseudo-resistor form '0.15 10 1 0' needs whole series and stack counts of at least 1} 1 {pseudo-resistor form '0.15 10 1.5' needs whole series and stack counts of at least 1} 1 {pseudo-resistor form '0.15 10' is not 'W L series ?stack?'} 1 {pseudo-resistor form '0.15 1O 1': '1O' is not a number}}
+
+test stage-13.3 {a stack of two leaks about half as much at fast-hot and drops at most 40 mV more at slow-cold} -body {
+    set curves [shasize::stage::diode_curves $scratch/diode fast_hot_lo]
+    set cold [shasize::stage::diode_curves $scratch/diode_cold slow_cold]
+    lassign [shasize::stage::diode_at [dict get $curves {0.15 10 1}] 1e-12] v1 r1
+    lassign [shasize::stage::diode_at [dict get $curves {0.15 10 2}] 1e-12] v2 r2
+    lassign [shasize::stage::diode_at [dict get $cold {0.15 10 1}] 0.5e-12] c1
+    lassign [shasize::stage::diode_at [dict get $cold {0.15 10 2}] 0.5e-12] c2
+    list [expr {$r2 / $r1 > 1.4 && $r2 / $r1 < 2.6}] [expr {$c2 > $c1 && $c2 - $c1 < 0.04}]
+} -result {1 1}
+
+# Least load or cascode margin
+test stage-14.1 {the least margin is found in either order} -body {
+    list [shasize::stage::least_margin {tt {load 0.02 casc 0.05} ff {load 0.03 casc 0.01}}] \
+        [shasize::stage::least_margin {ff {load 0.03 casc 0.01} tt {load 0.02 casc 0.05}}] \
+        [shasize::stage::least_margin {tt {load -0.001 casc 0.05} ff {load 0.03 casc 0.01}}]
+} -result {0.01 0.01 -0.001}
+
+test stage-14.2 {a stage-2 margin just below zero names stage 2} -body {
+    shasize::stage::check_margins {tt {load 0.03 casc -0.0001}} stage2
+} -returnCodes error -result {stage 2: the cascode at tt is predicted 0.1 mV below VDSAT}
+
+# High edges in cascade
+test stage-15.1 {two equal first-order high edges fall 3 dB together at f0 times the root of root 2 less 1} -body {
+    format %.4f [expr {[shasize::stage::high_edge {50000 50000}] / (50000 * sqrt(sqrt(2) - 1))}]
+} -result 1.0000
+
+test stage-15.2 {unequal high edges give one edge in either order, below the lower edge} -body {
+    set one [shasize::stage::high_edge {51240 46430}]
+    set two [shasize::stage::high_edge {46430 51240}]
+    list [expr {$one == $two}] [expr {$one < 46430}] [expr {$one > 46430 * sqrt(sqrt(2) - 1)}]
+} -result {1 1 1}
+
+test stage-15.3 {a zero and a garbled high edge fail} -body {
+    list [catch {shasize::stage::high_edge {50000 0}} a] $a [catch {shasize::stage::high_edge {5e4 x}} b] $b
+} -result {1 {high edge '0.0' is not above zero} 1 {high edge: 'x' is not a number}}
+
+# Channel figures from the two stages
+proc channel_design {} {
+    set design [dict create]
+    foreach name [shasize::corners::names] {
+        dict set design stage1.gain.${name}_vv 14.0
+        dict set design stage2.gain.${name}_vv 10.0
+        dict set design stage1.f_low.${name}_hz 100
+        dict set design stage2.f_low.${name}_hz 100
+        dict set design stage1.noise.${name}_uv 6.0
+        dict set design stage2.noise.${name}_uv 112.0
+    }
+    foreach name {tt ss} {
+        dict set design stage1.f_high.${name}_hz 50000
+        dict set design stage2.f_high.${name}_hz 50000
+    }
+    dict set design stage2.noise.total_uv 112.0
+    dict set design stage1.supply_ua 4
+    dict set design stage2.supply_ua 1
+    dict set design bias.idd_ua 1.5
+    return $design
+}
+
+test stage-16.1 {channel gain, edges, noise and supply against hand values} -body {
+    set figures [shasize::stage::channel_figures $spec [channel_design]]
+    list [dict get $figures channel.gain.tt_db] [dict get $figures channel.f_low.ss_hz] \
+        [dict get $figures channel.f_high.tt_hz] [dict get $figures channel.noise.ff_uv] [dict get $figures channel.supply_ua]
+} -result {42.92 155.4 3.218e+04 10 6.5}
+
+test stage-16.2 {a channel without stage 2's gain at a corner fails} -body {
+    shasize::stage::channel_figures $spec [dict remove [channel_design] stage2.gain.ss_vv]
+} -returnCodes error -result {design has no entry 'stage2.gain.ss_vv'}
 
 cleanupTests

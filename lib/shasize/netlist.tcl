@@ -84,7 +84,19 @@ proc shasize::netlist::stage {design stage {generator "shasize size spec/channel
     # devices in one well at the element's upper node, every gate on the lower node.
     lappend lines "* pseudo-resistors"
     set series [value $design $stage.pr.series]
-    set stack [expr {[dict exists $design $stage.pr.stack] ? [value $design $stage.pr.stack] : 1}]
+    set stack 1
+    if {[dict exists $design $stage.pr.stack]} {
+        set stack [shasize::number [value $design $stage.pr.stack] $stage.pr.stack]
+        if {$stack < 1 || $stack != int($stack)} {
+            error "$stage.pr.stack '$stack' is not a whole count of at least 1"
+        }
+        set stack [expr {int($stack)}]
+    }
+    set series [shasize::number $series $stage.pr.series]
+    if {$series < 1 || $series != int($series)} {
+        error "$stage.pr.series '$series' is not a whole count of at least 1"
+    }
+    set series [expr {int($series)}]
     foreach side {p n} gate {gp gn} output {outn outp} {
         set from $gate
         for {set index 1} {$index <= $series} {incr index} {

@@ -125,7 +125,7 @@ proc shasize::stage::least_margin {margins} {
 }
 
 # Least load and cascode margin over corners, as {part corner margin}; below zero fails
-proc shasize::stage::check_margins {margins} {
+proc shasize::stage::check_margins {margins {stage stage1}} {
     if {[dict size $margins] == 0} {
         error "no load or cascode margins to judge"
     }
@@ -145,7 +145,7 @@ proc shasize::stage::check_margins {margins} {
     }
     if {$least < 0} {
         set device [dict get {load load casc cascode} $least_part]
-        error [format "the %s at %s is predicted %.1f mV below VDSAT" $device $least_corner [expr {-1e3 * $least}]]
+        error [format "%s: the %s at %s is predicted %.1f mV below VDSAT" [string map {stage {stage }} $stage] $device $least_corner [expr {-1e3 * $least}]]
     }
     return [list $least_part $least_corner $least]
 }
@@ -932,7 +932,7 @@ proc shasize::stage::size {spec tablesdir bias folder {stage stage1} {previous {
         dict set margin_sizing w_casc $w_casc
     }
     set margins [margins $tablesdir $bias $margin_sizing]
-    check_margins $margins
+    check_margins $margins $stage
 
     set cmfb_density [density_at_gmid $pmos_tt $temp [dict get $cmfb_pair l_um] [dict get $cmfb_pair vds] 0 [dict get $cmfb_pair gmid]]
     lassign [fingers [expr {max($cmfb_units * $unit_i / 2 / $cmfb_density, $w_min)}] 1 $w_max] w_cmfb ng_cmfb
