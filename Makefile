@@ -15,7 +15,8 @@ build/tables/done: lib/shasize/tables.tcl lib/shasize/ngspice.tcl
 	$(TCLSH) bin/shasize tables -out build/tables -jobs $(JOBS)
 	touch $@
 
-GENERATED := design/channel.tcl cells/stage1.spice cells/bias.spice benches/stage1.sp benches/startup1.sp reports/stage1_sizing.md
+GENERATED := design/channel.tcl cells/stage1.spice cells/bias.spice benches/stage1.sp benches/startup1.sp reports/stage1_sizing.md \
+	benches/ac.sp benches/noise.sp benches/op.sp benches/psrr.sp benches/cmrr.sp benches/thd.sp benches/tone.sp
 
 size: $(GENERATED)
 
