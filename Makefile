@@ -7,7 +7,7 @@ TCLSH ?= tclsh
 
 .PHONY: all tables size layout test unit op signoff clean
 
-all: layout
+all: layout reports/noise.md
 
 tables: build/tables/done
 
@@ -15,13 +15,17 @@ build/tables/done: lib/shasize/tables.tcl lib/shasize/ngspice.tcl
 	$(TCLSH) bin/shasize tables -out build/tables -jobs $(JOBS)
 	touch $@
 
-GENERATED := design/channel.tcl cells/stage1.spice cells/bias.spice benches/stage1.sp benches/startup1.sp reports/stage1_sizing.md \
+GENERATED := design/channel.tcl cells/stage1.spice cells/stage2.spice cells/bias.spice cells/channel.spice \
+	reports/stage1_sizing.md reports/stage2_sizing.md benches/stage1.sp benches/startup1.sp \
 	benches/ac.sp benches/noise.sp benches/op.sp benches/psrr.sp benches/cmrr.sp benches/thd.sp benches/tone.sp
 
 size: $(GENERATED)
 
 $(GENERATED) &: spec/channel.spec build/tables/done $(wildcard lib/shasize/*.tcl)
 	$(TCLSH) bin/shasize size spec/channel.spec -tables build/tables
+
+reports/noise.md: $(GENERATED)
+	$(TCLSH) bin/shasize noise -design design/channel.tcl -bench benches/noise.sp -report $@
 
 layout: build/gds/stage1.gds build/gds/bias.gds
 

@@ -1,0 +1,12 @@
+noise bench that prints no noise figure
+.option gmin=1e-15 noopiter itl1=1000
+vsupply vdd 0 {vdd}
+xdut inp inn outp outn vdd 0 channel
+vin inp 0 dc 0
+vref inn 0 dc 0
+.control
+set num_threads=1
+op
+echo other_figure = 1
+.endc
+.end

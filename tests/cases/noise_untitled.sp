@@ -1,0 +1,3 @@
+
+* a deck whose first line is empty
+.end
