@@ -5,9 +5,11 @@ namespace eval shasize::benches {
     variable names {ac noise op psrr cmrr thd tone}
 
     # An operating point from ngspice's transient fallback can leave the stage inputs hundreds of
-    # mV under their outputs while every measure still returns a number. Each deck solves the
-    # operating point first and prints no figure when any stage input sits under its output.
-    variable guard {* operating point, every stage input above its output
+    # mV under their outputs while every measure still returns a number, so the fallback is turned
+    # off with optran. Each deck solves the operating point first and prints no figure when any
+    # stage input sits under its output.
+    variable guard {* operating point without ngspice's transient fallback, every stage input above its output
+optran 0 1 1 0 1m 0
 op
 let drop1p_v = v(xdut.xs1.gp) - v(xdut.midn)
 let drop1n_v = v(xdut.xs1.gn) - v(xdut.midp)

@@ -1217,6 +1217,7 @@ proc shasize::stage::op_deck {name cells} {
         "xs inp inn outp outn vcm vbp vbn vcmfb vcmfb vdd 0 stage1" \
         ".control" \
         "set num_threads=1" \
+        "optran 0 1 1 0 1m 0" \
         "op" \
         "let drop_p = v(xs.gp)-v(outn)" \
         "let drop_n = v(xs.gn)-v(outp)" \
