@@ -1,0 +1,2 @@
+[[spec]]
+figure = "ac.gain_db"
