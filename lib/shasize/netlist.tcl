@@ -80,8 +80,9 @@ proc shasize::netlist::stage {design stage {generator "shasize size spec/channel
     }
 
     # Each element conducts both ways: xpr carries the gate current from the input node, and xprr
-    # lets the output pull the node up whenever it sits below, as after power-up. A stack puts its
-    # devices in one well at the element's upper node, every gate on the lower node.
+    # lets the output pull the node up whenever it sits below, as after power-up. A stack puts each
+    # direction's devices in one well at its upper node, every gate on its lower node, and both
+    # directions share the middle nodes, which the forward current then holds.
     lappend lines "* pseudo-resistors"
     set series [value $design $stage.pr.series]
     set stack 1
@@ -101,13 +102,18 @@ proc shasize::netlist::stage {design stage {generator "shasize size spec/channel
         set from $gate
         for {set index 1} {$index <= $series} {incr index} {
             set to [expr {$index == $series ? $output : "pr${side}_$index"}]
-            foreach name [list xpr_$side$index xprr_$side$index] upper [list $from $to] lower [list $to $from] {
-                set source $upper
+            set middle {}
+            for {set level 1} {$level < $stack} {incr level} {
+                lappend middle pr$side${index}_m$level
+            }
+            set forward [concat $from $middle $to]
+            set reverse [concat $to [lreverse $middle] $from]
+            foreach name [list xpr_$side$index xprr_$side$index] chain [list $forward $reverse] {
+                set upper [lindex $chain 0]
+                set lower [lindex $chain end]
                 for {set level 1} {$level <= $stack} {incr level} {
-                    set drain [expr {$level == $stack ? $lower : "${name}_m$level"}]
                     set label [expr {$stack == 1 ? $name : "${name}_$level"}]
-                    lappend lines [device $design $stage.pr $label $drain $lower $source $upper $pmos]
-                    set source $drain
+                    lappend lines [device $design $stage.pr $label [lindex $chain $level] $lower [lindex $chain [expr {$level - 1}]] $upper $pmos]
                 }
             }
             set from $to

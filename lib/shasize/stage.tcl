@@ -345,7 +345,9 @@ proc shasize::stage::pair_candidates {spec tablesdir i_side stage} {
 
 # Pseudo-resistor curves I(V) for every form at one corner, by a direct ngspice run. Each element is
 # a diode-connected PMOS carrying the gate current forward and its mirror image across the same two
-# nodes, so the element conducts both ways; the curve is their sum with the input node V above the output.
+# nodes, so the element conducts both ways; the curve is the element's current with the input node
+# V above the output. In a stack both directions share the middle nodes, which the forward current
+# then holds, because a node between two reverse devices alone would float on femtoamperes.
 proc shasize::stage::diode_curves {folder name} {
     variable pr_forms
     variable pr_step_v
@@ -361,46 +363,51 @@ proc shasize::stage::diode_curves {folder name} {
     foreach form $forms {
         lassign $form w l stack
         incr index
-        set size "w=${w}u l=${l}u ng=1"
-
-        # forward: source and well at the swept node, every gate on the far end
         lappend lines "vs$index s$index x$index 0" "ex$index x$index 0 s0 0 1"
-        set from s$index
-        for {set level 1} {$level <= $stack} {incr level} {
-            set to [expr {$level == $stack ? 0 : "fm${index}_$level"}]
-            lappend lines "xd${index}_$level $to 0 $from s$index sg13_lv_pmos $size"
-            set from $to
+        foreach device [pr_element d$index s$index 0 m$index $stack] {
+            lappend lines "$device sg13_lv_pmos w=${w}u l=${l}u ng=1"
         }
-
-        # reverse: source and well at ground, every gate on the swept node
-        lappend lines "vr$index r$index y$index 0" "ey$index y$index 0 s0 0 1"
-        set from 0
-        for {set level 1} {$level <= $stack} {incr level} {
-            set to [expr {$level == $stack ? "r$index" : "rm${index}_$level"}]
-            lappend lines "xr${index}_$level $to r$index $from 0 sg13_lv_pmos $size"
-            set from $to
-        }
-        lappend saves "i(vs$index)" "i(vr$index)"
+        lappend saves "i(vs$index)"
     }
     lappend lines ".control" "set num_threads=1" "set wr_singlescale" \
         "dc vsweep 0 $pr_stop_v $pr_step_v" "wrdata diode.dat [join $saves { }]" \
         "echo points = 1" ".endc" ".end" ""
     shasize::ngspice::run $folder [join $lines \n]
     set columns [shasize::ngspice::read_wrdata [file join $folder diode.dat]]
-    if {[llength $columns] != 2 * [llength $forms] + 1} {
-        error "pseudo-resistor study at $name: expected [expr {2 * [llength $forms] + 1}] columns, found [llength $columns]"
+    if {[llength $columns] != [llength $forms] + 1} {
+        error "pseudo-resistor study at $name: expected [expr {[llength $forms] + 1}] columns, found [llength $columns]"
     }
     set voltage [lindex $columns 0]
     set curves [dict create]
     set index 0
     foreach form $forms {
-        # each sweep source sees its device's current flowing out of its plus node
-        set forward [lindex $columns [expr {2 * $index + 1}]]
-        set reverse [lindex $columns [expr {2 * $index + 2}]]
-        dict set curves $form [list $voltage [lmap a $forward b $reverse {expr {-$a - $b}}]]
+        # the sweep source sees the element's current flowing out of its plus node
         incr index
+        dict set curves $form [list $voltage [lmap a [lindex $columns $index] {expr {-$a}}]]
     }
     return $curves
+}
+
+# One pseudo-resistor element from the input node to the output as instance lines without their
+# model and size: the forward chain with source and well at the input side and every gate on the
+# output, and the reverse chain the other way round, both through the middle nodes PREFIX_1 and on
+proc shasize::stage::pr_element {name input output prefix stack} {
+    set lines {}
+    set from $input
+    for {set level 1} {$level <= $stack} {incr level} {
+        set to [expr {$level == $stack ? $output : "${prefix}_$level"}]
+        set label [expr {$stack == 1 ? "x${name}f" : "x${name}f_$level"}]
+        lappend lines "$label $to $output $from $input"
+        set from $to
+    }
+    set from $output
+    for {set level 1} {$level <= $stack} {incr level} {
+        set to [expr {$level == $stack ? $input : "${prefix}_[expr {$stack - $level}]"}]
+        set label [expr {$stack == 1 ? "x${name}r" : "x${name}r_$level"}]
+        lappend lines "$label $to $input $from $output"
+        set from $to
+    }
+    return $lines
 }
 
 # Linear interpolation in a list of x y pairs, held at the ends

@@ -16,7 +16,7 @@ The noise is integrated from 200 Hz to 10 kHz and referred to the channel input.
 | predicted total | 7.55 | |
 | noise bench at tt | 7.37 | |
 
-The bench lies -2.3% from the prediction.
+The bench lies -2.4% from the prediction.
 
 ## Stage-1 pair width
 

@@ -11,25 +11,25 @@ Each element of a form is a diode-connected PMOS that carries the gate current f
 | 0.5/10 | 1 | 76 Hz, 157 mV | 27 Hz, 135 mV | 195 Hz, 164 mV | 186 Hz, 88 mV | 186 Hz, 88 mV | 36 Hz, 232 mV | 91 | 22.6 | no |
 | 1/10 | 1 | 76 Hz, 137 mV | 27 Hz, 109 mV | 197 Hz, 152 mV | 203 Hz, 71 mV | 203 Hz, 71 mV | 38 Hz, 212 mV | 110 | 45.2 | no |
 | 2/10 | 1 | 75 Hz, 118 mV | 27 Hz, 84 mV | 202 Hz, 138 mV | 230 Hz, 53 mV | 230 Hz, 53 mV | 36 Hz, 194 mV | 129 | 90.6 | yes |
-| 0.5/5 | 1 | 75 Hz, 136 mV | 27 Hz, 111 mV | 199 Hz, 147 mV | 209 Hz, 65 mV | 209 Hz, 65 mV | 36 Hz, 213 mV | 109 | 11.5 | no |
-| 0.5/2 | 1 | 77 Hz, 109 mV | 28 Hz, 81 mV | 205 Hz, 124 mV | 272 Hz, 39 mV | 272 Hz, 39 mV | 37 Hz, 191 mV | 132 | 4.9 | no |
+| 0.5/5 | 1 | 75 Hz, 136 mV | 27 Hz, 111 mV | 199 Hz, 147 mV | 213 Hz, 65 mV | 213 Hz, 65 mV | 36 Hz, 213 mV | 109 | 11.5 | no |
+| 0.5/2 | 1 | 77 Hz, 109 mV | 28 Hz, 81 mV | 205 Hz, 124 mV | 271 Hz, 39 mV | 271 Hz, 39 mV | 37 Hz, 191 mV | 132 | 4.9 | no |
 | 1/2 | 1 | 79 Hz, 89 mV | 31 Hz, 55 mV | 211 Hz, 112 mV | 362 Hz, 26 mV | 362 Hz, 26 mV | 37 Hz, 171 mV | 152 | 9.7 | no |
 | 10/1 | 1 | 201 Hz, 16 mV | 237 Hz, 5 mV | 246 Hz, 41 mV | 3914 Hz, 2 mV | 3914 Hz, 2 mV | 35 Hz, 92 mV | 231 | 52.8 | no |
-| 0.75/3 | 1 | 78 Hz, 109 mV | 29 Hz, 78 mV | 199 Hz, 127 mV | 260 Hz, 41 mV | 260 Hz, 41 mV | 38 Hz, 189 mV | 134 | 10.6 | no |
+| 0.75/3 | 1 | 78 Hz, 109 mV | 29 Hz, 78 mV | 199 Hz, 127 mV | 259 Hz, 41 mV | 259 Hz, 41 mV | 38 Hz, 189 mV | 134 | 10.6 | no |
 | 1/4 | 1 | 77 Hz, 109 mV | 28 Hz, 77 mV | 201 Hz, 129 mV | 256 Hz, 43 mV | 256 Hz, 43 mV | 36 Hz, 188 mV | 135 | 18.6 | no |
-| 1.5/6 | 1 | 80 Hz, 110 mV | 29 Hz, 77 mV | 199 Hz, 131 mV | 250 Hz, 45 mV | 250 Hz, 45 mV | 36 Hz, 188 mV | 135 | 41.3 | no |
+| 1.5/6 | 1 | 80 Hz, 110 mV | 29 Hz, 77 mV | 199 Hz, 131 mV | 249 Hz, 45 mV | 249 Hz, 45 mV | 36 Hz, 188 mV | 135 | 41.3 | no |
 | 2/8 | 1 | 78 Hz, 111 mV | 29 Hz, 76 mV | 203 Hz, 132 mV | 240 Hz, 46 mV | 240 Hz, 46 mV | 36 Hz, 188 mV | 135 | 72.9 | no |
 | 0.3/10 | 2 | 31 Hz, 332 mV | 12 Hz, 306 mV | 70 Hz, 327 mV | 75 Hz, 181 mV | 75 Hz, 181 mV | 17 Hz, 495 mV | -173 | 6.8 | no |
-| 1/10 | 2 | 33 Hz, 265 mV | 12 Hz, 211 mV | 74 Hz, 291 mV | 88 Hz, 130 mV | 88 Hz, 130 mV | 17 Hz, 419 mV | -96 | 22.6 | no |
+| 1/10 | 2 | 33 Hz, 265 mV | 12 Hz, 211 mV | 74 Hz, 291 mV | 90 Hz, 130 mV | 90 Hz, 130 mV | 17 Hz, 419 mV | -96 | 22.6 | no |
 | 2/10 | 2 | 33 Hz, 227 mV | 13 Hz, 163 mV | 82 Hz, 264 mV | 105 Hz, 97 mV | 105 Hz, 97 mV | 17 Hz, 382 mV | -59 | 45.3 | no |
 | 0.5/2 | 2 | 34 Hz, 211 mV | 14 Hz, 157 mV | 83 Hz, 237 mV | 131 Hz, 73 mV | 131 Hz, 73 mV | 16 Hz, 376 mV | -53 | 2.4 | no |
-| 10/1 | 2 | 101 Hz, 31 mV | 119 Hz, 10 mV | 114 Hz, 79 mV | 1957 Hz, 4 mV | 1957 Hz, 4 mV | 18 Hz, 181 mV | 141 | 26.4 | no |
-| 1/10 | 3 | 17 Hz, 377 mV | 7 Hz, 306 mV | 37 Hz, 412 mV | 53 Hz, 181 mV | 53 Hz, 181 mV | 11 Hz, 628 mV | -306 | 15.1 | no |
+| 10/1 | 2 | 101 Hz, 31 mV | 119 Hz, 10 mV | 117 Hz, 79 mV | 1957 Hz, 4 mV | 1957 Hz, 4 mV | 18 Hz, 181 mV | 141 | 26.4 | no |
+| 1/10 | 3 | 18 Hz, 377 mV | 7 Hz, 306 mV | 37 Hz, 412 mV | 53 Hz, 181 mV | 53 Hz, 181 mV | 11 Hz, 628 mV | -306 | 15.1 | no |
 | 10/1 | 3 | 67 Hz, 45 mV | 79 Hz, 15 mV | 74 Hz, 114 mV | 1305 Hz, 7 mV | 1305 Hz, 7 mV | 11 Hz, 267 mV | 55 | 17.6 | no |
-| 0.15/10 stack 2 | 1 | 73 Hz, 225 mV | 25 Hz, 228 mV | 178 Hz, 197 mV | 169 Hz, 137 mV | 169 Hz, 137 mV | 36 Hz, 307 mV | 16 | 13.9 | no |
-| 0.15/10 stack 3 | 1 | 71 Hz, 237 mV | 25 Hz, 241 mV | 179 Hz, 208 mV | 163 Hz, 150 mV | 163 Hz, 150 mV | 34 Hz, 318 mV | 5 | 21.4 | no |
-| 0.3/10 stack 2 | 1 | 75 Hz, 195 mV | 26 Hz, 181 mV | 189 Hz, 190 mV | 177 Hz, 122 mV | 177 Hz, 122 mV | 37 Hz, 269 mV | 54 | 27.3 | no |
-| 0.3/10 stack 3 | 1 | 73 Hz, 207 mV | 26 Hz, 195 mV | 178 Hz, 201 mV | 164 Hz, 136 mV | 164 Hz, 136 mV | 35 Hz, 280 mV | 43 | 41.2 | no |
+| 0.15/10 stack 2 | 1 | 73 Hz, 225 mV | 26 Hz, 227 mV | 178 Hz, 197 mV | 169 Hz, 137 mV | 169 Hz, 137 mV | 36 Hz, 307 mV | 16 | 13.9 | no |
+| 0.15/10 stack 3 | 1 | 71 Hz, 237 mV | 25 Hz, 239 mV | 179 Hz, 208 mV | 163 Hz, 150 mV | 163 Hz, 150 mV | 34 Hz, 318 mV | 5 | 21.4 | no |
+| 0.3/10 stack 2 | 1 | 75 Hz, 195 mV | 27 Hz, 181 mV | 189 Hz, 190 mV | 177 Hz, 122 mV | 177 Hz, 122 mV | 37 Hz, 269 mV | 54 | 27.3 | no |
+| 0.3/10 stack 3 | 1 | 73 Hz, 207 mV | 26 Hz, 193 mV | 178 Hz, 201 mV | 164 Hz, 136 mV | 164 Hz, 136 mV | 35 Hz, 280 mV | 43 | 41.2 | no |
 
 # Low-edge budget
 
@@ -37,7 +37,7 @@ The channel's low edge may reach 300 Hz. Stage 2's edge is held to 0.4 of stage 
 
 | stage | share Hz | sized to Hz | predicted worst Hz | where |
 |---|---|---|---|---|
-| stage1 | 264.7 | 238.2 | 218.9 | fast_hot_lo |
+| stage1 | 264.7 | 238.2 | 218.7 | fast_hot_lo |
 | stage2 | 105.9 | 95.3 | 74.9 | fast_hot_lo |
 
 # Pair length at the chosen tail current

@@ -15,10 +15,10 @@ Each element of a form is a diode-connected PMOS that carries the gate current f
 | 0.5/2 | 1 | 48 Hz, 14 mV | 49 Hz, 4 mV | 69 Hz, 32 mV | 1195 Hz, 2 mV | 1195 Hz, 2 mV | 6 Hz, 84 mV | 232 | 4.9 | no |
 | 1/2 | 1 | 86 Hz, 7 mV | 100 Hz, 2 mV | 86 Hz, 23 mV | 1962 Hz, 1 mV | 1962 Hz, 1 mV | 6 Hz, 62 mV | 254 | 9.8 | no |
 | 10/1 | 1 | 1242 Hz, 1 mV | 1583 Hz, 0 mV | 850 Hz, 2 mV | 26265 Hz, 0 mV | 26265 Hz, 0 mV | 26 Hz, 8 mV | 308 | 52.8 | no |
-| 0.75/3 | 1 | 48 Hz, 14 mV | 53 Hz, 4 mV | 65 Hz, 35 mV | 1097 Hz, 2 mV | 1097 Hz, 2 mV | 6 Hz, 81 mV | 235 | 10.7 | no |
+| 0.75/3 | 1 | 48 Hz, 14 mV | 53 Hz, 4 mV | 64 Hz, 35 mV | 1097 Hz, 2 mV | 1097 Hz, 2 mV | 6 Hz, 81 mV | 235 | 10.7 | no |
 | 1/4 | 1 | 48 Hz, 14 mV | 54 Hz, 4 mV | 65 Hz, 36 mV | 1044 Hz, 2 mV | 1044 Hz, 2 mV | 6 Hz, 80 mV | 236 | 18.8 | no |
 | 1.5/6 | 1 | 47 Hz, 14 mV | 55 Hz, 4 mV | 61 Hz, 38 mV | 979 Hz, 2 mV | 979 Hz, 2 mV | 6 Hz, 79 mV | 237 | 41.7 | no |
-| 2/8 | 1 | 47 Hz, 14 mV | 56 Hz, 4 mV | 60 Hz, 38 mV | 942 Hz, 2 mV | 942 Hz, 2 mV | 6 Hz, 79 mV | 237 | 73.6 | no |
+| 2/8 | 1 | 47 Hz, 14 mV | 56 Hz, 4 mV | 62 Hz, 38 mV | 942 Hz, 2 mV | 942 Hz, 2 mV | 6 Hz, 79 mV | 237 | 73.6 | no |
 | 0.3/10 | 2 | 8 Hz, 113 mV | 4 Hz, 60 mV | 20 Hz, 145 mV | 98 Hz, 21 mV | 98 Hz, 21 mV | 3 Hz, 280 mV | 36 | 6.9 | no |
 | 1/10 | 2 | 12 Hz, 55 mV | 12 Hz, 18 mV | 22 Hz, 108 mV | 218 Hz, 10 mV | 218 Hz, 10 mV | 2 Hz, 204 mV | 112 | 22.9 | no |
 | 2/10 | 2 | 20 Hz, 33 mV | 23 Hz, 9 mV | 27 Hz, 81 mV | 380 Hz, 6 mV | 380 Hz, 6 mV | 3 Hz, 165 mV | 151 | 45.8 | no |
@@ -26,10 +26,10 @@ Each element of a form is a diode-connected PMOS that carries the gate current f
 | 10/1 | 2 | 621 Hz, 1 mV | 791 Hz, 0 mV | 425 Hz, 4 mV | 13133 Hz, 0 mV | 13133 Hz, 0 mV | 13 Hz, 15 mV | 301 | 26.4 | no |
 | 1/10 | 3 | 8 Hz, 79 mV | 8 Hz, 27 mV | 13 Hz, 149 mV | 146 Hz, 14 mV | 146 Hz, 14 mV | 1 Hz, 294 mV | 22 | 15.3 | no |
 | 10/1 | 3 | 414 Hz, 2 mV | 528 Hz, 0 mV | 283 Hz, 6 mV | 8755 Hz, 0 mV | 8755 Hz, 0 mV | 9 Hz, 22 mV | 294 | 17.6 | no |
-| 0.15/10 stack 2 | 1 | 15 Hz, 113 mV | 4 Hz, 91 mV | 46 Hz, 105 mV | 79 Hz, 29 mV | 79 Hz, 29 mV | 6 Hz, 203 mV | 113 | 13.6 | yes |
-| 0.15/10 stack 3 | 1 | 15 Hz, 124 mV | 4 Hz, 100 mV | 44 Hz, 115 mV | 64 Hz, 39 mV | 64 Hz, 39 mV | 5 Hz, 213 mV | 103 | 20.4 | no |
-| 0.3/10 stack 2 | 1 | 15 Hz, 82 mV | 6 Hz, 47 mV | 46 Hz, 97 mV | 110 Hz, 20 mV | 110 Hz, 20 mV | 6 Hz, 163 mV | 153 | 27.3 | no |
-| 0.3/10 stack 3 | 1 | 15 Hz, 93 mV | 5 Hz, 54 mV | 44 Hz, 107 mV | 81 Hz, 28 mV | 81 Hz, 28 mV | 6 Hz, 174 mV | 142 | 40.9 | no |
+| 0.15/10 stack 2 | 1 | 15 Hz, 113 mV | 5 Hz, 90 mV | 46 Hz, 105 mV | 79 Hz, 29 mV | 79 Hz, 29 mV | 6 Hz, 203 mV | 113 | 13.6 | yes |
+| 0.15/10 stack 3 | 1 | 15 Hz, 125 mV | 4 Hz, 96 mV | 44 Hz, 115 mV | 64 Hz, 39 mV | 64 Hz, 39 mV | 5 Hz, 213 mV | 103 | 20.4 | no |
+| 0.3/10 stack 2 | 1 | 15 Hz, 82 mV | 6 Hz, 46 mV | 47 Hz, 97 mV | 110 Hz, 20 mV | 110 Hz, 20 mV | 6 Hz, 164 mV | 153 | 27.3 | no |
+| 0.3/10 stack 3 | 1 | 15 Hz, 93 mV | 5 Hz, 52 mV | 44 Hz, 107 mV | 81 Hz, 28 mV | 81 Hz, 28 mV | 6 Hz, 174 mV | 142 | 40.9 | no |
 
 # Pair length at the chosen tail current
 
