@@ -15,7 +15,7 @@ build/tables/done: lib/shasize/tables.tcl lib/shasize/ngspice.tcl
 	$(TCLSH) bin/shasize tables -out build/tables -jobs $(JOBS)
 	touch $@
 
-GENERATED := design/channel.tcl cells/stage1.spice cells/bias.spice benches/stage1.sp benches/startup1.sp reports/stage1_sizing.md
+GENERATED := design/channel.tcl cells/stage1.spice cells/bias.spice benches/stage1.sp benches/startup1.sp benches/dc.sp benches/cmfb.sp benches/startup.sp reports/stage1_sizing.md
 
 size: $(GENERATED)
 

@@ -7,7 +7,7 @@ namespace eval shasize {
     variable root [file dirname [file dirname $libdir]]
 }
 
-foreach part {util ngspice tables lookup spec corners stage bias netlist} {
+foreach part {util ngspice tables lookup spec corners stage bias netlist benches} {
     set path [file join $shasize::libdir $part.tcl]
     if {[file exists $path]} {
         source $path
@@ -166,5 +166,6 @@ proc shasize::size_command {argv} {
     set startup [file join [dict get $options -benches] startup1.sp]
     write_file $startup [netlist::startup_bench $design stage1 [spec::get $spec stage1.startup_loss_db] $generator]
     lappend written $bench $startup
+    lappend written {*}[benches::settle_all $design [dict get $options -benches] $generator]
     puts "size: wrote [join $written {, }]"
 }

@@ -13,7 +13,7 @@ shasize is a Tcl tool, run with tclsh, that sizes analog blocks on IHP SG13G2 fr
 
 ## Tools
 
-The project needs tclsh 8.6 with tcllib, ngspice 45 with the kit's OSDI models, KLayout with the SG13_dev PCells, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Every ngspice run sets `PDK=ihp-sg13g2` and has a copy of the kit's `.spiceinit` beside its deck. Decks that hold stage 1 also set `gmin=1e-15` and `noopiter`, because its input nodes are held by picoamperes (doc/stage1_input_nodes.md).
+The project needs tclsh 8.6 with tcllib, ngspice 45 with the kit's OSDI models, KLayout with the SG13_dev PCells, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Every ngspice run sets `PDK=ihp-sg13g2` and has a copy of the kit's `.spiceinit` beside its deck. Decks that hold stage 1 also set `gmin=1e-15` and `noopiter`, because its input nodes are held by picoamperes (doc/stage1_input_nodes.md). Decks that hold stage 2 raise the 55 mOhm series resistor inside each of its cap_cmim units to 1 kOhm, because its input nodes are held by about a picoampere and ngspice cannot resolve their operating point at ss next to such a small resistor. The resistor carries no DC current, and its pole stays above 1 GHz.
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. Items not met yet are listed in signoff/pending, each with its reason, and CI prints that list.
 
@@ -24,7 +24,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. Items not 
     shasize cells design/channel.tcl ?-out cells?
     shasize op ?-design design/channel.tcl? ?-corners tt,ss,ff?
 
-`tables` writes one gm/ID table per device and corner from one ngspice run per corner. `size` reads the spec file as data, sizes the blocks and writes design/channel.tcl (sizes, bias currents and predicted figures) with cells/stage1.spice and cells/bias.spice, the sign-off benches benches/stage1.sp and benches/startup1.sp, and reports/stage1_sizing.md (the pseudo-resistor study, the low-edge budget of the two stages and the pair lengths tried). `op` runs stage 1 with its bias block at each corner and prints the OTA's input-to-output drop, the pair current, the tail VSD and the VDS margins of the NMOS loads and cascodes. It fails when the tail VSD falls below stage1.tail_vsd_min, the drop rises above stage1.drop_max, or a load or cascode falls below VDSAT.
+`tables` writes one gm/ID table per device and corner from one ngspice run per corner. `size` reads the spec file as data, sizes the blocks and writes design/channel.tcl (sizes, bias currents and predicted figures) with cells/stage1.spice and cells/bias.spice, the stage-1 sign-off benches benches/stage1.sp and benches/startup1.sp, the channel's dc, cmfb and start-up benches (benches/dc.sp, cmfb.sp and startup.sp), and reports/stage1_sizing.md (the pseudo-resistor study, the low-edge budget of the two stages and the pair lengths tried). `op` runs stage 1 with its bias block at each corner and prints the OTA's input-to-output drop, the pair current, the tail VSD and the VDS margins of the NMOS loads and cascodes. It fails when the tail VSD falls below stage1.tail_vsd_min, the drop rises above stage1.drop_max, or a load or cascode falls below VDSAT.
 
 ## Repository
 
