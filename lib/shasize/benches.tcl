@@ -9,7 +9,7 @@ namespace eval shasize::benches {
     # off with optran. Each deck solves the operating point first and prints no figure when any
     # stage input sits under its output.
     variable guard {* operating point without ngspice's transient fallback, every stage input above its output
-optran 0 1 1 0 1m 0
+optran 1 1 1 0 1m 0
 op
 let drop1p_v = v(xdut.xs1.gp) - v(xdut.midn)
 let drop1n_v = v(xdut.xs1.gn) - v(xdut.midp)
@@ -267,7 +267,7 @@ proc shasize::benches::no_transient_op {} {
     return [join [list \
         "* When gmin and source stepping fail, ngspice falls back to a short transient whose end state" \
         "* need not be an operating point. The fallback is switched off, so such a run fails instead." \
-        "optran 0 1 1 0 1m 0"] \n]
+        "optran 1 1 1 0 1m 0"] \n]
 }
 
 # Operating point of the whole channel: drops, pair currents and tail of each stage

@@ -185,7 +185,7 @@ cloadn outn 0 @LOAD@f
 
 .control
 set num_threads=1
-optran 0 1 1 0 1m 0
+optran 1 1 1 0 1m 0
 op
 let drop_p_mv = 1000 * (v(xdut.gp) - v(outn))
 let drop_n_mv = 1000 * (v(xdut.gn) - v(outp))
@@ -246,7 +246,7 @@ cloadn outn 0 @LOAD@f
 
 .control
 set num_threads=1
-optran 0 1 1 0 1m 0
+optran 1 1 1 0 1m 0
 
 * final gain at the tone, small signal at the operating point
 op
