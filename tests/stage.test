@@ -327,7 +327,7 @@ test stage-12.1 {gp moves under 5 mV in 50 ms of transient from the operating po
         "meas tran gp_start find v(xs.gp) at=0.1m" "meas tran gp_end find v(xs.gp) at=50m" ".endc" ".end" ""] \n]
     set result [shasize::ngspice::run $scratch/quiet $deck]
     list $option [expr {abs([dict get $result gp_end] - [dict get $result gp_start]) < 0.005}]
-} -result {{.option gmin=1e-15 noopiter} 1}
+} -result {{.option gmin=1e-15} 1}
 
 # Start-up estimate
 test stage-10.1 {start-up time against the hand value for 33.2 pF on the node and 2.06 pF of Cf} -body {

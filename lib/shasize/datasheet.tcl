@@ -9,7 +9,7 @@ proc shasize::datasheet::plot_deck {cells_dir design} {
     variable cells
     set lines [list "* channel at tt: gain and input-referred noise density for the datasheet" \
         [shasize::corners::header tt] ".param vdd=[dict get [shasize::corners::get tt] vdd]" \
-        ".option gmin=1e-15 noopiter itl1=5000"]
+        ".option gmin=1e-15 itl1=5000"]
     foreach cell $cells {
         set path [file normalize [file join $cells_dir $cell.spice]]
         if {![file readable $path]} {
@@ -20,7 +20,7 @@ proc shasize::datasheet::plot_deck {cells_dir design} {
     set load [shasize::benches::load_ff $design]
     lappend lines "vsupply vdd 0 {vdd}" "vin inp inn dc 0 ac 1" "vcommon inn 0 dc 0" \
         "xdut inp inn outp outn vdd 0 channel" "cloadp outp 0 ${load}f" "cloadn outn 0 ${load}f" \
-        ".control" "set num_threads=1" "set wr_singlescale" "optran 1 1 1 0 1m 0" "op" \
+        ".control" "set num_threads=1" "set wr_singlescale" "optran 0 1 1 0 1m 0" "op" \
         "ac dec 20 1 1meg" "let gain_db = db(v(outp) - v(outn))" "wrdata gain.dat gain_db" \
         "meas ac gain_1k find gain_db at=1k" \
         "noise v(outp,outn) vin dec 20 10 100k" "setplot noise1" "let density = inoise_spectrum * 1e9" \

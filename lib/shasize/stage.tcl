@@ -1214,7 +1214,7 @@ proc shasize::stage::op_deck {name cells} {
     return [join [list \
         "* shasize op: stage 1 with its bias block, corner $name" \
         [shasize::corners::header $name] \
-        ".option gmin=1e-15 noopiter" \
+        ".option gmin=1e-15" \
         ".include $bias" \
         ".include $stage" \
         "vdd vdd 0 {vsupply}" \
@@ -1224,7 +1224,7 @@ proc shasize::stage::op_deck {name cells} {
         "xs inp inn outp outn vcm vbp vbn vcmfb vcmfb vdd 0 stage1" \
         ".control" \
         "set num_threads=1" \
-        "optran 1 1 1 0 1m 0" \
+        "optran 0 1 1 0 1m 0" \
         "op" \
         "let drop_p = v(xs.gp)-v(outn)" \
         "let drop_n = v(xs.gn)-v(outp)" \

@@ -1,5 +1,5 @@
 noise bench that prints no noise figure
-.option gmin=1e-15 noopiter itl1=5000
+.option gmin=1e-15 itl1=5000
 vsupply vdd 0 {vdd}
 xdut inp inn outp outn vdd 0 channel
 vin inp 0 dc 0

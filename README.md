@@ -6,14 +6,14 @@ shasize is a Tcl tool, run with tclsh, that sizes analog blocks on IHP SG13G2 fr
 
 | command | what it does |
 |---|---|
-| `make` | the main job: gm/ID tables at five corners, sizing of stage 1 and the bias block, netlists, and the layouts of stage 1 and the bias block (build/gds/stage1.gds and bias.gds) |
-| `make test` | the unit tests, the stage-1 operating-point run at tt, ss, ff and the fast-hot and slow-cold crossings, and `signoff run signoff/channel.toml`, with the minutes of each group |
+| `make` | the main job: gm/ID tables at five corners, sizing of the bias block and both stages, netlists and benches, the noise report, and the layouts of stage 1 and the bias block (build/gds/stage1.gds and bias.gds) |
+| `make test` | the unit tests, the stage-1 operating-point run at tt, ss, ff and the fast-hot and slow-cold crossings, and `signoff run signoff/channel.toml` (stage 1 and the bias block extracted, the channel on its schematic), with the minutes of each group |
 
 `bash .ci/run` installs what the project needs on a fresh machine and runs both.
 
 ## Tools
 
-The project needs tclsh 8.6 with tcllib, ngspice 45 with the kit's OSDI models, KLayout with the SG13_dev PCells, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Every ngspice run sets `PDK=ihp-sg13g2` and has a copy of the kit's `.spiceinit` beside its deck. Decks that hold stage 1 also set `gmin=1e-15` and `noopiter`, because its input nodes are held by picoamperes (doc/stage1_input_nodes.md). Decks that hold stage 2 raise the 55 mOhm series resistor inside each of its cap_cmim units to 1 kOhm, because its input nodes are held by about a picoampere and ngspice cannot resolve their operating point at ss next to such a small resistor. The resistor carries no DC current, and its pole stays above 1 GHz.
+The project needs tclsh 8.6 with tcllib, ngspice 45 with the kit's OSDI models, KLayout with the SG13_dev PCells, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Every ngspice run sets `PDK=ihp-sg13g2` and has a copy of the kit's `.spiceinit` beside its deck. Decks that hold stage 1 also set `gmin=1e-15`, because its input nodes are held by picoamperes (doc/stage1_input_nodes.md). The channel benches also allow 5000 iterations for the operating point (`itl1`), because at ss the gmin steps need more than the default to lift the stage-2 input nodes. Every deck that finds an operating point turns off ngspice's transient fallback with `optran 0 1 1 0 1m 0`, so that a run without a true operating point fails. That line also starts from the plain Newton solve, which an `.option noopiter` would skip; with the fallback off, skipping it failed more of the channel's mismatch samples.
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. Items not met yet are listed in signoff/pending, each with its reason, and CI prints that list.
 
@@ -23,8 +23,10 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. Items not 
     shasize size spec/channel.spec ?-tables build/tables?
     shasize cells design/channel.tcl ?-out cells?
     shasize op ?-design design/channel.tcl? ?-corners tt,ss,ff?
+    shasize noise ?-design design/channel.tcl? ?-bench benches/noise.sp? ?-report reports/noise.md?
+    shasize datasheet ?-values build/signoff/channel/spec/values.csv? ?-out doc/channel.md?
 
-`tables` writes one gm/ID table per device and corner from one ngspice run per corner. `size` reads the spec file as data, sizes the blocks and writes design/channel.tcl (sizes, bias currents and predicted figures) with cells/stage1.spice and cells/bias.spice, the stage-1 sign-off benches benches/stage1.sp and benches/startup1.sp, the channel's dc, cmfb and start-up benches (benches/dc.sp, cmfb.sp and startup.sp), and reports/stage1_sizing.md (the pseudo-resistor study, the low-edge budget of the two stages and the pair lengths tried). `op` runs stage 1 with its bias block at each corner and prints the OTA's input-to-output drop, the pair current, the tail VSD and the VDS margins of the NMOS loads and cascodes. It fails when the tail VSD falls below stage1.tail_vsd_min, the drop rises above stage1.drop_max, or a load or cascode falls below VDSAT.
+`tables` writes one gm/ID table per device and corner from one ngspice run per corner. `size` reads the spec file as data, sizes the bias block, stage 1 and stage 2 and writes design/channel.tcl (sizes, bias currents and predicted figures), the netlists cells/bias.spice, stage1.spice, stage2.spice and channel.spice, the stage-1 benches benches/stage1.sp and startup1.sp, the channel benches (ac, noise, op, psrr, cmrr, thd, tone, dc, cmfb and startup in benches/), and reports/stage1_sizing.md and stage2_sizing.md (the pseudo-resistor study, the low-edge budget of the two stages and the pair lengths tried). `op` runs stage 1 with its bias block at each corner and prints the OTA's input-to-output drop, the pair current, the tail VSD and the VDS margins of the NMOS loads and cascodes. It fails when the tail VSD falls below stage1.tail_vsd_min, the drop rises above stage1.drop_max, or a load or cascode falls below VDSAT. `noise` runs the noise bench at tt and writes reports/noise.md, the predicted input-referred noise by term beside the bench's figure and the prediction with the stage-1 pair at half its width. `datasheet` writes doc/channel.md and its plots from the figures of the last `signoff run` and one ngspice run at tt. It needs gnuplot, and is run by hand after a sign-off run, outside CI.
 
 ## Repository
 
