@@ -27,14 +27,24 @@ test datasheet-2.1 {a garbled value, another header and an empty file fail} -bod
         [catch {shasize::datasheet::read_values $empty} c] [string match "*no values" $c]
 } -result {1 {tests/cases/datasheet_garbled.csv:2: not 'row,where,value,unit,netlist': gain,tt sample 1,46.7O,dB,schematic} 1 {tests/cases/datasheet_header.csv: unexpected header 'row,where,value'} 1 1}
 
-test datasheet-3.1 {the table gives each corner, the sample range in either order, and only the channel's rows} -body {
+test datasheet-3.1 {the table gives each corner, the sample range in either order, and the least to the greatest of a sweep} -body {
     set rows [shasize::datasheet::read_rows $cases/datasheet_rows.toml]
     set values [shasize::datasheet::read_values $cases/datasheet_values.csv]
-    set reversed [dict create gain [lreverse [dict get $values gain]] thd [dict get $values thd]]
+    set reversed [dict replace $values gain [lreverse [dict get $values gain]]]
     set one [split [shasize::datasheet::table $rows $values {tt ss ff}] \n]
     set two [split [shasize::datasheet::table $rows $reversed {tt ss ff}] \n]
     list [lrange $one 2 end] [expr {$one eq $two}]
-} -result {{{| gain | at least 45.0, at most 47.0 | dB | not run | not run | not run | 3 samples, 46.71 to 46.76 |} {| thd (stretch) | at most -56 | dB | -49 | not run | -39.2 |  |}} 1}
+} -result {{{| gain | channel | at least 45.0, at most 47.0 | dB | not run | not run | not run | 3 samples, 46.71 to 46.76 |} {| thd (stretch) | channel | at most -56 | dB | -49 | not run | -39.2 |  |} {| stage1_f_low | stage1 | at most 264.7 |  | 67.3 | not run | not run |  |}} 1}
+
+test datasheet-3.2 {rows whose runs gave no value are named from the report's items and notes} -body {
+    set missing [shasize::datasheet::missing_samples $cases/datasheet_report.json]
+    list [lsort [dict keys $missing]] [dict get $missing gain] [dict get $missing cmrr]
+} -result {{cmrr gain} {no figure: 3 of 40 runs found no operating point} {no figure: 2 of 40 runs found no operating point}}
+
+test datasheet-3.3 {a report without a spec check and a missing report fail} -body {
+    list [catch {shasize::datasheet::missing_samples $cases/datasheet_nospec.json} a] $a \
+        [catch {shasize::datasheet::missing_samples $cases/nothing.json} b]
+} -result {1 {tests/cases/datasheet_nospec.json: no spec check} 1}
 
 test datasheet-4.1 {the plot run's gain at 1 kHz agrees with the ac bench's within 0.05 dB} -body {
     set design [shasize::netlist::read_design design/channel.tcl]

@@ -168,42 +168,77 @@ proc shasize::datasheet::limit_text {row} {
     return [join $parts ", "]
 }
 
-# Table of the channel's rows: the value at each corner without mismatch, and the range over the
-# mismatch samples at tt
-proc shasize::datasheet::table {rows values corners} {
-    set lines [list "| row | limit | unit | [join $corners { | }] | mismatch samples at tt |" \
-        "|---|---|---|[string repeat ---| [llength $corners]]---|"]
+# Table of every row: the value at each corner without mismatch (the range where the row sweeps
+# temperature, supply or a parameter), and the range over the mismatch samples at tt
+proc shasize::datasheet::table {rows values corners {missing {}}} {
+    set lines [list "| row | block | limit | unit | [join $corners { | }] | mismatch samples at tt |" \
+        "|---|---|---|---|[string repeat ---| [llength $corners]]---|"]
     foreach row $rows {
-        if {![dict exists $row cell] || [dict get $row cell] ne "channel"} {
-            continue
-        }
         set name [dict get $row name]
         set label $name
         if {[dict exists $row stretch] && [dict get $row stretch] eq "true"} {
             append label " (stretch)"
         }
-        set cells [list $label [limit_text $row] [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]]
+        set cell [expr {[dict exists $row cell] ? [dict get $row cell] : ""}]
+        set cells [list $label $cell [limit_text $row] [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]]
         set entries [expr {[dict exists $values $name] ? [dict get $values $name] : {}}]
         foreach corner $corners {
             set found {}
             foreach entry $entries {
                 lassign $entry where value
                 if {[lindex $where 0] eq $corner && [string first sample $where] < 0} {
-                    lappend found [format %.4g $value]
+                    lappend found $value
                 }
             }
-            lappend cells [expr {[llength $found] ? [join $found ", "] : "not run"}]
+            lappend cells [range_text $found "not run"]
         }
         set samples [lmap entry $entries {expr {[string first sample [lindex $entry 0]] >= 0 ? [lindex $entry 1] : [continue]}}]
-        if {[llength $samples]} {
-            lappend cells [format "%d samples, %.4g to %.4g" [llength $samples] \
-                [tcl::mathfunc::min {*}$samples] [tcl::mathfunc::max {*}$samples]]
+        if {[dict exists $missing $name]} {
+            lappend cells [dict get $missing $name]
+        } elseif {[llength $samples]} {
+            lappend cells "[llength $samples] samples, [range_text $samples {}]"
         } else {
             lappend cells ""
         }
         lappend lines "| [join $cells { | }] |"
     }
     return [join $lines \n]
+}
+
+# One value, or the least and greatest of several
+proc shasize::datasheet::range_text {numbers empty} {
+    if {[llength $numbers] == 0} {
+        return $empty
+    }
+    set least [tcl::mathfunc::min {*}$numbers]
+    set greatest [tcl::mathfunc::max {*}$numbers]
+    if {$least == $greatest} {
+        return [format %.4g $least]
+    }
+    return [format "%.4g to %.4g" $least $greatest]
+}
+
+# Rows whose mismatch runs gave no value in signoff's report, as row -> note
+proc shasize::datasheet::missing_samples {report} {
+    package require json
+    set data [json::json2dict [shasize::read_file $report]]
+    if {![dict exists $data checks spec items]} {
+        error "$report: no spec check"
+    }
+    set missing [dict create]
+    foreach note [expr {[dict exists $data checks spec notes] ? [dict get $data checks spec notes] : {}}] {
+        if {[regexp {^stretch row ([a-z0-9_]+), not measured: (\d+) of (\d+) runs gave no value} $note -> row failed total]} {
+            dict set missing $row "no figure: $failed of $total runs found no operating point"
+        }
+    }
+    foreach item [dict get $data checks spec items] {
+        if {[regexp {^([a-z0-9_]+)(/schematic)?$} [dict get $item name] -> row]
+                && [dict exists $item text]
+                && [regexp {^(\d+) of (\d+) runs gave no value} [dict get $item text] -> failed total]} {
+            dict set missing $row "no figure: $failed of $total runs found no operating point"
+        }
+    }
+    return $missing
 }
 
 # Sizes of the two stages, as a Markdown table
@@ -246,6 +281,7 @@ proc shasize::datasheet::command {arguments} {
     set design [shasize::netlist::read_design ${-design}]
     set rows [concat [read_rows ${-limits}] [read_rows ${-config}]]
     set values [read_values ${-values}]
+    set missing [missing_samples ${-report}]
     if {![regexp {"version":\s*"([^"]+)"} [shasize::read_file ${-report}] -> version]} {
         error "${-report}: no signoff version"
     }
@@ -263,8 +299,8 @@ proc shasize::datasheet::command {arguments} {
         "The sizes come from shasize size (design/channel.tcl)." "" \
         [stages_table $design] "" \
         "## Figures on the schematic" "" \
-        "The table gives every row of the channel measured on its schematic by `signoff run signoff/channel.toml` (signoff $version), whose figures were written at $when. A corner cell is the bench at that corner without mismatch, and the last column is the range over the mismatch samples at tt. The locked rows with mismatch run at tt only, so each is held at every corner again by its row ending in _corners. The area row waits for the channel's layout and is not measured. Every figure is from the schematic, because the channel is not laid out whole yet." "" \
-        [table $rows $values {tt ss ff}] "" \
+        "The table gives every row of the specification and of the project measured by `signoff run signoff/channel.toml` (signoff $version), whose figures were written at $when. A corner cell is the bench at that corner without mismatch, and the last column is the range over the mismatch samples at tt. signoff gives a row no figure when any of its runs fails, and a run fails when ngspice finds no operating point, because every bench turns off ngspice's transient fallback. The locked rows with mismatch run at tt only, so each is held at every corner again by its row ending in _corners. The area row waits for the channel's layout and is not measured. The rows of the channel and of stage 2 are measured on the schematic, because neither is laid out yet, and the rows of stage 1 on stage 1 and the bias block extracted." "" \
+        [table $rows $values {tt ss ff} $missing] "" \
         "## Gain and noise at tt" "" \
         "Both plots are the channel at tt, 37 C and 1.2 V with 1 pF on each output, from one ngspice run of shasize datasheet. The gain is $gain dB at 1 kHz and the input-referred noise density is $density nV/sqrt(Hz) there." "" \
         "!\[Differential gain against frequency\]([lindex $names 0])" "" \

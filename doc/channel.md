@@ -21,28 +21,62 @@ The sizes come from shasize size (design/channel.tcl).
 
 ## Figures on the schematic
 
-The table gives every row of the channel measured on its schematic by `signoff run signoff/channel.toml` (signoff 1.6c), whose figures were written at 2026-12-24 06:18 UTC. A corner cell is the bench at that corner without mismatch, and the last column is the range over the mismatch samples at tt. The locked rows with mismatch run at tt only, so each is held at every corner again by its row ending in _corners. The area row waits for the channel's layout and is not measured. Every figure is from the schematic, because the channel is not laid out whole yet.
+The table gives every row of the specification and of the project measured by `signoff run signoff/channel.toml` (signoff 1.6c), whose figures were written at 2026-12-24 07:35 UTC. A corner cell is the bench at that corner without mismatch, and the last column is the range over the mismatch samples at tt. signoff gives a row no figure when any of its runs fails, and a run fails when ngspice finds no operating point, because every bench turns off ngspice's transient fallback. The locked rows with mismatch run at tt only, so each is held at every corner again by its row ending in _corners. The area row waits for the channel's layout and is not measured. The rows of the channel and of stage 2 are measured on the schematic, because neither is laid out yet, and the rows of stage 1 on stage 1 and the bias block extracted.
 
-| row | limit | unit | tt | ss | ff | mismatch samples at tt |
-|---|---|---|---|---|---|---|
-| gain | at least 45.0, at most 47.0 | dB | not run | not run | not run | 40 samples, 46.72 to 46.75 |
-| f_low | at most 300 | Hz | not run | not run | not run | 40 samples, 76.78 to 80.55 |
-| f_high | at least 10000 | Hz | not run | not run | not run | 40 samples, 2.92e+04 to 3.145e+04 |
-| noise | at most 10 | uVrms | not run | not run | not run | 40 samples, 7.345 to 7.404 |
-| supply | at most 15 | uA | not run | not run | not run | 40 samples, 5.432 to 5.85 |
-| psrr | at least 60 | dB | not run | not run | not run | 40 samples, 94.42 to 127.3 |
-| noise_low (stretch) | at most 3 | uVrms | not run | not run | not run | 40 samples, 7.345 to 7.404 |
-| cmrr (stretch) | at least 80 | dB | not run | not run | not run | 40 samples, 81.33 to 107 |
-| thd (stretch) | at most -56 | dB | -49.03 | -61.21 | -39.24 |  |
-| tone | at least 17.78, at most 22.39 | mV | 21.67 | 21.88 | 21.06 |  |
-| gain_corners | at least 45.0, at most 47.0 | dB | not run | not run | not run |  |
-| f_low_corners | at most 300 | Hz | not run | not run | not run |  |
-| f_high_corners | at least 10000 | Hz | not run | not run | not run |  |
-| noise_corners | at most 10 | uVrms | not run | not run | not run |  |
-| supply_corners | at most 15 | uA | not run | not run | not run |  |
-| psrr_corners | at least 60 | dB | not run | not run | not run |  |
-| noise_low_corners (stretch) | at most 3 | uVrms | not run | not run | not run |  |
-| cmrr_corners (stretch) | at least 80 | dB | not run | not run | not run |  |
+| row | block | limit | unit | tt | ss | ff | mismatch samples at tt |
+|---|---|---|---|---|---|---|---|
+| gain | channel | at least 45.0, at most 47.0 | dB | not run | not run | not run | no figure: 3 of 40 runs found no operating point |
+| f_low | channel | at most 300 | Hz | not run | not run | not run | no figure: 3 of 40 runs found no operating point |
+| f_high | channel | at least 10000 | Hz | not run | not run | not run | no figure: 3 of 40 runs found no operating point |
+| noise | channel | at most 10 | uVrms | not run | not run | not run | no figure: 3 of 40 runs found no operating point |
+| supply | channel | at most 15 | uA | not run | not run | not run | no figure: 3 of 40 runs found no operating point |
+| psrr | channel | at least 60 | dB | not run | not run | not run | no figure: 3 of 40 runs found no operating point |
+| area |  | at most 111000 | um2 | not run | not run | not run |  |
+| noise_low (stretch) | channel | at most 3 | uVrms | not run | not run | not run | no figure: 3 of 40 runs found no operating point |
+| cmrr (stretch) | channel | at least 80 | dB | not run | not run | not run | no figure: 3 of 40 runs found no operating point |
+| thd (stretch) | channel | at most -56 | dB | -48.76 | -63.12 | -39.36 |  |
+| stage1_f_low | stage1 | at most 264.7 | Hz | 66.58 to 71.77 | 25.38 to 29.81 | 161.3 to 221.9 |  |
+| stage1_f_high | stage1 | at least 10000 | Hz | 5.295e+04 to 5.386e+04 | 4.695e+04 to 4.786e+04 | 6.022e+04 to 6.29e+04 |  |
+| stage1_tail_vsd | stage1 | at least 0.1 | V | 0.2278 to 0.4959 | 0.1755 to 0.4554 | 0.2822 to 0.5227 |  |
+| stage1_noise | stage1 | at most 9.5 | uVrms | 6.603 to 7.473 | 6.505 to 7.293 | 7.249 to 8.637 |  |
+| stage1_gain_mc | stage1 | at least 22.51, at most 23.51 | dB | not run | not run | not run | 40 samples, 23.23 to 23.24 |
+| stage1_drop_p_mc | stage1 | at least 0, at most 200 | mV | not run | not run | not run | 40 samples, 113 to 116.1 |
+| stage1_drop_n_mc | stage1 | at least 0, at most 200 | mV | not run | not run | not run | 40 samples, 112.9 to 116.3 |
+| stage1_f_low_mc | stage1 | at most 264.7 | Hz | not run | not run | not run | 40 samples, 64.4 to 68.61 |
+| stage1_f_high_mc | stage1 | at least 10000 | Hz | not run | not run | not run | 40 samples, 5.144e+04 to 5.535e+04 |
+| stage1_noise_mc | stage1 | at most 9.5 | uVrms | not run | not run | not run | 40 samples, 7.014 to 7.089 |
+| stage1_startup_tt | stage1 | at most 10 | ms | 0 to 6.999 | not run | not run |  |
+| stage1_startup_slow_cold | stage1 | at most 10 | ms | not run | 0 to 6.999 | not run |  |
+| stage1_startup_fast_hot | stage1 | at most 10 | ms | not run | not run | 0 to 3.999 |  |
+| stage1_startup_band_tt | stage1 | at most 10 | ms | 0 to 16 | not run | not run |  |
+| stage1_startup_band_slow_cold | stage1 | at most 10 | ms | not run | 0 to 20 | not run |  |
+| stage1_startup_band_fast_hot | stage1 | at most 10 | ms | not run | not run | 2 to 36 |  |
+| tone | channel | at least 17.78, at most 22.39 | mV | 21.66 | 22.09 | 21.05 |  |
+| gain_corners | channel | at least 45.0, at most 47.0 | dB | 46.74 | 46.82 | 46.48 |  |
+| f_low_corners | channel | at most 300 | Hz | 77.81 | 28.22 | 198.9 |  |
+| f_high_corners | channel | at least 10000 | Hz | 3.019e+04 | 2.574e+04 | 3.624e+04 |  |
+| noise_corners | channel | at most 10 | uVrms | 7.372 | 7.593 | 7.722 |  |
+| supply_corners | channel | at most 15 | uA | 5.612 | 5.644 | 5.493 |  |
+| psrr_corners | channel | at least 60 | dB | 142.6 | 119.6 | 116.7 |  |
+| noise_low_corners (stretch) | channel | at most 3 | uVrms | 7.372 | 7.593 | 7.722 |  |
+| cmrr_corners (stretch) | channel | at least 80 | dB | 107.3 | 94.94 | 96.41 |  |
+| dc_tail_vsd1 | channel | at least 0.1 | V | 0.3571 | 0.2166 | 0.5083 |  |
+| dc_tail_vsd2 | channel | at least 0.1 | V | 0.3558 | 0.1902 | 0.5527 |  |
+| dc_drop1_p | channel | at least 0, at most 200 | mV | 118 | 84.96 | 138.4 |  |
+| dc_drop1_n | channel | at least 0, at most 200 | mV | 118 | 84.52 | 138.4 |  |
+| dc_drop2_p | channel | at least 0, at most 250 | mV | 110.3 | 88.79 | 100.4 |  |
+| dc_drop2_n | channel | at least 0, at most 250 | mV | 111.4 | 88.8 | 100.9 |  |
+| dc_pair1_p | channel | at least 1.306, at most 1.960 | uA | 1.565 | 1.559 | 1.561 |  |
+| dc_pair1_n | channel | at least 1.306, at most 1.960 | uA | 1.565 | 1.559 | 1.561 |  |
+| dc_pair2_p | channel | at least 0.2178, at most 0.3266 | uA | 0.2609 | 0.2593 | 0.2605 |  |
+| dc_pair2_n | channel | at least 0.2178, at most 0.3266 | uA | 0.2609 | 0.2593 | 0.2605 |  |
+| cmfb_loop1 | stage1 | at least 20 | dB | 41.45 | 36.58 | 43.16 |  |
+| cmfb_loop2 | stage2 | at least 20 | dB | 39.99 | 33.22 | 42.66 |  |
+| cmfb_pm1 | stage1 | at least 45 | deg | 52.41 | 52.51 | 53.72 |  |
+| cmfb_pm2 | stage2 | at least 45 | deg | 81.9 | 82.84 | 81.85 |  |
+| startup_tt | channel | at most 10 | ms | 59 to 60 | not run | not run |  |
+| startup_slow_cold | channel | at most 10 | ms | not run | 59 to 60 | not run |  |
+| startup_fast_hot | channel | at most 10 | ms | not run | not run | 38.3 to 59 |  |
 
 ## Gain and noise at tt
 
