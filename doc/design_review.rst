@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows every finding of the reviews so far: the first review of the plan (findings 1 to 12), the second review of the plan (cases R1 to R4), the review of the built stage 1 (cases S1 to S5), the survivors of a random fault draw on stage 1 and its bias block, and the review of the two-way pseudo-resistor that answered S1 and S2 (findings P1 onwards). For each it gives the failing case, its severity, what the design does about it, and the test or run that covers it now. Where no test or run exists yet, the row says so and the missing part stands in signoff/pending.
+This table follows every finding of the reviews so far: the first review of the plan (findings 1 to 12), the second review of the plan (cases R1 to R4), the review of the built stage 1 (cases S1 to S5), the survivors of a random fault draw on stage 1 and its bias block, the review of the two-way pseudo-resistor that answered S1 and S2 (findings P1 onwards), and what the channel on its schematic showed once stage 2 and every bench were built (cases Q1 onwards). For each it gives the failing case, its severity, what the design does about it, and the test or run that covers it now. Where no test or run exists yet, the row says so and the missing part stands in signoff/pending.
 
 The runs named below are these.
 
@@ -16,6 +16,12 @@ The runs named below are these.
 
 ``stage1 schematic sweep``
    ``signoff sim signoff/channel.toml stage1 --schematic --corner C`` for C in tt, ss and ff, on the committed design, run outside CI. It includes 40 mismatch samples at each of the three corners. Its output is kept in reports/stage1_schematic.txt. The figures quoted from it are at the temperature and supply named with them.
+
+``channel sign-off``
+   The channel rows of ``signoff run``: the benches ac, noise, op, psrr, cmrr, thd, tone, dc, cmfb and startup on the channel's schematic, at tt, ss and ff, and the locked rows with mismatch over 40 samples at tt. The figures quoted are from the run of 2026-12-24 at 07:35 UTC on the committed design, which doc/channel.md tabulates.
+
+``crossing runs``
+   ``signoff sim signoff/channel.toml ac noise dc --schematic --corner ff --samples 0 --at temp=70 --at vdd=1.08,1.32`` for the fast-hot crossing, and the same with ``--corner ss --at temp=0 --at vdd=1.08`` for the slow-cold crossing, on the committed design, run outside CI.
 
 ``mismatch draw``
    The stage1 bench on the extracted stage 1 and bias block of the committed design, at tt, for 300 mismatch samples (seeds 1 to 300), run outside CI with ngspice directly. It ran before the bench referred its band edges to the passband peak, so its low edges are referred to the 1 kHz gain (69.1 Hz at most).
@@ -36,12 +42,12 @@ Findings of the first review
      - Gate current of the thin-oxide pair. Its shot noise, referred through Cin, reached 28 uVrms in the first plan.
      - serious
      - The tables carry the gate current (column ig). The sizing counts gate shot noise and pseudo-resistor shot noise as terms of their own and picks the pair area and current from them. The pair is 109.8/3.5 um a side at 1.63 uA (34 pA of gate current at tt), and Cin is 80 units, 32.1 pF. Predicted noise by term at tt is in design/channel.tcl (gate shot 1.62 uVrms, pseudo-resistor shot 2.27, total 7.21). The pair sits below the area where flicker and shot noise balance (flicker 4.03 against shot 2.78 uVrms at tt), because from L = 4 um (512 um2) up the gate current breaks the pseudo-resistor's fast-hot low edge, and at 3 um the noise budget at the crossings is broken at this current (reports/stage1_sizing.md).
-     - Unit tests that the table reader takes ig by name and fails without it (tests/lookup.test). The stage1_noise row of ``signoff run``, whose worst extracted figure is 8.64 uVrms at ff 70 C 1.08 V against its 9.5 uVrms share of the channel's limit. Schematic sweep: 7.04 uVrms at tt 37 C 1.2 V. The channel noise bench does not exist yet.
+     - Unit tests that the table reader takes ig by name and fails without it (tests/lookup.test). The stage1_noise row of ``signoff run``, whose worst extracted figure is 8.64 uVrms at ff 70 C 1.08 V against its 9.5 uVrms share of the channel's limit. Schematic sweep: 7.04 uVrms at tt 37 C 1.2 V. The channel's noise bench in the channel sign-off: 7.37, 7.59 and 7.72 uVrms at tt, ss and ff, and 9.20 uVrms at the fast-hot crossing (crossing runs). reports/noise.md puts the predicted terms at tt beside the bench: 7.55 uVrms predicted against 7.37 measured, with the pair's thermal and flicker noise (3.49 and 4.03 uVrms) and the loads (3.98) the largest terms, gate shot noise 1.62, pseudo-resistor shot noise 2.27, the CMFB none to first order and stage 2 2.24 uVrms at the channel input. Unit test noise-3.1 holds the bench within 10% of the prediction.
    * - 2
      - The gate current leaves through the pseudo-resistor and lifts the OTA input above the output, starving the tail.
      - serious
      - The pseudo-resistor is sized to carry the gate current at every corner and crossing. Its drop reaches 190 mV at slow-cold, above the plan's 100 mV budget (see R1), but the tail keeps 175 mV of VSD there (``make op``) because the common-mode reference is set from the predicted drop at each corner and, being PTAT, sits lower when cold.
-     - ``make op`` prints v(input) minus v(output) of the OTA, the pair current and the tail VSD, and fails below 0.1 V of tail VSD. The stage1_tail_vsd row of ``signoff run``, whose least extracted figure is 0.175 V at ss 0 C 1.08 V. ``make op`` also prints the VDS margins of the NMOS loads and cascodes (at least 33 and 31 mV) and fails on a negative one.
+     - ``make op`` prints v(input) minus v(output) of the OTA, the pair current and the tail VSD, and fails below 0.1 V of tail VSD. The stage1_tail_vsd row of ``signoff run``, whose least extracted figure is 0.175 V at ss 0 C 1.08 V. ``make op`` also prints the VDS margins of the NMOS loads and cascodes (at least 33 and 31 mV) and fails on a negative one. The channel's dc bench (dc rows of the channel sign-off) gives the tail VSD of each stage at tt, ss and ff: at least 0.217 V (stage 1) and 0.190 V (stage 2), both at ss, against the 0.1 V rows, with drops of 85 to 138 mV (stage 1) and 89 to 111 mV (stage 2). At the slow-cold crossing (crossing runs) stage 2's tail VSD is 0.135 V and its drop 199 mV.
    * - 3
      - The noise gain left out the pair's gate capacitance.
      - serious
@@ -61,7 +67,7 @@ Findings of the first review
      - Halving the input width cannot fail the noise row.
      - serious
      - The design is not weakened. shasize predicts stage-1 noise of 7.21 uVrms at W and 8.42 uVrms at W/2 (design/channel.tcl, stage1.noise.half_w_uv), so with 3 uVrms for the rest of the channel the half-width channel is expected near 8.9 uVrms, under the 10 uVrms limit, and the fault to pass unnoticed.
-     - None yet. The fault waits for the noise bench and the channel layout (shasize:fault-half-width).
+     - reports/noise.md records the predicted channel noise at tt with the stage-1 pair at W (109.8 um, 7.55 uVrms) and at W/2 (8.71 uVrms), both under the 10 uVrms row. The fault itself waits for the channel layout (shasize:fault-half-width).
    * - 7
      - Removing two Cf units moves the gain less than the plan said.
      - serious
@@ -71,7 +77,7 @@ Findings of the first review
      - Pseudo-resistor range from fast-hot to slow-cold.
      - serious
      - See R1 and S2. The input nodes now rise through the reverse device of the pseudo-resistor after power-up, and the gain is within 1 dB 7 ms after a 1 us supply ramp at ss 0 C 1.08 V.
-     - The stage1_f_low row of ``signoff run`` at ff 70 C, and its start-up rows.
+     - The stage1_f_low row of ``signoff run`` at ff 70 C, and its start-up rows. The channel's ac bench gives 198.9 Hz at ff 0 C 1.32 V in the channel sign-off, and 274.7 and 278.5 Hz at the fast-hot crossing (ff 70 C, 1.08 and 1.32 V, crossing runs) against the 300 Hz row, with 241 Hz predicted (design/channel.tcl, channel.f_low.fast_hot_lo_hz). Most of the difference is stage 1's own edge on the schematic (Q4).
    * - 9
      - Headroom at ss and 1.08 V, and fingers outside the model range.
      - minor
@@ -80,8 +86,8 @@ Findings of the first review
    * - 10
      - PSRR on a symmetric netlist gives rounding noise or a dB error.
      - minor
-     - The psrr bench is not written yet. It will carry the 1e-12 V/V floor.
-     - None yet (shasize:benches).
+     - The psrr and cmrr benches floor the supply-to-differential and common-mode-to-differential gains at 1e-12 V/V under the ratio.
+     - The psrr rows of the channel sign-off give 142.6, 119.6 and 116.7 dB at tt, ss and ff on the schematic, a number at every corner. Unit test benches-2.1 holds the floor in both decks.
    * - 11
      - Bias current at the hot crossing with rhigh.
      - serious
@@ -90,7 +96,7 @@ Findings of the first review
    * - 12
      - CI time.
      - serious
-     - The tables take under half a minute (the progress lines of shasize tables in reports/ci_minutes.txt, five corners on two jobs), and sign-off runs on stage 1 and the bias block for now.
+     - The tables take under half a minute (the progress lines of shasize tables in reports/ci_minutes.txt, five corners on two jobs). Sign-off runs on stage 1 and the bias block extracted and on the channel's schematic, 40 samples at tt for the locked mismatch rows. The channel benches take 1 to 6 s a run, the channel start-up bench 17 to 25 s.
      - .ci/run prints the minutes of each group. A clean-clone run held to two cores took 15.1 minutes, 12.7 of them in sign-off, most of that the start-up bench at about 80 s a run (reports/ci_minutes.txt).
 
 Cases of the second review
@@ -113,8 +119,8 @@ Cases of the second review
    * - R2
      - No output load is defined, so the high edge can pass unloaded.
      - serious, held
-     - The spec gives the converter's load as 1 pF on each output (spec/channel.spec, channel.load_max). Stage 1 is sized and benched into stage 2's input capacitors (3.55 pF a side).
-     - Stage 2 and the channel benches are not built yet. Their rule stands in shasize:stage2 and shasize:benches.
+     - The spec gives the converter's load as 1 pF on each output (spec/channel.spec, channel.load_max). Stage 2 is sized into it, and stage 1 is sized again into stage 2's own input capacitance once stage 2 is sized (4.89 pF a side, design/channel.tcl, stage1.load_ff).
+     - Every channel bench loads each output with channel.load_ff (unit test benches-1.3). The channel sign-off gives a high edge of 25.7 to 36.2 kHz at tt, ss and ff.
    * - R3
      - A burst energy bench hides the preamp's static power.
      - serious, held
@@ -154,7 +160,7 @@ The "before" figures below are from the stage 1 that landed at commit 51e0685 (o
      - Stage 1 alone reaches a 215 Hz low edge at ff 70 C 1.32 V, sized against the whole channel's limit, so two such stages land near 317 to 350 Hz.
      - serious
      - shasize splits the budget. Stage 2's edge is held to 0.4 of stage 1's (spec/channel.spec, stage2.f_low_ratio), and the two first-order edges in cascade reach 300 Hz at shares of 264.7 Hz for stage 1 and 105.9 Hz for stage 2. Each stage is sized to its share less 10%, and reports/stage1_sizing.md prints the shares with stage 1's worst predicted edge (218.9 Hz at fast_hot_lo).
-     - The stage1_f_low and stage1_f_low_mc rows of ``signoff run`` hold stage 1 to 264.7 Hz: worst extracted 222.0 Hz at ff 70 C 1.32 V, 258.9 Hz in the schematic sweep, both referred to the passband peak. Unit tests of the cascade edge, the shares at and past their limits, and that both rows equal the share (tests/stage.test, stage-9.1 to 9.7 and 11.1). Stage 2's share waits for stage 2 (shasize:stage2).
+     - The stage1_f_low and stage1_f_low_mc rows of ``signoff run`` hold stage 1 to 264.7 Hz: worst extracted 222.0 Hz at ff 70 C 1.32 V, 258.9 Hz in the schematic sweep, both referred to the passband peak. Unit tests of the cascade edge, the shares at and past their limits, and that both rows equal the share (tests/stage.test, stage-9.1 to 9.7 and 11.1). Stage 2's worst predicted edge is 74.9 Hz at fast_hot_lo against its 105.9 Hz share (reports/stage2_sizing.md), and the channel's measured edges are under Q4 and finding 8.
    * - S4
      - A transient with cap_cmim drifts the gate nodes: from a valid operating point gp fell from 515 to 470 mV in 50 ms and to about 365 mV after 2 s, and the review traced it to the 55 mOhm in series with each cap_cmim core.
      - moderate
@@ -164,7 +170,7 @@ The "before" figures below are from the stage 1 that landed at commit 51e0685 (o
      - The CMRR stretch row reads 67.5 dB at ff 70 C 1.32 V on one of 40 extracted samples (71.3 dB on the schematic), because mismatched low edges convert common mode near 1 kHz.
      - minor (stretch)
      - Recorded, not fixed. A CMRR deck of our own (common-mode source on both inputs, 40 samples, outside CI) confirms the mechanism at ff, where the low edge sits at 210 to 250 Hz: the common-mode gain falls about 11 dB from 100 Hz to 1 kHz, is in quadrature with the signal, and tracks the difference of the two sides' low edges (about 0.078 times that difference over f), so 80 dB needs the edges within about 1.3 Hz. Its worst landed samples were 61.5 dB extracted and 64.8 dB on the schematic, so its draw differs from the review's. The two-way pseudo-resistor narrows the spread of the edge difference at ff from about 4 Hz to 1.7 Hz and lifts the worst sample to 70.6 dB extracted and 70.2 dB on the schematic (35 and 22 of 40 still under 80 dB). The extracted netlists have a second, flat term: the layout couples gp to outn about 2.7 fF more than gn to outp (34.7 against 32.0 fF), which alone holds stage-1 CMRR near 80 dB without mismatch and sets it at tt (shasize:cmrr-floor).
-     - None in CI. The cmrr bench of the channel is not written yet (shasize:benches), and the row is a stretch row.
+     - The channel's cmrr bench on the schematic gives 107.3, 94.9 and 96.4 dB at tt, ss and ff without mismatch (cmrr_corners). Over mismatch the row has no figure while 3 of 40 samples find no operating point (Q1). The extracted channel waits for its layout.
 
 Survivors of a random fault draw
 --------------------------------
@@ -255,4 +261,49 @@ The change that answered S1 and S2 went to one reviewer who saw only the specifi
      - The split mixes edge definitions: the shares are peak-referred while the bench referred the edge to the 1 kHz gain, and stage 2 needs an absolute limit.
      - minor
      - With P4 the bench and the shares use the same definition. Stage 2's share is an absolute 105.9 Hz (design/channel.tcl, stage2.f_low.share_hz). Checking both stages together at ff 70 C waits for stage 2.
-     - Unit tests stage-9.1 to 9.7 and 11.1. Stage 2 is not built (shasize:stage2).
+     - Unit tests stage-9.1 to 9.7 and 11.1. Both stages together at ff 70 C: finding 8.
+
+The channel on its schematic
+----------------------------
+
+Cases Q1 to Q6 came up while stage 2 and the channel benches were built and run. doc/stage2.md explains stage 2's sizing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - Q1
+     - With ngspice's transient fallback on, as it is by default, runs of the channel whose operating point fails still print figures. The first channel sign-off read every one of 40 samples, and with the fallback turned off 3 of them (seeds 7, 11 and 19) find no operating point. At ss, 70 C the channel needed more than 1000 iterations in the gmin steps.
+     - serious
+     - Every bench turns the fallback off (``optran 0 1 1 0 1m 0``), so such a run fails, and the channel benches allow 5000 iterations (``itl1``). Both stages' input nodes are held by picoamperes, stage 2's by about one. Which samples fail moved with every setting tried outside CI on the same 40 samples. Skipping the plain Newton solve (noopiter) failed seeds 19 and 30 of the channel, seed 28 of the stage-1 bench and the slow-cold crossing in a whole sign-off run. With the Newton solve skipped, gmin of 1e-13 S on the deck's own line failed 17 samples, node sets on the input and stack nodes 3, and other gmin-factor, source-step and iteration settings 2 or 3, while settings that changed the gmin and source steps of optran failed every sample of a set of six. The setting kept fails the fewest runs that sign-off makes. An operating point from the fallback left stage 1's input nodes near 65 mV instead of 525 mV.
+     - The channel's locked mismatch rows have no figure in the channel sign-off and stand in signoff/pending with the other 37 samples' figures (shasize:channel-op). Unit tests benches-1.10 and settle-settings hold the optran line in every deck.
+   * - Q2
+     - The 1 mV, 1 kHz tone gives -48.8 dB of THD at tt and -39.4 dB at ff, against the -56 dB stretch row (-63.1 dB at ss).
+     - moderate (stretch)
+     - Not fixed. The third harmonic leads. The stage-2 pseudo-resistors sit between a virtual ground and an output that swings 100 mV, and their current rises steeply with that swing, so they add distortion and move the input node down by tens of mV over tens of ms at ff. Stage 1 swings 14 mV and is not the cause.
+     - The thd bench of the channel sign-off, a stretch row (shasize:thd).
+   * - Q3
+     - The gain lies 0.3 to 0.7 dB above the prediction (46.74 dB at tt against 46.24 predicted, 46.82 at ss against 46.16), and reaches 47.002 dB at the slow-cold crossing, just over the 47 dB limit. Stage 2 gives about 14.9 V/V against 14.26 predicted.
+     - moderate
+     - Not fixed. The Cin count of each stage is centred on the predicted gain, and the prediction puts the loop gain low, as stage-7.2 shows for stage 1 (the 5 um-finger tables overstate the narrow devices' gds). The crossings are not sign-off corners, and every sign-off corner holds. The prediction check of every figure is the next step (shasize:prediction-check).
+     - The gain rows of the channel sign-off (46.48 to 46.82 dB at tt, ss and ff, 46.72 to 46.75 dB over 37 samples), and the crossing runs (shasize:crossings).
+   * - Q4
+     - The channel's low edge at the fast-hot crossing is 274.7 and 278.5 Hz on the schematic against 241 Hz predicted, 7 to 8% under the 300 Hz limit.
+     - moderate
+     - Recorded. Stage 1's own edge there is 259 Hz on the schematic and 222 Hz extracted (P4), against 219 Hz predicted. With 259 Hz for stage 1, the channel's 278.5 Hz leaves stage 2 near 75 Hz in cascade, as predicted, so the gap is stage 1's schematic edge. The channel's extracted edge waits for its layout.
+     - Crossing runs, outside CI (shasize:crossings).
+   * - Q5
+     - The high edge lies 15 to 18% under the prediction (30.2 kHz at tt against 35.5 kHz).
+     - minor
+     - Recorded. It stays 2.5 times over the 10 kHz row at every corner.
+     - The f_high rows of the channel sign-off.
+   * - Q6
+     - The input nodes of stage 2 settle slower than stage 1's: 0.77 s at tt and 4.4 s at ss, 0 C, 1.08 V after a 1 us ramp, in a 5 s run before its stack shared its middle node. The channel start-up rows read the whole 60 ms span at every corner. The bias and both output common modes settle within 0.01 ms of the ramp's end.
+     - moderate
+     - Not fixed, as for P1. A power-on precharge of every input node is the next attempt.
+     - The startup rows of the channel sign-off (shasize:input-settling).
