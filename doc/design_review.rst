@@ -280,7 +280,7 @@ Cases Q1 to Q6 came up while stage 2 and the channel benches were built and run.
    * - Q1
      - With ngspice's transient fallback on, as it is by default, runs of the channel whose operating point fails still print figures. The first channel sign-off read every one of 40 samples, and with the fallback turned off 3 of them (seeds 7, 11 and 19) find no operating point. At ss, 70 C the channel needed more than 1000 iterations in the gmin steps.
      - serious
-     - Every bench turns the fallback off (``optran 0 1 1 0 1m 0``), so such a run fails, and the channel benches allow 5000 iterations (``itl1``). Both stages' input nodes are held by picoamperes, stage 2's by about one. Which samples fail moved with every setting tried outside CI on the same 40 samples. Skipping the plain Newton solve (noopiter) failed seeds 19 and 30 of the channel, seed 28 of the stage-1 bench and the slow-cold crossing in a whole sign-off run. With the Newton solve skipped, gmin of 1e-13 S on the deck's own line failed 17 samples, node sets on the input and stack nodes 3, and other gmin-factor, source-step and iteration settings 2 or 3, while settings that changed the gmin and source steps of optran failed every sample of a set of six. The setting kept fails the fewest runs that sign-off makes. An operating point from the fallback left stage 1's input nodes near 65 mV instead of 525 mV.
+     - Every bench turns the fallback off (``optran 0 1 1 0 1m 0``), so such a run fails, and the channel benches allow 5000 iterations (``itl1``). Both stages' input nodes are held by picoamperes, stage 2's by about one. Which samples fail moved with every setting tried outside CI on the same 40 samples. Skipping the plain Newton solve (noopiter) failed seeds 19 and 30 of the channel, seed 28 of the stage-1 bench and the slow-cold crossing in a whole sign-off run. With the Newton solve skipped, gmin of 1e-13 S on the deck's own line failed 17 samples, node sets on the input and stack nodes 3, and other gmin-factor, source-step and iteration settings 2 or 3, while settings that changed the gmin and source steps of optran failed every sample of a set of six. The setting kept fails the fewest runs that sign-off makes. An operating point from the fallback left stage 1's input nodes near 65 mV instead of 525 mV. The same loose convergence shows where the operating point is found: the two sides of stage 2, identical on the schematic, land up to 1 mV apart in the dc bench at tt and 3 mV at the slow-cold crossing, and the schematic's CMRR without mismatch is finite (94.9 to 107.3 dB).
      - The channel's locked mismatch rows have no figure in the channel sign-off and stand in signoff/pending with the other 37 samples' figures (shasize:channel-op). Unit tests benches-1.10 and settle-settings hold the optran line in every deck.
    * - Q2
      - The 1 mV, 1 kHz tone gives -48.8 dB of THD at tt and -39.4 dB at ff, against the -56 dB stretch row (-63.1 dB at ss).
