@@ -97,7 +97,7 @@ Findings of the first review
      - CI time.
      - serious
      - The tables take under half a minute (the progress lines of shasize tables in reports/ci_minutes.txt, five corners on two jobs). Sign-off runs on stage 1 and the bias block extracted and on the channel's schematic, 40 samples at tt for the locked mismatch rows. The channel benches take 1 to 6 s a run, the channel start-up bench 17 to 25 s.
-     - .ci/run prints the minutes of each group. A clean-clone run held to two cores took 15.1 minutes, 12.7 of them in sign-off, most of that the start-up bench at about 80 s a run (reports/ci_minutes.txt).
+     - .ci/run prints the minutes of each group. A clean-clone run held to two cores, with stage 2 and every channel bench, took 14.2 minutes, 11.9 of them in sign-off (reports/ci_minutes.txt), against the 45 minutes allowed.
 
 Cases of the second review
 --------------------------
