@@ -434,6 +434,14 @@ test stage-13.3 {a stack of two leaks about half as much at fast-hot and drops a
     list [expr {$r2 / $r1 > 1.4 && $r2 / $r1 < 2.6}] [expr {$c2 > $c1 && $c2 - $c1 < 0.04}]
 } -result {1 1}
 
+test stage-13.4 {a stack of three runs both chains through the same middle nodes, the reverse one backwards} -body {
+    shasize::stage::pr_element f r in out m 3
+} -result {{f_1 m1 out in in} {f_2 m2 out m1 in} {f_3 out out m2 in} {r_1 m2 in out out} {r_2 m1 in m2 out} {r_3 in in m1 out}}
+
+test stage-13.5 {a lone device keeps its chain's name} -body {
+    shasize::stage::pr_element f r in out m 1
+} -result {{f out out in in} {r in in out out}}
+
 # Least load or cascode margin
 test stage-14.1 {the least margin is found in either order} -body {
     list [shasize::stage::least_margin {tt {load 0.02 casc 0.05} ff {load 0.03 casc 0.01}}] \

@@ -265,18 +265,10 @@ proc shasize::datasheet::stages_table {design} {
 }
 
 proc shasize::datasheet::command {arguments} {
-    set options [dict create -design design/channel.tcl -cells cells -values build/signoff/channel/spec/values.csv \
+    set options [shasize::command_options $arguments [dict create -design design/channel.tcl -cells cells -values build/signoff/channel/spec/values.csv \
         -report build/signoff/channel/report.json -config signoff/channel.toml -limits signoff/channel.limits.toml \
-        -work build/datasheet -out doc/channel.md]
-    if {[llength $arguments] % 2} {
-        error "usage: shasize datasheet ?-design FILE? ?-values CSV? ?-report JSON? ?-out FILE?"
-    }
-    foreach {key value} $arguments {
-        if {![dict exists $options $key]} {
-            error "unknown option '$key' (known: [join [dict keys $options] {, }])"
-        }
-        dict set options $key $value
-    }
+        -work build/datasheet -out doc/channel.md] \
+        "shasize datasheet ?-design FILE? ?-values CSV? ?-report JSON? ?-out FILE?"]
     dict with options {}
     set design [shasize::netlist::read_design ${-design}]
     set rows [concat [read_rows ${-limits}] [read_rows ${-config}]]

@@ -84,37 +84,15 @@ proc shasize::netlist::stage {design stage {generator "shasize size spec/channel
     # direction's devices in one well at its upper node, every gate on its lower node, and both
     # directions share the middle nodes, which the forward current then holds.
     lappend lines "* pseudo-resistors"
-    set series [value $design $stage.pr.series]
-    set stack 1
-    if {[dict exists $design $stage.pr.stack]} {
-        set stack [shasize::number [value $design $stage.pr.stack] $stage.pr.stack]
-        if {$stack < 1 || $stack != int($stack)} {
-            error "$stage.pr.stack '$stack' is not a whole count of at least 1"
-        }
-        set stack [expr {int($stack)}]
-    }
-    set series [shasize::number $series $stage.pr.series]
-    if {$series < 1 || $series != int($series)} {
-        error "$stage.pr.series '$series' is not a whole count of at least 1"
-    }
-    set series [expr {int($series)}]
+    set stack [expr {[dict exists $design $stage.pr.stack] ? [value $design $stage.pr.stack] : 1}]
+    lassign [shasize::stage::form_parts [list [value $design $stage.pr.w_um] [value $design $stage.pr.l_um] \
+        [value $design $stage.pr.series] $stack]] pr_w pr_l series stack
     foreach side {p n} gate {gp gn} output {outn outp} {
         set from $gate
         for {set index 1} {$index <= $series} {incr index} {
             set to [expr {$index == $series ? $output : "pr${side}_$index"}]
-            set middle {}
-            for {set level 1} {$level < $stack} {incr level} {
-                lappend middle pr$side${index}_m$level
-            }
-            set forward [concat $from $middle $to]
-            set reverse [concat $to [lreverse $middle] $from]
-            foreach name [list xpr_$side$index xprr_$side$index] chain [list $forward $reverse] {
-                set upper [lindex $chain 0]
-                set lower [lindex $chain end]
-                for {set level 1} {$level <= $stack} {incr level} {
-                    set label [expr {$stack == 1 ? $name : "${name}_$level"}]
-                    lappend lines [device $design $stage.pr $label [lindex $chain $level] $lower [lindex $chain [expr {$level - 1}]] $upper $pmos]
-                }
+            foreach device [shasize::stage::pr_element xpr_$side$index xprr_$side$index $from $to pr$side${index}_m $stack] {
+                lappend lines [device $design $stage.pr {*}$device $pmos]
             }
             set from $to
         }

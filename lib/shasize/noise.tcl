@@ -90,17 +90,9 @@ proc shasize::noise::markdown {design measured generator} {
 }
 
 proc shasize::noise::command {arguments} {
-    set options [dict create -design design/channel.tcl -cells cells -bench benches/noise.sp \
-        -out build/noise -report reports/noise.md]
-    if {[llength $arguments] % 2} {
-        error "usage: shasize noise ?-design FILE? ?-cells DIR? ?-bench FILE? ?-out DIR? ?-report FILE?"
-    }
-    foreach {key value} $arguments {
-        if {![dict exists $options $key]} {
-            error "unknown option '$key' (known: [join [dict keys $options] {, }])"
-        }
-        dict set options $key $value
-    }
+    set options [shasize::command_options $arguments [dict create -design design/channel.tcl -cells cells -bench benches/noise.sp \
+        -out build/noise -report reports/noise.md] \
+        "shasize noise ?-design FILE? ?-cells DIR? ?-bench FILE? ?-out DIR? ?-report FILE?"]
     set design [shasize::netlist::read_design [dict get $options -design]]
     terms $design
     set deck [bench_deck [dict get $options -bench] tt [dict get $options -cells]]

@@ -364,8 +364,8 @@ proc shasize::stage::diode_curves {folder name} {
         lassign $form w l stack
         incr index
         lappend lines "vs$index s$index x$index 0" "ex$index x$index 0 s0 0 1"
-        foreach device [pr_element d$index s$index 0 m$index $stack] {
-            lappend lines "$device sg13_lv_pmos w=${w}u l=${l}u ng=1"
+        foreach device [pr_element xf$index xr$index s$index 0 m${index}_ $stack] {
+            lappend lines "[join $device] sg13_lv_pmos w=${w}u l=${l}u ng=1"
         }
         lappend saves "i(vs$index)"
     }
@@ -388,26 +388,25 @@ proc shasize::stage::diode_curves {folder name} {
     return $curves
 }
 
-# One pseudo-resistor element from the input node to the output as instance lines without their
-# model and size: the forward chain with source and well at the input side and every gate on the
-# output, and the reverse chain the other way round, both through the middle nodes PREFIX_1 and on
-proc shasize::stage::pr_element {name input output prefix stack} {
-    set lines {}
-    set from $input
-    for {set level 1} {$level <= $stack} {incr level} {
-        set to [expr {$level == $stack ? $output : "${prefix}_$level"}]
-        set label [expr {$stack == 1 ? "x${name}f" : "x${name}f_$level"}]
-        lappend lines "$label $to $output $from $input"
-        set from $to
+# One pseudo-resistor element from the input node to the output, as {name drain gate source bulk}
+# of each device. The forward chain FORWARD has source and well at the input side and every gate
+# on the output, and the reverse chain REVERSE the other way round, both through the middle nodes
+# PREFIX1 and on. A lone device keeps its chain's name.
+proc shasize::stage::pr_element {forward reverse input output prefix stack} {
+    set middle {}
+    for {set level 1} {$level < $stack} {incr level} {
+        lappend middle $prefix$level
     }
-    set from $output
-    for {set level 1} {$level <= $stack} {incr level} {
-        set to [expr {$level == $stack ? $input : "${prefix}_[expr {$stack - $level}]"}]
-        set label [expr {$stack == 1 ? "x${name}r" : "x${name}r_$level"}]
-        lappend lines "$label $to $input $from $output"
-        set from $to
+    set devices {}
+    foreach name [list $forward $reverse] chain [list [concat $input $middle $output] [concat $output [lreverse $middle] $input]] {
+        set upper [lindex $chain 0]
+        set lower [lindex $chain end]
+        for {set level 1} {$level <= $stack} {incr level} {
+            set label [expr {$stack == 1 ? $name : "${name}_$level"}]
+            lappend devices [list $label [lindex $chain $level] $lower [lindex $chain [expr {$level - 1}]] $upper]
+        }
     }
-    return $lines
+    return $devices
 }
 
 # Linear interpolation in a list of x y pairs, held at the ends
@@ -1241,17 +1240,9 @@ proc shasize::stage::op_deck {name cells} {
 }
 
 proc shasize::stage::op_command {arguments} {
-    set options [dict create -design design/channel.tcl -corners tt,ss,ff -cells cells -spec spec/channel.spec \
-        -out build/op -report reports/stage1_op.md]
-    if {[llength $arguments] % 2} {
-        error "usage: shasize op ?-design FILE? ?-corners tt,ss,ff? ?-cells DIR? ?-spec FILE? ?-out DIR? ?-report FILE?"
-    }
-    foreach {key value} $arguments {
-        if {![dict exists $options $key]} {
-            error "unknown option '$key' (known: [join [dict keys $options] {, }])"
-        }
-        dict set options $key $value
-    }
+    set options [shasize::command_options $arguments [dict create -design design/channel.tcl -corners tt,ss,ff -cells cells -spec spec/channel.spec \
+        -out build/op -report reports/stage1_op.md] \
+        "shasize op ?-design FILE? ?-corners tt,ss,ff? ?-cells DIR? ?-spec FILE? ?-out DIR? ?-report FILE?"]
     set design [shasize::netlist::read_design [dict get $options -design]]
     set spec [shasize::spec::read [dict get $options -spec]]
     set vsd_min [shasize::spec::get $spec stage1.tail_vsd_min]

@@ -46,3 +46,18 @@ proc shasize::number {value where} {
     }
     return [expr {double($value)}]
 }
+
+# Command options as a dict from their defaults; an odd count or an unknown option fails
+proc shasize::command_options {arguments defaults usage} {
+    if {[llength $arguments] % 2} {
+        error "usage: $usage"
+    }
+    set options $defaults
+    foreach {key value} $arguments {
+        if {![dict exists $defaults $key]} {
+            error "unknown option '$key' (known: [join [dict keys $defaults] {, }])"
+        }
+        dict set options $key $value
+    }
+    return $options
+}
