@@ -92,7 +92,7 @@ Findings of the first review
      - Bias current at the hot crossing with rhigh.
      - serious
      - The reference uses rppd (cells/bias.spice), drawn as one row of units with the reference units spread through it and two dummy units at each end. Its current is predicted 24% higher at ff 70 C than at tt (bias.ff70.iref_ua against bias.iref_ua in design/channel.tcl), and the stage currents follow it.
-     - ``make op`` at fast_hot_hi prints the supply current of stage 1 with the bias block (5.9 uA against 4.6 uA at tt). The channel op bench does not exist yet.
+     - ``make op`` at fast_hot_hi prints the supply current of stage 1 with the bias block (5.9 uA against 4.6 uA at tt). The channel's op bench gives 5.49 to 5.64 uA at 1.2 V at tt, ss and ff in the channel sign-off. It is not run at ff 70 C.
    * - 12
      - CI time.
      - serious
@@ -278,9 +278,9 @@ Cases Q1 to Q6 came up while stage 2 and the channel benches were built and run.
      - fix, or reason for none
      - test or run
    * - Q1
-     - With ngspice's transient fallback on, as it is by default, runs of the channel whose operating point fails still print figures. The first channel sign-off read every one of 40 samples, and with the fallback turned off 3 of them (seeds 7, 11 and 19) find no operating point. At ss, 70 C the channel needed more than 1000 iterations in the gmin steps.
+     - With ngspice's transient fallback on, as it is by default, runs of the channel whose operating point fails still print figures. The first sign-off run of the channel, before the benches turned the fallback off, read every one of 40 samples, and with the fallback turned off 3 of them (seeds 7, 11 and 19) find no operating point. At ss, 70 C the channel needed more than 1000 iterations in the gmin steps.
      - serious
-     - Every bench turns the fallback off (``optran 0 1 1 0 1m 0``), so such a run fails, and the channel benches allow 5000 iterations (``itl1``). Both stages' input nodes are held by picoamperes, stage 2's by about one. Which samples fail moved with every setting tried outside CI on the same 40 samples. Skipping the plain Newton solve (noopiter) failed seeds 19 and 30 of the channel, seed 28 of the stage-1 bench and the slow-cold crossing in a whole sign-off run. With the Newton solve skipped, gmin of 1e-13 S on the deck's own line failed 17 samples, node sets on the input and stack nodes 3, and other gmin-factor, source-step and iteration settings 2 or 3, while settings that changed the gmin and source steps of optran failed every sample of a set of six. The setting kept fails the fewest runs that sign-off makes. An operating point from the fallback left stage 1's input nodes near 65 mV instead of 525 mV. The same loose convergence shows where the operating point is found: the two sides of stage 2, identical on the schematic, land up to 1 mV apart in the dc bench at tt and 3 mV at the slow-cold crossing, and the schematic's CMRR without mismatch is finite (94.9 to 107.3 dB).
+     - Every bench turns the fallback off (``optran 0 1 1 0 1m 0``), so such a run fails, and the channel benches allow 5000 iterations (``itl1``). Both stages' input nodes are held by picoamperes, stage 2's by about one. Which samples fail moved with every setting tried outside CI on the ac bench's same 40 samples. Skipping the plain Newton solve (noopiter) failed seeds 19 and 30 of the channel, seed 28 of the stage-1 bench and the slow-cold crossing in a whole sign-off run. With the Newton solve skipped, gmin of 1e-13 S on the deck's own line failed 17 samples, node sets on the input and stack nodes 3, and other gmin-factor, source-step and iteration settings 2 or 3, while settings that changed the gmin and source steps of optran failed every sample of a set of six. The setting kept fails the fewest runs that sign-off makes. An operating point from the fallback left stage 1's input nodes near 65 mV instead of 525 mV. The same loose convergence shows where the operating point is found: the two sides of stage 2, identical on the schematic, land up to 1 mV apart in the dc bench at tt and 3 mV at the slow-cold crossing, and the schematic's CMRR without mismatch is finite (94.9 to 107.3 dB).
      - The channel's locked mismatch rows have no figure in the channel sign-off and stand in signoff/pending with the other 37 samples' figures (shasize:channel-op). Unit tests benches-1.10 and settle-settings hold the optran line in every deck.
    * - Q2
      - The 1 mV, 1 kHz tone gives -48.8 dB of THD at tt and -39.4 dB at ff, against the -56 dB stretch row (-63.1 dB at ss).
@@ -288,7 +288,7 @@ Cases Q1 to Q6 came up while stage 2 and the channel benches were built and run.
      - Not fixed. The third harmonic leads. The stage-2 pseudo-resistors sit between a virtual ground and an output that swings 100 mV, and their current rises steeply with that swing, so they add distortion and move the input node down by tens of mV over tens of ms at ff. Stage 1 swings 14 mV and is not the cause.
      - The thd bench of the channel sign-off, a stretch row (shasize:thd).
    * - Q3
-     - The gain lies 0.3 to 0.7 dB above the prediction (46.74 dB at tt against 46.24 predicted, 46.82 at ss against 46.16), and reaches 47.002 dB at the slow-cold crossing, just over the 47 dB limit. Stage 2 gives about 14.9 V/V against 14.26 predicted.
+     - The gain lies 0.3 to 0.7 dB above the prediction (46.74 dB at tt against 46.24 predicted, 46.82 at ss against 46.16), and reaches 47.002 dB at the slow-cold crossing, just over the 47 dB limit. The channel gives 216.9 V/V at tt against 14.38 times 14.26, or 205.1 V/V, predicted.
      - moderate
      - Not fixed. The Cin count of each stage is centred on the predicted gain, and the prediction puts the loop gain low, as stage-7.2 shows for stage 1 (the 5 um-finger tables overstate the narrow devices' gds). The crossings are not sign-off corners, and every sign-off corner holds. The prediction check of every figure is the next step (shasize:prediction-check).
      - The gain rows of the channel sign-off (46.48 to 46.82 dB at tt, ss and ff, 46.72 to 46.75 dB over 37 samples), and the crossing runs (shasize:crossings).
@@ -303,7 +303,7 @@ Cases Q1 to Q6 came up while stage 2 and the channel benches were built and run.
      - Recorded. It stays 2.5 times over the 10 kHz row at every corner.
      - The f_high rows of the channel sign-off.
    * - Q6
-     - The input nodes of stage 2 settle slower than stage 1's: 0.77 s at tt and 4.4 s at ss, 0 C, 1.08 V after a 1 us ramp, in a 5 s run before its stack shared its middle node. The channel start-up rows read the whole 60 ms span at every corner. The bias and both output common modes settle within 0.01 ms of the ramp's end.
+     - The input nodes of stage 2 settle slower than stage 1's: 0.77 s at tt and 4.4 s at ss, 0 C, 1.08 V after a 1 us ramp, in a 5 s start-up run on the schematic outside CI, made before its stack shared its middle node. The channel start-up rows read the whole 60 ms span at every corner. The bias and both output common modes settle within 0.01 ms of the ramp's end.
      - moderate
      - Not fixed, as for P1. A power-on precharge of every input node is the next attempt.
      - The startup rows of the channel sign-off (shasize:input-settling).

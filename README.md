@@ -26,7 +26,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. Items not 
     shasize noise ?-design design/channel.tcl? ?-bench benches/noise.sp? ?-report reports/noise.md?
     shasize datasheet ?-values build/signoff/channel/spec/values.csv? ?-out doc/channel.md?
 
-`tables` writes one gm/ID table per device and corner from one ngspice run per corner. `size` reads the spec file as data, sizes the bias block, stage 1 and stage 2 and writes design/channel.tcl (sizes, bias currents and predicted figures), the netlists cells/bias.spice, stage1.spice, stage2.spice and channel.spice, the stage-1 benches benches/stage1.sp and startup1.sp, the channel benches (ac, noise, op, psrr, cmrr, thd, tone, dc, cmfb and startup in benches/), and reports/stage1_sizing.md and stage2_sizing.md (the pseudo-resistor study, the low-edge budget of the two stages and the pair lengths tried). `op` runs stage 1 with its bias block at each corner and prints the OTA's input-to-output drop, the pair current, the tail VSD and the VDS margins of the NMOS loads and cascodes. It fails when the tail VSD falls below stage1.tail_vsd_min, the drop rises above stage1.drop_max, or a load or cascode falls below VDSAT. `noise` runs the noise bench at tt and writes reports/noise.md, the predicted input-referred noise by term beside the bench's figure and the prediction with the stage-1 pair at half its width. `datasheet` writes doc/channel.md and its plots from the figures of the last `signoff run` and one ngspice run at tt. It needs gnuplot, and is run by hand after a sign-off run, outside CI.
+`tables` writes one gm/ID table per device and corner from one ngspice run per corner. `size` reads the spec file as data, sizes the bias block, stage 1 and stage 2 and writes design/channel.tcl (sizes, bias currents and predicted figures), the netlists cells/bias.spice, stage1.spice, stage2.spice and channel.spice, the stage-1 benches benches/stage1.sp and startup1.sp, the channel benches (ac, noise, op, psrr, cmrr, thd, tone, dc, cmfb and startup in benches/), and reports/stage1_sizing.md and stage2_sizing.md (the pseudo-resistor study, the low-edge budget of the two stages and the pair lengths tried). `op` runs stage 1 with its bias block at each corner and prints the OTA's input-to-output drop, the pair current, the tail VSD and the VDS margins of the NMOS loads and cascodes. It fails when the tail VSD falls below stage1.tail_vsd_min, the drop rises above stage1.drop_max, or a load or cascode falls below VDSAT. `noise` runs the noise bench at tt and writes reports/noise.md, the predicted input-referred noise by term beside the bench's figure and the prediction with the stage-1 pair at half its width. `datasheet` writes doc/channel.md and its plots from the figures of the last `signoff run` and one ngspice run at tt. It needs gnuplot, and runs outside CI after a sign-off run.
 
 ## Repository
 

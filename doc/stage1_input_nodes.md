@@ -21,7 +21,7 @@ A weaker reverse device was tried on the earlier sizing. With 0.3/10 um the star
 
 ## Simulation settings
 
-ngspice's default gmin of 1e-12 S is of the order of the conductance that holds the input node. With it, the operating point failed in some mismatch samples even with the two-way element, and a transient from a valid operating point drifted gp down by about 50 mV in 50 ms and 125 mV in 200 ms. Every deck that holds stage 1 sets `.option gmin=1e-15`, and turns off ngspice's transient fallback for the operating point with `optran 0 1 1 0 1m 0`, so that a run without a true operating point fails. The decks once skipped the plain Newton solve (noopiter) as well, but with the fallback off that failed more mismatch samples of the channel than starting from it. With gmin at 1e-15 S the same transient moves gp by 2.2 mV or less in 200 ms (case S4 of doc/design_review.rst). The plain Newton solve from zero still failed in one sample in 40, in the bias block's resistor chain, and `noopiter` sends ngspice straight to gmin stepping, which converged in all 300 extracted samples of the mismatch draw at tt. A run whose log shows the transient fallback is an error in shasize's own runs.
+ngspice's default gmin of 1e-12 S is of the order of the conductance that holds the input node. With it, the operating point failed in some mismatch samples even with the two-way element, and a transient from a valid operating point drifted gp down by about 50 mV in 50 ms and 125 mV in 200 ms. Every deck that holds stage 1 sets `.option gmin=1e-15`, and turns off ngspice's transient fallback for the operating point with `optran 0 1 1 0 1m 0`, so that a run without a true operating point fails. The decks once skipped the plain Newton solve (noopiter) as well, but with the fallback off that failed more mismatch samples of the channel than starting from it. With gmin at 1e-15 S the same transient moves gp by 2.2 mV or less in 200 ms (case S4 of doc/design_review.rst). Before the fallback was turned off, the plain Newton solve from zero failed in one stage-1 sample in 40, in the bias block's resistor chain, and skipping it converged in all 300 extracted samples of the mismatch draw at tt. With the fallback off, the stage-1 mismatch rows of the sign-off run hold in 40 of 40 samples from the plain Newton solve. A run whose log shows the transient fallback is an error in shasize's own runs.
 
 ## Low-edge budget
 

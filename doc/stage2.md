@@ -13,7 +13,7 @@ Stage 2 is sized by the same generator as stage 1 (`shasize::stage::size` with i
 
 ## Pseudo-resistor
 
-Stage 2's feedback capacitor is about a seventh of stage 1's, so for the same low edge its pseudo-resistor must be seven times larger. The single diode forms of stage 1 cannot do that at the fast-hot crossing (ff, 70 C). There the narrowest, longest device (0.15/10 um) conducts mostly by its own leakage near zero volts, and gives 132 Hz against stage 2's share of 105.9 Hz less 10%. Two such elements in series would halve the leakage but double the drop at slow-cold, where the tail then starves. A stack is the middle way. Two devices in series with both gates on the far node behave like one device twice as long, which halves the leakage at fast-hot (79 Hz), while the drop at slow-cold rises by only about 18 mV (203 mV, tail VSD 113 mV predicted). Both directions of an element share the middle node, so that node is held by the forward current. With a separate middle node for each direction, the node between the two reverse devices floats on femtoamperes. In runs outside CI (ngspice directly, transient fallback off, plain Newton first) stage 2 with its bias block then had no operating point at ss, 0 C and 1.08 V, and with the shared node it had one.
+Stage 2's feedback capacitor is about a seventh of stage 1's, so for the same low edge its pseudo-resistor must be seven times larger. The single diode forms of stage 1 cannot do that at the fast-hot crossing (ff, 70 C). There the narrowest, longest device (0.15/10 um) conducts mostly by its own leakage near zero volts, and gives 132 Hz against stage 2's share of 105.9 Hz less 10% (reports/stage2_sizing.md, pseudo-resistor study at the chosen pair). Two such elements in series would halve the leakage but double the drop at slow-cold, where the tail then starves. A stack is the middle way. Two devices in series with both gates on the far node behave like one device twice as long, which halves the leakage at fast-hot (79 Hz predicted), while the predicted drop at slow-cold rises by only about 18 mV (203 mV, tail VSD 113 mV). The dc bench gives 199 mV and 135 mV at that crossing (doc/design_review.rst, crossing runs). Both directions of an element share the middle node, so that node is held by the forward current. With a separate middle node for each direction, the node between the two reverse devices floats on femtoamperes. In runs outside CI (ngspice directly, transient fallback off, plain Newton first) stage 2 with its bias block then had no operating point at ss, 0 C and 1.08 V, and with the shared node it had one.
 
 The slow-cold drop is above the 200 mV that stage 1 keeps to. The spec allows stage 2 up to 250 mV (stage2.drop_max), because the check that binds is the tail VSD, which holds at least 0.1 V.
 
