@@ -5,7 +5,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 JOBS ?= 2
 TCLSH ?= tclsh
 
-.PHONY: all tables size layout test unit op signoff clean
+.PHONY: all tables size layout test unit op check signoff clean
 
 all: layout reports/noise.md
 
@@ -43,6 +43,7 @@ test:
 	@status=0; \
 	bash .ci/timed unit $(MAKE) --no-print-directory unit || status=1; \
 	bash .ci/timed op $(MAKE) --no-print-directory op || status=1; \
+	bash .ci/timed check $(MAKE) --no-print-directory check || status=1; \
 	bash .ci/timed signoff $(MAKE) --no-print-directory signoff || status=1; \
 	exit $$status
 
@@ -51,6 +52,10 @@ unit: size
 
 op: size
 	$(TCLSH) bin/shasize op -design design/channel.tcl -corners tt,ss,ff,fast_hot_lo,fast_hot_hi,slow_cold
+
+# every prediction of the sized blocks against ngspice at the sign-off corners
+check: size
+	$(TCLSH) bin/shasize check -design design/channel.tcl -corners tt,ss,ff -report reports/predictions.md -jobs $(JOBS)
 
 signoff: size layout
 	signoff run signoff/channel.toml

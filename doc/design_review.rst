@@ -41,8 +41,8 @@ Findings of the first review
    * - 1
      - Gate current of the thin-oxide pair. Its shot noise, referred through Cin, reached 28 uVrms in the first plan.
      - serious
-     - The tables carry the gate current (column ig). The sizing counts gate shot noise and pseudo-resistor shot noise as terms of their own and picks the pair area and current from them. The pair is 109.8/3.5 um a side at 1.63 uA (34 pA of gate current at tt), and Cin is 80 units, 32.1 pF. Predicted noise by term at tt is in design/channel.tcl (gate shot 1.62 uVrms, pseudo-resistor shot 2.27, total 7.21). The pair sits below the area where flicker and shot noise balance (flicker 4.03 against shot 2.78 uVrms at tt), because from L = 4 um (512 um2) up the gate current breaks the pseudo-resistor's fast-hot low edge, and at 3 um the noise budget at the crossings is broken at this current (reports/stage1_sizing.md).
-     - Unit tests that the table reader takes ig by name and fails without it (tests/lookup.test). The stage1_noise row of ``signoff run``, whose worst extracted figure is 8.64 uVrms at ff 70 C 1.08 V against its 9.5 uVrms share of the channel's limit. Schematic sweep: 7.04 uVrms at tt 37 C 1.2 V. The channel's noise bench in the channel sign-off: 7.37, 7.59 and 7.72 uVrms at tt, ss and ff, and 9.20 uVrms at the fast-hot crossing (crossing runs). reports/noise.md puts the predicted terms at tt beside the bench: 7.55 uVrms predicted against 7.37 measured, with the pair's thermal and flicker noise (3.49 and 4.03 uVrms) and the loads (3.98) the largest terms, gate shot noise 1.62, pseudo-resistor shot noise 2.27, the CMFB none to first order and stage 2 2.24 uVrms at the channel input. Unit test noise-3.1 holds the bench within 10% of the prediction.
+     - The tables carry the gate current (column ig). The sizing counts gate shot noise and pseudo-resistor shot noise as terms of their own and picks the pair area and current from them. The gate shot noise is PSP's own, its sigs plus sigd columns in the tables, which lie 34% above 2q Ig in power at the stage-1 operating point (doc/predictions.md), and each pseudo-resistor element's noise comes from a .noise run of the element alone. The pair is 105.6/3 um a side at 1.71 uA (30 pA of gate current at tt), and Cin is 80 units, 32.1 pF. Predicted noise by term at tt is in design/channel.tcl (gate shot 1.76 uVrms, pseudo-resistor shot 2.11, total 7.07). The pair sits below the area where flicker and shot noise balance (flicker 4.09 against shot 2.75 uVrms at tt), because from L = 3.5 um (434 um2) up the gate current breaks the pseudo-resistor's fast-hot low edge, and at 2.5 um the noise budget over the corners and crossings is not met at this current (reports/stage1_sizing.md).
+     - Unit tests that the table reader takes ig by name and fails without it (tests/lookup.test). The stage1_noise row of ``signoff run`` (the working-tree run of 2026-12-24), whose worst extracted figure is 8.47 uVrms at ff 70 C 1.08 V against its 9.5 uVrms share of the channel's limit, 6.97 uVrms at tt 37 C 1.2 V. The channel's noise bench in the same run: 7.30, 7.57 and 7.54 uVrms at tt, ss and ff on the schematic; the fast-hot crossing figure, 9.20 uVrms, is from the design before the prediction check's sizing (crossing runs, not rerun). reports/noise.md puts the predicted terms at tt beside the bench: 7.41 uVrms predicted against 7.30 measured, with the pair's thermal and flicker noise (3.36 and 4.09 uVrms) and the loads (3.80) the largest terms, gate shot noise 1.76, pseudo-resistor shot noise 2.11, the CMFB none to first order and stage 2 2.20 uVrms at the channel input. Unit test noise-3.1 holds the bench within 10% of the prediction. ``shasize check`` (``make check``, reports/predictions.md) holds each of these terms of each stage to its own share of the .noise run at tt, ss and ff: the stage-1 gate shot noise within 0.4% and the pseudo-resistor shot noise within 1% at tt.
    * - 2
      - The gate current leaves through the pseudo-resistor and lifts the OTA input above the output, starving the tail.
      - serious
@@ -51,13 +51,13 @@ Findings of the first review
    * - 3
      - The noise gain left out the pair's gate capacitance.
      - serious
-     - Cp is read from the tables as cgg plus the overlaps cgsol and cgdol (1.55 pF), and Cin is 21 times Cp.
-     - Unit test that the table reader takes cgdol by name and fails on a table without it (tests/lookup.test). The noise prediction includes the noise gain.
+     - Cp is read from the tables as cgg plus the overlaps cgsol and cgdol (1.29 pF), and Cin is 25 times Cp.
+     - Unit test that the table reader takes cgdol by name and fails on a table without it (tests/lookup.test). The run that holds it is ``shasize check`` (``make check``, reports/predictions.md): the stage-1 pair's thermal noise, referred through the noise gain, lies within 2.6 to 4.0% of the .noise run at tt, ss and ff, and the stage-1 total within 0.8 to 1.5%. Unit test predict-4.3 works the same thermal noise by hand from 4kT gamma / gm and the noise gain and holds it within 10% of the run.
    * - 4
      - The pair's gate-drain overlap sits across Cf and is reported apart as cgdol.
      - serious
      - The tables store cgs, cgd, cgsol and cgdol. The Cin count (80 over 5) is picked with cgdol, 5 fF of wiring and the pseudo-resistor's gate capacitance (91 fF at tt) counted across Cf, centred over every corner and crossing.
-     - Unit tests on cgdol as above. Stage-1 gain of 14.57 V/V at tt 37 C 1.2 V in the schematic sweep. A unit test holds the predicted stage-1 gain with the overlap counted to the bench's .ac at tt within 1% (tests/stage.test, stage-7.2). It is a listed miss at 1.3%, because the 5 um-finger tables overstate the narrow load's output conductance. The prediction check over every figure is not written yet.
+     - Unit tests on cgdol as above. The run that holds it is ``shasize check`` (``make check``, reports/predictions.md): the stage-1 closed-loop gain in the channel lies 0.9 to 1.9% above its prediction at tt, ss and ff (14.57 V/V against 14.41 at tt) and stage 2's 3.1 to 4.1% above, inside the check's 20% and its 10% aim. A unit test holds the predicted stage-1 gain to the stage-1 bench's .ac at tt within 1% (tests/stage.test, stage-7.2), a listed miss (shasize:miss-stage-7.2).
    * - 5
      - Two values for Cf.
      - minor
@@ -66,8 +66,8 @@ Findings of the first review
    * - 6
      - Halving the input width cannot fail the noise row.
      - serious
-     - The design is not weakened. shasize predicts stage-1 noise of 7.21 uVrms at W and 8.42 uVrms at W/2 (design/channel.tcl, stage1.noise.half_w_uv), so with 3 uVrms for the rest of the channel the half-width channel is expected near 8.9 uVrms, under the 10 uVrms limit, and the fault to pass unnoticed.
-     - reports/noise.md records the predicted channel noise at tt with the stage-1 pair at W (109.8 um, 7.55 uVrms) and at W/2 (8.71 uVrms), both under the 10 uVrms row. The fault itself waits for the channel layout (shasize:fault-half-width).
+     - The design is not weakened. shasize predicts stage-1 noise of 7.07 uVrms at W and 8.34 uVrms at W/2 (design/channel.tcl, stage1.noise.half_w_uv), so with 3 uVrms for the rest of the channel the half-width channel is expected near 8.9 uVrms, under the 10 uVrms limit, and the fault to pass unnoticed.
+     - reports/noise.md records the predicted channel noise at tt with the stage-1 pair at W (105.6 um, 7.41 uVrms) and at W/2 (8.63 uVrms), both under the 10 uVrms row. The fault itself waits for the channel layout (shasize:fault-half-width).
    * - 7
      - Removing two Cf units moves the gain less than the plan said.
      - serious
@@ -278,20 +278,20 @@ Cases Q1 to Q6 came up while stage 2 and the channel benches were built and run.
      - fix, or reason for none
      - test or run
    * - Q1
-     - With ngspice's transient fallback on, as it is by default, runs of the channel whose operating point fails still print figures. The first sign-off run of the channel, before the benches turned the fallback off, read every one of 40 samples, and with the fallback turned off 3 of them (seeds 7, 11 and 19) find no operating point. At ss, 70 C the channel needed more than 1000 iterations in the gmin steps.
+     - With ngspice's transient fallback on, as it is by default, runs of the channel whose operating point fails still print figures. The first sign-off run of the channel, before the benches turned the fallback off, read every one of 40 samples, and with the fallback turned off 3 of them (seeds 7, 11 and 19) find no operating point. After the sizing of the prediction check it is seeds 25, 26 and 35, and the start-up bench's final state at ss, 0 C, 1.08 V finds none either, while the same deck at 5 and 10 C does (runs of 2026-12-24). At ss, 70 C the channel needed more than 1000 iterations in the gmin steps.
      - serious
      - Every bench turns the fallback off (``optran 0 1 1 0 1m 0``), so such a run fails, and the channel benches allow 5000 iterations (``itl1``). Both stages' input nodes are held by picoamperes, stage 2's by about one. Which samples fail moved with every setting tried outside CI on the ac bench's same 40 samples. Skipping the plain Newton solve (noopiter) failed seeds 19 and 30 of the channel, seed 28 of the stage-1 bench and the slow-cold crossing in a whole sign-off run. With the Newton solve skipped, gmin of 1e-13 S on the deck's own line failed 17 samples, node sets on the input and stack nodes 3, and other gmin-factor, source-step and iteration settings 2 or 3, while settings that changed the gmin and source steps of optran failed every sample of a set of six. The setting kept fails the fewest runs that sign-off makes. An operating point from the fallback left stage 1's input nodes near 65 mV instead of 525 mV. The same loose convergence shows where the operating point is found: the two sides of stage 2, identical on the schematic, land up to 1 mV apart in the dc bench at tt and 3 mV at the slow-cold crossing, and the schematic's CMRR without mismatch is finite (94.9 to 107.3 dB).
      - The channel's locked mismatch rows have no figure in the channel sign-off and stand in signoff/pending with the other 37 samples' figures (shasize:channel-op). Unit tests benches-1.10 and settle-settings hold the optran line in every deck.
    * - Q2
-     - The 1 mV, 1 kHz tone gives -48.8 dB of THD at tt and -39.4 dB at ff, against the -56 dB stretch row (-63.1 dB at ss).
+     - The 1 mV, 1 kHz tone gives -49.2 dB of THD at tt and -39.6 dB at ff, against the -56 dB stretch row (-62.7 dB at ss; working-tree sign-off run of 2026-12-24, -48.8, -39.4 and -63.1 dB before the sizing of the prediction check).
      - moderate (stretch)
      - Not fixed. The third harmonic leads. The stage-2 pseudo-resistors sit between a virtual ground and an output that swings 100 mV, and their current rises steeply with that swing, so they add distortion and move the input node down by tens of mV over tens of ms at ff. Stage 1 swings 14 mV and is not the cause.
      - The thd bench of the channel sign-off, a stretch row (shasize:thd).
    * - Q3
      - The gain lies 0.3 to 0.7 dB above the prediction (46.74 dB at tt against 46.24 predicted, 46.82 at ss against 46.16), and reaches 47.002 dB at the slow-cold crossing, just over the 47 dB limit. The channel gives 216.9 V/V at tt against 14.38 times 14.26, or 205.1 V/V, predicted.
      - moderate
-     - Not fixed. The Cin count of each stage is centred on the predicted gain, and the prediction puts the loop gain low, as stage-7.2 shows for stage 1 (the 5 um-finger tables overstate the narrow devices' gds). The crossings are not sign-off corners, and every sign-off corner holds. The prediction check of every figure is the next step (shasize:prediction-check).
-     - The gain rows of the channel sign-off (46.48 to 46.82 dB at tt, ss and ff, 46.72 to 46.75 dB over 37 samples), and the crossing runs (shasize:crossings).
+     - Not fixed. The Cin count of each stage is centred on the predicted gain, and the prediction puts the loop gain low, as stage-7.2 shows for stage 1 (the 5 um-finger tables overstate the narrow devices' gds). The crossings are not sign-off corners, and every sign-off corner holds. ``shasize check`` now holds each stage's gain to its .ac within 20%: after its mends the stages lie 0.9 to 4.1% above their predictions, and the channel 46.64 dB at tt against 46.23 dB predicted.
+     - The gain rows of the channel sign-off (46.41 to 46.71 dB at tt, ss and ff, 46.62 to 46.65 dB over 37 samples, working-tree run of 2026-12-24), ``shasize check`` (reports/predictions.md), and the crossing runs on the earlier design (shasize:crossings).
    * - Q4
      - The channel's low edge at the fast-hot crossing is 274.7 and 278.5 Hz on the schematic against 241 Hz predicted, 7 to 8% under the 300 Hz limit.
      - moderate

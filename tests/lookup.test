@@ -44,7 +44,7 @@ set at37 {-temp 37 -vsb 0 -vds 0.1}
 
 test lookup-1.1 {columns come back in the file's order} -body {
     shasize::lookup::columns $table
-} -result {sid gm vds ig l_um cgdol temp vgs id cgd vsb gds gmb cgg cgs cgb cgsol vth sfl}
+} -result {sid gm vds ig l_um cgdol temp vgs id cgd vsb gds gmb cgg cgs cgb cgsol vth sfl sigs sigd}
 
 test lookup-1.2 {gate current ig read by name} -body {
     near [shasize::lookup::at $table ig -temp 0 -l 1 -vds 0.3 -vsb 0 -vgs 0.2] 2.5e-15
@@ -93,9 +93,22 @@ test lookup-3.3 {gm/ID 22 when the peak comes first} -body {
 } -result 1
 
 test lookup-3.4 {column at a gm/ID} -body {
-    # id = 1e-6 (1 + 1.3)(1.1) at temp 0
-    near [shasize::lookup::at $table id -temp 0 -l 1 -vds 0.1 -vsb 0 -gmid 22] 2.53e-6
+    # gm/ID 22 lies 0.3 of the way from VGS 0.1 (25) to 0.2 (15), so VGS 0.13, and id is
+    # interpolated in its logarithm between 2.2e-6 and 3.3e-6 at temp 0
+    near [shasize::lookup::at $table id -temp 0 -l 1 -vds 0.1 -vsb 0 -gmid 22] [expr {2.2e-6 * 1.5 ** 0.3}]
 } -result 1
+
+test lookup-3.9 {between two VGS points id is their geometric mean and cgg their arithmetic mean} -body {
+    # id = 1e-6 (1 + 10 vgs)(1.1) and cgg = 1e-15 (1 + 1 + 1 + 1000 vgs) at l 1, vds 0.1, temp 0
+    list [near [shasize::lookup::at $table id -temp 0 -l 1 -vds 0.1 -vsb 0 -vgs 0.15] [expr {sqrt(2.2e-6 * 3.3e-6)}]] \
+        [near [shasize::lookup::at $table cgg -temp 0 -l 1 -vds 0.1 -vsb 0 -vgs 0.15] 153e-15]
+} -result {1 1}
+
+test lookup-3.10 {across L the flicker density follows its power of L and cgg stays linear} -body {
+    # sfl = 1e-22 (1 + vgs) / l is exact in log-log; cgg = 1e-15 (1 + l + 1 + 200) is linear in l
+    list [near [shasize::lookup::at $table sfl -temp 0 -l 1.5 -vds 0.1 -vsb 0 -vgs 0.2] [expr {1.2e-22 / 1.5}]] \
+        [near [shasize::lookup::at $table cgg -temp 0 -l 1.5 -vds 0.1 -vsb 0 -vgs 0.2] 203.5e-15]
+} -result {1 1}
 
 test lookup-3.5 {gm/ID at the peak is the peak VGS} -body {
     near [shasize::lookup::at $table vgs {*}$at37 -l 1 -gmid 25] 0.1
@@ -168,7 +181,7 @@ test lookup-5.1 {garbled number fails naming file and line} -body {
 
 test lookup-5.2 {short row fails naming file and line} -body {
     shasize::lookup::load [variant short.tsv {lset lines 9 [join [lrange [split [lindex $lines 9] \t] 0 end-1] \t]; set lines}]
-} -returnCodes error -match glob -result {*short.tsv:10: expected 19 fields, found 18}
+} -returnCodes error -match glob -result {*short.tsv:10: expected 21 fields, found 20}
 
 test lookup-5.3 {empty field fails rather than reading zero} -body {
     shasize::lookup::load [variant blank.tsv {lset lines 4 [regsub {\t[^\t]+\t} [lindex $lines 4] "\t\t"]; set lines}]

@@ -406,11 +406,12 @@ test stage-6.3 {stage 2 without stage 1's figures fails} -body {
     shasize::stage::size $spec $tables $bias $scratch/refuse stage2 {}
 } -returnCodes error -result {design has no entry 'stage1.gain_vv'}
 
-test stage-6.4 {an unknown stage, a zero load and a garbled load fail} -body {
+test stage-6.4 {an unknown stage, a next stage with zero or garbled input capacitance, and a stage 2 with a next stage fail} -body {
     list [catch {shasize::stage::size $spec $tables $bias $scratch/refuse stage3} a] $a \
-        [catch {shasize::stage::size $spec $tables $bias $scratch/refuse stage1 {} 0} b] $b \
-        [catch {shasize::stage::size $spec $tables $bias $scratch/refuse stage1 {} 4.8p} c] $c
-} -result {1 {unknown stage 'stage3' (known: stage1, stage2)} 1 {load '0' fF is not above zero} 1 {load: '4.8p' is not a number}}
+        [catch {shasize::stage::size $spec $tables $bias $scratch/refuse stage1 {} {stage2.cin_ff 0}} b] $b \
+        [catch {shasize::stage::size $spec $tables $bias $scratch/refuse stage1 {} {stage2.cin_ff 4.8p}} c] $c \
+        [catch {shasize::stage::size $spec $tables $bias $scratch/refuse stage2 {stage1.gain_vv 14 stage1.f_high.ss_hz 50000} {stage2.cin_ff 4800}} d] $d
+} -result {1 {unknown stage 'stage3' (known: stage1, stage2)} 1 {load '0' fF is not above zero} 1 {stage2.cin_ff: '4.8p' is not a number} 1 {stage2 drives no later stage}}
 
 # Pseudo-resistor forms
 test stage-13.1 {a form gives its stack, or one when it names none} -body {
@@ -479,7 +480,7 @@ proc channel_design {} {
         dict set design stage1.noise.${name}_uv 6.0
         dict set design stage2.noise.${name}_uv 112.0
     }
-    foreach name {tt ss} {
+    foreach name [shasize::corners::names] {
         dict set design stage1.f_high.${name}_hz 50000
         dict set design stage2.f_high.${name}_hz 50000
     }

@@ -146,20 +146,10 @@ proc shasize::bias::clamp {value low high} {
 proc shasize::bias::vgs_for {table temp l vds vsb density} {
     set vds [clamp $vds 0.05 0.9]
     set vsb [clamp $vsb 0.0 0.4]
-    set low 0.0
-    set high 1.2
-    if {[shasize::lookup::at $table id -temp $temp -l $l -vds $vds -vsb $vsb -vgs $high] < $density} {
+    if {[shasize::lookup::at $table id -temp $temp -l $l -vds $vds -vsb $vsb -vgs 1.2] < $density} {
         error "bias: no VGS up to 1.2 V carries [format %.3g $density] A/um (l $l um, $temp C)"
     }
-    for {set step 0} {$step < 30} {incr step} {
-        set middle [expr {0.5 * ($low + $high)}]
-        if {[shasize::lookup::at $table id -temp $temp -l $l -vds $vds -vsb $vsb -vgs $middle] < $density} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    return [expr {0.5 * ($low + $high)}]
+    return [shasize::lookup::vgs_at_density $table $temp $l $vds $vsb $density 30]
 }
 
 # Diode-connected device, so VDS follows VGS
@@ -280,6 +270,50 @@ proc shasize::bias::extremes {values} {
     return [list $least_name $least $greatest_name $greatest]
 }
 
+# Branch currents (uA) and gm (uS, as gm/ID from the tables times the current) of the bias block's
+# device groups at one run, at supply VDD. The start-up leak in the supply current is taken as at
+# tt, picoamperes there; it is no branch that shasize sets (the check shows it, not judged).
+proc shasize::bias::group_predictions {tablesdir point vdd vbn_share pull} {
+    variable ratio
+    set tables [tables $tablesdir [dict get $point corner]]
+    set nmos [dict get $tables nmos]
+    set pmos [dict get $tables pmos]
+    foreach key {current temp ngc vgs1 d2 drop vsg vx vbn} {
+        set $key [dict get $point $key]
+    }
+    set vbn_current [expr {$current * $vbn_share}]
+    set vbp [expr {$vdd - $vsg}]
+
+    # group: table, device, current, VDS, VSB
+    set groups [dict create \
+        pmirror [list $pmos pmirror $current $vsg 0.0] \
+        vbn_source [list $pmos vbn_source $vbn_current [expr {$vdd - $vbn}] 0.0] \
+        ref_diode [list $nmos ref_diode $current $vgs1 0.0] \
+        ref_stack [list $nmos ref_stack $current [expr {$ngc - $vgs1}] $vgs1] \
+        ref_cascode [list $nmos ref_cascode $current [expr {$vbp - $d2}] $d2] \
+        ref_wide [list $nmos ref_wide $current [expr {$d2 - $drop}] $drop] \
+        ncasc [list $nmos ncasc $vbn_current [expr {$vbn - $vx}] $vx] \
+        vbn_bottom [list $nmos vbn_bottom $vbn_current $vx 0.0]]
+    set result [dict create]
+    dict for {group row} $groups {
+        lassign $row handle device branch vds vsb
+        if {$device eq "ref_wide"} {
+            set w [expr {$ratio * [device ref_diode w]}]
+            set l [device ref_diode l]
+        } else {
+            set w [device $device w]
+            set l [device $device l]
+        }
+        set gm [shasize::lookup::gm $handle $temp $l [clamp $vds 0.05 0.9] [clamp $vsb 0.0 0.4] $branch $w]
+        dict set result gm.$group [expr {$gm * 1e6}]
+    }
+    dict set result current.reference [expr {$current * 1e6}]
+    dict set result current.vcm [expr {$current * 1e6}]
+    dict set result current.vbn [expr {$vbn_current * 1e6}]
+    dict set result current.supply [expr {((3.0 + $vbn_share) * $current + $pull) * 1e6}]
+    return $result
+}
+
 # STAGE_DROPS: corner -> predicted drop, empty for drop_max at every run.
 # PAIR: l_um and vds of the stage's pair, empty for pair_l and pair_vds.
 proc shasize::bias::size {spec tablesdir {stage_drops {}} {pair {}}} {
@@ -326,8 +360,9 @@ proc shasize::bias::size {spec tablesdir {stage_drops {}} {pair {}}} {
         set rep [replica $nmos $t [expr {$current * $vbn_share}]]
         set vsg [diode_vgs $pmos $t [device pmirror l] 0.0 \
             [expr {$current / [device pmirror w]}]]
-        dict set predicted $run [dict create current $current unit $unit temp $t \
-            ngc [dict get $nodes ngc] vsg $vsg vx [dict get $rep vx] vbn [dict get $rep vbn]]
+        dict set predicted $run [dict create current $current unit $unit temp $t corner $corner \
+            ngc [dict get $nodes ngc] vgs1 [dict get $nodes vgs1] d2 [dict get $nodes d2] drop [dict get $nodes drop] \
+            vsg $vsg vx [dict get $rep vx] vbn [dict get $rep vbn]]
     }
     set iref [dict get $predicted tt37 current]
 
@@ -336,6 +371,7 @@ proc shasize::bias::size {spec tablesdir {stage_drops {}} {pair {}}} {
     set density [shasize::lookup::at $pmos_tt id -temp $temp_typ -l $pair_l -vds $pair_vds -vsb 0.0 -gmid $pair_gmid]
     set scale_typ [expr {$iref * $unit_typ}]
     set limits [dict create]
+    set fits [dict create]
     foreach {run setting} $runs {
         set corner [dict get $setting corner]
         set point [dict get $predicted $run]
@@ -348,9 +384,12 @@ proc shasize::bias::size {spec tablesdir {stage_drops {}} {pair {}}} {
         dict set predicted $run vcm_limit $limit
         dict set predicted $run scale $scale
         dict set limits $run [expr {$limit / $scale}]
+        dict set fits $run [expr {($limit - $vcm_margin) / $scale}]
     }
+    # The margin holds in each run's own volts, where the common mode scales with the reference
     lassign [extremes $limits] tightest vcm_limit
-    set n_vcm [expr {int(floor(($vcm_limit - $vcm_margin) / ($iref * $unit_typ)))}]
+    lassign [extremes $fits] - vcm_fit
+    set n_vcm [expr {int(floor($vcm_fit / ($iref * $unit_typ)))}]
     if {$n_vcm < 1} {
         error "bias: no common mode fits the headroom at $vdd_min V (limit [format %.3f $vcm_limit] V at tt, set by $tightest)"
     }
@@ -434,6 +473,17 @@ proc shasize::bias::size {spec tablesdir {stage_drops {}} {pair {}}} {
         dict set design bias.$run.drop_v [format %.4g [dict get $drops $run]]
         dict set design bias.$run.vcm_margin_v [format %.4g [expr {[dict get $point vcm_limit] - [dict get $point vcm]}]]
         dict set design bias.$run.idd_ua [format %.4g [expr {(3.0 + $vbn_share) * $current * 1e6}]]
+    }
+
+    # Branch currents and gm of every device group at each corner from its run
+    variable run_corners
+    dict for {run names} $run_corners {
+        foreach name $names {
+            set vdd [dict get [shasize::corners::get $name] vdd]
+            dict for {key value} [group_predictions $tablesdir [dict get $predicted $run] $vdd $vbn_share $pull] {
+                dict set design bias.$key.${name}_[expr {[string match gm.* $key] ? "us" : "ua"}] [format %.4g $value]
+            }
+        }
     }
     lassign [extremes $currents] -> low -> high
     dict set design bias.iref_min_ua [format %.4g [expr {$low * 1e6}]]

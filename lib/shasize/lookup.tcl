@@ -1,10 +1,18 @@
-# gm/ID table lookup with linear interpolation in L, VDS, VSB and VGS
+# gm/ID table lookup with interpolation in L, VDS, VSB and VGS, linear or in the logarithm
 
 namespace eval shasize::lookup {
-    variable required {temp l_um vgs vds vsb id gm gds gmb ig cgg cgs cgd cgb cgsol cgdol vth sid sfl}
+    variable required {temp l_um vgs vds vsb id gm gds gmb ig cgg cgs cgd cgb cgsol cgdol vth sid sfl sigs sigd}
     variable tables
     variable slices
     variable count 0
+
+    # Columns that grow about exponentially with VGS in weak inversion. Between two VGS points
+    # that are both above zero they are interpolated in their logarithm, which is exact for an
+    # exponential: a straight line between points 25 mV apart overstates the drain current there
+    # by up to 5% and its square, the flicker density, by up to 20%. Across L, where these
+    # columns follow about a power of L (the flicker density near 1/L^2), they are interpolated
+    # in the logarithm of both; the other columns stay linear in L, VDS, VSB and VGS.
+    variable logarithmic {id gm gds gmb sid sfl}
 
     # Grid values closer than this are the same point
     variable tolerance 1e-9
@@ -214,41 +222,60 @@ proc shasize::lookup::slice {handle temp length vds vsb} {
     }
     set temp_point [lindex [dict get $grid temp] $match]
 
-    # Corner points and weights in L, VSB and VDS
-    set weights [dict create]
+    # Corner points in L, VSB and VDS, with linear weights and with the L weight taken in log L
+    variable logarithmic
     set points {{}}
     set factors {1.0}
+    set log_factors {1.0}
     foreach name {l_um vsb vds} value [list $length $vsb $vds] {
         set axis [dict get $grid $name]
         lassign [bracket $axis $value $name $path] low weight
+        set log_weight $weight
+        if {$name eq "l_um" && $weight > 0.0} {
+            set below [lindex $axis $low]
+            set log_weight [expr {log($value / $below) / log([lindex $axis $low+1] / $below)}]
+            set log_weight [expr {min(1.0, max(0.0, $log_weight))}]
+        }
         set next_points {}
         set next_factors {}
-        foreach point $points factor $factors {
+        set next_log {}
+        foreach point $points factor $factors log_factor $log_factors {
             lappend next_points [linsert $point end [lindex $axis $low]]
             lappend next_factors [expr {$factor * (1.0 - $weight)}]
+            lappend next_log [expr {$log_factor * (1.0 - $log_weight)}]
             if {$weight > 0.0} {
                 lappend next_points [linsert $point end [lindex $axis $low+1]]
                 lappend next_factors [expr {$factor * $weight}]
+                lappend next_log [expr {$log_factor * $log_weight}]
             }
         }
         set points $next_points
         set factors $next_factors
+        set log_factors $next_log
     }
 
     set slice_map [dict get $table slices]
     set result [dict create]
     foreach name [dict get $table columns] {
-        set sum {}
-        foreach point $points factor $factors {
+        set lists [lmap point $points {
             lassign $point point_l point_vsb point_vds
-            set list [dict get $slice_map [list $temp_point $point_l $point_vsb $point_vds] $name]
-            if {$sum eq ""} {
-                set sum [lmap value $list {expr {$factor * $value}}]
-            } else {
-                set sum [lmap total $sum value $list {expr {$total + $factor * $value}}]
-            }
+            dict get $slice_map [list $temp_point $point_l $point_vsb $point_vds] $name
+        }]
+        if {[llength $lists] == 1} {
+            dict set result $name [lindex $lists 0]
+            continue
         }
-        dict set result $name $sum
+        set sum [lmap value [lindex $lists 0] {expr {0.0}}]
+        set log_sum $sum
+        set positive [lmap value $sum {expr {$name in $logarithmic}}]
+        foreach list $lists factor $factors log_factor $log_factors {
+            set sum [lmap total $sum value $list {expr {$total + $factor * $value}}]
+            set positive [lmap flag $positive value $list {expr {$flag && $value > 0.0}}]
+            set log_sum [lmap total $log_sum value $list {expr {$value > 0.0 ? $total + $log_factor * log($value) : $total}}]
+        }
+        dict set result $name [lmap total $sum log_total $log_sum flag $positive {
+            expr {$flag ? exp($log_total) : $total}
+        }]
     }
     dict set result vgs [dict get $grid vgs]
 
@@ -271,7 +298,8 @@ proc shasize::lookup::slice {handle temp length vds vsb} {
     return $result
 }
 
-proc shasize::lookup::interpolate {xs ys x} {
+# Y at X on the polyline XS YS, or on its logarithm where LOG is 1 and both points are above zero
+proc shasize::lookup::interpolate {xs ys x {log 0}} {
     set last [expr {[llength $xs] - 1}]
     set low 0
     set high $last
@@ -289,6 +317,9 @@ proc shasize::lookup::interpolate {xs ys x} {
     set y1 [lindex $ys $high]
     if {$x1 == $x0} {
         return $y0
+    }
+    if {$log && $y0 > 0.0 && $y1 > 0.0} {
+        return [expr {$y0 * ($y1 / $y0) ** (($x - $x0) / ($x1 - $x0))}]
     }
     return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
 }
@@ -343,7 +374,43 @@ proc shasize::lookup::at {handle column args} {
     if {$column eq "vgs"} {
         return $vgs
     }
-    return [interpolate $vgs_list [dict get $slice $column] $vgs]
+    if {$column eq "gmid"} {
+        set gm [interpolate $vgs_list [dict get $slice gm] $vgs 1]
+        set id [interpolate $vgs_list [dict get $slice id] $vgs 1]
+        if {$id <= 0.0} {
+            error "no drain current at vgs $vgs, so no gm/ID ($where)"
+        }
+        return [expr {$gm / $id}]
+    }
+    variable logarithmic
+    return [interpolate $vgs_list [dict get $slice $column] $vgs [expr {$column in $logarithmic}]]
+}
+
+# VGS at which the device carries DENSITY (A per um of width), by bisection between 0 and 1.2 V
+proc shasize::lookup::vgs_at_density {handle temp l vds vsb density {steps 50}} {
+    set low 0.0
+    set high 1.2
+    if {[at $handle id -temp $temp -l $l -vds $vds -vsb $vsb -vgs $high] < $density} {
+        error "current density [format %.3g $density] A/um is above the table at L $l um"
+    }
+    for {set step 0} {$step < $steps} {incr step} {
+        set vgs [expr {($low + $high) / 2}]
+        if {[at $handle id -temp $temp -l $l -vds $vds -vsb $vsb -vgs $vgs] < $density} {
+            set low $vgs
+        } else {
+            set high $vgs
+        }
+    }
+    return [expr {($low + $high) / 2}]
+}
+
+# gm of a device of width W um carrying CURRENT, as its gm/ID at that density times the current
+proc shasize::lookup::gm {handle temp l vds vsb current width} {
+    if {$current <= 0 || $width <= 0} {
+        error "gm needs a current and a width above zero, got $current A and $width um"
+    }
+    set vgs [vgs_at_density $handle $temp $l $vds $vsb [expr {$current / $width}]]
+    return [expr {[at $handle gmid -temp $temp -l $l -vds $vds -vsb $vsb -vgs $vgs] * $current}]
 }
 
 proc shasize::lookup::gmid_max {handle args} {

@@ -7,7 +7,7 @@ namespace eval shasize {
     variable root [file dirname [file dirname $libdir]]
 }
 
-foreach part {util ngspice tables lookup spec corners stage bias netlist benches noise datasheet} {
+foreach part {util ngspice tables lookup spec corners stage bias netlist benches noise datasheet predict} {
     set path [file join $shasize::libdir $part.tcl]
     if {[file exists $path]} {
         source $path
@@ -15,7 +15,7 @@ foreach part {util ngspice tables lookup spec corners stage bias netlist benches
 }
 
 proc shasize::usage {} {
-    return "usage: shasize tables ?-corners LIST? ?-out DIR? ?-kit NAME? ?-jobs N?\n       shasize size SPECFILE ?-tables DIR?\n       shasize cells DESIGNFILE ?-out DIR?\n       shasize op ?-design design/channel.tcl? ?-corners tt,ss,ff?\n       shasize noise ?-design design/channel.tcl? ?-bench benches/noise.sp? ?-report reports/noise.md?\n       shasize datasheet ?-values build/signoff/channel/spec/values.csv? ?-out doc/channel.md?"
+    return "usage: shasize tables ?-corners LIST? ?-out DIR? ?-kit NAME? ?-jobs N?\n       shasize size SPECFILE ?-tables DIR?\n       shasize cells DESIGNFILE ?-out DIR?\n       shasize op ?-design design/channel.tcl? ?-corners tt,ss,ff?\n       shasize noise ?-design design/channel.tcl? ?-bench benches/noise.sp? ?-report reports/noise.md?\n       shasize check ?-design design/channel.tcl? ?-corners tt,ss,ff? ?-report reports/predictions.md? ?-jobs N?\n       shasize datasheet ?-values build/signoff/channel/spec/values.csv? ?-out doc/channel.md?"
 }
 
 proc shasize::main {argv} {
@@ -31,6 +31,7 @@ proc shasize::main {argv} {
             cells { cells_command $rest }
             op { stage::op_command $rest }
             noise { noise::command $rest }
+            check { predict::command $rest }
             datasheet { datasheet::command $rest }
             help - -h - --help { puts [usage] }
             default { error "unknown command '[lindex $argv 0]'\n[usage]" }
@@ -136,7 +137,7 @@ proc shasize::size_command {argv} {
     # Stage 2 from the same bias, behind stage 1, and stage 1 again into stage 2's own input
     # capacitance, then the channel's predicted figures
     set second [stage::size $spec $tables $bias build/size/stage2 stage2 $stage]
-    set stage [stage::size $spec $tables $bias build/size/stage1 stage1 {} [dict get $second stage2.cin_ff]]
+    set stage [stage::size $spec $tables $bias build/size/stage1 stage1 {} $second]
     set second [stage::size $spec $tables $bias build/size/stage2 stage2 $stage]
     set design [dict merge $bias $stage $second]
     set design [dict merge $design [stage::channel_figures $spec $design]]

@@ -38,6 +38,12 @@ namespace eval shasize::stage {
     variable pr_cap_share 0.05
     variable pr_step_v 0.002
     variable pr_stop_v 0.6
+    # Currents (A) at which each form's own noise is simulated, and the frequency of that run.
+    # Each element's noise current comes from a .noise run of the element alone, with every
+    # device of both directions in it, since its middle nodes and reverse devices keep it below
+    # the shot noise of one device at the same current and drop.
+    variable pr_noise_currents {1e-14 3e-14 1e-13 3e-13 1e-12 3e-12 1e-11 3e-11 1e-10 3e-10 1e-9}
+    variable pr_noise_hz 1000
 
     variable tables [dict create]
 }
@@ -63,6 +69,14 @@ proc shasize::stage::bias_at {bias name corner} {
     return [bias_value $bias bias.$name]
 }
 
+# Stage current at a corner: the current at tt scaled with the bias block's reference there
+proc shasize::stage::corner_current {bias current name} {
+    if {![dict exists $bias bias.iref_ua]} {
+        return $current
+    }
+    return [expr {$current * [bias_at $bias iref_ua $name] / [bias_value $bias bias.iref_ua]}]
+}
+
 # VDS less VDSAT of the load and the cascode at each corner, with VDSAT taken as 2/(gm/ID) and
 # at least 4.5 UT. That lies 3 to 25 mV above the PSP vdss at the stage-1 operating points. The
 # cascode is judged with its output at the low end of the stage's swing.
@@ -72,16 +86,12 @@ proc shasize::stage::margins {tablesdir bias sizing} {
     variable load_vds_v
     set result [dict create]
     dict with sizing {}
-    set iref [expr {[dict exists $bias bias.iref_ua] ? [bias_value $bias bias.iref_ua] : 0.0}]
     foreach name [shasize::corners::names] {
         set corner [shasize::corners::get $name]
         set nmos [table $tablesdir [dict get $corner table] sg13_lv_nmos]
         set temp [dict get $corner temp]
         set ut [expr {$boltzmann * ($temp + 273.15) / $q}]
-        set current $i_side
-        if {$iref > 0} {
-            set current [expr {$i_side * [bias_at $bias iref_ua $name] / $iref}]
-        }
+        set current [corner_current $bias $i_side $name]
         set x1 [expr {[dict exists $bias bias.vx_v] ? [bias_at $bias vx_v $name] : $load_vds_v}]
 
         # A cascode denser than the replica sits higher in VGS under the same vbn, and lowers x1 by that much
@@ -161,24 +171,9 @@ proc shasize::stage::table {dir corner device} {
 
 # Table columns of one device at a current density (A per um of width), VGS found by bisection
 proc shasize::stage::point {handle temp l vds vsb density} {
-    set low 0.0
-    set high 1.2
-    set at_high [shasize::lookup::at $handle id -temp $temp -l $l -vds $vds -vsb $vsb -vgs $high]
-    if {$density > $at_high} {
-        error "current density [format %.3g $density] A/um is above the table at L $l um"
-    }
-    for {set step 0} {$step < 50} {incr step} {
-        set vgs [expr {($low + $high) / 2}]
-        set id [shasize::lookup::at $handle id -temp $temp -l $l -vds $vds -vsb $vsb -vgs $vgs]
-        if {$id < $density} {
-            set low $vgs
-        } else {
-            set high $vgs
-        }
-    }
-    set vgs [expr {($low + $high) / 2}]
+    set vgs [shasize::lookup::vgs_at_density $handle $temp $l $vds $vsb $density]
     set result [dict create vgs $vgs]
-    foreach column {id gm gds ig cgg cgsol cgdol sid sfl} {
+    foreach column {id gm gds ig cgg cgsol cgdol sid sfl sigs sigd} {
         dict set result $column [shasize::lookup::at $handle $column -temp $temp -l $l -vds $vds -vsb $vsb -vgs $vgs]
     }
     return $result
@@ -212,11 +207,10 @@ proc shasize::stage::cap_value {side factor} {
     return [expr {$factor * $cap_area_ff * $side ** 2 + 4 * $cap_edge_ff * $side}]
 }
 
-# Noise terms in V^2 over the band, input-referred, for one corner
-proc shasize::stage::noise_terms {pair load_op w_pair w_load caps ig_total pr_drop pr_series band} {
-    variable q
+# Noise terms in V^2 over the band, input-referred, for one corner. GATE_NOISE is the shot noise
+# density (A^2/Hz) of one side's gate current and PR_NOISE that of one side's pseudo-resistor.
+proc shasize::stage::noise_terms {pair load_op w_pair w_load caps gate_noise pr_noise band} {
     lassign $band f1 f2
-    set ut_kt [dict get $caps ut]
     set gm [expr {[dict get $pair gm] * $w_pair}]
     set gain_noise [dict get $caps noise_gain]
     set cin [expr {[dict get $caps cin_ff] * 1e-15}]
@@ -227,14 +221,9 @@ proc shasize::stage::noise_terms {pair load_op w_pair w_load caps ig_total pr_dr
     set terms [dict create]
     dict set terms pair_thermal [expr {2 * [dict get $pair sid] * $w_pair / $gm ** 2 * ($f2 - $f1) * $ng2}]
     dict set terms pair_flicker [expr {2 * [dict get $pair sfl] * $w_pair / $gm ** 2 * $log_band * $ng2}]
-    dict set terms gate_shot [expr {2 * 2 * $q * $ig_total * $shot_band}]
+    dict set terms gate_shot [expr {2 * $gate_noise * $shot_band}]
 
-    # Each pseudo-resistor device carries Ig with its forward and reverse shot noise, raised by
-    # the PMOS model's own weak-inversion noise factor (sid over 2qI, near 1.9 in this kit)
-    set per_device [expr {max($pr_drop / $pr_series, 1e-6)}]
-    set excess [expr {(1 + exp(-$per_device / $ut_kt)) / (1 - exp(-$per_device / $ut_kt))}]
-    set factor [dict get $caps pr_noise_factor]
-    dict set terms pr_shot [expr {2 * 2 * $q * $ig_total * $factor * $excess / $pr_series * $shot_band}]
+    dict set terms pr_shot [expr {2 * $pr_noise * $shot_band}]
 
     set load_thermal [expr {2 * [dict get $load_op sid] * $w_load / $gm ** 2 * ($f2 - $f1) * $ng2}]
     set load_flicker [expr {2 * [dict get $load_op sfl] * $w_load / $gm ** 2 * $log_band * $ng2}]
@@ -388,6 +377,78 @@ proc shasize::stage::diode_curves {folder name} {
     return $curves
 }
 
+# Noise current density (A^2/Hz) against current of one element of FORM {w l stack} at corner
+# NAME: current and density pairs, one .noise run of the element alone at each of
+# pr_noise_currents, fed by a current source to which the noise is referred. Kept for the run of
+# shasize, since the forms and corners repeat.
+proc shasize::stage::element_noise_curve {folder name form} {
+    variable pr_noise_currents
+    variable pr_noise_hz
+    variable noise_curves
+    set key [list $name $form]
+    if {[info exists noise_curves] && [dict exists $noise_curves $key]} {
+        return [dict get $noise_curves $key]
+    }
+    lassign $form w l stack
+    set lines [list "* shasize pseudo-resistor noise, form [join $form /], corner $name" [shasize::corners::header $name] \
+        ".option gmin=1e-15"]
+    set level 0
+    foreach current $pr_noise_currents {
+        incr level
+        lappend lines "in$level 0 n$level dc $current ac 1"
+        foreach device [pr_element xf$level xr$level n$level 0 m${level}_ $stack] {
+            lappend lines "[join $device] sg13_lv_pmos w=${w}u l=${l}u ng=1"
+        }
+    }
+    # The two-hertz band around pr_noise_hz integrates to twice the density there
+    set low [expr {$pr_noise_hz - 1}]
+    set high [expr {$pr_noise_hz + 1}]
+    lappend lines ".control" "set num_threads=1"
+    for {set index 1} {$index <= $level} {incr index} {
+        lappend lines "noise v(n$index) in$index lin 2 $low $high" "echo noise_$index = \$&inoise_total" "destroy all"
+    }
+    lappend lines ".endc" ".end" ""
+    set results [shasize::ngspice::run [file join $folder [join [list prnoise $name {*}$form] _]] [join $lines \n]]
+    set curve {}
+    set index 0
+    foreach current $pr_noise_currents {
+        incr index
+        if {![dict exists $results noise_$index] || [dict get $results noise_$index] <= 0} {
+            error "pseudo-resistor noise at $name: no figure for form [join $form /] at $current A"
+        }
+        lappend curve $current [expr {[dict get $results noise_$index] ** 2 / ($high - $low)}]
+    }
+    dict set noise_curves $key $curve
+    return $curve
+}
+
+# Noise current density (A^2/Hz) of one side's pseudo-resistor PR (a pick of study_pr) at corner
+# NAME carrying CURRENT: its elements in series share the noise of one
+proc shasize::stage::pr_noise {folder name pr current} {
+    set form [list [dict get $pr w] [dict get $pr l] [dict get $pr stack]]
+    return [expr {[element_noise [element_noise_curve $folder $name $form] $current] / [dict get $pr series]}]
+}
+
+# Noise current density (A^2/Hz) of an element carrying CURRENT, interpolated in log-log from
+# NOISE of element_noise_curve
+proc shasize::stage::element_noise {noise current} {
+    if {$current <= 0} {
+        error "pseudo-resistor current '$current' is not above zero"
+    }
+    set first [lindex $noise 0]
+    set last [lindex $noise end-1]
+    if {$current < $first || $current > $last} {
+        error [format "pseudo-resistor current %.3g A lies outside the noise runs from %.3g to %.3g A" $current $first $last]
+    }
+    set xs {}
+    set ys {}
+    foreach {i s} $noise {
+        lappend xs [expr {log($i)}]
+        lappend ys [expr {log($s)}]
+    }
+    return [expr {exp([shasize::lookup::interpolate $xs $ys [expr {log($current)}]])}]
+}
+
 # One pseudo-resistor element from the input node to the output, as {name drain gate source bulk}
 # of each device. The forward chain FORWARD has source and well at the input side and every gate
 # on the output, and the reverse chain REVERSE the other way round, both through the middle nodes
@@ -425,18 +486,22 @@ proc shasize::stage::interpolate {pairs x} {
     return [lindex $pairs end]
 }
 
-# Pair gate current against its VSD at one corner, at the pair's current density
-proc shasize::stage::ig_curve {tablesdir name sizing} {
+# Gate current of one pair side against its VSD at one corner, at the pair's current density, and
+# the shot noise density of that current (PSP's sigs plus sigd, which count the gate-to-channel and
+# overlap parts of each edge apart and so exceed 2q Ig where those flow in opposite senses)
+proc shasize::stage::gate_curves {tablesdir name sizing} {
     set corner [shasize::corners::get $name]
     set pmos [table $tablesdir [dict get $corner table] sg13_lv_pmos]
-    set pairs {}
+    set ig {}
+    set shot {}
     dict with sizing {
         foreach vds {0.15 0.25 0.35 0.45 0.55 0.65 0.75} {
             set op [point $pmos [dict get $corner temp] $l_pair $vds 0 [expr {$i_side / $w_pair}]]
-            lappend pairs $vds [expr {[dict get $op ig] * $w_pair}]
+            lappend ig $vds [expr {[dict get $op ig] * $w_pair}]
+            lappend shot $vds [expr {([dict get $op sigs] + [dict get $op sigd]) * $w_pair}]
         }
     }
-    return $pairs
+    return [dict create ig $ig shot $shot]
 }
 
 # Voltage across one diode carrying CURRENT and its small-signal resistance there
@@ -557,7 +622,8 @@ proc shasize::stage::study_pr {spec tablesdir curves per_corner stage} {
             }
             set resistance [expr {$r * $series}]
             set f_low [expr {1.0 / (2 * acos(-1) * $resistance * [dict get $data cf_total_ff] * 1e-15)}]
-            dict set row $name [dict create drop $drop r $resistance f_low $f_low ig $ig]
+            set shot [interpolate [dict get $data shot_curve] [expr {[dict get $data vsg] + $drop}]]
+            dict set row $name [dict create drop $drop r $resistance f_low $f_low ig $ig shot $shot]
             if {$f_low > $f_limit} {
                 dict set row ok 0
                 dict lappend row fails "low edge at $name"
@@ -718,6 +784,83 @@ proc shasize::stage::study_text {study} {
     return [join $lines \n]
 }
 
+# Stage 2's input as the load of stage 1 at one corner: its input capacitors in series with its gate
+# node, where Cf carries the stage's loop gain (one pole, unity gain at its predicted UGF)
+proc shasize::stage::next_load {next corner} {
+    set load [dict create]
+    foreach {key name} {cin cin cf cf_total cp cp} {
+        set value [shasize::netlist::value $next stage2.$name.${corner}_ff]
+        dict set load $key [expr {[shasize::number $value stage2.$name.${corner}_ff] * 1e-15}]
+    }
+    set value [shasize::netlist::value $next stage2.ugf.${corner}_hz]
+    dict set load ugf [shasize::number $value stage2.ugf.${corner}_hz]
+    dict for {key value} $load {
+        if {$value <= 0} {
+            error "stage 2's $key at $corner is '$value', not above zero"
+        }
+    }
+    return $load
+}
+
+# Admittance {real imaginary} in S of LOAD at angular frequency OMEGA: either {c F} grounded, or a
+# closed-loop stage's input {cin cf cp ugf}, Y = jw Cin (jw (Cf + Cp) + Cf wu) / (jw Ctot + Cf wu)
+proc shasize::stage::load_admittance {load omega} {
+    if {[dict exists $load c]} {
+        return [list 0.0 [expr {$omega * [dict get $load c]}]]
+    }
+    dict with load {
+        set total [expr {$cin + $cf + $cp}]
+        set miller [expr {$cf * 2 * acos(-1) * $ugf}]
+        set num_r $miller
+        set num_i [expr {$omega * ($cf + $cp)}]
+        set den [expr {$miller ** 2 + ($omega * $total) ** 2}]
+        set ratio_r [expr {($num_r * $miller + $num_i * $omega * $total) / $den}]
+        set ratio_i [expr {($num_i * $miller - $num_r * $omega * $total) / $den}]
+    }
+    set c [expr {$omega * [dict get $load cin]}]
+    return [list [expr {-$c * $ratio_i}] [expr {$c * $ratio_r}]]
+}
+
+# Whether the open-loop gain (KIND ugf) or the closed-loop gain relative to midband (KIND edge) of a
+# stage of transconductance GM with feedback CF (F) and feedback factor BETA into LOAD lies above
+# 1 or 1/sqrt(2) at frequency F (Hz)
+proc shasize::stage::loop_above {kind gm cf beta load f} {
+    set omega [expr {2 * acos(-1) * $f}]
+    lassign [load_admittance $load $omega] real imaginary
+    set imaginary [expr {$imaginary + $omega * $cf * (1 - $beta)}]
+    set y [expr {hypot($real, $imaginary)}]
+    if {$kind eq "ugf"} {
+        return [expr {$gm / $y > 1.0}]
+    }
+    # |T / (1 + T)| with the loop gain T = beta gm / Y
+    set t_r [expr {$beta * $gm * $real / $y ** 2}]
+    set t_i [expr {-$beta * $gm * $imaginary / $y ** 2}]
+    return [expr {hypot($t_r, $t_i) / hypot(1 + $t_r, $t_i) > sqrt(0.5)}]
+}
+
+# Open-loop unity-gain frequency and closed-loop high edge (Hz), each found by bisection in log
+# frequency between 1 Hz and 1 THz (see loop_above)
+proc shasize::stage::loop_edges {gm cf beta load} {
+    set results {}
+    foreach kind {ugf edge} {
+        set low 0.0
+        set high 12.0
+        if {![loop_above $kind $gm $cf $beta $load 1.0] || [loop_above $kind $gm $cf $beta $load 1e12]} {
+            error "$kind of gm [format %.4g $gm] S lies outside 1 Hz to 1 THz"
+        }
+        for {set step 0} {$step < 60} {incr step} {
+            set middle [expr {($low + $high) / 2}]
+            if {[loop_above $kind $gm $cf $beta $load [expr {10 ** $middle}]]} {
+                set low $middle
+            } else {
+                set high $middle
+            }
+        }
+        lappend results [expr {10 ** (($low + $high) / 2)}]
+    }
+    return $results
+}
+
 # Closed-loop gain at 1 kHz with the overlap, wiring, loop gain and low edge counted
 proc shasize::stage::gain {caps gm gds f_low} {
     set cin [dict get $caps cin_ff]
@@ -728,7 +871,7 @@ proc shasize::stage::gain {caps gm gds f_low} {
     return [expr {$cin / $cf / (1 + 1.0 / $loop) * $high_pass}]
 }
 
-proc shasize::stage::size {spec tablesdir bias folder {stage stage1} {previous {}} {load_ff {}}} {
+proc shasize::stage::size {spec tablesdir bias folder {stage stage1} {previous {}} {next {}}} {
     variable q
     variable load
     variable casc
@@ -775,9 +918,14 @@ proc shasize::stage::size {spec tablesdir bias folder {stage stage1} {previous {
     set side [cap_side [need $spec $stage.cap_unit]]
     set n_f [expr {int([need $spec $stage.cf_units])}]
     set n_in [expr {int(round([need $spec $stage.gain] * $n_f))}]
-    if {$load_ff ne ""} {
-        if {[shasize::number $load_ff "load"] <= 0} {
-            error "load '$load_ff' fF is not above zero"
+    if {$next ne ""} {
+        if {$stage ne "stage1"} {
+            error "$stage drives no later stage"
+        }
+        set given [shasize::netlist::value $next stage2.cin_ff]
+        set load_ff [shasize::number $given stage2.cin_ff]
+        if {$load_ff <= 0} {
+            error "load '$given' fF is not above zero"
         }
     } elseif {$stage eq "stage1"} {
         set load_ff [expr {round([need $spec stage2.gain] * [need $spec stage2.cf_units]) * [need $spec stage2.cap_unit]}]
@@ -785,15 +933,10 @@ proc shasize::stage::size {spec tablesdir bias folder {stage stage1} {previous {
         set load_ff [expr {[need $spec channel.load_max] * 1000.0}]
     }
 
-    # Diode curves of every pseudo-resistor form at every corner, and the PMOS noise factor in weak inversion
+    # Diode curves of every pseudo-resistor form at every corner
     set curves [dict create]
-    set pr_factor [dict create]
     foreach name [shasize::corners::names] {
         dict set curves $name [diode_curves [file join $folder pr_$name] $name]
-        set corner [shasize::corners::get $name]
-        set pmos [table $tablesdir [dict get $corner table] sg13_lv_pmos]
-        set arguments [list -temp [dict get $corner temp] -l 2 -vds 0.3 -vsb 0 -vgs 0.15]
-        dict set pr_factor $name [expr {[shasize::lookup::at $pmos sid {*}$arguments] / (2 * $q * [shasize::lookup::at $pmos id {*}$arguments])}]
     }
 
     # Least tail current, in whole mirror units, with a pair L whose pseudo-resistor holds the
@@ -822,14 +965,16 @@ proc shasize::stage::size {spec tablesdir bias folder {stage stage1} {previous {
         foreach candidate [pair_candidates $spec $tablesdir $i_side $stage] {
             set sizing [dict create l_pair [dict get $candidate l] w_pair [dict get $candidate w] \
                 i_side $i_side w_load [dict get $candidate w_load]]
+            # Each corner at the current the bias block gives there
             set per_corner [dict create]
             foreach name [shasize::corners::names] {
                 set corner [shasize::corners::get $name]
-                lassign [corner_points $tablesdir $name $sizing] op load_op
+                set corner_sizing [dict replace $sizing i_side [corner_current $bias $i_side $name]]
+                lassign [corner_points $tablesdir $name $corner_sizing] op load_op
                 set caps [network $side [shasize::corners::cap_factor $name] $n_in $n_f $op [dict get $sizing w_pair] [dict get $corner temp]]
-                dict set caps pr_noise_factor [dict get $pr_factor $name]
+                set gate [gate_curves $tablesdir $name $corner_sizing]
                 dict set per_corner $name [dict merge $caps [dict create op $op load_op $load_op \
-                    ig_curve [ig_curve $tablesdir $name $sizing] vsg [dict get $op vgs] vdd [dict get $corner vdd] \
+                    ig_curve [dict get $gate ig] shot_curve [dict get $gate shot] vsg [dict get $op vgs] vdd [dict get $corner vdd] \
                     vcm [bias_at $bias vcm_v $name]]]
             }
             set study [study_pr $spec $tablesdir $curves $per_corner $stage]
@@ -847,7 +992,7 @@ proc shasize::stage::size {spec tablesdir bias folder {stage stage1} {previous {
             foreach name [shasize::corners::names] {
                 set data [dict get $per_corner $name]
                 set terms [noise_terms [dict get $data op] [dict get $data load_op] [dict get $sizing w_pair] \
-                    [dict get $sizing w_load] $data [dict get $pr $name ig] [dict get $pr $name drop] [dict get $pr series] $band]
+                    [dict get $sizing w_load] $data [dict get $pr $name shot] [pr_noise $folder $name $pr [dict get $pr $name ig]] $band]
                 set noise [expr {sqrt([dict get $terms total])}]
                 if {$name eq "tt"} {
                     dict set record flicker [expr {sqrt([dict get $terms pair_flicker])}]
@@ -955,8 +1100,9 @@ proc shasize::stage::size {spec tablesdir bias folder {stage stage1} {previous {
         set nmos [table $tablesdir [dict get $corner table] sg13_lv_nmos]
         set t [dict get $corner temp]
         set op [dict get $per_corner $name op]
-        set load_out [point $nmos $t $l_load [expr {max($x1, 0.05)}] 0 [expr {$i_side / $w_load}]]
-        set casc_out [point $nmos $t $l_casc [expr {max($vcm - $x1, 0.05)}] [expr {min($x1, 0.4)}] [expr {$i_side / $w_casc}]]
+        set current [corner_current $bias $i_side $name]
+        set load_out [point $nmos $t $l_load [expr {max($x1, 0.05)}] 0 [expr {$current / $w_load}]]
+        set casc_out [point $nmos $t $l_casc [expr {max($vcm - $x1, 0.05)}] [expr {min($x1, 0.4)}] [expr {$current / $w_casc}]]
         set g_load [expr {[dict get $load_out gds] * $w_load * [dict get $casc_out gds] / [dict get $casc_out gm]}]
         dict set loop_gain $name [dict create gm [expr {[dict get $op gm] * $w_pair}] \
             gds [expr {[dict get $op gds] * $w_pair + $g_load}]]
@@ -990,10 +1136,8 @@ proc shasize::stage::size {spec tablesdir bias folder {stage stage1} {previous {
         set data [dict get $per_corner $name]
         set corner [shasize::corners::get $name]
         set caps [network $side [shasize::corners::cap_factor $name] $n_in $n_f [dict get $data op] $w_pair [dict get $corner temp] [dict get $pr_ff $name]]
-        dict set caps pr_noise_factor [dict get $pr_factor $name]
-        set ig [dict get $pr $name ig]
-        set terms [noise_terms [dict get $data op] [dict get $data load_op] $w_pair $w_load $caps $ig \
-            [dict get $pr $name drop] [dict get $pr series] $band]
+        set terms [noise_terms [dict get $data op] [dict get $data load_op] $w_pair $w_load $caps \
+            [dict get $pr $name shot] [pr_noise $folder $name $pr [dict get $pr $name ig]] $band]
         dict set figures $name [dict create caps $caps terms $terms]
         dict set design $stage.f_low.${name}_hz [format %.4g [expr {1.0 / (2 * acos(-1) * [dict get $pr $name r] * [dict get $caps cf_total_ff] * 1e-15)}]]
         dict set design $stage.drop.${name}_v [format %.4g [dict get $pr $name drop]]
@@ -1049,19 +1193,42 @@ proc shasize::stage::size {spec tablesdir bias folder {stage stage1} {previous {
     dict set design $stage.noise_gain [format %.4g [dict get $caps noise_gain]]
     dict set design $stage.gain_vv [dict get $design $stage.gain.tt_vv]
 
-    # Differential unity-gain frequency and high edge against the stage's load, at tt and ss
-    set ss [dict get $per_corner ss]
-    set caps_ss [network $side [shasize::corners::cap_factor ss] $n_in $n_f [dict get $ss op] $w_pair [dict get [shasize::corners::get ss] temp] [dict get $pr_ff ss]]
-    set load_tt [expr {($load_ff + [dict get $caps cf_total_ff]) * 1e-15}]
+    # Device groups at every corner, at the currents the bias block gives there
     dict set design $stage.load_ff [format %.4g $load_ff]
-    dict set design $stage.ugf_hz [format %.4g [expr {$gm / (2 * acos(-1) * $load_tt)}]]
-    foreach name {tt ss} data [list $tt $ss] caps_corner [list $caps $caps_ss] {
-        set gm_corner [expr {[dict get $data op gm] * $w_pair}]
+    set groups [dict create pair [list $w_pair $l_pair] tail [list [expr {$units * $unit_w}] $unit_l] \
+        load [list $w_load $l_load] casc [list $w_casc $l_casc] cmfb_pair [list $w_cmfb [dict get $cmfb_pair l_um]] \
+        cmfb_tail [list [expr {$cmfb_units * $unit_w}] $unit_l] cmfb_diode [list $w_diode $l_load]]
+    foreach name [shasize::corners::names] {
+        set point [dict merge [dict get $per_corner $name] [dict get $margins $name] \
+            [dict create drop [dict get $pr $name drop] scale [corner_current $bias 1.0 $name]]]
+        set predicted [group_predictions $tablesdir $name $groups $point $i_side $cmfb_i]
+        dict for {key value} $predicted {
+            dict set design $stage.$key [format %.4g $value]
+        }
+
+        # Unity-gain frequency into the stage's load with Cf in series with the input side, and the
+        # high edge. Stage 1's load is stage 2's input once stage 2 is sized, else the grounded estimate.
+        set caps_corner [dict get $figures $name caps]
+        foreach key {cin cf_total cp} {
+            dict set design $stage.$key.${name}_ff [format %.4g [dict get $caps_corner ${key}_ff]]
+        }
         set cf_total [expr {[dict get $caps_corner cf_total_ff] * 1e-15}]
         set beta [expr {$cf_total / (([dict get $caps_corner cin_ff] + [dict get $caps_corner cp_ff]) * 1e-15 + $cf_total)}]
-        set load_corner [expr {$load_ff * 1e-15 + $cf_total * (1 - $beta)}]
-        dict set design $stage.f_high.${name}_hz [format %.4g [expr {$beta * $gm_corner / (2 * acos(-1) * $load_corner)}]]
+        if {$next eq ""} {
+            set load_corner [dict create c [expr {$load_ff * 1e-15}]]
+        } else {
+            set load_corner [next_load $next $name]
+        }
+        # The pair's gm is the table's gm at the pair's operating point at this corner's current
+        set gm_pair [expr {[dict get $per_corner $name op gm] * $w_pair}]
+        lassign [loop_edges $gm_pair $cf_total $beta $load_corner] ugf f_high
+        dict set design $stage.ugf.${name}_hz [format %.4g $ugf]
+        dict set design $stage.f_high.${name}_hz [format %.4g $f_high]
+        foreach term {pair_thermal pair_flicker gate_shot pr_shot load cmfb total} {
+            dict set design $stage.noise.$term.${name}_uv [format %.4g [expr {1e6 * sqrt([dict get $figures $name terms $term])}]]
+        }
     }
+    dict set design $stage.ugf_hz [dict get $design $stage.ugf.tt_hz]
     # Stage 2's edge is judged in cascade with stage 1's
     set f_high_need [expr {[need $spec channel.f_high_min] / (1 - [need $spec margin.f_high])}]
     set f_high [dict get $design $stage.f_high.ss_hz]
@@ -1103,9 +1270,9 @@ proc shasize::stage::size {spec tablesdir bias folder {stage stage1} {previous {
     set half [expr {$w_pair / 2}]
     lassign [corner_points $tablesdir tt [dict create l_pair $l_pair w_pair $half i_side $i_side w_load $w_load]] op_half load_half
     set caps_half [network $side 1.0 $n_in $n_f $op_half $half $temp [dict get $pr_ff tt]]
-    dict set caps_half pr_noise_factor [dict get $pr_factor tt]
-    set terms_half [noise_terms $op_half $load_half $half $w_load $caps_half [expr {[dict get $op_half ig] * $half}] \
-        [dict get $pr tt drop] [dict get $pr series] $band]
+    set terms_half [noise_terms $op_half $load_half $half $w_load $caps_half \
+        [expr {([dict get $op_half sigs] + [dict get $op_half sigd]) * $half}] \
+        [pr_noise $folder tt $pr [expr {[dict get $op_half ig] * $half}]] $band]
     dict set design $stage.noise.half_w_uv [format %.4g [expr {1e6 * sqrt([dict get $terms_half total])}]]
     dict for {name row} $margins {
         dict set design $stage.load_margin.${name}_v [format %.4g [dict get $row load]]
@@ -1114,6 +1281,56 @@ proc shasize::stage::size {spec tablesdir bias folder {stage stage1} {previous {
     dict set design $stage.noise.budget_uv [format %.4g [expr {$budget * 1e6}]]
     dict set design $stage.noise.crossing_budget_uv [format %.4g [expr {$crossing_budget * 1e6}]]
     return $design
+}
+
+# Currents (uA) and gm (uS, as gm/ID from the tables times the current) of every device group at
+# one corner, for one side of the stage where it has two. POINT holds the corner's pair VSG, vdd,
+# common mode, load drain x1, pseudo-resistor drop and the current scale against tt. GROUPS maps
+# each group to its width and length in um.
+proc shasize::stage::group_predictions {tablesdir name groups point i_side cmfb_i} {
+    variable pair_vds
+    variable cmfb_pair
+    set corner [shasize::corners::get $name]
+    set temp [dict get $corner temp]
+    set pmos [table $tablesdir [dict get $corner table] sg13_lv_pmos]
+    set nmos [table $tablesdir [dict get $corner table] sg13_lv_nmos]
+    foreach key {vsg vdd vcm x1 drop scale} {
+        set $key [dict get $point $key]
+    }
+    set clip {apply {{value} {expr {min(max($value, 0.05), 0.9)}}}}
+
+    # Branch currents
+    set currents [dict create pair [expr {$i_side * $scale}] tail [expr {2 * $i_side * $scale}] \
+        load [expr {$i_side * $scale}] casc [expr {$i_side * $scale}] cmfb_pair [expr {$cmfb_i / 4 * $scale}] \
+        cmfb_tail [expr {$cmfb_i / 2 * $scale}] cmfb_diode [expr {$cmfb_i / 2 * $scale}]]
+
+    # Each group's VDS and VSB: the tail sits under the common mode, drop and pair VSG, the CMFB tail
+    # under the common mode and the CMFB pair's VSG, and the CMFB diode at its own VGS
+    lassign [dict get $groups cmfb_pair] w l
+    set cmfb_vsg [shasize::lookup::vgs_at_density $pmos $temp $l [dict get $cmfb_pair vds] 0 [expr {[dict get $currents cmfb_pair] / $w}]]
+    lassign [dict get $groups cmfb_diode] w l
+    set diode_vgs [shasize::bias::diode_vgs $nmos $temp $l 0.0 [expr {[dict get $currents cmfb_diode] / $w}]]
+    set bias_points [dict create \
+        pair [list $pmos $pair_vds 0] \
+        tail [list $pmos [{*}$clip [expr {$vdd - $vcm - $drop - $vsg}]] 0] \
+        load [list $nmos [{*}$clip $x1] 0] \
+        casc [list $nmos [{*}$clip [expr {$vcm - $x1}]] [expr {min(max($x1, 0.0), 0.4)}]] \
+        cmfb_pair [list $pmos [dict get $cmfb_pair vds] 0] \
+        cmfb_tail [list $pmos [{*}$clip [expr {$vdd - $vcm - $cmfb_vsg}]] 0] \
+        cmfb_diode [list $nmos [{*}$clip $diode_vgs] 0]]
+
+    set result [dict create]
+    dict for {group size} $groups {
+        lassign $size w l
+        lassign [dict get $bias_points $group] handle vds vsb
+        set current [dict get $currents $group]
+        dict set result gm.$group.${name}_us [expr {1e6 * [shasize::lookup::gm $handle $temp $l $vds $vsb $current $w]}]
+    }
+    foreach branch {pair tail cmfb_tail cmfb_diode} {
+        dict set result current.$branch.${name}_ua [expr {1e6 * [dict get $currents $branch]}]
+    }
+    dict set result current.supply.${name}_ua [expr {1e6 * (2 * $i_side + $cmfb_i) * $scale}]
+    return $result
 }
 
 # Predicted figures of the whole channel from those of its stages: gain, band edges in cascade,
@@ -1136,7 +1353,7 @@ proc shasize::stage::channel_figures {spec design} {
         dict set figures channel.noise.${name}_uv [format %.4g [expr {hypot([dict get $first noise.${name}_uv], \
             [dict get $second noise.${name}_uv] / [dict get $first gain.${name}_vv])}]]
     }
-    foreach name {tt ss} {
+    foreach name [shasize::corners::names] {
         dict set figures channel.f_high.${name}_hz [format %.4g [high_edge [list \
             [shasize::netlist::value $design stage1.f_high.${name}_hz] [shasize::netlist::value $design stage2.f_high.${name}_hz]]]]
     }

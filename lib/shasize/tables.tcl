@@ -12,11 +12,11 @@ namespace eval shasize::tables {
     variable width_um 5
 
     # Table columns and the PSP operating-point variable behind each
-    variable columns {temp l_um vgs vds vsb id gm gds gmb ig cgg cgs cgd cgb cgsol cgdol vth sid sfl}
+    variable columns {temp l_um vgs vds vsb id gm gds gmb ig cgg cgs cgd cgb cgsol cgdol vth sid sfl sigs sigd}
     variable sources {
         id ids gm gm gds gds gmb gmb ig ige
         cgg cgg cgs cgs cgd cgd cgb cgb cgsol cgsol cgdol cgdol
-        vth vth sid sid sfl sfl
+        vth vth sid sid sfl sfl sigs sigs sigd sigd
     }
 }
 

@@ -7,7 +7,7 @@ shasize is a Tcl tool, run with tclsh, that sizes analog blocks on IHP SG13G2 fr
 | command | what it does |
 |---|---|
 | `make` | the main job: gm/ID tables at five corners, sizing of the bias block and both stages, netlists and benches, the noise report, and the layouts of stage 1 and the bias block (build/gds/stage1.gds and bias.gds) |
-| `make test` | the unit tests, the stage-1 operating-point run at tt, ss, ff and the fast-hot and slow-cold crossings, and `signoff run signoff/channel.toml` (stage 1 and the bias block extracted, the channel on its schematic), with the minutes of each group |
+| `make test` | the unit tests, the stage-1 operating-point run at tt, ss, ff and the fast-hot and slow-cold crossings, the prediction check (`make check`, below) at tt, ss and ff, and `signoff run signoff/channel.toml` (stage 1 and the bias block extracted, the channel on its schematic), with the minutes of each group |
 
 `bash .ci/run` installs what the project needs on a fresh machine and runs both.
 
@@ -24,9 +24,10 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. Items not 
     shasize cells design/channel.tcl ?-out cells?
     shasize op ?-design design/channel.tcl? ?-corners tt,ss,ff?
     shasize noise ?-design design/channel.tcl? ?-bench benches/noise.sp? ?-report reports/noise.md?
+    shasize check ?-design design/channel.tcl? ?-cells cells? ?-corners tt,ss,ff? ?-out build/check? ?-report reports/predictions.md? ?-jobs N?
     shasize datasheet ?-values build/signoff/channel/spec/values.csv? ?-out doc/channel.md?
 
-`tables` writes one gm/ID table per device and corner from one ngspice run per corner. `size` reads the spec file as data, sizes the bias block, stage 1 and stage 2 and writes design/channel.tcl (sizes, bias currents and predicted figures), the netlists cells/bias.spice, stage1.spice, stage2.spice and channel.spice, the stage-1 benches benches/stage1.sp and startup1.sp, the channel benches (ac, noise, op, psrr, cmrr, thd, tone, dc, cmfb and startup in benches/), and reports/stage1_sizing.md and stage2_sizing.md (the pseudo-resistor study, the low-edge budget of the two stages and the pair lengths tried). `op` runs stage 1 with its bias block at each corner and prints the OTA's input-to-output drop, the pair current, the tail VSD and the VDS margins of the NMOS loads and cascodes. It fails when the tail VSD falls below stage1.tail_vsd_min, the drop rises above stage1.drop_max, or a load or cascode falls below VDSAT. `noise` runs the noise bench at tt and writes reports/noise.md, the predicted input-referred noise by term beside the bench's figure and the prediction with the stage-1 pair at half its width. `datasheet` writes doc/channel.md and its plots from the figures of the last `signoff run` and one ngspice run at tt. It needs gnuplot, and runs outside CI after a sign-off run.
+`tables` writes one gm/ID table per device and corner from one ngspice run per corner. `size` reads the spec file as data, sizes the bias block, stage 1 and stage 2 and writes design/channel.tcl (sizes, bias currents and predicted figures), the netlists cells/bias.spice, stage1.spice, stage2.spice and channel.spice, the stage-1 benches benches/stage1.sp and startup1.sp, the channel benches (ac, noise, op, psrr, cmrr, thd, tone, dc, cmfb and startup in benches/), and reports/stage1_sizing.md and stage2_sizing.md (the pseudo-resistor study, the low-edge budget of the two stages and the pair lengths tried). `op` runs stage 1 with its bias block at each corner and prints the OTA's input-to-output drop, the pair current, the tail VSD and the VDS margins of the NMOS loads and cascodes. It fails when the tail VSD falls below stage1.tail_vsd_min, the drop rises above stage1.drop_max, or a load or cascode falls below VDSAT. `noise` runs the noise bench at tt and writes reports/noise.md, the predicted input-referred noise by term beside the bench's figure and the prediction with the stage-1 pair at half its width. `check` (also `make check`) holds every figure that `size` predicts for the bias block and both stages against ngspice at each corner: the gm of every device group and the current of every branch that shasize sets, with each block's supply current, from .op; each stage's unity-gain frequency open loop into its real load from .ac with the loop broken at DC by a large inductor; each stage's closed-loop gain and band edges from .ac; and each stage's input-referred noise over 200 Hz to 10 kHz, total and by group, from .noise with every device's contribution. It writes reports/predictions.md, prints every figure more than 10% off and how many lie within 10%, and exits 1 when a figure lies more than 20% from its prediction or could not be simulated or read. `datasheet` writes doc/channel.md and its plots from the figures of the last `signoff run` and one ngspice run at tt. It needs gnuplot, and runs outside CI after a sign-off run.
 
 ## Repository
 

@@ -10,18 +10,18 @@ The sizes come from shasize size (design/channel.tcl).
 
 | | stage 1 | stage 2 |
 |---|---|---|
-| input pair W/L (um), a side | 109.8/3.5 | 5.6/1 |
-| pair current (uA), a side | 1.633 | 0.2722 |
-| Cin, Cf (fF) | 32090, 2006 | 4887, 298 |
+| input pair W/L (um), a side | 105.6/3 | 5.6/1 |
+| pair current (uA), a side | 1.71 | 0.2631 |
+| Cin, Cf (fF) | 32090, 2006 | 4827, 298 |
 | pseudo-resistor W/L (um), stacked devices | 2/10, 1 | 0.15/10, 2 |
-| NMOS load W/L (um) | 3.25/10 | 4/10 |
-| cascode W/L (um) | 288/1 | 8/1 |
-| supply current with CMFB (uA) | 3.811 | 1.089 |
-| predicted gain at tt (V/V) | 14.38 | 14.26 |
+| NMOS load W/L (um) | 3.4/10 | 4/10 |
+| cascode W/L (um) | 312/1 | 8/1 |
+| supply current with CMFB (uA) | 3.946 | 1.052 |
+| predicted gain at tt (V/V) | 14.41 | 14.21 |
 
 ## Figures on the schematic
 
-The table gives every row of the specification and of the project measured by `signoff run signoff/channel.toml` (signoff 1.6c), whose figures were written at 2026-12-24 07:35 UTC. A corner cell is the bench at that corner without mismatch, and the last column is the range over the mismatch samples at tt. signoff gives a row no figure when any of its runs fails, and a run fails when ngspice finds no operating point, because every bench turns off ngspice's transient fallback. The locked rows with mismatch run at tt only, so each is held at every corner again by its row ending in _corners. The area row waits for the channel's layout and is not measured. The rows of the channel and of stage 2 are measured on the schematic, because neither is laid out yet, and the rows of stage 1 on stage 1 and the bias block extracted.
+The table gives every row of the specification and of the project measured by `signoff run signoff/channel.toml` (signoff 1.6c), whose figures were written at 2026-12-24 15:22 UTC. A corner cell is the bench at that corner without mismatch, and the last column is the range over the mismatch samples at tt. signoff gives a row no figure when any of its runs fails, and a run fails when ngspice finds no operating point, because every bench turns off ngspice's transient fallback. The locked rows with mismatch run at tt only, so each is held at every corner again by its row ending in _corners. The area row waits for the channel's layout and is not measured. The rows of the channel and of stage 2 are measured on the schematic, because neither is laid out yet, and the rows of stage 1 on stage 1 and the bias block extracted.
 
 | row | block | limit | unit | tt | ss | ff | mismatch samples at tt |
 |---|---|---|---|---|---|---|---|
@@ -34,53 +34,53 @@ The table gives every row of the specification and of the project measured by `s
 | area |  | at most 111000 | um2 | not run | not run | not run |  |
 | noise_low (stretch) | channel | at most 3 | uVrms | not run | not run | not run | no figure: 3 of 40 runs found no operating point |
 | cmrr (stretch) | channel | at least 80 | dB | not run | not run | not run | no figure: 3 of 40 runs found no operating point |
-| thd (stretch) | channel | at most -56 | dB | -48.76 | -63.12 | -39.36 |  |
-| stage1_f_low | stage1 | at most 264.7 | Hz | 66.58 to 71.77 | 25.38 to 29.81 | 161.3 to 221.9 |  |
-| stage1_f_high | stage1 | at least 10000 | Hz | 5.295e+04 to 5.386e+04 | 4.695e+04 to 4.786e+04 | 6.022e+04 to 6.29e+04 |  |
-| stage1_tail_vsd | stage1 | at least 0.1 | V | 0.2278 to 0.4959 | 0.1755 to 0.4554 | 0.2822 to 0.5227 |  |
-| stage1_noise | stage1 | at most 9.5 | uVrms | 6.603 to 7.473 | 6.505 to 7.293 | 7.249 to 8.637 |  |
-| stage1_gain_mc | stage1 | at least 22.51, at most 23.51 | dB | not run | not run | not run | 40 samples, 23.23 to 23.24 |
-| stage1_drop_p_mc | stage1 | at least 0, at most 200 | mV | not run | not run | not run | 40 samples, 113 to 116.1 |
-| stage1_drop_n_mc | stage1 | at least 0, at most 200 | mV | not run | not run | not run | 40 samples, 112.9 to 116.3 |
-| stage1_f_low_mc | stage1 | at most 264.7 | Hz | not run | not run | not run | 40 samples, 64.4 to 68.61 |
-| stage1_f_high_mc | stage1 | at least 10000 | Hz | not run | not run | not run | 40 samples, 5.144e+04 to 5.535e+04 |
-| stage1_noise_mc | stage1 | at most 9.5 | uVrms | not run | not run | not run | 40 samples, 7.014 to 7.089 |
+| thd (stretch) | channel | at most -56 | dB | -49.2 | -62.67 | -39.62 |  |
+| stage1_f_low | stage1 | at most 264.7 | Hz | 56.28 to 62.76 | 21.69 to 24.69 | 138 to 200.4 |  |
+| stage1_f_high | stage1 | at least 10000 | Hz | 5.849e+04 to 5.951e+04 | 5.181e+04 to 5.28e+04 | 6.657e+04 to 6.962e+04 |  |
+| stage1_tail_vsd | stage1 | at least 0.1 | V | 0.2291 to 0.497 | 0.1777 to 0.458 | 0.2826 to 0.522 |  |
+| stage1_noise | stage1 | at most 9.5 | uVrms | 6.523 to 7.405 | 6.471 to 7.272 | 7.074 to 8.469 |  |
+| stage1_gain_mc | stage1 | at least 22.51, at most 23.51 | dB | not run | not run | not run | 40 samples, 23.24 to 23.24 |
+| stage1_drop_p_mc | stage1 | at least 0, at most 200 | mV | not run | not run | not run | 40 samples, 106.9 to 109.8 |
+| stage1_drop_n_mc | stage1 | at least 0, at most 200 | mV | not run | not run | not run | 40 samples, 106.5 to 110.1 |
+| stage1_f_low_mc | stage1 | at most 264.7 | Hz | not run | not run | not run | 40 samples, 54.87 to 57.55 |
+| stage1_f_high_mc | stage1 | at least 10000 | Hz | not run | not run | not run | 40 samples, 5.725e+04 to 6.074e+04 |
+| stage1_noise_mc | stage1 | at most 9.5 | uVrms | not run | not run | not run | 40 samples, 6.943 to 7.003 |
 | stage1_startup_tt | stage1 | at most 10 | ms | 0 to 6.999 | not run | not run |  |
-| stage1_startup_slow_cold | stage1 | at most 10 | ms | not run | 0 to 6.999 | not run |  |
-| stage1_startup_fast_hot | stage1 | at most 10 | ms | not run | not run | 0 to 3.999 |  |
+| stage1_startup_slow_cold | stage1 | at most 10 | ms | not run | 0 to 7.999 | not run |  |
+| stage1_startup_fast_hot | stage1 | at most 10 | ms | not run | not run | 0 to 4.999 |  |
 | stage1_startup_band_tt | stage1 | at most 10 | ms | 0 to 16 | not run | not run |  |
 | stage1_startup_band_slow_cold | stage1 | at most 10 | ms | not run | 0 to 20 | not run |  |
-| stage1_startup_band_fast_hot | stage1 | at most 10 | ms | not run | not run | 2 to 36 |  |
-| tone | channel | at least 17.78, at most 22.39 | mV | 21.66 | 22.09 | 21.05 |  |
-| gain_corners | channel | at least 45.0, at most 47.0 | dB | 46.74 | 46.82 | 46.48 |  |
-| f_low_corners | channel | at most 300 | Hz | 77.81 | 28.22 | 198.9 |  |
-| f_high_corners | channel | at least 10000 | Hz | 3.019e+04 | 2.574e+04 | 3.624e+04 |  |
-| noise_corners | channel | at most 10 | uVrms | 7.372 | 7.593 | 7.722 |  |
-| supply_corners | channel | at most 15 | uA | 5.612 | 5.644 | 5.493 |  |
-| psrr_corners | channel | at least 60 | dB | 142.6 | 119.6 | 116.7 |  |
-| noise_low_corners (stretch) | channel | at most 3 | uVrms | 7.372 | 7.593 | 7.722 |  |
-| cmrr_corners (stretch) | channel | at least 80 | dB | 107.3 | 94.94 | 96.41 |  |
-| dc_tail_vsd1 | channel | at least 0.1 | V | 0.3571 | 0.2166 | 0.5083 |  |
-| dc_tail_vsd2 | channel | at least 0.1 | V | 0.3558 | 0.1902 | 0.5527 |  |
-| dc_drop1_p | channel | at least 0, at most 200 | mV | 118 | 84.96 | 138.4 |  |
-| dc_drop1_n | channel | at least 0, at most 200 | mV | 118 | 84.52 | 138.4 |  |
-| dc_drop2_p | channel | at least 0, at most 250 | mV | 110.3 | 88.79 | 100.4 |  |
-| dc_drop2_n | channel | at least 0, at most 250 | mV | 111.4 | 88.8 | 100.9 |  |
-| dc_pair1_p | channel | at least 1.306, at most 1.960 | uA | 1.565 | 1.559 | 1.561 |  |
-| dc_pair1_n | channel | at least 1.306, at most 1.960 | uA | 1.565 | 1.559 | 1.561 |  |
-| dc_pair2_p | channel | at least 0.2178, at most 0.3266 | uA | 0.2609 | 0.2593 | 0.2605 |  |
-| dc_pair2_n | channel | at least 0.2178, at most 0.3266 | uA | 0.2609 | 0.2593 | 0.2605 |  |
-| cmfb_loop1 | stage1 | at least 20 | dB | 41.45 | 36.58 | 43.16 |  |
-| cmfb_loop2 | stage2 | at least 20 | dB | 39.99 | 33.22 | 42.66 |  |
-| cmfb_pm1 | stage1 | at least 45 | deg | 52.41 | 52.51 | 53.72 |  |
-| cmfb_pm2 | stage2 | at least 45 | deg | 81.9 | 82.84 | 81.85 |  |
+| stage1_startup_band_fast_hot | stage1 | at most 10 | ms | not run | not run | 6 to 32 |  |
+| tone | channel | at least 17.78, at most 22.39 | mV | 21.44 | 21.72 | 20.93 |  |
+| gain_corners | channel | at least 45.0, at most 47.0 | dB | 46.64 | 46.71 | 46.41 |  |
+| f_low_corners | channel | at most 300 | Hz | 67.49 | 24.42 | 175.6 |  |
+| f_high_corners | channel | at least 10000 | Hz | 3.179e+04 | 2.716e+04 | 3.809e+04 |  |
+| noise_corners | channel | at most 10 | uVrms | 7.295 | 7.574 | 7.544 |  |
+| supply_corners | channel | at most 15 | uA | 5.872 | 5.905 | 5.747 |  |
+| psrr_corners | channel | at least 60 | dB | 156.3 | 118.4 | 129.3 |  |
+| noise_low_corners (stretch) | channel | at most 3 | uVrms | 7.295 | 7.574 | 7.544 |  |
+| cmrr_corners (stretch) | channel | at least 80 | dB | 119.4 | 95.62 | 105.1 |  |
+| dc_tail_vsd1 | channel | at least 0.1 | V | 0.3581 | 0.2175 | 0.5081 |  |
+| dc_tail_vsd2 | channel | at least 0.1 | V | 0.3429 | 0.182 | 0.541 |  |
+| dc_drop1_p | channel | at least 0, at most 200 | mV | 112.8 | 78.95 | 134.4 |  |
+| dc_drop1_n | channel | at least 0, at most 200 | mV | 112.8 | 78.5 | 134.4 |  |
+| dc_drop2_p | channel | at least 0, at most 250 | mV | 110.7 | 76.15 | 100.2 |  |
+| dc_drop2_n | channel | at least 0, at most 250 | mV | 109.3 | 82.09 | 100.2 |  |
+| dc_pair1_p | channel | at least 1.306, at most 1.960 | uA | 1.696 | 1.689 | 1.691 |  |
+| dc_pair1_n | channel | at least 1.306, at most 1.960 | uA | 1.696 | 1.689 | 1.691 |  |
+| dc_pair2_p | channel | at least 0.2178, at most 0.3266 | uA | 0.2607 | 0.2591 | 0.2604 |  |
+| dc_pair2_n | channel | at least 0.2178, at most 0.3266 | uA | 0.2607 | 0.2591 | 0.2604 |  |
+| cmfb_loop1 | stage1 | at least 20 | dB | 41.97 | 36.99 | 43.65 |  |
+| cmfb_loop2 | stage2 | at least 20 | dB | 39.75 | 30.62 | 42.54 |  |
+| cmfb_pm1 | stage1 | at least 45 | deg | 48.24 | 48.47 | 49.67 |  |
+| cmfb_pm2 | stage2 | at least 45 | deg | 81.85 | 83.25 | 81.8 |  |
 | startup_tt | channel | at most 10 | ms | 59 to 60 | not run | not run |  |
-| startup_slow_cold | channel | at most 10 | ms | not run | 59 to 60 | not run |  |
-| startup_fast_hot | channel | at most 10 | ms | not run | not run | 38.3 to 59 |  |
+| startup_slow_cold | channel | at most 10 | ms | not run | not run | not run | no figure: 2 of 2 runs found no operating point |
+| startup_fast_hot | channel | at most 10 | ms | not run | not run | 40.11 to 59 |  |
 
 ## Gain and noise at tt
 
-Both plots are the channel at tt, 37 C and 1.2 V with 1 pF on each output, from one ngspice run of shasize datasheet. The gain is 46.74 dB at 1 kHz and the input-referred noise density is 106 nV/sqrt(Hz) there.
+Both plots are the channel at tt, 37 C and 1.2 V with 1 pF on each output, from one ngspice run of shasize datasheet. The gain is 46.64 dB at 1 kHz and the input-referred noise density is 106 nV/sqrt(Hz) there.
 
 ![Differential gain against frequency](channel_gain.png)
 

@@ -23,4 +23,4 @@ A 1 mV input gives 200 mV peak across the channel's outputs, so each output of s
 
 ## Known limits
 
-The channel's operating point is hard for ngspice to find. Both stages' input nodes are held by picoamperes, and stage 2's by about one. With ngspice's transient fallback turned off, as every bench runs, 3 of 40 mismatch samples at tt (seeds 7, 11 and 19) find no operating point. Which ones fail moves with every solver setting tried (doc/design_review.rst, Q1), so the benches keep the setting that fails the fewest runs that sign-off makes. The gain sits 0.3 to 0.7 dB above its prediction and touches 47 dB at the slow-cold crossing (Q3), and the 1 mV distortion misses its stretch limit, because the stage-2 pseudo-resistors carry the full output swing (Q2). signoff/pending lists each with its figures.
+The channel's operating point is hard for ngspice to find. Both stages' input nodes are held by picoamperes, and stage 2's by about one. With ngspice's transient fallback turned off, as every bench runs, 3 of 40 mismatch samples at tt find no operating point (seeds 7, 11 and 19 before the sizing of the prediction check, seeds 25, 26 and 35 since, when the start-up bench's final state at ss, 0 C, 1.08 V stopped converging as well). Which ones fail moves with every solver setting tried (doc/design_review.rst, Q1), so the benches keep the setting that fails the fewest runs that sign-off makes. The gain sits 0.3 to 0.7 dB above its prediction and touches 47 dB at the slow-cold crossing (Q3), and the 1 mV distortion misses its stretch limit, because the stage-2 pseudo-resistors carry the full output swing (Q2). signoff/pending lists each with its figures.

@@ -6,11 +6,11 @@ Stage 1 and its bias block from cells, at each corner's supply and temperature. 
 
 | corner | v(gp)-v(outn) mV | v(gn)-v(outp) mV | pair p uA | pair n uA | tail VSD mV | vcm mV | output CM mV | supply uA | load margin mV | cascode margin mV |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 118.0 | 118.1 | 1.566 | 1.566 | 357.0 | 415.7 | 409.8 | 4.571 | 48.5 | 59.8 |
-| ss | 84.8 | 84.8 | 1.559 | 1.559 | 216.5 | 459.7 | 443.0 | 4.547 | 60.9 | 50.6 |
-| ff | 138.4 | 138.5 | 1.561 | 1.561 | 508.2 | 370.5 | 380.0 | 4.556 | 33.3 | 78.9 |
-| fast_hot_lo | 56.8 | 56.7 | 1.940 | 1.940 | 294.9 | 466.0 | 479.2 | 5.663 | 48.5 | 87.8 |
-| fast_hot_hi | 57.5 | 57.5 | 2.013 | 2.013 | 517.6 | 481.6 | 494.2 | 5.871 | 48.6 | 100.3 |
-| slow_cold | 189.7 | 189.6 | 1.224 | 1.224 | 174.6 | 359.7 | 335.8 | 3.583 | 46.3 | 31.4 |
+| tt | 112.9 | 112.9 | 1.696 | 1.696 | 358.0 | 429.4 | 414.8 | 4.832 | 46.8 | 64.6 |
+| ss | 78.6 | 78.6 | 1.690 | 1.690 | 217.6 | 474.8 | 449.2 | 4.803 | 59.0 | 56.5 |
+| ff | 134.4 | 134.5 | 1.691 | 1.691 | 508.0 | 382.7 | 385.0 | 4.816 | 31.8 | 83.8 |
+| fast_hot_lo | 52.4 | 52.4 | 2.102 | 2.102 | 293.9 | 481.3 | 485.7 | 5.984 | 46.4 | 94.1 |
+| fast_hot_hi | 53.1 | 53.1 | 2.181 | 2.181 | 516.4 | 497.5 | 500.9 | 6.206 | 46.4 | 106.7 |
+| slow_cold | 184.7 | 184.9 | 1.326 | 1.326 | 176.5 | 371.6 | 339.5 | 3.787 | 44.9 | 35.1 |
 
-Least tail VSD 174.6 mV at slow_cold, at or above the limit. Largest drop 189.7 mV at slow_cold side p, at or below the limit. Least VDS margin 31.4 mV at slow_cold casc, in saturation.
+Least tail VSD 176.5 mV at slow_cold, at or above the limit. Largest drop 184.9 mV at slow_cold side n, at or below the limit. Least VDS margin 31.8 mV at ff load, in saturation.

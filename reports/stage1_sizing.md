@@ -6,30 +6,30 @@ Each element of a form is a diode-connected PMOS that carries the gate current f
 
 | W/L um | series | tt | ss | ff | fast_hot_lo | fast_hot_hi | slow_cold | tail VSD mV | cap fF | holds |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0.15/10 | 1 | 73 Hz, 204 mV | 27 Hz, 205 mV | 189 Hz, 179 mV | 176 Hz, 113 mV | 176 Hz, 113 mV | 37 Hz, 288 mV | 34 | 6.9 | no |
-| 0.3/10 | 1 | 75 Hz, 173 mV | 28 Hz, 158 mV | 186 Hz, 171 mV | 185 Hz, 99 mV | 185 Hz, 99 mV | 36 Hz, 250 mV | 73 | 13.6 | no |
-| 0.5/10 | 1 | 76 Hz, 157 mV | 27 Hz, 135 mV | 195 Hz, 164 mV | 186 Hz, 88 mV | 186 Hz, 88 mV | 36 Hz, 232 mV | 91 | 22.6 | no |
-| 1/10 | 1 | 76 Hz, 137 mV | 27 Hz, 109 mV | 197 Hz, 152 mV | 203 Hz, 71 mV | 203 Hz, 71 mV | 38 Hz, 212 mV | 110 | 45.2 | no |
-| 2/10 | 1 | 75 Hz, 118 mV | 27 Hz, 84 mV | 202 Hz, 138 mV | 230 Hz, 53 mV | 230 Hz, 53 mV | 36 Hz, 194 mV | 129 | 90.6 | yes |
-| 0.5/5 | 1 | 75 Hz, 136 mV | 27 Hz, 111 mV | 199 Hz, 147 mV | 213 Hz, 65 mV | 213 Hz, 65 mV | 36 Hz, 213 mV | 109 | 11.5 | no |
-| 0.5/2 | 1 | 77 Hz, 109 mV | 28 Hz, 81 mV | 205 Hz, 124 mV | 271 Hz, 39 mV | 271 Hz, 39 mV | 37 Hz, 191 mV | 132 | 4.9 | no |
-| 1/2 | 1 | 79 Hz, 89 mV | 31 Hz, 55 mV | 211 Hz, 112 mV | 362 Hz, 26 mV | 362 Hz, 26 mV | 37 Hz, 171 mV | 152 | 9.7 | no |
-| 10/1 | 1 | 201 Hz, 16 mV | 237 Hz, 5 mV | 246 Hz, 41 mV | 3914 Hz, 2 mV | 3914 Hz, 2 mV | 35 Hz, 92 mV | 231 | 52.8 | no |
-| 0.75/3 | 1 | 78 Hz, 109 mV | 29 Hz, 78 mV | 199 Hz, 127 mV | 259 Hz, 41 mV | 259 Hz, 41 mV | 38 Hz, 189 mV | 134 | 10.6 | no |
-| 1/4 | 1 | 77 Hz, 109 mV | 28 Hz, 77 mV | 201 Hz, 129 mV | 256 Hz, 43 mV | 256 Hz, 43 mV | 36 Hz, 188 mV | 135 | 18.6 | no |
-| 1.5/6 | 1 | 80 Hz, 110 mV | 29 Hz, 77 mV | 199 Hz, 131 mV | 249 Hz, 45 mV | 249 Hz, 45 mV | 36 Hz, 188 mV | 135 | 41.3 | no |
-| 2/8 | 1 | 78 Hz, 111 mV | 29 Hz, 76 mV | 203 Hz, 132 mV | 240 Hz, 46 mV | 240 Hz, 46 mV | 36 Hz, 188 mV | 135 | 72.9 | no |
-| 0.3/10 | 2 | 31 Hz, 332 mV | 12 Hz, 306 mV | 70 Hz, 327 mV | 75 Hz, 181 mV | 75 Hz, 181 mV | 17 Hz, 495 mV | -173 | 6.8 | no |
-| 1/10 | 2 | 33 Hz, 265 mV | 12 Hz, 211 mV | 74 Hz, 291 mV | 90 Hz, 130 mV | 90 Hz, 130 mV | 17 Hz, 419 mV | -96 | 22.6 | no |
-| 2/10 | 2 | 33 Hz, 227 mV | 13 Hz, 163 mV | 82 Hz, 264 mV | 105 Hz, 97 mV | 105 Hz, 97 mV | 17 Hz, 382 mV | -59 | 45.3 | no |
-| 0.5/2 | 2 | 34 Hz, 211 mV | 14 Hz, 157 mV | 83 Hz, 237 mV | 131 Hz, 73 mV | 131 Hz, 73 mV | 16 Hz, 376 mV | -53 | 2.4 | no |
-| 10/1 | 2 | 101 Hz, 31 mV | 119 Hz, 10 mV | 117 Hz, 79 mV | 1957 Hz, 4 mV | 1957 Hz, 4 mV | 18 Hz, 181 mV | 141 | 26.4 | no |
-| 1/10 | 3 | 18 Hz, 377 mV | 7 Hz, 306 mV | 37 Hz, 412 mV | 53 Hz, 181 mV | 53 Hz, 181 mV | 11 Hz, 628 mV | -306 | 15.1 | no |
-| 10/1 | 3 | 67 Hz, 45 mV | 79 Hz, 15 mV | 74 Hz, 114 mV | 1305 Hz, 7 mV | 1305 Hz, 7 mV | 11 Hz, 267 mV | 55 | 17.6 | no |
-| 0.15/10 stack 2 | 1 | 73 Hz, 225 mV | 26 Hz, 227 mV | 178 Hz, 197 mV | 169 Hz, 137 mV | 169 Hz, 137 mV | 36 Hz, 307 mV | 16 | 13.9 | no |
-| 0.15/10 stack 3 | 1 | 71 Hz, 237 mV | 25 Hz, 239 mV | 179 Hz, 208 mV | 163 Hz, 150 mV | 163 Hz, 150 mV | 34 Hz, 318 mV | 5 | 21.4 | no |
-| 0.3/10 stack 2 | 1 | 75 Hz, 195 mV | 27 Hz, 181 mV | 189 Hz, 190 mV | 177 Hz, 122 mV | 177 Hz, 122 mV | 37 Hz, 269 mV | 54 | 27.3 | no |
-| 0.3/10 stack 3 | 1 | 73 Hz, 207 mV | 26 Hz, 193 mV | 178 Hz, 201 mV | 164 Hz, 136 mV | 164 Hz, 136 mV | 35 Hz, 280 mV | 43 | 41.2 | no |
+| 0.15/10 | 1 | 64 Hz, 199 mV | 23 Hz, 200 mV | 165 Hz, 175 mV | 186 Hz, 114 mV | 186 Hz, 114 mV | 26 Hz, 278 mV | 54 | 6.8 | no |
+| 0.3/10 | 1 | 66 Hz, 169 mV | 23 Hz, 153 mV | 162 Hz, 168 mV | 185 Hz, 99 mV | 185 Hz, 99 mV | 27 Hz, 240 mV | 93 | 13.6 | no |
+| 0.5/10 | 1 | 67 Hz, 153 mV | 23 Hz, 130 mV | 169 Hz, 161 mV | 197 Hz, 88 mV | 197 Hz, 88 mV | 27 Hz, 222 mV | 110 | 22.6 | no |
+| 1/10 | 1 | 67 Hz, 133 mV | 23 Hz, 103 mV | 171 Hz, 149 mV | 203 Hz, 71 mV | 203 Hz, 71 mV | 27 Hz, 203 mV | 130 | 45.2 | no |
+| 2/10 | 1 | 67 Hz, 113 mV | 24 Hz, 79 mV | 176 Hz, 135 mV | 230 Hz, 53 mV | 230 Hz, 53 mV | 27 Hz, 184 mV | 148 | 90.6 | yes |
+| 0.5/5 | 1 | 66 Hz, 132 mV | 23 Hz, 106 mV | 173 Hz, 143 mV | 214 Hz, 65 mV | 214 Hz, 65 mV | 28 Hz, 204 mV | 129 | 11.5 | no |
+| 0.5/2 | 1 | 69 Hz, 105 mV | 25 Hz, 75 mV | 179 Hz, 121 mV | 272 Hz, 39 mV | 272 Hz, 39 mV | 26 Hz, 181 mV | 151 | 4.9 | no |
+| 1/2 | 1 | 71 Hz, 85 mV | 29 Hz, 51 mV | 183 Hz, 109 mV | 363 Hz, 27 mV | 363 Hz, 27 mV | 26 Hz, 161 mV | 171 | 9.7 | no |
+| 10/1 | 1 | 197 Hz, 14 mV | 237 Hz, 4 mV | 234 Hz, 38 mV | 3918 Hz, 2 mV | 3918 Hz, 2 mV | 27 Hz, 82 mV | 250 | 52.8 | no |
+| 0.75/3 | 1 | 69 Hz, 105 mV | 25 Hz, 73 mV | 173 Hz, 124 mV | 260 Hz, 42 mV | 260 Hz, 42 mV | 26 Hz, 179 mV | 154 | 10.6 | no |
+| 1/4 | 1 | 68 Hz, 105 mV | 26 Hz, 72 mV | 174 Hz, 125 mV | 256 Hz, 43 mV | 256 Hz, 43 mV | 27 Hz, 178 mV | 154 | 18.6 | no |
+| 1.5/6 | 1 | 67 Hz, 106 mV | 25 Hz, 71 mV | 173 Hz, 128 mV | 250 Hz, 45 mV | 250 Hz, 45 mV | 27 Hz, 178 mV | 154 | 41.3 | no |
+| 2/8 | 1 | 69 Hz, 106 mV | 25 Hz, 71 mV | 177 Hz, 129 mV | 250 Hz, 46 mV | 250 Hz, 46 mV | 27 Hz, 178 mV | 154 | 72.9 | no |
+| 0.3/10 | 2 | 26 Hz, 323 mV | 10 Hz, 294 mV | 61 Hz, 319 mV | 75 Hz, 183 mV | 75 Hz, 183 mV | 12 Hz, 474 mV | -141 | 6.8 | no |
+| 1/10 | 2 | 28 Hz, 256 mV | 10 Hz, 200 mV | 64 Hz, 283 mV | 90 Hz, 132 mV | 90 Hz, 132 mV | 12 Hz, 397 mV | -64 | 22.6 | no |
+| 2/10 | 2 | 30 Hz, 218 mV | 11 Hz, 152 mV | 71 Hz, 256 mV | 105 Hz, 98 mV | 105 Hz, 98 mV | 12 Hz, 360 mV | -28 | 45.3 | no |
+| 0.5/2 | 2 | 30 Hz, 202 mV | 12 Hz, 146 mV | 72 Hz, 230 mV | 131 Hz, 73 mV | 131 Hz, 73 mV | 11 Hz, 355 mV | -22 | 2.4 | no |
+| 10/1 | 2 | 99 Hz, 27 mV | 119 Hz, 9 mV | 111 Hz, 73 mV | 1959 Hz, 5 mV | 1959 Hz, 5 mV | 13 Hz, 161 mV | 171 | 26.4 | no |
+| 1/10 | 3 | 15 Hz, 362 mV | 7 Hz, 288 mV | 32 Hz, 399 mV | 53 Hz, 183 mV | 53 Hz, 183 mV | 8 Hz, 595 mV | -263 | 15.1 | no |
+| 10/1 | 3 | 66 Hz, 41 mV | 79 Hz, 13 mV | 68 Hz, 105 mV | 1306 Hz, 7 mV | 1306 Hz, 7 mV | 8 Hz, 237 mV | 95 | 17.6 | no |
+| 0.15/10 stack 2 | 1 | 65 Hz, 220 mV | 22 Hz, 221 mV | 155 Hz, 194 mV | 169 Hz, 138 mV | 169 Hz, 138 mV | 25 Hz, 297 mV | 36 | 13.9 | no |
+| 0.15/10 stack 3 | 1 | 63 Hz, 233 mV | 22 Hz, 233 mV | 156 Hz, 204 mV | 163 Hz, 151 mV | 163 Hz, 151 mV | 24 Hz, 308 mV | 25 | 21.2 | no |
+| 0.3/10 stack 2 | 1 | 66 Hz, 190 mV | 23 Hz, 175 mV | 165 Hz, 186 mV | 177 Hz, 123 mV | 177 Hz, 123 mV | 26 Hz, 259 mV | 74 | 27.2 | no |
+| 0.3/10 stack 3 | 1 | 64 Hz, 203 mV | 22 Hz, 187 mV | 156 Hz, 197 mV | 173 Hz, 137 mV | 173 Hz, 137 mV | 24 Hz, 270 mV | 63 | 41.1 | no |
 
 # Low-edge budget
 
@@ -37,8 +37,8 @@ The channel's low edge may reach 300 Hz. Stage 2's edge is held to 0.4 of stage 
 
 | stage | share Hz | sized to Hz | predicted worst Hz | where |
 |---|---|---|---|---|
-| stage1 | 264.7 | 238.2 | 218.7 | fast_hot_lo |
-| stage2 | 105.9 | 95.3 | 74.9 | fast_hot_lo |
+| stage1 | 264.7 | 238.2 | 218.9 | fast_hot_lo |
+| stage2 | 105.9 | 95.3 | 77.4 | fast_hot_lo |
 
 # Pair length at the chosen tail current
 
@@ -46,12 +46,12 @@ Every pair length is tried at the least tail current that meets the noise budget
 
 | L um | W um | W L um2 | pseudo-resistor holds | flicker uVrms | shot uVrms | worst uVrms | meets budget |
 |---|---|---|---|---|---|---|---|
-| 1 | 33.2 | 33 | yes | 12.35 | 1.50 | 14.80 | no |
-| 1.5 | 48.4 | 73 | yes | 8.53 | 1.83 | 10.97 | no |
-| 2 | 64 | 128 | yes | 6.52 | 2.16 | 9.18 | no |
-| 2.5 | 76.8 | 192 | yes | 5.77 | 2.46 | 8.61 | no |
-| 3 | 96 | 288 | yes | 4.47 | 2.85 | 7.71 | no |
-| 3.5 | 109.8 | 384 | yes | 4.07 | 3.14 | 7.78 | yes |
-| 4 | 128 | 512 | no | | | | no |
-| 5 | 154.4 | 772 | no | | | | no |
-| 6 | 194 | 1164 | no | | | | no |
+| 1 | 35.8 | 36 | yes | 11.69 | 1.61 | 13.95 | no |
+| 1.5 | 52.8 | 79 | yes | 7.95 | 1.97 | 10.33 | no |
+| 2 | 70.4 | 141 | yes | 6.03 | 2.36 | 8.67 | no |
+| 2.5 | 88.2 | 220 | yes | 4.88 | 2.75 | 7.82 | no |
+| 3 | 105.6 | 317 | yes | 4.13 | 3.10 | 7.78 | yes |
+| 3.5 | 124 | 434 | no | | | | no |
+| 4 | 141.6 | 566 | no | | | | no |
+| 5 | 178 | 890 | no | | | | no |
+| 6 | 213.6 | 1282 | no | | | | no |

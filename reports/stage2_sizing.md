@@ -6,30 +6,30 @@ Each element of a form is a diode-connected PMOS that carries the gate current f
 
 | W/L um | series | tt | ss | ff | fast_hot_lo | fast_hot_hi | slow_cold | tail VSD mV | cap fF | holds |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0.15/10 | 1 | 16 Hz, 92 mV | 5 Hz, 73 mV | 49 Hz, 87 mV | 132 Hz, 17 mV | 132 Hz, 17 mV | 6 Hz, 185 mV | 132 | 6.8 | no |
-| 0.3/10 | 1 | 17 Hz, 61 mV | 8 Hz, 31 mV | 49 Hz, 79 mV | 196 Hz, 11 mV | 196 Hz, 11 mV | 6 Hz, 145 mV | 171 | 13.7 | no |
-| 0.5/10 | 1 | 19 Hz, 45 mV | 13 Hz, 18 mV | 50 Hz, 71 mV | 267 Hz, 8 mV | 267 Hz, 8 mV | 6 Hz, 126 mV | 190 | 22.9 | no |
-| 1/10 | 1 | 25 Hz, 29 mV | 24 Hz, 9 mV | 53 Hz, 58 mV | 437 Hz, 5 mV | 437 Hz, 5 mV | 6 Hz, 105 mV | 211 | 45.8 | no |
-| 2/10 | 1 | 39 Hz, 17 mV | 46 Hz, 5 mV | 56 Hz, 43 mV | 759 Hz, 3 mV | 759 Hz, 3 mV | 6 Hz, 85 mV | 231 | 91.6 | no |
-| 0.5/5 | 1 | 26 Hz, 28 mV | 22 Hz, 10 mV | 53 Hz, 53 mV | 517 Hz, 4 mV | 517 Hz, 4 mV | 6 Hz, 107 mV | 209 | 11.6 | no |
-| 0.5/2 | 1 | 48 Hz, 14 mV | 49 Hz, 4 mV | 69 Hz, 32 mV | 1195 Hz, 2 mV | 1195 Hz, 2 mV | 6 Hz, 84 mV | 232 | 4.9 | no |
-| 1/2 | 1 | 86 Hz, 7 mV | 100 Hz, 2 mV | 86 Hz, 23 mV | 1962 Hz, 1 mV | 1962 Hz, 1 mV | 6 Hz, 62 mV | 254 | 9.8 | no |
-| 10/1 | 1 | 1242 Hz, 1 mV | 1583 Hz, 0 mV | 850 Hz, 2 mV | 26265 Hz, 0 mV | 26265 Hz, 0 mV | 26 Hz, 8 mV | 308 | 52.8 | no |
-| 0.75/3 | 1 | 48 Hz, 14 mV | 53 Hz, 4 mV | 64 Hz, 35 mV | 1097 Hz, 2 mV | 1097 Hz, 2 mV | 6 Hz, 81 mV | 235 | 10.7 | no |
-| 1/4 | 1 | 48 Hz, 14 mV | 54 Hz, 4 mV | 65 Hz, 36 mV | 1044 Hz, 2 mV | 1044 Hz, 2 mV | 6 Hz, 80 mV | 236 | 18.8 | no |
-| 1.5/6 | 1 | 47 Hz, 14 mV | 55 Hz, 4 mV | 61 Hz, 38 mV | 979 Hz, 2 mV | 979 Hz, 2 mV | 6 Hz, 79 mV | 237 | 41.7 | no |
-| 2/8 | 1 | 47 Hz, 14 mV | 56 Hz, 4 mV | 62 Hz, 38 mV | 942 Hz, 2 mV | 942 Hz, 2 mV | 6 Hz, 79 mV | 237 | 73.6 | no |
-| 0.3/10 | 2 | 8 Hz, 113 mV | 4 Hz, 60 mV | 20 Hz, 145 mV | 98 Hz, 21 mV | 98 Hz, 21 mV | 3 Hz, 280 mV | 36 | 6.9 | no |
-| 1/10 | 2 | 12 Hz, 55 mV | 12 Hz, 18 mV | 22 Hz, 108 mV | 218 Hz, 10 mV | 218 Hz, 10 mV | 2 Hz, 204 mV | 112 | 22.9 | no |
-| 2/10 | 2 | 20 Hz, 33 mV | 23 Hz, 9 mV | 27 Hz, 81 mV | 380 Hz, 6 mV | 380 Hz, 6 mV | 3 Hz, 165 mV | 151 | 45.8 | no |
-| 0.5/2 | 2 | 24 Hz, 26 mV | 25 Hz, 9 mV | 33 Hz, 61 mV | 597 Hz, 4 mV | 597 Hz, 4 mV | 3 Hz, 162 mV | 154 | 2.4 | no |
-| 10/1 | 2 | 621 Hz, 1 mV | 791 Hz, 0 mV | 425 Hz, 4 mV | 13133 Hz, 0 mV | 13133 Hz, 0 mV | 13 Hz, 15 mV | 301 | 26.4 | no |
-| 1/10 | 3 | 8 Hz, 79 mV | 8 Hz, 27 mV | 13 Hz, 149 mV | 146 Hz, 14 mV | 146 Hz, 14 mV | 1 Hz, 294 mV | 22 | 15.3 | no |
-| 10/1 | 3 | 414 Hz, 2 mV | 528 Hz, 0 mV | 283 Hz, 6 mV | 8755 Hz, 0 mV | 8755 Hz, 0 mV | 9 Hz, 22 mV | 294 | 17.6 | no |
-| 0.15/10 stack 2 | 1 | 15 Hz, 113 mV | 5 Hz, 90 mV | 46 Hz, 105 mV | 79 Hz, 29 mV | 79 Hz, 29 mV | 6 Hz, 203 mV | 113 | 13.6 | yes |
-| 0.15/10 stack 3 | 1 | 15 Hz, 125 mV | 4 Hz, 96 mV | 44 Hz, 115 mV | 64 Hz, 39 mV | 64 Hz, 39 mV | 5 Hz, 213 mV | 103 | 20.4 | no |
-| 0.3/10 stack 2 | 1 | 15 Hz, 82 mV | 6 Hz, 46 mV | 47 Hz, 97 mV | 110 Hz, 20 mV | 110 Hz, 20 mV | 6 Hz, 164 mV | 153 | 27.3 | no |
-| 0.3/10 stack 3 | 1 | 15 Hz, 93 mV | 5 Hz, 52 mV | 44 Hz, 107 mV | 81 Hz, 28 mV | 81 Hz, 28 mV | 6 Hz, 174 mV | 142 | 40.9 | no |
+| 0.15/10 | 1 | 16 Hz, 92 mV | 5 Hz, 73 mV | 49 Hz, 86 mV | 132 Hz, 18 mV | 132 Hz, 18 mV | 5 Hz, 181 mV | 145 | 6.8 | no |
+| 0.3/10 | 1 | 17 Hz, 61 mV | 8 Hz, 32 mV | 49 Hz, 78 mV | 196 Hz, 12 mV | 196 Hz, 12 mV | 5 Hz, 142 mV | 184 | 13.7 | no |
+| 0.5/10 | 1 | 19 Hz, 45 mV | 13 Hz, 18 mV | 50 Hz, 70 mV | 270 Hz, 9 mV | 270 Hz, 9 mV | 5 Hz, 123 mV | 203 | 22.9 | no |
+| 1/10 | 1 | 25 Hz, 29 mV | 24 Hz, 9 mV | 50 Hz, 58 mV | 437 Hz, 5 mV | 437 Hz, 5 mV | 5 Hz, 102 mV | 224 | 45.8 | no |
+| 2/10 | 1 | 39 Hz, 17 mV | 46 Hz, 5 mV | 56 Hz, 43 mV | 759 Hz, 3 mV | 759 Hz, 3 mV | 5 Hz, 82 mV | 244 | 91.6 | no |
+| 0.5/5 | 1 | 26 Hz, 28 mV | 22 Hz, 10 mV | 53 Hz, 53 mV | 517 Hz, 5 mV | 517 Hz, 5 mV | 5 Hz, 104 mV | 222 | 11.6 | no |
+| 0.5/2 | 1 | 48 Hz, 14 mV | 49 Hz, 5 mV | 66 Hz, 32 mV | 1195 Hz, 2 mV | 1195 Hz, 2 mV | 5 Hz, 80 mV | 246 | 4.9 | no |
+| 1/2 | 1 | 86 Hz, 7 mV | 100 Hz, 2 mV | 86 Hz, 23 mV | 1962 Hz, 1 mV | 1962 Hz, 1 mV | 5 Hz, 59 mV | 267 | 9.8 | no |
+| 10/1 | 1 | 1242 Hz, 1 mV | 1583 Hz, 0 mV | 850 Hz, 2 mV | 26265 Hz, 0 mV | 26265 Hz, 0 mV | 26 Hz, 7 mV | 319 | 52.8 | no |
+| 0.75/3 | 1 | 48 Hz, 13 mV | 53 Hz, 4 mV | 64 Hz, 34 mV | 1102 Hz, 2 mV | 1102 Hz, 2 mV | 5 Hz, 78 mV | 248 | 10.7 | no |
+| 1/4 | 1 | 48 Hz, 14 mV | 54 Hz, 4 mV | 60 Hz, 36 mV | 1044 Hz, 2 mV | 1044 Hz, 2 mV | 5 Hz, 77 mV | 249 | 18.8 | no |
+| 1.5/6 | 1 | 47 Hz, 14 mV | 55 Hz, 4 mV | 61 Hz, 37 mV | 979 Hz, 2 mV | 979 Hz, 2 mV | 5 Hz, 76 mV | 250 | 41.7 | no |
+| 2/8 | 1 | 47 Hz, 14 mV | 56 Hz, 4 mV | 59 Hz, 38 mV | 942 Hz, 2 mV | 942 Hz, 2 mV | 5 Hz, 76 mV | 251 | 73.6 | no |
+| 0.3/10 | 2 | 8 Hz, 113 mV | 4 Hz, 60 mV | 20 Hz, 144 mV | 98 Hz, 23 mV | 98 Hz, 23 mV | 2 Hz, 273 mV | 53 | 6.9 | no |
+| 1/10 | 2 | 12 Hz, 55 mV | 12 Hz, 18 mV | 22 Hz, 107 mV | 218 Hz, 10 mV | 218 Hz, 10 mV | 2 Hz, 197 mV | 129 | 22.9 | no |
+| 2/10 | 2 | 20 Hz, 33 mV | 23 Hz, 9 mV | 27 Hz, 81 mV | 380 Hz, 6 mV | 380 Hz, 6 mV | 2 Hz, 159 mV | 168 | 45.8 | no |
+| 0.5/2 | 2 | 24 Hz, 26 mV | 25 Hz, 9 mV | 33 Hz, 60 mV | 597 Hz, 4 mV | 597 Hz, 4 mV | 3 Hz, 156 mV | 170 | 2.4 | no |
+| 10/1 | 2 | 621 Hz, 1 mV | 791 Hz, 0 mV | 425 Hz, 4 mV | 13132 Hz, 0 mV | 13132 Hz, 0 mV | 13 Hz, 14 mV | 313 | 26.4 | no |
+| 1/10 | 3 | 8 Hz, 79 mV | 8 Hz, 27 mV | 13 Hz, 148 mV | 146 Hz, 16 mV | 146 Hz, 16 mV | 1 Hz, 283 mV | 43 | 15.3 | no |
+| 10/1 | 3 | 414 Hz, 2 mV | 528 Hz, 0 mV | 283 Hz, 6 mV | 8755 Hz, 0 mV | 8755 Hz, 0 mV | 9 Hz, 20 mV | 306 | 17.6 | no |
+| 0.15/10 stack 2 | 1 | 15 Hz, 113 mV | 5 Hz, 91 mV | 46 Hz, 104 mV | 81 Hz, 32 mV | 81 Hz, 32 mV | 5 Hz, 200 mV | 127 | 13.6 | yes |
+| 0.15/10 stack 3 | 1 | 15 Hz, 125 mV | 4 Hz, 96 mV | 44 Hz, 115 mV | 66 Hz, 42 mV | 66 Hz, 42 mV | 5 Hz, 210 mV | 116 | 20.4 | no |
+| 0.3/10 stack 2 | 1 | 15 Hz, 82 mV | 6 Hz, 46 mV | 47 Hz, 96 mV | 110 Hz, 22 mV | 110 Hz, 22 mV | 5 Hz, 160 mV | 166 | 27.3 | no |
+| 0.3/10 stack 3 | 1 | 15 Hz, 93 mV | 5 Hz, 53 mV | 44 Hz, 106 mV | 84 Hz, 30 mV | 84 Hz, 30 mV | 5 Hz, 171 mV | 155 | 40.9 | no |
 
 # Pair length at the chosen tail current
 
@@ -37,12 +37,12 @@ Every pair length is tried at the least tail current that meets the noise budget
 
 | L um | W um | W L um2 | pseudo-resistor holds | flicker uVrms | shot uVrms | worst uVrms | meets budget |
 |---|---|---|---|---|---|---|---|
-| 1 | 5.6 | 6 | yes | 30.17 | 3.55 | 35.75 | yes |
-| 1.5 | 8 | 12 | no | | | | no |
-| 2 | 10.6 | 21 | no | | | | no |
-| 2.5 | 12.8 | 32 | no | | | | no |
-| 3 | 16 | 48 | no | | | | no |
-| 3.5 | 18.4 | 64 | no | | | | no |
-| 4 | 21.4 | 86 | no | | | | no |
-| 5 | 25.8 | 129 | no | | | | no |
-| 6 | 32.2 | 193 | no | | | | no |
+| 1 | 5.6 | 6 | yes | 29.59 | 3.83 | 34.91 | yes |
+| 1.5 | 8.2 | 12 | no | | | | no |
+| 2 | 10.8 | 22 | no | | | | no |
+| 2.5 | 13.6 | 34 | no | | | | no |
+| 3 | 16.2 | 49 | no | | | | no |
+| 3.5 | 19 | 66 | no | | | | no |
+| 4 | 21.8 | 87 | no | | | | no |
+| 5 | 27.4 | 137 | no | | | | no |
+| 6 | 32.8 | 197 | no | | | | no |

@@ -1,0 +1,42 @@
+# What shasize predicts, and what it took to hold it to ngspice
+
+`shasize check` (`make check`) sets every figure that `shasize size` predicts for the bias block, stage 1 and stage 2 against ngspice runs of the committed netlists at tt, ss and ff, and fails past 20%. Its table is reports/predictions.md; the run of `make check` on 2026-12-24 gave 174 figures, 168 within 10% and none past 20%. This note records each prediction that missed when the check was first run, its cause and the mend, in the order they were found. Every figure here comes from `shasize check` runs on the netlists of the day.
+
+## The first run
+
+At tt, with the predictions as they stood after stage 2 was sized, 59 figures ran and two lay past 20%:
+
+| figure | predicted | simulated | error |
+|---|---|---|---|
+| stage-1 unity-gain frequency | 964 kHz | 2.634 MHz | +173% |
+| stage-2 gate shot noise | 1.783 uVrms | 2.179 uVrms | +22.2% |
+
+Stage 1's gate shot noise (+15.9%), its high edge (-13.1%) and its pair flicker noise (-7.9%) also lay past the 10% aim.
+
+## Stage 1's load is stage 2's input, not its input capacitors
+
+Stage 1 was predicted into stage 2's Cin to ground (4.9 pF) plus its own Cf in series with its input side. Stage 2 is a closed loop, so its input node is a virtual ground only well below its own high edge. Above that the load is Cin in series with stage 2's gate node (its Cf and Cp, 0.35 pF), and near stage 2's edge the load has a real part as well. shasize now takes stage 2's input admittance, Y = jw Cin (jw (Cf + Cp) + Cf wu) / (jw Ctot + Cf wu) with wu stage 2's own unity-gain frequency, and finds stage 1's unity-gain frequency and closed-loop high edge by bisection on the loop (`shasize::stage::loop_edges`). The stage-1 unity-gain frequency went to -5.8% at tt and its high edge to +3.4%. Stage 2, into a grounded load, is computed by the same code, where it reduces to gm / 2 pi C and beta times that.
+
+## Gate shot noise is PSP's sigs plus sigd, not 2q Ig
+
+The sizing took the pair's gate shot noise as 2q times its net gate current. PSP counts the gate-to-channel and overlap currents of each edge apart, and at the pair's bias the drain-side parts flow in opposite senses: a single stage-1 finger at the stage-1 operating point carries Igd = 0.45 pA while PSP's sigd is 3.1 times 2q Igd, and the device's gate noise is 1.34 times 2q Ig in all (an ngspice op of one 9.15/3.5 um finger, read with `show`). The tables now carry sigs and sigd, and the sizing reads the gate noise from them at the pair's VSD. Stage-1 gate shot noise went to -0.4% and stage 2's to -3.0% at tt.
+
+## Table values between grid points are interpolated in their logarithm
+
+With the gate shot mended, the sizing moved stage 1 to a larger tail current, because the pair flicker noise was still overstated. Its table sfl at the pair's point was 6.84e-22 A^2 against 5.92e-22 from the device in the channel. A run of single fingers from 0.5 to 10 um at the same current density put the finger-width effect on sfl under 1% between 5 and 9.15 um, so the 5 um-finger tables were not the cause. The cause was linear interpolation: in weak inversion the drain current grows about twice per 25 mV step of the tables, and its square, the flicker density, about four times, so a straight line between two points overstates the middle by up to 5% and 20%. Across L, the pair at 3.5 um sat between the 3 and 4 um rows, where a straight line overstates 1/L^2 by 6%. The lookup now interpolates id, gm, gds, gmb, sid and sfl in their logarithm in VGS, and in the logarithm of value and L across L, and keeps the other columns linear. sfl at the same point came to 5.92e-22. The bias reference current, which the sizing finds from the same tables, moved from 0.2722 to 0.2631 uA against 0.2609 uA in ngspice.
+
+## Each corner at its own current
+
+The noise, gain and low edge at each corner and crossing were predicted at the tt current, while the bias block's reference current at fast-hot is predicted 26% above tt (bias.iref_max_ua, 0.3307 against 0.2631 uA). Every corner of the sizing now runs at the current the bias block gives there.
+
+## The pseudo-resistor's noise is simulated as an element
+
+With the above, stage 2's pseudo-resistor shot noise lay at -21.1% at ss. Its element is a stack of two devices each way sharing a middle node, and the single-device shot formula (2q Ig, PSP's weak-inversion factor and the forward-reverse excess at the element's drop) overstates such an element: a .noise run of the stage-2 element alone at 0.37 pA, ss and 70 C gave 4.49e-16 A/rtHz against 5.0e-16 from the formula at the element's own drop there, 88 mV. The sizing now runs each chosen element alone in ngspice at eleven currents from 10 fA to 1 nA at each corner, fed by a current source to which the noise is referred, and interpolates its noise current in log-log (`shasize::stage::element_noise_curve`). Stage 2's pseudo-resistor shot noise went to -12.8% at ss, and stage 1's single-device elements stay within 1%.
+
+## What changed in the design
+
+The mends moved the sizing. Stage 1's pair went from 109.8/3.5 um to 105.6/3 um a side, its tail from 12 to 13 mirror units (3.27 to 3.42 uA) with the reference current at 0.2631 uA, and stage 2 from 82 to 81 Cin units. The predicted channel supply current went from 5.85 to 5.92 uA at tt. With the gate-shot mend alone the sizing had asked for a 3.81 uA tail, with the logarithmic lookup added 3.68 uA, and with each corner at its own current 3.42 uA.
+
+## Not judged
+
+The start-up pull-up of the bias block leaks a current that shasize bounds but does not set, so the check shows it beside the estimate and does not judge it: 0.36 pA at tt, 0.08 pA at ss and 2.1 nA at ff (1.32 V, 0 C), where vbp lies 0.39 V above ngc and the stack conducts. The 2.1 nA is 0.8% of the reference branch and lies inside the bias block's supply current, which the check judges (within 3% at ff).
