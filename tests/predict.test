@@ -71,7 +71,7 @@ test predict-2.4 {the worst of each block and kind is kept apart by corner} -bod
 test predict-3.1 {an ngspice run that errors fails the check} -body {
     set deck "broken run\nxnothing a b nosuchcell\n.control\nop\necho x = 1\n.endc\n.end\n"
     shasize::predict::run_all [dict create broken [list $scratch/broken $deck]] 1
-} -returnCodes error -match glob -result {1 of 1 check runs failed:*broken: *}
+} -returnCodes error -match glob -result {1 of 1 runs failed:*broken: *}
 
 test predict-3.2 {an operating point that prints a garbled figure fails the check} -body {
     set deck "garbled op\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho bias.xmpd.ids = 1.2e-7x\n.endc\n.end\n"

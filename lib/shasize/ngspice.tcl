@@ -156,6 +156,48 @@ proc shasize::ngspice::run {folder text args} {
     return [finish $folder [start $folder $text {*}$args]]
 }
 
+# Runs in parallel, JOBS at a time, each ngspice on one thread in a folder of its own. RUNS is a
+# dict key -> {folder text}. DONE, when given, is a command prefix called with the key, the folder
+# and the run's results as each run ends, in the event loop. Returns key -> results; a run that
+# fails, or whose DONE fails, is reported with the others once every run has ended.
+proc shasize::ngspice::run_all {runs jobs {done {}} args} {
+    set waiting [dict keys $runs]
+    set running [dict create]
+    set results [dict create]
+    set failures {}
+    while {[llength $waiting] || [dict size $running]} {
+        while {[llength $waiting] && [dict size $running] < $jobs} {
+            set key [lindex $waiting 0]
+            set waiting [lrange $waiting 1 end]
+            lassign [dict get $runs $key] folder text
+            file delete -force $folder
+            dict set running [start $folder $text {*}$args] [list $key $folder]
+        }
+        vwait shasize::ngspice::finished
+        foreach channel [dict keys $running] {
+            if {!$shasize::ngspice::ended($channel)} {
+                continue
+            }
+            lassign [dict get $running $channel] key folder
+            dict unset running $channel
+            if {[catch {
+                set result [finish $folder $channel]
+                if {$done ne ""} {
+                    {*}$done $key $folder $result
+                }
+            } message]} {
+                lappend failures "$key: $message"
+            } else {
+                dict set results $key $result
+            }
+        }
+    }
+    if {[llength $failures]} {
+        error "[llength $failures] of [dict size $runs] runs failed:\n[join $failures \n]"
+    }
+    return $results
+}
+
 # Every `name = value` line of a log, or an error quoting the first bad line
 proc shasize::ngspice::read_log {log {status 0}} {
     variable fatal_patterns

@@ -266,38 +266,9 @@ proc shasize::predict::noise_body {stage netlists} {
     return [join $lines \n]
 }
 
-# Runs in parallel, JOBS at a time: a dict key -> {folder text}, answered key -> results
+# The check's runs in parallel, JOBS at a time: a dict key -> {folder text}, answered key -> results
 proc shasize::predict::run_all {runs jobs} {
-    set waiting [dict keys $runs]
-    set running [dict create]
-    set results [dict create]
-    set failures {}
-    while {[llength $waiting] || [dict size $running]} {
-        while {[llength $waiting] && [dict size $running] < $jobs} {
-            set key [lindex $waiting 0]
-            set waiting [lrange $waiting 1 end]
-            lassign [dict get $runs $key] folder text
-            file delete -force $folder
-            dict set running [shasize::ngspice::start $folder $text] [list $key $folder]
-        }
-        vwait shasize::ngspice::finished
-        foreach channel [dict keys $running] {
-            if {!$shasize::ngspice::ended($channel)} {
-                continue
-            }
-            lassign [dict get $running $channel] key folder
-            dict unset running $channel
-            if {[catch {shasize::ngspice::finish $folder $channel} result]} {
-                lappend failures "$key: $result"
-            } else {
-                dict set results $key $result
-            }
-        }
-    }
-    if {[llength $failures]} {
-        error "[llength $failures] of [dict size $runs] check runs failed:\n[join $failures \n]"
-    }
-    return $results
+    return [shasize::ngspice::run_all $runs $jobs]
 }
 
 proc shasize::predict::need {results key where} {

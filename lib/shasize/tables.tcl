@@ -172,46 +172,27 @@ proc shasize::tables::write {path corner rows} {
 # Corner runs in parallel, each ngspice on one thread in a folder of its own
 proc shasize::tables::build {corner_list out kit jobs} {
     variable devices
-    set waiting $corner_list
-    set running [dict create]
-    set failures {}
-    while {[llength $waiting] || [dict size $running]} {
-        while {[llength $waiting] && [dict size $running] < $jobs} {
-            set corner [lindex $waiting 0]
-            set waiting [lrange $waiting 1 end]
-            set folder [file join $out $corner run]
-            file delete -force $folder {*}[lmap device $devices {file join $out $corner $device.tsv}]
-            set channel [shasize::ngspice::start $folder [deck $corner] -kit $kit]
-            dict set running $channel [list $corner $folder [clock milliseconds]]
-        }
+    set runs [dict create]
+    foreach corner $corner_list {
+        file delete -force {*}[lmap device $devices {file join $out $corner $device.tsv}]
+        dict set runs $corner [list [file join $out $corner run] [deck $corner]]
+    }
+    shasize::ngspice::run_all $runs $jobs [list shasize::tables::store $out [clock milliseconds]] -kit $kit
+}
 
-        vwait shasize::ngspice::finished
-        foreach channel [dict keys $running] {
-            if {!$shasize::ngspice::ended($channel)} {
-                continue
-            }
-            lassign [dict get $running $channel] corner folder begin
-            dict unset running $channel
-            if {[catch {
-                shasize::ngspice::finish $folder $channel
-                set count 0
-                foreach device $devices {
-                    set rows [rows $folder $device]
-                    write [file join $out $corner $device.tsv] $corner $rows
-                    incr count [llength $rows]
-                }
-                file delete {*}[glob -nocomplain -directory $folder *.dat]
-                set seconds [expr {([clock milliseconds] - $begin) / 1000.0}]
-                puts [format "tables: %-2s %6d rows %6.1f s" $corner $count $seconds]
-                flush stdout
-            } message]} {
-                lappend failures "$corner: $message"
-            }
-        }
+# The tables of one finished corner run, with its row count and the seconds since BEGIN
+proc shasize::tables::store {out begin corner folder results} {
+    variable devices
+    set count 0
+    foreach device $devices {
+        set rows [rows $folder $device]
+        write [file join $out $corner $device.tsv] $corner $rows
+        incr count [llength $rows]
     }
-    if {[llength $failures]} {
-        error [join $failures \n]
-    }
+    file delete {*}[glob -nocomplain -directory $folder *.dat]
+    set seconds [expr {([clock milliseconds] - $begin) / 1000.0}]
+    puts [format "tables: %-2s %6d rows %6.1f s" $corner $count $seconds]
+    flush stdout
 }
 
 proc shasize::tables::command {arguments} {
