@@ -104,6 +104,17 @@ test lookup-3.9 {between two VGS points id is their geometric mean and cgg their
         [near [shasize::lookup::at $table cgg -temp 0 -l 1 -vds 0.1 -vsb 0 -vgs 0.15] 153e-15]
 } -result {1 1}
 
+test lookup-3.11 {where one of the two VGS points holds no current, id falls back to a straight line} -body {
+    # row 4 of the file is temp 0, l 1, vsb 0, vds 0.1 at vgs 0.1; its id is set to zero
+    set path [variant zero_id.tsv {
+        set fields [split [lindex $lines 3] \t]
+        lset lines 3 [join [lreplace $fields 8 8 0] \t]
+        set lines
+    }]
+    set zero [shasize::lookup::load $path]
+    near [shasize::lookup::at $zero id -temp 0 -l 1 -vds 0.1 -vsb 0 -vgs 0.15] [expr {3.3e-6 / 2}]
+} -result 1
+
 test lookup-3.10 {across L the flicker density follows its power of L and cgg stays linear} -body {
     # sfl = 1e-22 (1 + vgs) / l is exact in log-log; cgg = 1e-15 (1 + l + 1 + 200) is linear in l
     list [near [shasize::lookup::at $table sfl -temp 0 -l 1.5 -vds 0.1 -vsb 0 -vgs 0.2] [expr {1.2e-22 / 1.5}]] \
