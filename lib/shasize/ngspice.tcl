@@ -157,8 +157,8 @@ proc shasize::ngspice::run {folder text args} {
 }
 
 # Runs in parallel, JOBS at a time, each ngspice on one thread in a folder of its own. RUNS is a
-# dict key -> {folder text}. DONE, when given, is a command prefix called with the key, the folder
-# and the run's results as each run ends, in the event loop. Returns key -> results; a run that
+# dict key -> {folder text}. DONE, when given, is a command prefix called with the key, the folder,
+# the run's results and its seconds as each run ends, in the event loop. Returns key -> results; a run that
 # fails, or whose DONE fails, is reported with the others once every run has ended.
 proc shasize::ngspice::run_all {runs jobs {done {}} args} {
     set waiting [dict keys $runs]
@@ -171,19 +171,19 @@ proc shasize::ngspice::run_all {runs jobs {done {}} args} {
             set waiting [lrange $waiting 1 end]
             lassign [dict get $runs $key] folder text
             file delete -force $folder
-            dict set running [start $folder $text {*}$args] [list $key $folder]
+            dict set running [start $folder $text {*}$args] [list $key $folder [clock milliseconds]]
         }
         vwait shasize::ngspice::finished
         foreach channel [dict keys $running] {
             if {!$shasize::ngspice::ended($channel)} {
                 continue
             }
-            lassign [dict get $running $channel] key folder
+            lassign [dict get $running $channel] key folder begin
             dict unset running $channel
             if {[catch {
                 set result [finish $folder $channel]
                 if {$done ne ""} {
-                    {*}$done $key $folder $result
+                    {*}$done $key $folder $result [expr {([clock milliseconds] - $begin) / 1000.0}]
                 }
             } message]} {
                 lappend failures "$key: $message"

@@ -177,11 +177,11 @@ proc shasize::tables::build {corner_list out kit jobs} {
         file delete -force {*}[lmap device $devices {file join $out $corner $device.tsv}]
         dict set runs $corner [list [file join $out $corner run] [deck $corner]]
     }
-    shasize::ngspice::run_all $runs $jobs [list shasize::tables::store $out [clock milliseconds]] -kit $kit
+    shasize::ngspice::run_all $runs $jobs [list shasize::tables::store $out] -kit $kit
 }
 
-# The tables of one finished corner run, with its row count and the seconds since BEGIN
-proc shasize::tables::store {out begin corner folder results} {
+# The tables of one finished corner run, with its row count and SECONDS, the run's own time
+proc shasize::tables::store {out corner folder results seconds} {
     variable devices
     set count 0
     foreach device $devices {
@@ -190,7 +190,6 @@ proc shasize::tables::store {out begin corner folder results} {
         incr count [llength $rows]
     }
     file delete {*}[glob -nocomplain -directory $folder *.dat]
-    set seconds [expr {([clock milliseconds] - $begin) / 1000.0}]
     puts [format "tables: %-2s %6d rows %6.1f s" $corner $count $seconds]
     flush stdout
 }
