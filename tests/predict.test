@@ -212,6 +212,16 @@ test predict-4.5 {stage-1 closed-loop gain is Cin over Cf, within 5%} -body {
     list [expr {abs($hand / $simulated - 1) < 0.05}] [format "hand %.4g, simulated %.4g" $hand $simulated]
 } -match glob -result {1 *}
 
+test predict-4.6 {stage-1 currents add up by hand: the tail is both sides of the pair, the supply the tail and CMFB tails} -body {
+    set pair [dict get $figures stage1 current.pair]
+    set tail [dict get $figures stage1 current.tail]
+    set cmfb [dict get $figures stage1 current.cmfb_tail]
+    set supply [dict get $figures stage1 current.supply]
+    # current.cmfb_tail is the mean of the two CMFB tails, as current.pair is the mean of the sides
+    list [expr {abs(2 * $pair / $tail - 1) < 0.01}] [expr {abs(($tail + 2 * $cmfb) / $supply - 1) < 0.01}] \
+        [format "pair %.4g, tail %.4g, CMFB tail %.4g, supply %.4g uA" $pair $tail $cmfb $supply]
+} -match glob -result {1 1 *}
+
 # The loop edges of a stage
 
 test predict-5.1 {into a grounded load the edges are gm over 2 pi C and beta times that} -body {
