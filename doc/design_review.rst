@@ -52,7 +52,7 @@ Findings of the first review
      - The noise gain left out the pair's gate capacitance.
      - serious
      - Cp is read from the tables as cgg plus the overlaps cgsol and cgdol (1.29 pF), and Cin is 25 times Cp.
-     - Unit test that the table reader takes cgdol by name and fails on a table without it (tests/lookup.test). The run that holds it is ``shasize check`` (``make check``, reports/predictions.md): the stage-1 pair's thermal noise, referred through the noise gain, lies within 2.6 to 4.0% of the .noise run at tt, ss and ff, and the stage-1 total within 0.8 to 1.5%. Unit test predict-4.3 works the same thermal noise by hand from 4kT gamma / gm and the noise gain and holds it within 10% of the run.
+     - Unit test that the table reader takes cgdol by name and fails on a table without it (tests/lookup.test). The run that holds it is ``shasize check`` (``make check``, reports/predictions.md): the stage-1 pair's thermal noise, referred through the noise gain, lies within 2.6 to 4.0% of the .noise run at tt, ss and ff, and the stage-1 total within 0.8 to 1.5%. Unit test predict-4.3 computes the same thermal noise in closed form from 4kT gamma / gm and the noise gain and holds it within 10% of the run.
    * - 4
      - The pair's gate-drain overlap sits across Cf and is reported apart as cgdol.
      - serious

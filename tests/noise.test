@@ -9,9 +9,9 @@ cd $root
 set scratch build/tests/noise
 
 proc noise_design {} {
-    return [dict create stage1.noise.pair_thermal_uv 3 stage1.noise.pair_flicker_uv 4 \
-        stage1.noise.gate_shot_uv 0 stage1.noise.pr_shot_uv 0 stage1.noise.load_uv 0 \
-        stage1.noise.cmfb_uv 0 channel.noise.stage2_uv 12 stage1.noise.tt_uv 5 stage1.noise.half_w_uv 9]
+    return [dict create stage1.noise.pair_thermal.tt_uv 3 stage1.noise.pair_flicker.tt_uv 4 \
+        stage1.noise.gate_shot.tt_uv 0 stage1.noise.pr_shot.tt_uv 0 stage1.noise.load.tt_uv 0 \
+        stage1.noise.cmfb.tt_uv 0 channel.noise.stage2_uv 12 stage1.noise.total.tt_uv 5 stage1.noise.half_w_uv 9]
 }
 
 test noise-1.1 {terms add in power: 3, 4 and 12 uV make 13 uV} -body {
@@ -19,14 +19,14 @@ test noise-1.1 {terms add in power: 3, 4 and 12 uV make 13 uV} -body {
 } -result 13.0
 
 test noise-1.2 {a missing, garbled or negative term fails} -body {
-    list [catch {shasize::noise::terms [dict remove [noise_design] stage1.noise.pr_shot_uv]} a] $a \
-        [catch {shasize::noise::terms [dict replace [noise_design] stage1.noise.load_uv 4u]} b] $b \
-        [catch {shasize::noise::terms [dict replace [noise_design] stage1.noise.load_uv -0.01]} c] $c
-} -result {1 {design has no entry 'stage1.noise.pr_shot_uv'} 1 {stage1.noise.load_uv: '4u' is not a number} 1 {noise term '-0.01' uVrms is negative}}
+    list [catch {shasize::noise::terms [dict remove [noise_design] stage1.noise.pr_shot.tt_uv]} a] $a \
+        [catch {shasize::noise::terms [dict replace [noise_design] stage1.noise.load.tt_uv 4u]} b] $b \
+        [catch {shasize::noise::terms [dict replace [noise_design] stage1.noise.load.tt_uv -0.01]} c] $c
+} -result {1 {design has no entry 'stage1.noise.pr_shot.tt_uv'} 1 {stage1.noise.load.tt_uv: '4u' is not a number} 1 {noise term '-0.01' uVrms is negative}}
 
 test noise-1.3 {the pair at W and W/2 each add stage 2 in power, whichever is larger} -body {
     set rows [shasize::noise::widths [noise_design]]
-    set swapped [shasize::noise::widths [dict replace [noise_design] stage1.noise.tt_uv 9 stage1.noise.half_w_uv 5]]
+    set swapped [shasize::noise::widths [dict replace [noise_design] stage1.noise.total.tt_uv 9 stage1.noise.half_w_uv 5]]
     list [dict get $rows full] [dict get $rows half] [dict get $swapped full] [dict get $swapped half]
 } -result {13.0 15.0 15.0 13.0}
 

@@ -70,12 +70,12 @@ test predict-2.4 {the worst of each block and kind is kept apart by corner} -bod
 
 test predict-3.1 {an ngspice run that errors fails the check} -body {
     set deck "broken run\nxnothing a b nosuchcell\n.control\nop\necho x = 1\n.endc\n.end\n"
-    shasize::predict::run_all [dict create broken [list $scratch/broken $deck]] 1
+    shasize::ngspice::run_all [dict create broken [list $scratch/broken $deck]] 1
 } -returnCodes error -match glob -result {1 of 1 runs failed:*broken: *}
 
 test predict-3.2 {an operating point that prints a garbled figure fails the check} -body {
     set deck "garbled op\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho bias.xmpd.ids = 1.2e-7x\n.endc\n.end\n"
-    shasize::predict::run_all [dict create garbled [list $scratch/garbled $deck]] 1
+    shasize::ngspice::run_all [dict create garbled [list $scratch/garbled $deck]] 1
 } -returnCodes error -match glob -result {*garbled: ngspice printed a value that is not a number*bias.xmpd.ids = 1.2e-7x*}
 
 test predict-3.3 {an operating-point log whose figure line lost its equals sign leaves the figure missing} -body {
@@ -103,7 +103,7 @@ foreach block {bias stage1 stage2} {
     dict set netlists $block [shasize::predict::read_cell cells/$block.spice $block]
 }
 set out $scratch/tt
-set results [shasize::predict::run_all [shasize::predict::corner_runs tt $out cells $design $netlists] 2]
+set results [shasize::ngspice::run_all [shasize::predict::corner_runs tt $out cells $design $netlists] 2]
 set figures [shasize::predict::corner_figures tt $out $results $netlists]
 
 proc value {key} {
@@ -212,7 +212,7 @@ test predict-4.5 {stage-1 closed-loop gain is Cin over Cf, within 5%} -body {
     list [expr {abs($hand / $simulated - 1) < 0.05}] [format "hand %.4g, simulated %.4g" $hand $simulated]
 } -match glob -result {1 *}
 
-test predict-4.6 {stage-1 currents add up by hand: the tail is both sides of the pair, the supply the tail and CMFB tails} -body {
+test predict-4.6 {stage-1 currents add up: the tail is both sides of the pair, the supply the tail and CMFB tails} -body {
     set pair [dict get $figures stage1 current.pair]
     set tail [dict get $figures stage1 current.tail]
     set cmfb [dict get $figures stage1 current.cmfb_tail]

@@ -181,7 +181,7 @@ test stage-6.1 {a sized stage keeps every key, finger and segment rule} -body {
     }
     foreach key {stage1.pr.series stage1.cap.w_um stage1.cap.l_um stage1.cap.n_in stage1.cap.n_f
         stage1.pair.i_ua stage1.cmfb.i_ua stage1.pair.gm_us stage1.pair.gmid stage1.cp_ff stage1.cin_ff
-        stage1.cf_ff stage1.gain_vv stage1.ugf_hz stage1.tail_vsd_v stage1.noise.total_uv
+        stage1.cf_ff stage1.gain_vv stage1.ugf.tt_hz stage1.tail_vsd_v stage1.noise.total.tt_uv
         stage1.f_low.fast_hot_lo_hz stage1.drop.slow_cold_v stage1.startup_s
         stage1.f_low.share_hz stage1.pr.stack} {
         if {![dict exists $design $key]} {
@@ -387,7 +387,7 @@ test stage-6.2 {stage 2 sized behind stage 1 keeps every key, with its cascode m
     set design [shasize::stage::size $spec $tables $settled $scratch/size2 stage2 $first]
     set problems {}
     foreach key {stage2.pair.w_um stage2.pr.stack stage2.casc.w_um stage2.cin_ff stage2.f_low.share_hz
-        stage2.f_high.ss_hz stage2.noise.total_uv stage2.tail_vsd_v} {
+        stage2.f_high.ss_hz stage2.noise.total.tt_uv stage2.tail_vsd_v} {
         if {![dict exists $design $key]} {
             lappend problems "no $key"
         }
@@ -477,14 +477,13 @@ proc channel_design {} {
         dict set design stage2.gain.${name}_vv 10.0
         dict set design stage1.f_low.${name}_hz 100
         dict set design stage2.f_low.${name}_hz 100
-        dict set design stage1.noise.${name}_uv 6.0
-        dict set design stage2.noise.${name}_uv 112.0
+        dict set design stage1.noise.total.${name}_uv 6.0
+        dict set design stage2.noise.total.${name}_uv 112.0
     }
     foreach name [shasize::corners::names] {
         dict set design stage1.f_high.${name}_hz 50000
         dict set design stage2.f_high.${name}_hz 50000
     }
-    dict set design stage2.noise.total_uv 112.0
     dict set design stage1.supply_ua 4
     dict set design stage2.supply_ua 1
     dict set design bias.idd_ua 1.5

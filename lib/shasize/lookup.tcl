@@ -11,7 +11,9 @@ namespace eval shasize::lookup {
     # exponential: a straight line between points 25 mV apart overstates the drain current there
     # by up to 5% and its square, the flicker density, by up to 20%. Across L, where these
     # columns follow about a power of L (the flicker density near 1/L^2), they are interpolated
-    # in the logarithm of both; the other columns stay linear in L, VDS, VSB and VGS.
+    # in the logarithm of both, and across VDS and VSB in their own logarithm. Where any of the
+    # points is zero or below, they fall back to straight lines. The other columns stay linear
+    # in L, VDS, VSB and VGS.
     variable logarithmic {id gm gds gmb sid sfl}
 
     # Grid values closer than this are the same point

@@ -39,7 +39,7 @@ proc shasize::noise::terms {design} {
     variable stage1_terms
     set result [dict create]
     foreach {term label} $stage1_terms {
-        dict set result $term [shasize::number [shasize::netlist::value $design stage1.noise.${term}_uv] "stage1.noise.${term}_uv"]
+        dict set result $term [shasize::number [shasize::netlist::value $design stage1.noise.$term.tt_uv] "stage1.noise.$term.tt_uv"]
     }
     dict set result stage2 [shasize::number [shasize::netlist::value $design channel.noise.stage2_uv] channel.noise.stage2_uv]
     set total 0.0
@@ -57,7 +57,7 @@ proc shasize::noise::terms {design} {
 proc shasize::noise::widths {design} {
     set stage2 [shasize::number [shasize::netlist::value $design channel.noise.stage2_uv] channel.noise.stage2_uv]
     set rows [dict create]
-    foreach {name key} {full stage1.noise.tt_uv half stage1.noise.half_w_uv} {
+    foreach {name key} {full stage1.noise.total.tt_uv half stage1.noise.half_w_uv} {
         set stage1 [shasize::number [shasize::netlist::value $design $key] $key]
         dict set rows $name [expr {hypot($stage1, $stage2)}]
     }

@@ -266,11 +266,6 @@ proc shasize::predict::noise_body {stage netlists} {
     return [join $lines \n]
 }
 
-# The check's runs in parallel, JOBS at a time: a dict key -> {folder text}, answered key -> results
-proc shasize::predict::run_all {runs jobs} {
-    return [shasize::ngspice::run_all $runs $jobs]
-}
-
 proc shasize::predict::need {results key where} {
     if {![dict exists $results $key]} {
         error "$where: ngspice printed no $key"
@@ -588,7 +583,7 @@ proc shasize::predict::command {arguments} {
     foreach corner $corners {
         set runs [dict merge $runs [corner_runs $corner [file join [dict get $options -out] $corner] $cells_dir $design $netlists]]
     }
-    set results [run_all $runs $jobs]
+    set results [shasize::ngspice::run_all $runs $jobs]
     variable leaks
     set estimates [dict create]
     foreach {block name patterns key} $leaks {

@@ -1141,7 +1141,9 @@ proc shasize::stage::size {spec tablesdir bias folder {stage stage1} {previous {
         dict set figures $name [dict create caps $caps terms $terms]
         dict set design $stage.f_low.${name}_hz [format %.4g [expr {1.0 / (2 * acos(-1) * [dict get $pr $name r] * [dict get $caps cf_total_ff] * 1e-15)}]]
         dict set design $stage.drop.${name}_v [format %.4g [dict get $pr $name drop]]
-        dict set design $stage.noise.${name}_uv [format %.4g [expr {1e6 * sqrt([dict get $terms total])}]]
+        foreach term {pair_thermal pair_flicker gate_shot pr_shot load cmfb total} {
+            dict set design $stage.noise.$term.${name}_uv [format %.4g [expr {1e6 * sqrt([dict get $terms $term])}]]
+        }
         dict set design $stage.gain.${name}_vv [format %.4g [gain $caps [dict get $loop_gain $name gm] \
             [dict get $loop_gain $name gds] [dict get $pr $name f_low]]]
     }
@@ -1224,11 +1226,7 @@ proc shasize::stage::size {spec tablesdir bias folder {stage stage1} {previous {
         lassign [loop_edges $gm_pair $cf_total $beta $load_corner] ugf f_high
         dict set design $stage.ugf.${name}_hz [format %.4g $ugf]
         dict set design $stage.f_high.${name}_hz [format %.4g $f_high]
-        foreach term {pair_thermal pair_flicker gate_shot pr_shot load cmfb total} {
-            dict set design $stage.noise.$term.${name}_uv [format %.4g [expr {1e6 * sqrt([dict get $figures $name terms $term])}]]
-        }
     }
-    dict set design $stage.ugf_hz [dict get $design $stage.ugf.tt_hz]
     # Stage 2's edge is judged in cascade with stage 1's
     set f_high_need [expr {[need $spec channel.f_high_min] / (1 - [need $spec margin.f_high])}]
     set f_high [dict get $design $stage.f_high.ss_hz]
@@ -1263,10 +1261,7 @@ proc shasize::stage::size {spec tablesdir bias folder {stage stage1} {previous {
     set shares [f_low_shares $spec]
     dict set design $stage.f_low.share_hz [format %.4g [dict get $shares $stage]]
 
-    # Noise by term at tt, and at half the pair width for the planted fault
-    foreach term {pair_thermal pair_flicker gate_shot pr_shot load cmfb total} {
-        dict set design $stage.noise.${term}_uv [format %.4g [expr {1e6 * sqrt([dict get $terms $term])}]]
-    }
+    # Noise at tt at half the pair width, for the planted fault
     set half [expr {$w_pair / 2}]
     lassign [corner_points $tablesdir tt [dict create l_pair $l_pair w_pair $half i_side $i_side w_load $w_load]] op_half load_half
     set caps_half [network $side 1.0 $n_in $n_f $op_half $half $temp [dict get $pr_ff tt]]
@@ -1340,7 +1335,7 @@ proc shasize::stage::channel_figures {spec design} {
     foreach name [shasize::corners::names] {
         set value {}
         foreach stage {stage1 stage2} {
-            foreach key {gain.${name}_vv f_low.${name}_hz noise.${name}_uv} {
+            foreach key {gain.${name}_vv f_low.${name}_hz noise.total.${name}_uv} {
                 set key [subst $key]
                 dict set value $stage $key [shasize::number [shasize::netlist::value $design $stage.$key] $stage.$key]
             }
@@ -1350,14 +1345,14 @@ proc shasize::stage::channel_figures {spec design} {
         set gain [expr {[dict get $first gain.${name}_vv] * [dict get $second gain.${name}_vv]}]
         dict set figures channel.gain.${name}_db [format %.4g [expr {20 * log10($gain)}]]
         dict set figures channel.f_low.${name}_hz [format %.4g [cascade_edge [list [dict get $first f_low.${name}_hz] [dict get $second f_low.${name}_hz]]]]
-        dict set figures channel.noise.${name}_uv [format %.4g [expr {hypot([dict get $first noise.${name}_uv], \
-            [dict get $second noise.${name}_uv] / [dict get $first gain.${name}_vv])}]]
+        dict set figures channel.noise.${name}_uv [format %.4g [expr {hypot([dict get $first noise.total.${name}_uv], \
+            [dict get $second noise.total.${name}_uv] / [dict get $first gain.${name}_vv])}]]
     }
     foreach name [shasize::corners::names] {
         dict set figures channel.f_high.${name}_hz [format %.4g [high_edge [list \
             [shasize::netlist::value $design stage1.f_high.${name}_hz] [shasize::netlist::value $design stage2.f_high.${name}_hz]]]]
     }
-    dict set figures channel.noise.stage2_uv [format %.4g [expr {[shasize::netlist::value $design stage2.noise.total_uv] \
+    dict set figures channel.noise.stage2_uv [format %.4g [expr {[shasize::netlist::value $design stage2.noise.total.tt_uv] \
         / [shasize::netlist::value $design stage1.gain.tt_vv]}]]
     set supply 0.0
     foreach key {stage1.supply_ua stage2.supply_ua bias.idd_ua} {
