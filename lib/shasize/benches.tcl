@@ -262,9 +262,9 @@ proc shasize::benches::cmfb_deck {design generator} {
 vsupply vdd 0 {vdd}
 
 * bias block and both stages, stage 1 loaded by stage 2
-xb vbp vbn vcm vdd 0 bias
-xs1 0 0 midp midn vcm vbp vbn cmfb1 load1 vdd 0 stage1
-xs2 midp midn outp outn vcm vbp vbn cmfb2 load2 vdd 0 stage2
+xb vbp vbn vcm vpr vpr vdd 0 bias
+xs1 0 0 midp midn vcm vbp vbn cmfb1 load1 vpr vdd 0 stage1
+xs2 midp midn outp outn vcm vbp vbn cmfb2 load2 vpr vdd 0 stage2
 cloadp outp 0 @LOAD@f
 cloadn outn 0 @LOAD@f
 

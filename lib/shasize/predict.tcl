@@ -103,7 +103,7 @@ proc shasize::predict::read_cell {path name} {
         } elseif {$first eq ".ends"} {
             set inside 0
         } elseif {$inside && [string index $first 0] eq "x"} {
-            set model [lsearch -inline -regexp [lrange $fields 1 end] {^sg13_lv_[np]mos$}]
+            set model [lsearch -inline -regexp [lrange $fields 1 end] {^sg13_(lv_[np]mos|hv_nmos)$}]
             if {$model ne ""} {
                 dict set devices [lindex $fields 0] [list [lrange $fields 1 4] $model]
             }

@@ -22,29 +22,6 @@ namespace eval shasize::stage {
     variable cmfb_pair {l_um 4 gmid 12 vds 0.3}
     variable finger_grid_um 0.05
 
-    # Pseudo-resistor forms studied at every corner: W um, L um, elements in series, and devices
-    # stacked with one gate in each direction of an element (1 when not given). A stack of k devices
-    # leaks like one device k times as long at the fast-hot crossing, yet drops only some tens of mV
-    # more at slow-cold, where k elements in series would drop k times as much.
-    variable pr_forms {
-        {0.15 10 1} {0.3 10 1} {0.5 10 1} {1 10 1} {2 10 1} {0.5 5 1} {0.5 2 1} {1 2 1} {10 1 1}
-        {0.75 3 1} {1 4 1} {1.5 6 1} {2 8 1}
-        {0.3 10 2} {1 10 2} {2 10 2} {0.5 2 2} {10 1 2}
-        {1 10 3} {10 1 3}
-        {0.15 10 1 2} {0.15 10 1 3} {0.3 10 1 2} {0.3 10 1 3}
-    }
-    # Gate capacitance of a pseudo-resistor across Cf, at most this share of Cf at tt, so that it
-    # moves the gain and its spread little
-    variable pr_cap_share 0.05
-    variable pr_step_v 0.002
-    variable pr_stop_v 0.6
-    # Currents (A) at which each form's own noise is simulated, and the frequency of that run.
-    # Each element's noise current comes from a .noise run of the element alone, with every
-    # device of both directions in it, since its middle nodes and reverse devices keep it below
-    # the shot noise of one device at the same current and drop.
-    variable pr_noise_currents {1e-14 3e-14 1e-13 3e-13 1e-12 3e-12 1e-11 3e-11 1e-10 3e-10 1e-9}
-    variable pr_noise_hz 1000
-
     variable tables [dict create]
 }
 
@@ -237,51 +214,8 @@ proc shasize::stage::noise_terms {pair load_op w_pair w_load caps gate_noise pr_
     return $terms
 }
 
-# Gate capacitance of the pseudo-resistor across Cf at one corner (fF). Both devices of an element
-# have gate and bulk on opposite nodes, so each adds its cgg and source overlap, and elements in
-# series divide it. The forward device sits at VSG equal to its drop and the reverse one at zero.
-# A stack counts each of its devices whole, which overstates it, because the lower channel lies near the gate.
-proc shasize::stage::pr_cap {tablesdir name w l series drop {stack 1}} {
-    set corner [shasize::corners::get $name]
-    set pmos [table $tablesdir [dict get $corner table] sg13_lv_pmos]
-    set per_device [expr {max($drop / $series, 0.05)}]
-    set total 0.0
-    foreach vgs [list $per_device 0.0] {
-        set arguments [list -temp [dict get $corner temp] -l $l -vds $per_device -vsb 0 -vgs $vgs]
-        set total [expr {$total + ([shasize::lookup::at $pmos cgg {*}$arguments] + [shasize::lookup::at $pmos cgsol {*}$arguments]) * $w}]
-    }
-    return [expr {$total * 1e15 * $stack / $series}]
-}
-
-# A pseudo-resistor form as the list w l series stack
-proc shasize::stage::form_parts {form} {
-    if {[llength $form] ni {3 4}} {
-        error "pseudo-resistor form '$form' is not 'W L series ?stack?'"
-    }
-    lassign $form w l series stack
-    if {$stack eq ""} {
-        set stack 1
-    }
-    foreach value [list $w $l $series $stack] {
-        shasize::number $value "pseudo-resistor form '$form'"
-    }
-    if {$series < 1 || $stack < 1 || $series != int($series) || $stack != int($stack)} {
-        error "pseudo-resistor form '$form' needs whole series and stack counts of at least 1"
-    }
-    return [list $w $l [expr {int($series)}] [expr {int($stack)}]]
-}
-
-# Label of a form in reports
-proc shasize::stage::form_label {w l stack} {
-    set label [format %g/%g $w $l]
-    if {$stack > 1} {
-        append label " stack $stack"
-    }
-    return $label
-}
-
 # Capacitances of the feedback network at one corner (fF), with the pair's own
-proc shasize::stage::network {side factor n_in n_f pair w_pair temp {pr_ff 0.0}} {
+proc shasize::stage::network {side factor n_in n_f pair w_pair temp} {
     variable wire_cf_ff
     variable boltzmann
     variable q
@@ -290,9 +224,9 @@ proc shasize::stage::network {side factor n_in n_f pair w_pair temp {pr_ff 0.0}}
     set cf [expr {$n_f * $unit}]
     set cgdol [expr {[dict get $pair cgdol] * $w_pair * 1e15}]
     set cp [expr {([dict get $pair cgg] + [dict get $pair cgsol] + [dict get $pair cgdol]) * $w_pair * 1e15}]
-    set cf_total [expr {$cf + $cgdol + $wire_cf_ff + $pr_ff}]
+    set cf_total [expr {$cf + $cgdol + $wire_cf_ff}]
     return [dict create unit_ff $unit cin_ff $cin cf_ff $cf cf_total_ff $cf_total cp_ff $cp \
-        cgdol_ff $cgdol noise_gain [expr {($cin + $cf + $cp + $wire_cf_ff + $pr_ff) / $cin}] \
+        cgdol_ff $cgdol noise_gain [expr {($cin + $cf + $cp + $wire_cf_ff) / $cin}] \
         ut [expr {$boltzmann * ($temp + 273.15) / $q}]]
 }
 
@@ -332,144 +266,6 @@ proc shasize::stage::pair_candidates {spec tablesdir i_side stage} {
     return $list
 }
 
-# Pseudo-resistor curves I(V) for every form at one corner, by a direct ngspice run. Each element is
-# a diode-connected PMOS carrying the gate current forward and its mirror image across the same two
-# nodes, so the element conducts both ways; the curve is the element's current with the input node
-# V above the output. In a stack both directions share the middle nodes, which the forward current
-# then holds, because a node between two reverse devices alone would float on femtoamperes.
-proc shasize::stage::diode_curves {folder name} {
-    variable pr_forms
-    variable pr_step_v
-    variable pr_stop_v
-    set lines [list "* shasize pseudo-resistor study, corner $name" [shasize::corners::header $name] \
-        ".option gmin=1e-15" "vsweep s0 0 0"]
-    set saves {}
-    set forms [lsort -unique [lmap form $pr_forms {
-        lassign [form_parts $form] w l series stack
-        list $w $l $stack
-    }]]
-    set index 0
-    foreach form $forms {
-        lassign $form w l stack
-        incr index
-        lappend lines "vs$index s$index x$index 0" "ex$index x$index 0 s0 0 1"
-        foreach device [pr_element xf$index xr$index s$index 0 m${index}_ $stack] {
-            lappend lines "[join $device] sg13_lv_pmos w=${w}u l=${l}u ng=1"
-        }
-        lappend saves "i(vs$index)"
-    }
-    lappend lines ".control" "set num_threads=1" "set wr_singlescale" \
-        "dc vsweep 0 $pr_stop_v $pr_step_v" "wrdata diode.dat [join $saves { }]" \
-        "echo points = 1" ".endc" ".end" ""
-    shasize::ngspice::run $folder [join $lines \n]
-    set columns [shasize::ngspice::read_wrdata [file join $folder diode.dat]]
-    if {[llength $columns] != [llength $forms] + 1} {
-        error "pseudo-resistor study at $name: expected [expr {[llength $forms] + 1}] columns, found [llength $columns]"
-    }
-    set voltage [lindex $columns 0]
-    set curves [dict create]
-    set index 0
-    foreach form $forms {
-        # the sweep source sees the element's current flowing out of its plus node
-        incr index
-        dict set curves $form [list $voltage [lmap a [lindex $columns $index] {expr {-$a}}]]
-    }
-    return $curves
-}
-
-# Noise current density (A^2/Hz) against current of one element of FORM {w l stack} at corner
-# NAME: current and density pairs, one .noise run of the element alone at each of
-# pr_noise_currents, fed by a current source to which the noise is referred. Kept for the run of
-# shasize, since the forms and corners repeat.
-proc shasize::stage::element_noise_curve {folder name form} {
-    variable pr_noise_currents
-    variable pr_noise_hz
-    variable noise_curves
-    set key [list $name $form]
-    if {[info exists noise_curves] && [dict exists $noise_curves $key]} {
-        return [dict get $noise_curves $key]
-    }
-    lassign $form w l stack
-    set lines [list "* shasize pseudo-resistor noise, form [join $form /], corner $name" [shasize::corners::header $name] \
-        ".option gmin=1e-15"]
-    set level 0
-    foreach current $pr_noise_currents {
-        incr level
-        lappend lines "in$level 0 n$level dc $current ac 1"
-        foreach device [pr_element xf$level xr$level n$level 0 m${level}_ $stack] {
-            lappend lines "[join $device] sg13_lv_pmos w=${w}u l=${l}u ng=1"
-        }
-    }
-    # The two-hertz band around pr_noise_hz integrates to twice the density there
-    set low [expr {$pr_noise_hz - 1}]
-    set high [expr {$pr_noise_hz + 1}]
-    lappend lines ".control" "set num_threads=1"
-    for {set index 1} {$index <= $level} {incr index} {
-        lappend lines "noise v(n$index) in$index lin 2 $low $high" "echo noise_$index = \$&inoise_total" "destroy all"
-    }
-    lappend lines ".endc" ".end" ""
-    set results [shasize::ngspice::run [file join $folder [join [list prnoise $name {*}$form] _]] [join $lines \n]]
-    set curve {}
-    set index 0
-    foreach current $pr_noise_currents {
-        incr index
-        if {![dict exists $results noise_$index] || [dict get $results noise_$index] <= 0} {
-            error "pseudo-resistor noise at $name: no figure for form [join $form /] at $current A"
-        }
-        lappend curve $current [expr {[dict get $results noise_$index] ** 2 / ($high - $low)}]
-    }
-    dict set noise_curves $key $curve
-    return $curve
-}
-
-# Noise current density (A^2/Hz) of one side's pseudo-resistor PR (a pick of study_pr) at corner
-# NAME carrying CURRENT: its elements in series share the noise of one
-proc shasize::stage::pr_noise {folder name pr current} {
-    set form [list [dict get $pr w] [dict get $pr l] [dict get $pr stack]]
-    return [expr {[element_noise [element_noise_curve $folder $name $form] $current] / [dict get $pr series]}]
-}
-
-# Noise current density (A^2/Hz) of an element carrying CURRENT, interpolated in log-log from
-# NOISE of element_noise_curve
-proc shasize::stage::element_noise {noise current} {
-    if {$current <= 0} {
-        error "pseudo-resistor current '$current' is not above zero"
-    }
-    set first [lindex $noise 0]
-    set last [lindex $noise end-1]
-    if {$current < $first || $current > $last} {
-        error [format "pseudo-resistor current %.3g A lies outside the noise runs from %.3g to %.3g A" $current $first $last]
-    }
-    set xs {}
-    set ys {}
-    foreach {i s} $noise {
-        lappend xs [expr {log($i)}]
-        lappend ys [expr {log($s)}]
-    }
-    return [expr {exp([shasize::lookup::interpolate $xs $ys [expr {log($current)}]])}]
-}
-
-# One pseudo-resistor element from the input node to the output, as {name drain gate source bulk}
-# of each device. The forward chain FORWARD has source and well at the input side and every gate
-# on the output, and the reverse chain REVERSE the other way round, both through the middle nodes
-# PREFIX1 and on. A lone device keeps its chain's name.
-proc shasize::stage::pr_element {forward reverse input output prefix stack} {
-    set middle {}
-    for {set level 1} {$level < $stack} {incr level} {
-        lappend middle $prefix$level
-    }
-    set devices {}
-    foreach name [list $forward $reverse] chain [list [concat $input $middle $output] [concat $output [lreverse $middle] $input]] {
-        set upper [lindex $chain 0]
-        set lower [lindex $chain end]
-        for {set level 1} {$level <= $stack} {incr level} {
-            set label [expr {$stack == 1 ? $name : "${name}_$level"}]
-            lappend devices [list $label [lindex $chain $level] $lower [lindex $chain [expr {$level - 1}]] $upper]
-        }
-    }
-    return $devices
-}
-
 # Linear interpolation in a list of x y pairs, held at the ends
 proc shasize::stage::interpolate {pairs x} {
     set previous {}
@@ -502,22 +298,6 @@ proc shasize::stage::gate_curves {tablesdir name sizing} {
         }
     }
     return [dict create ig $ig shot $shot]
-}
-
-# Voltage across one diode carrying CURRENT and its small-signal resistance there
-proc shasize::stage::diode_at {curve current} {
-    lassign $curve voltages currents
-    set previous_v 0.0
-    set previous_i 0.0
-    foreach v $voltages i $currents {
-        if {$i >= $current && $i > $previous_i} {
-            set slope [expr {($v - $previous_v) / ($i - $previous_i)}]
-            return [list [expr {$previous_v + ($current - $previous_i) * $slope}] $slope]
-        }
-        set previous_v $v
-        set previous_i $i
-    }
-    error "diode does not reach [format %.3g $current] A within the sweep"
 }
 
 # Low edge of first-order high-pass edges in cascade: the f where the product of
@@ -582,91 +362,6 @@ proc shasize::stage::f_low_shares {spec} {
     return [dict create stage1 $first stage2 [expr {$ratio * $first}]]
 }
 
-# Time after power-up until the gain at f_test is within loss_db of its final value. The input node
-# rises to its output through the reverse device, whose conductance falls as C / t while the current
-# decays, and that conductance across Cf is a low edge of C / (2 pi Cf t). The time is where that edge
-# costs loss_db at f_test. A reverse device too weak to reach that decay is slower, which only the
-# start-up bench shows.
-proc shasize::stage::startup_time {node_ff cf_ff f_test loss_db} {
-    foreach value [list $node_ff $cf_ff $f_test $loss_db] {
-        if {[shasize::number $value "start-up input"] <= 0} {
-            error "start-up input '$value' is not above zero"
-        }
-    }
-    set edge [expr {$f_test * sqrt(10 ** ($loss_db / 10.0) - 1)}]
-    return [expr {$node_ff / (2 * acos(-1) * $cf_ff * $edge)}]
-}
-
-# Every pseudo-resistor form at every corner: drop, resistance, low edge, the tail VSD at slow-cold
-# and its gate capacitance across Cf at tt
-proc shasize::stage::study_pr {spec tablesdir curves per_corner stage} {
-    variable pr_forms
-    variable pr_cap_share
-    set f_limit [expr {[dict get [f_low_shares $spec] $stage] * (1 - [need $spec margin.f_low])}]
-    set vsd_min [need $spec $stage.tail_vsd_min]
-    set drop_max [need $spec $stage.drop_max]
-    set study {}
-    foreach form $pr_forms {
-        lassign [form_parts $form] w l series stack
-        set row [dict create w $w l $l series $series stack $stack ok 1 fails {}]
-        foreach name [dict keys $per_corner] {
-            set data [dict get $per_corner $name]
-            set curve [dict get $curves $name [list $w $l $stack]]
-
-            # The pair's VSD is its VSG plus the drop, and its gate current follows VSD
-            set drop 0.1
-            for {set pass 0} {$pass < 4} {incr pass} {
-                set ig [interpolate [dict get $data ig_curve] [expr {[dict get $data vsg] + $drop}]]
-                lassign [diode_at $curve $ig] v r
-                set drop [expr {$v * $series}]
-            }
-            set resistance [expr {$r * $series}]
-            set f_low [expr {1.0 / (2 * acos(-1) * $resistance * [dict get $data cf_total_ff] * 1e-15)}]
-            set shot [interpolate [dict get $data shot_curve] [expr {[dict get $data vsg] + $drop}]]
-            dict set row $name [dict create drop $drop r $resistance f_low $f_low ig $ig shot $shot]
-            if {$f_low > $f_limit} {
-                dict set row ok 0
-                dict lappend row fails "low edge at $name"
-            }
-            if {$drop > $drop_max} {
-                dict set row ok 0
-                dict lappend row fails "drop at $name"
-            }
-        }
-        set slow [dict get $per_corner slow_cold]
-        set vsd [expr {[dict get $slow vdd] - [dict get $slow vcm] - [dict get $row slow_cold drop] - [dict get $slow vsg]}]
-        dict set row tail_vsd $vsd
-        if {$vsd < $vsd_min} {
-            dict set row ok 0
-            dict lappend row fails "tail VSD"
-        }
-        set cap [pr_cap $tablesdir tt $w $l $series [dict get $row tt drop] $stack]
-        dict set row cap_ff $cap
-        if {$cap > $pr_cap_share * [dict get $per_corner tt cf_ff]} {
-            dict set row ok 0
-            dict lappend row fails "gate capacitance"
-        }
-        lappend study $row
-    }
-    return $study
-}
-
-# The form that holds the low edge and the tail VSD with the most headroom, fewer devices on a tie
-proc shasize::stage::pick_pr {study} {
-    set chosen {}
-    foreach row $study {
-        if {![dict get $row ok]} {
-            continue
-        }
-        if {$chosen eq "" || [dict get $row tail_vsd] > [dict get $chosen tail_vsd] + 1e-3
-                || ([dict get $row tail_vsd] > [dict get $chosen tail_vsd] - 1e-3
-                    && [dict get $row series] * [dict get $row stack] < [dict get $chosen series] * [dict get $chosen stack])} {
-            set chosen $row
-        }
-    }
-    return $chosen
-}
-
 # Predicted gain at every corner within tolerance_db of the target, as {key dB} of the furthest
 proc shasize::stage::check_gain {gains target tolerance_db} {
     if {[dict size $gains] == 0} {
@@ -692,26 +387,6 @@ proc shasize::stage::check_cin {cin_ff cp_ff} {
         error [format "Cin %.4g fF is less than three times the pair's Cp of %.4g fF" $cin_ff $cp_ff]
     }
     return [expr {double($cin_ff) / $cp_ff}]
-}
-
-# Pseudo-resistor study of the chosen pair as a Markdown table
-proc shasize::stage::study_markdown {study stage generator} {
-    variable pr_cap_share
-    set names [shasize::corners::names]
-    set lines [list "Generated by $generator" "" "# Pseudo-resistor forms for [string map {stage {stage }} $stage]" "" \
-        "Each element of a form is a diode-connected PMOS that carries the gate current from the input node to the output, with a second one across the same nodes the other way round, so the element conducts in both directions. A stack of k puts k devices in series each way, every gate on the far node of its direction, and both directions share the middle nodes. Each form carries the chosen pair's gate current at every corner and crossing. Every cell gives the low edge in Hz and the drop in mV, from curves of both devices simulated with the kit's models. The tail VSD is at slow_cold. The gate capacitance of both devices across Cf is at tt, and may be at most [format %g [expr {100 * $pr_cap_share}]]% of Cf." "" \
-        "| W/L um | series | [join $names { | }] | tail VSD mV | cap fF | holds |" \
-        "|---|---|[string repeat ---| [llength $names]]---|---|---|"]
-    foreach row $study {
-        set cells [list [form_label [dict get $row w] [dict get $row l] [dict get $row stack]] [dict get $row series]]
-        foreach name $names {
-            lappend cells [format "%.0f Hz, %.0f mV" [dict get $row $name f_low] [expr {1000 * [dict get $row $name drop]}]]
-        }
-        lappend cells [format %.0f [expr {1000 * [dict get $row tail_vsd]}]] [format %.1f [dict get $row cap_ff]] \
-            [expr {[dict get $row ok] ? "yes" : "no"}]
-        lappend lines "| [join $cells { | }] |"
-    }
-    return "[join $lines \n]\n"
 }
 
 # Worst predicted low edge of a stage over corners and crossings, as {corner Hz}
@@ -766,22 +441,6 @@ proc shasize::stage::candidates_markdown {candidates} {
             [expr {[dict get $row fits] ? "yes" : "no"}]]
     }
     return "[join $lines \n]\n"
-}
-
-proc shasize::stage::study_text {study} {
-    set lines {}
-    foreach row $study {
-        set text [format "%s um x%d: tail VSD %.3f V" [form_label [dict get $row w] [dict get $row l] [dict get $row stack]] [dict get $row series] [dict get $row tail_vsd]]
-        foreach name [shasize::corners::names] {
-            append text [format ", %s %.0f Hz %.0f mV" $name [dict get $row $name f_low] [expr {1000 * [dict get $row $name drop]}]]
-        }
-        append text [format ", %.1f fF" [dict get $row cap_ff]]
-        if {[llength [dict get $row fails]] > 0} {
-            append text " (fails: [join [dict get $row fails] {, }])"
-        }
-        lappend lines $text
-    }
-    return [join $lines \n]
 }
 
 # Stage 2's input as the load of stage 1 at one corner: its input capacitors in series with its gate
@@ -861,421 +520,14 @@ proc shasize::stage::loop_edges {gm cf beta load} {
     return $results
 }
 
-# Closed-loop gain at 1 kHz with the overlap, wiring, loop gain and low edge counted
-proc shasize::stage::gain {caps gm gds f_low} {
+# Closed-loop gain at 1 kHz with the overlap, wiring and loop gain counted, and RESPONSE, the
+# pseudo-resistor's share of the midband left at 1 kHz
+proc shasize::stage::gain {caps gm gds response} {
     set cin [dict get $caps cin_ff]
     set cf [dict get $caps cf_total_ff]
     set beta [expr {$cf / ($cin + $cf + [dict get $caps cp_ff] - [dict get $caps cgdol_ff])}]
     set loop [expr {$gm / $gds * $beta}]
-    set high_pass [expr {1.0 / sqrt(1 + ($f_low / 1000.0) ** 2)}]
-    return [expr {$cin / $cf / (1 + 1.0 / $loop) * $high_pass}]
-}
-
-proc shasize::stage::size {spec tablesdir bias folder {stage stage1} {previous {}} {next {}}} {
-    variable q
-    variable load
-    variable casc
-    variable cmfb_pair
-    variable pair_vds
-    variable load_vds_v
-
-    # Spec entries used below, so that a missing one fails first
-    if {$stage ni {stage1 stage2}} {
-        error "unknown stage '$stage' (known: stage1, stage2)"
-    }
-    foreach name [list supply.vdd_min supply.vdd_typ supply.vdd_max temp.min temp.typ temp.max \
-        channel.noise_max channel.noise_rest channel.f_low_max channel.f_high_min channel.band_low channel.band_high \
-        channel.load_max margin.noise margin.f_low margin.f_high stage2.cap_unit stage2.gain stage2.cf_units stage2.f_low_ratio \
-        $stage.gain $stage.cap_unit $stage.cf_units $stage.pair_gmid $stage.load_gmid $stage.tail_vsd_min $stage.drop_max \
-        $stage.supply_budget $stage.startup_loss_db $stage.gain_tol_db $stage.swing_v cmfb.supply_budget \
-        device.finger_w_min device.finger_w_max] {
-        need $spec $name
-    }
-    if {$stage eq "stage2"} {
-        foreach name {stage1.gain_vv stage1.f_high.ss_hz} {
-            shasize::number [shasize::netlist::value $previous $name] $name
-        }
-    }
-    set w_min [need $spec device.finger_w_min]
-    set w_max [need $spec device.finger_w_max]
-
-    # Unit mirror device of the bias block
-    set unit_w [bias_value $bias bias.pmirror.w_um]
-    set unit_l [bias_value $bias bias.pmirror.l_um]
-    set unit_ng [expr {int([bias_value $bias bias.pmirror.ng])}]
-    set unit_i [expr {[bias_value $bias bias.pmirror.i_ua] * 1e-6}]
-    set vcm [bias_value $bias bias.vcm_v]
-
-    # Every stage device copied from the bias block keeps its finger inside the model range
-    foreach name {bias.pmirror bias.ncasc} {
-        if {[dict exists $bias $name.w_um]} {
-            shasize::netlist::check_fingers $name [bias_value $bias $name.w_um] [dict get $bias $name.ng] $w_min $w_max
-        }
-    }
-
-    # Capacitor unit and counts. Stage 1 is loaded by stage 2's input capacitors (estimated from the
-    # spec until stage 2 is sized), and stage 2 by the converter's input on each output.
-    set side [cap_side [need $spec $stage.cap_unit]]
-    set n_f [expr {int([need $spec $stage.cf_units])}]
-    set n_in [expr {int(round([need $spec $stage.gain] * $n_f))}]
-    if {$next ne ""} {
-        if {$stage ne "stage1"} {
-            error "$stage drives no later stage"
-        }
-        set given [shasize::netlist::value $next stage2.cin_ff]
-        set load_ff [shasize::number $given stage2.cin_ff]
-        if {$load_ff <= 0} {
-            error "load '$given' fF is not above zero"
-        }
-    } elseif {$stage eq "stage1"} {
-        set load_ff [expr {round([need $spec stage2.gain] * [need $spec stage2.cf_units]) * [need $spec stage2.cap_unit]}]
-    } else {
-        set load_ff [expr {[need $spec channel.load_max] * 1000.0}]
-    }
-
-    # Diode curves of every pseudo-resistor form at every corner
-    set curves [dict create]
-    foreach name [shasize::corners::names] {
-        dict set curves $name [diode_curves [file join $folder pr_$name] $name]
-    }
-
-    # Least tail current, in whole mirror units, with a pair L whose pseudo-resistor holds the
-    # low edge and headroom and whose worst sign-off noise meets the budget
-    # The crossings are held to the noise limit itself, the sign-off corners to it less the margin.
-    # Stage 1 takes what channel.noise_rest leaves, and stage 2 takes channel.noise_rest referred
-    # to its own input through stage 1's gain.
-    set rest_noise_uv [need $spec channel.noise_rest]
-    if {$stage eq "stage1"} {
-        set budget [expr {sqrt(([need $spec channel.noise_max] * (1 - [need $spec margin.noise])) ** 2 - $rest_noise_uv ** 2) * 1e-6}]
-        set crossing_budget [expr {sqrt([need $spec channel.noise_max] ** 2 - $rest_noise_uv ** 2) * 1e-6}]
-    } else {
-        set ahead [need $spec stage1.gain]
-        set budget [expr {$rest_noise_uv * (1 - [need $spec margin.noise]) * $ahead * 1e-6}]
-        set crossing_budget [expr {$rest_noise_uv * $ahead * 1e-6}]
-    }
-    set cmfb_units [expr {max(1, int(floor([need $spec cmfb.supply_budget] * 1e-6 / 2 / $unit_i + 1e-9)))}]
-    set cmfb_i [expr {2 * $cmfb_units * $unit_i}]
-    set band [list [need $spec channel.band_low] [need $spec channel.band_high]]
-    set temp [need $spec temp.typ]
-    set chosen {}
-    set closest {}
-    for {set units 2} {$units * $unit_i + $cmfb_i <= [need $spec $stage.supply_budget] * 1e-6 + 1e-12} {incr units} {
-        set i_side [expr {$units * $unit_i / 2}]
-        set tried {}
-        foreach candidate [pair_candidates $spec $tablesdir $i_side $stage] {
-            set sizing [dict create l_pair [dict get $candidate l] w_pair [dict get $candidate w] \
-                i_side $i_side w_load [dict get $candidate w_load]]
-            # Each corner at the current the bias block gives there
-            set per_corner [dict create]
-            foreach name [shasize::corners::names] {
-                set corner [shasize::corners::get $name]
-                set corner_sizing [dict replace $sizing i_side [corner_current $bias $i_side $name]]
-                lassign [corner_points $tablesdir $name $corner_sizing] op load_op
-                set caps [network $side [shasize::corners::cap_factor $name] $n_in $n_f $op [dict get $sizing w_pair] [dict get $corner temp]]
-                set gate [gate_curves $tablesdir $name $corner_sizing]
-                dict set per_corner $name [dict merge $caps [dict create op $op load_op $load_op \
-                    ig_curve [dict get $gate ig] shot_curve [dict get $gate shot] vsg [dict get $op vgs] vdd [dict get $corner vdd] \
-                    vcm [bias_at $bias vcm_v $name]]]
-            }
-            set study [study_pr $spec $tablesdir $curves $per_corner $stage]
-            set pr [pick_pr $study]
-            set record [dict create l [dict get $candidate l] w [dict get $candidate w] pr [expr {$pr ne ""}]]
-            if {$pr eq ""} {
-                lappend tried $record
-                if {$closest eq ""} {
-                    set closest $study
-                }
-                continue
-            }
-            set worst 0.0
-            set fits 1
-            foreach name [shasize::corners::names] {
-                set data [dict get $per_corner $name]
-                set terms [noise_terms [dict get $data op] [dict get $data load_op] [dict get $sizing w_pair] \
-                    [dict get $sizing w_load] $data [dict get $pr $name shot] [pr_noise $folder $name $pr [dict get $pr $name ig]] $band]
-                set noise [expr {sqrt([dict get $terms total])}]
-                if {$name eq "tt"} {
-                    dict set record flicker [expr {sqrt([dict get $terms pair_flicker])}]
-                    dict set record shot [expr {sqrt([dict get $terms gate_shot] + [dict get $terms pr_shot])}]
-                }
-                if {$name in $shasize::corners::signoff} {
-                    set worst [expr {max($worst, $noise)}]
-                    set fits [expr {$fits && $noise <= $budget}]
-                } else {
-                    set fits [expr {$fits && $noise <= $crossing_budget}]
-                }
-            }
-            lappend tried [dict merge $record [dict create worst $worst fits $fits]]
-            if {$fits && ($chosen eq "" || $worst < [dict get $chosen worst])} {
-                set chosen [dict merge $candidate [dict create units $units i_side $i_side worst $worst \
-                    per_corner $per_corner pr $pr study $study]]
-            }
-        }
-        if {$chosen ne ""} {
-            variable last_candidates
-            dict set last_candidates $stage $tried
-            break
-        }
-    }
-    if {$chosen eq ""} {
-        set text "no tail current within $stage.supply_budget meets the $stage noise budget of [format %.2f [expr {$budget * 1e6}]] uVrms with a diode pseudo-resistor"
-        if {$closest ne ""} {
-            append text " (pseudo-resistor study at the least current:\n[study_text $closest])"
-        }
-        error $text
-    }
-    dict with chosen {}
-
-    # Pseudo-resistor capacitance across Cf at every corner
-    set pr_ff [dict create]
-    foreach name [shasize::corners::names] {
-        dict set pr_ff $name [pr_cap $tablesdir $name [dict get $pr w] [dict get $pr l] [dict get $pr series] [dict get $pr $name drop] [dict get $pr stack]]
-    }
-    variable last_study
-    dict set last_study $stage $study
-    set w_pair $w
-    set l_pair $l
-    set ng_pair $ng
-
-    # Loads, cascodes, CMFB
-    lassign [fingers $w_load 1 $w_max] w_load ng_load
-    set l_load [dict get $load l_um]
-    set ratio [expr {$i_side / ($cmfb_units * $unit_i)}]
-    lassign [fingers [expr {$w_load / $ratio}] 1 $w_max] w_diode ng_diode
-    set nmos_tt [table $tablesdir tt sg13_lv_nmos]
-    set pmos_tt [table $tablesdir tt sg13_lv_pmos]
-    # Cascodes are whole copies of the bias block's vbn replica device when it gives one. Where
-    # those leave a load or cascode below VDSAT at the stage's swing, a narrower cascode lowers
-    # x1, and the width with the most margin over corners is taken.
-    set margin_sizing [dict create i_side $i_side l_load $l_load w_load $w_load swing [need $spec $stage.swing_v]]
-    if {[dict exists $bias bias.ncasc.w_um]} {
-        set copies [expr {max(1, round($i_side / ([bias_value $bias bias.ncasc.i_ua] * 1e-6)))}]
-        set w_casc [expr {$copies * [bias_value $bias bias.ncasc.w_um]}]
-        set l_casc [bias_value $bias bias.ncasc.l_um]
-        set ng_casc [expr {$copies * int([bias_value $bias bias.ncasc.ng])}]
-        dict set margin_sizing rep_density [expr {[bias_value $bias bias.ncasc.i_ua] * 1e-6 / [bias_value $bias bias.ncasc.w_um]}]
-        dict set margin_sizing l_casc $l_casc
-        dict set margin_sizing w_casc $w_casc
-        set margins [margins $tablesdir $bias $margin_sizing]
-        if {[least_margin $margins] < 0} {
-            set best [least_margin $margins]
-            foreach factor {1.5 2 3 4 6 8 12 16 24 32} {
-                lassign [fingers [expr {$w_casc / $factor}] 1 $w_max] w_try ng_try
-                if {$w_try < $w_min} {
-                    break
-                }
-                set trial [margins $tablesdir $bias [dict replace $margin_sizing w_casc $w_try]]
-                if {[least_margin $trial] > $best} {
-                    set best [least_margin $trial]
-                    set chosen_casc [list $w_try $ng_try]
-                }
-            }
-            if {[info exists chosen_casc]} {
-                lassign $chosen_casc w_casc ng_casc
-                dict set margin_sizing w_casc $w_casc
-            }
-        }
-    } else {
-        set l_casc [dict get $casc l_um]
-        set casc_density [density_at_gmid $nmos_tt $temp $l_casc [dict get $casc vds] [dict get $casc vsb] [dict get $casc gmid]]
-        lassign [fingers [expr {$i_side / $casc_density}] 1 $w_max] w_casc ng_casc
-        dict set margin_sizing l_casc $l_casc
-        dict set margin_sizing w_casc $w_casc
-    }
-    set margins [margins $tablesdir $bias $margin_sizing]
-    check_margins $margins $stage
-
-    set cmfb_density [density_at_gmid $pmos_tt $temp [dict get $cmfb_pair l_um] [dict get $cmfb_pair vds] 0 [dict get $cmfb_pair gmid]]
-    lassign [fingers [expr {max($cmfb_units * $unit_i / 2 / $cmfb_density, $w_min)}] 1 $w_max] w_cmfb ng_cmfb
-
-    # Output conductance at each corner: the pair's own, and the cascoded load's with the load
-    # drain at the bias block's x1 level when it gives one
-    set x1 [expr {[dict exists $bias bias.vx_v] ? [bias_value $bias bias.vx_v] : $load_vds_v}]
-    if {[dict exists $bias bias.vx_v]} {
-        set x1 [expr {$x1 - ([bias_at $bias vx_v tt] - [dict get $margins tt x1])}]
-    }
-    set loop_gain [dict create]
-    foreach name [shasize::corners::names] {
-        set corner [shasize::corners::get $name]
-        set nmos [table $tablesdir [dict get $corner table] sg13_lv_nmos]
-        set t [dict get $corner temp]
-        set op [dict get $per_corner $name op]
-        set current [corner_current $bias $i_side $name]
-        set load_out [point $nmos $t $l_load [expr {max($x1, 0.05)}] 0 [expr {$current / $w_load}]]
-        set casc_out [point $nmos $t $l_casc [expr {max($vcm - $x1, 0.05)}] [expr {min($x1, 0.4)}] [expr {$current / $w_casc}]]
-        set g_load [expr {[dict get $load_out gds] * $w_load * [dict get $casc_out gds] / [dict get $casc_out gm]}]
-        dict set loop_gain $name [dict create gm [expr {[dict get $op gm] * $w_pair}] \
-            gds [expr {[dict get $op gds] * $w_pair + $g_load}]]
-    }
-
-    set gm [dict get $loop_gain tt gm]
-    set tt [dict get $per_corner tt]
-
-    # Cin count that centres the gain, in dB, between the least and greatest over the corners and crossings
-    set target [need $spec $stage.gain]
-    set best_error {}
-    for {set count [expr {$n_in - 3}]} {$count <= $n_in + 12} {incr count} {
-        set values {}
-        foreach name [shasize::corners::names] {
-            set corner [shasize::corners::get $name]
-            set caps [network $side [shasize::corners::cap_factor $name] $count $n_f [dict get $per_corner $name op] $w_pair [dict get $corner temp] [dict get $pr_ff $name]]
-            lappend values [gain $caps [dict get $loop_gain $name gm] [dict get $loop_gain $name gds] [dict get $pr $name f_low]]
-        }
-        set middle [expr {sqrt([tcl::mathfunc::min {*}$values] * [tcl::mathfunc::max {*}$values])}]
-        if {$best_error eq "" || abs(log($middle / $target)) < $best_error} {
-            set best_error [expr {abs(log($middle / $target))}]
-            set best_count $count
-        }
-    }
-    set n_in $best_count
-
-    # Final figures at every corner with the chosen counts and pseudo-resistor
-    set design [dict create]
-    set figures [dict create]
-    foreach name [shasize::corners::names] {
-        set data [dict get $per_corner $name]
-        set corner [shasize::corners::get $name]
-        set caps [network $side [shasize::corners::cap_factor $name] $n_in $n_f [dict get $data op] $w_pair [dict get $corner temp] [dict get $pr_ff $name]]
-        set terms [noise_terms [dict get $data op] [dict get $data load_op] $w_pair $w_load $caps \
-            [dict get $pr $name shot] [pr_noise $folder $name $pr [dict get $pr $name ig]] $band]
-        dict set figures $name [dict create caps $caps terms $terms]
-        dict set design $stage.f_low.${name}_hz [format %.4g [expr {1.0 / (2 * acos(-1) * [dict get $pr $name r] * [dict get $caps cf_total_ff] * 1e-15)}]]
-        dict set design $stage.drop.${name}_v [format %.4g [dict get $pr $name drop]]
-        foreach term {pair_thermal pair_flicker gate_shot pr_shot load cmfb total} {
-            dict set design $stage.noise.$term.${name}_uv [format %.4g [expr {1e6 * sqrt([dict get $terms $term])}]]
-        }
-        dict set design $stage.gain.${name}_vv [format %.4g [gain $caps [dict get $loop_gain $name gm] \
-            [dict get $loop_gain $name gds] [dict get $pr $name f_low]]]
-    }
-
-    # Gain at every corner within the stage's share of the channel's tolerance
-    check_gain [dict filter $design key $stage.gain.*] [need $spec $stage.gain] [need $spec $stage.gain_tol_db]
-
-    # Sizes
-    set keys [dict create \
-        $stage.pair.w_um $w_pair $stage.pair.l_um $l_pair $stage.pair.ng $ng_pair \
-        $stage.tail.w_um [expr {$units * $unit_w}] $stage.tail.l_um $unit_l $stage.tail.ng [expr {$units * $unit_ng}] \
-        $stage.load.w_um $w_load $stage.load.l_um $l_load $stage.load.ng $ng_load \
-        $stage.casc.w_um $w_casc $stage.casc.l_um $l_casc $stage.casc.ng $ng_casc \
-        $stage.cmfb_pair.w_um $w_cmfb $stage.cmfb_pair.l_um [dict get $cmfb_pair l_um] $stage.cmfb_pair.ng $ng_cmfb \
-        $stage.cmfb_tail.w_um [expr {$cmfb_units * $unit_w}] $stage.cmfb_tail.l_um $unit_l $stage.cmfb_tail.ng [expr {$cmfb_units * $unit_ng}] \
-        $stage.cmfb_diode.w_um $w_diode $stage.cmfb_diode.l_um $l_load $stage.cmfb_diode.ng $ng_diode \
-        $stage.pr.w_um [dict get $pr w] $stage.pr.l_um [dict get $pr l] $stage.pr.ng 1 $stage.pr.series [dict get $pr series] \
-        $stage.pr.stack [dict get $pr stack] \
-        $stage.cap.w_um $side $stage.cap.l_um $side $stage.cap.n_in $n_in $stage.cap.n_f $n_f]
-    foreach {prefix} {pair tail load casc cmfb_pair cmfb_tail cmfb_diode pr} {
-        shasize::netlist::check_fingers $stage.$prefix [dict get $keys $stage.$prefix.w_um] [dict get $keys $stage.$prefix.ng] $w_min $w_max
-    }
-    set pair_segment_ng [expr {$ng_pair / 4}]
-    shasize::netlist::check_fingers $stage.pair [expr {$w_pair / 4.0}] $pair_segment_ng $w_min $w_max
-    dict for {key value} $keys {
-        dict set design $key [format %.6g $value]
-    }
-
-    # Currents
-    dict set design $stage.pair.i_ua [format %.4g [expr {$i_side * 1e6}]]
-    dict set design $stage.tail.i_ua [format %.4g [expr {2 * $i_side * 1e6}]]
-    dict set design $stage.cmfb.i_ua [format %.4g [expr {$cmfb_i * 1e6}]]
-    dict set design $stage.supply_ua [format %.4g [expr {(2 * $i_side + $cmfb_i) * 1e6}]]
-
-    # Predicted figures at tt
-    set caps [dict get $figures tt caps]
-    set terms [dict get $figures tt terms]
-    set op [dict get $per_corner tt op]
-    dict set design $stage.pair.gm_us [format %.4g [expr {$gm * 1e6}]]
-    dict set design $stage.pair.gmid [format %.4g [expr {[dict get $op gm] / [dict get $op id]}]]
-    dict set design $stage.pair.vsg_v [format %.4g [dict get $op vgs]]
-    dict set design $stage.pair.ig_pa [format %.4g [expr {[dict get $pr tt ig] * 1e12}]]
-    check_cin [dict get $caps cin_ff] [dict get $caps cp_ff]
-    dict set design $stage.cp_ff [format %.4g [dict get $caps cp_ff]]
-    dict set design $stage.cin_ff [format %.4g [dict get $caps cin_ff]]
-    dict set design $stage.cf_ff [format %.4g [dict get $caps cf_ff]]
-    dict set design $stage.cf_total_ff [format %.4g [dict get $caps cf_total_ff]]
-    dict set design $stage.pr.cap_ff [format %.4g [dict get $pr_ff tt]]
-    dict set design $stage.noise_gain [format %.4g [dict get $caps noise_gain]]
-    dict set design $stage.gain_vv [dict get $design $stage.gain.tt_vv]
-
-    # Device groups at every corner, at the currents the bias block gives there
-    dict set design $stage.load_ff [format %.4g $load_ff]
-    set groups [dict create pair [list $w_pair $l_pair] tail [list [expr {$units * $unit_w}] $unit_l] \
-        load [list $w_load $l_load] casc [list $w_casc $l_casc] cmfb_pair [list $w_cmfb [dict get $cmfb_pair l_um]] \
-        cmfb_tail [list [expr {$cmfb_units * $unit_w}] $unit_l] cmfb_diode [list $w_diode $l_load]]
-    foreach name [shasize::corners::names] {
-        set point [dict merge [dict get $per_corner $name] [dict get $margins $name] \
-            [dict create drop [dict get $pr $name drop] scale [corner_current $bias 1.0 $name]]]
-        set predicted [group_predictions $tablesdir $name $groups $point $i_side $cmfb_i]
-        dict for {key value} $predicted {
-            dict set design $stage.$key [format %.4g $value]
-        }
-
-        # Unity-gain frequency into the stage's load with Cf in series with the input side, and the
-        # high edge. Stage 1's load is stage 2's input once stage 2 is sized, else the grounded estimate.
-        set caps_corner [dict get $figures $name caps]
-        foreach key {cin cf_total cp} {
-            dict set design $stage.$key.${name}_ff [format %.4g [dict get $caps_corner ${key}_ff]]
-        }
-        set cf_total [expr {[dict get $caps_corner cf_total_ff] * 1e-15}]
-        set beta [expr {$cf_total / (([dict get $caps_corner cin_ff] + [dict get $caps_corner cp_ff]) * 1e-15 + $cf_total)}]
-        if {$next eq ""} {
-            set load_corner [dict create c [expr {$load_ff * 1e-15}]]
-        } else {
-            set load_corner [next_load $next $name]
-        }
-        # The pair's gm is the table's gm at the pair's operating point at this corner's current
-        set gm_pair [expr {[dict get $per_corner $name op gm] * $w_pair}]
-        lassign [loop_edges $gm_pair $cf_total $beta $load_corner] ugf f_high
-        dict set design $stage.ugf.${name}_hz [format %.4g $ugf]
-        dict set design $stage.f_high.${name}_hz [format %.4g $f_high]
-    }
-    # Stage 2's edge is judged in cascade with stage 1's
-    set f_high_need [expr {[need $spec channel.f_high_min] / (1 - [need $spec margin.f_high])}]
-    set f_high [dict get $design $stage.f_high.ss_hz]
-    if {$stage eq "stage2"} {
-        set f_high [high_edge [list [dict get $previous stage1.f_high.ss_hz] $f_high]]
-    }
-    if {$f_high < $f_high_need} {
-        error "$stage high edge [format %.4g $f_high] Hz at ss is under [format %.0f $f_high_need] Hz"
-    }
-
-    # Cascode gate bias asked of the bias block when it gives no replica device
-    if {![dict exists $bias bias.ncasc.w_um]} {
-        set casc_op [point $nmos_tt $temp $l_casc [dict get $casc vds] $load_vds_v [expr {$i_side / $w_casc}]]
-        dict set design $stage.vbn_v [format %.4g [expr {$load_vds_v + [dict get $casc_op vgs]}]]
-    }
-
-    # Headroom at slow-cold
-    set slow [dict get $per_corner slow_cold]
-    dict set design $stage.tail_vsd_v [format %.4g [dict get $pr tail_vsd]]
-    dict set design $stage.vcm_max_v [format %.4g [expr {[dict get $slow vdd] - [need $spec $stage.tail_vsd_min] - [dict get $pr slow_cold drop] - [dict get $slow vsg]}]]
-
-    # Start-up to within the spec's loss of the 1 kHz gain, the longest over corners
-    set startup 0.0
-    foreach name [shasize::corners::names] {
-        set data [dict get $figures $name caps]
-        set node [expr {[dict get $data cin_ff] + [dict get $data cf_total_ff] + [dict get $data cp_ff]}]
-        set startup [expr {max($startup, [startup_time $node [dict get $data cf_total_ff] 1000.0 [need $spec $stage.startup_loss_db]])}]
-    }
-    dict set design $stage.startup_s [format %.3g $startup]
-
-    # Low-edge shares of the two stages, and stage 1's worst predicted edge
-    set shares [f_low_shares $spec]
-    dict set design $stage.f_low.share_hz [format %.4g [dict get $shares $stage]]
-
-    # Noise at tt at half the pair width, for the planted fault
-    set half [expr {$w_pair / 2}]
-    lassign [corner_points $tablesdir tt [dict create l_pair $l_pair w_pair $half i_side $i_side w_load $w_load]] op_half load_half
-    set caps_half [network $side 1.0 $n_in $n_f $op_half $half $temp [dict get $pr_ff tt]]
-    set terms_half [noise_terms $op_half $load_half $half $w_load $caps_half \
-        [expr {([dict get $op_half sigs] + [dict get $op_half sigd]) * $half}] \
-        [pr_noise $folder tt $pr [expr {[dict get $op_half ig] * $half}]] $band]
-    dict set design $stage.noise.half_w_uv [format %.4g [expr {1e6 * sqrt([dict get $terms_half total])}]]
-    dict for {name row} $margins {
-        dict set design $stage.load_margin.${name}_v [format %.4g [dict get $row load]]
-        dict set design $stage.casc_margin.${name}_v [format %.4g [dict get $row casc]]
-    }
-    dict set design $stage.noise.budget_uv [format %.4g [expr {$budget * 1e6}]]
-    dict set design $stage.noise.crossing_budget_uv [format %.4g [expr {$crossing_budget * 1e6}]]
-    return $design
+    return [expr {$cin / $cf / (1 + 1.0 / $loop) * $response}]
 }
 
 # Currents (uA) and gm (uS, as gm/ID from the tables times the current) of every device group at
@@ -1429,10 +681,10 @@ proc shasize::stage::op_deck {name cells} {
         ".include $bias" \
         ".include $stage" \
         "vdd vdd 0 {vsupply}" \
-        "xb vbp vbn vcm vdd 0 bias" \
+        "xb vbp vbn vcm vpr vpr vdd 0 bias" \
         "vinp inp vcm 0" \
         "vinn inn vcm 0" \
-        "xs inp inn outp outn vcm vbp vbn vcmfb vcmfb vdd 0 stage1" \
+        "xs inp inn outp outn vcm vbp vbn vcmfb vcmfb vpr vdd 0 stage1" \
         ".control" \
         "set num_threads=1" \
         "optran 0 1 1 0 1m 0" \
@@ -1516,4 +768,496 @@ proc shasize::stage::op_command {arguments} {
     if {![dict get $verdict ok]} {
         error "op: the operating points break stage1.tail_vsd_min or stage1.drop_max, or put a load or cascode below VDSAT"
     }
+}
+
+# Sizing of one stage
+
+# Spec entries and earlier figures a stage needs, checked first so that a missing one fails
+# before any work
+proc shasize::stage::check_inputs {spec stage previous} {
+    if {$stage ni {stage1 stage2}} {
+        error "unknown stage '$stage' (known: stage1, stage2)"
+    }
+    foreach name [list supply.vdd_min supply.vdd_typ supply.vdd_max temp.min temp.typ temp.max \
+        channel.noise_max channel.noise_rest channel.f_low_max channel.f_high_min channel.band_low channel.band_high \
+        channel.load_max channel.thd_max margin.noise margin.f_low margin.f_high stage2.cap_unit stage2.gain stage2.cf_units \
+        stage2.f_low_ratio stage2.swing_v $stage.gain $stage.cap_unit $stage.cf_units $stage.pair_gmid $stage.load_gmid \
+        $stage.tail_vsd_min $stage.drop_max $stage.drop_min $stage.node_tau_max $stage.supply_budget $stage.gain_tol_db \
+        $stage.swing_v cmfb.supply_budget device.finger_w_min device.finger_w_max pr.element_w_min $stage.ig_ratio_min \
+        pr.sink_vds_ut pr.vpr_min pr.supply_budget pr.replica_share pr.thd_margin_db] {
+        need $spec $name
+    }
+    if {$stage eq "stage2"} {
+        foreach name {stage1.gain_vv stage1.f_high.ss_hz stage1.pr.replica_ng stage1.pr.w_um} {
+            shasize::number [shasize::netlist::value $previous $name] $name
+        }
+    }
+}
+
+# Mirror unit, capacitor array, load and noise budgets of a stage. Stage 1 is loaded by stage 2's
+# input capacitors (estimated from the spec until stage 2 is sized), and stage 2 by the
+# converter's input on each output. Stage 1 takes what channel.noise_rest leaves of the noise,
+# and stage 2 takes channel.noise_rest referred to its own input through stage 1's gain. The
+# crossings are held to the noise limit itself, the sign-off corners to it less the margin.
+proc shasize::stage::setup {spec bias stage next} {
+    set w_min [need $spec device.finger_w_min]
+    set w_max [need $spec device.finger_w_max]
+    foreach name {bias.pmirror bias.ncasc} {
+        if {[dict exists $bias $name.w_um]} {
+            shasize::netlist::check_fingers $name [bias_value $bias $name.w_um] [dict get $bias $name.ng] $w_min $w_max
+        }
+    }
+    set unit_i [expr {[bias_value $bias bias.pmirror.i_ua] * 1e-6}]
+    set n_f [expr {int([need $spec $stage.cf_units])}]
+    if {$next ne ""} {
+        if {$stage ne "stage1"} {
+            error "$stage drives no later stage"
+        }
+        set given [shasize::netlist::value $next stage2.cin_ff]
+        set load_ff [shasize::number $given stage2.cin_ff]
+        if {$load_ff <= 0} {
+            error "load '$given' fF is not above zero"
+        }
+    } elseif {$stage eq "stage1"} {
+        set load_ff [expr {round([need $spec stage2.gain] * [need $spec stage2.cf_units]) * [need $spec stage2.cap_unit]}]
+    } else {
+        set load_ff [expr {[need $spec channel.load_max] * 1000.0}]
+    }
+    set rest [need $spec channel.noise_rest]
+    set limit [need $spec channel.noise_max]
+    set margin [need $spec margin.noise]
+    if {$stage eq "stage1"} {
+        set budget [expr {sqrt(($limit * (1 - $margin)) ** 2 - $rest ** 2) * 1e-6}]
+        set crossing_budget [expr {sqrt($limit ** 2 - $rest ** 2) * 1e-6}]
+    } else {
+        set ahead [need $spec stage1.gain]
+        set budget [expr {$rest * (1 - $margin) * $ahead * 1e-6}]
+        set crossing_budget [expr {$rest * $ahead * 1e-6}]
+    }
+    set cmfb_units [expr {max(1, int(floor([need $spec cmfb.supply_budget] * 1e-6 / 2 / $unit_i + 1e-9)))}]
+    return [dict create w_min $w_min w_max $w_max unit_i $unit_i unit_w [bias_value $bias bias.pmirror.w_um] \
+        unit_l [bias_value $bias bias.pmirror.l_um] unit_ng [expr {int([bias_value $bias bias.pmirror.ng])}] \
+        vcm [bias_value $bias bias.vcm_v] side [cap_side [need $spec $stage.cap_unit]] n_f $n_f \
+        n_in [expr {int(round([need $spec $stage.gain] * $n_f))}] load_ff $load_ff budget $budget \
+        crossing_budget $crossing_budget cmfb_units $cmfb_units cmfb_i [expr {2 * $cmfb_units * $unit_i}] \
+        band [list [need $spec channel.band_low] [need $spec channel.band_high]] temp [need $spec temp.typ]]
+}
+
+# Replica loop and element candidates. Stage 1 sets the replica at the density that leaves every
+# sink its headroom under the larger swing of the two stages, and stage 2 works at the density
+# that stage 1 chose.
+proc shasize::stage::element_setup {spec tablesdir bias stage previous} {
+    set mirror [shasize::pseudo::replica_currents $tablesdir $bias $spec]
+    if {$stage eq "stage1"} {
+        set swing [expr {max([need $spec stage1.swing_v], [need $spec stage2.swing_v])}]
+        set density [shasize::pseudo::density_limit $tablesdir $bias $mirror [need $spec pr.sink_vds_ut] $swing]
+        set candidates [shasize::pseudo::stage1_candidates $spec $mirror $density]
+    } else {
+        set count [shasize::netlist::value $previous stage1.pr.replica_ng]
+        set w [shasize::netlist::value $previous stage1.pr.w_um]
+        set density [expr {[dict get $mirror currents tt] / ($count * $w)}]
+        set candidates [shasize::pseudo::stage2_candidates $spec $density]
+    }
+    return [dict create mirror $mirror density $density candidates $candidates \
+        loop [shasize::pseudo::loop_corners $tablesdir $bias $mirror $density]]
+}
+
+# Inputs of the element trade at every corner for one sizing: pair and load points, the
+# capacitances with N_IN input units, the pair's gate current and shot noise against its VSD,
+# and the noise without the pseudo-resistor with the referral of the pseudo-resistor's
+proc shasize::stage::corner_data {tablesdir bias setup sizing n_in} {
+    lassign [dict get $setup band] f1 f2
+    set per_corner [dict create]
+    foreach name [shasize::corners::names] {
+        set corner [shasize::corners::get $name]
+        set corner_sizing [dict replace $sizing i_side [corner_current $bias [dict get $sizing i_side] $name]]
+        lassign [corner_points $tablesdir $name $corner_sizing] op load_op
+        set caps [network [dict get $setup side] [shasize::corners::cap_factor $name] $n_in [dict get $setup n_f] \
+            $op [dict get $sizing w_pair] [dict get $corner temp]]
+        set gate [gate_curves $tablesdir $name $corner_sizing]
+        set shot [interpolate [dict get $gate shot] [dict get $op vgs]]
+        set terms [noise_terms $op $load_op [dict get $sizing w_pair] [dict get $sizing w_load] $caps $shot 0.0 [dict get $setup band]]
+        set cin [expr {[dict get $caps cin_ff] * 1e-15}]
+        dict set per_corner $name [dict merge $caps [dict create op $op load_op $load_op \
+            ig_curve [dict get $gate ig] shot_curve [dict get $gate shot] vsg [dict get $op vgs] vdd [dict get $corner vdd] \
+            vcm [bias_at $bias vcm_v $name] base_v2 [dict get $terms total] \
+            shot_band [expr {(1.0 / $f1 - 1.0 / $f2) / (2 * acos(-1) * $cin) ** 2}]]]
+    }
+    return $per_corner
+}
+
+# Worst noise of a trade's pick over the sign-off corners, whether every corner meets its budget,
+# and the flicker and shot terms at tt
+proc shasize::stage::candidate_noise {setup per_corner sizing element} {
+    set worst 0.0
+    set fits 1
+    dict for {name figures} [dict get $element figures] {
+        set noise [expr {sqrt([dict get $figures noise])}]
+        if {$name in $shasize::corners::signoff} {
+            set worst [expr {max($worst, $noise)}]
+            set fits [expr {$fits && $noise <= [dict get $setup budget]}]
+        } else {
+            set fits [expr {$fits && $noise <= [dict get $setup crossing_budget]}]
+        }
+    }
+    set data [dict get $per_corner tt]
+    set terms [noise_terms [dict get $data op] [dict get $data load_op] [dict get $sizing w_pair] [dict get $sizing w_load] \
+        $data [interpolate [dict get $data shot_curve] [dict get $data vsg]] [dict get $element figures tt noise_pr] [dict get $setup band]]
+    return [dict create worst $worst fits $fits flicker [expr {sqrt([dict get $terms pair_flicker])}] \
+        shot [expr {sqrt([dict get $terms gate_shot] + [dict get $terms pr_shot])}]]
+}
+
+# Whether the noise without the pseudo-resistor leaves room in the budget at every corner, so
+# that a pair too noisy on its own is not traded at all
+proc shasize::stage::base_fits {setup per_corner} {
+    dict for {name data} $per_corner {
+        set budget [dict get $setup [expr {$name in $shasize::corners::signoff ? "budget" : "crossing_budget"}]]
+        if {sqrt([dict get $data base_v2]) > $budget} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Least tail current, in whole mirror units, with a pair L whose element holds its limits and
+# whose worst noise meets the budget, and of those the least noise
+proc shasize::stage::search {spec tablesdir bias setup elements stage} {
+    variable last_candidates
+    set unit_i [dict get $setup unit_i]
+    set limit [expr {[need $spec $stage.supply_budget] * 1e-6 + 1e-12}]
+    set closest {}
+    for {set units 2} {$units * $unit_i + [dict get $setup cmfb_i] <= $limit} {incr units} {
+        set i_side [expr {$units * $unit_i / 2}]
+        set tried {}
+        set chosen {}
+        foreach candidate [pair_candidates $spec $tablesdir $i_side $stage] {
+            set sizing [dict create l_pair [dict get $candidate l] w_pair [dict get $candidate w] \
+                i_side $i_side w_load [dict get $candidate w_load]]
+            set per_corner [corner_data $tablesdir $bias $setup $sizing [dict get $setup n_in]]
+            if {![base_fits $setup $per_corner]} {
+                lappend tried [dict create l [dict get $candidate l] w [dict get $candidate w] pr 0 base 1]
+                continue
+            }
+            set trade [shasize::pseudo::trade $spec $stage $per_corner [dict get $elements loop] [dict get $elements candidates]]
+            set element [shasize::pseudo::pick $trade [dict get $setup budget]]
+            set record [dict create l [dict get $candidate l] w [dict get $candidate w] pr [expr {$element ne ""}] base 0]
+            if {$element eq ""} {
+                lappend tried $record
+                if {$closest eq ""} {
+                    set closest $trade
+                }
+                continue
+            }
+            set noise [candidate_noise $setup $per_corner $sizing $element]
+            lappend tried [dict merge $record $noise]
+            if {[dict get $noise fits] && ($chosen eq "" || [dict get $noise worst] < [dict get $chosen worst])} {
+                set chosen [dict merge $candidate [dict create units $units i_side $i_side worst [dict get $noise worst] \
+                    element $element trade $trade]]
+            }
+        }
+        if {$chosen ne ""} {
+            dict set last_candidates $stage $tried
+            return $chosen
+        }
+    }
+    set text [format "no tail current within $stage.supply_budget meets the $stage noise budget of %.2f uVrms with a gate-biased pseudo-resistor" \
+        [expr {[dict get $setup budget] * 1e6}]]
+    if {$closest ne ""} {
+        append text " (at the least current: [shasize::pseudo::trade_text $closest])"
+    }
+    error $text
+}
+
+# Cascodes are whole copies of the bias block's vbn replica device when it gives one. Where those
+# leave a load or cascode below VDSAT at the stage's swing, a narrower cascode lowers x1, and the
+# width with the most margin over corners is taken.
+proc shasize::stage::cascodes {spec tablesdir bias setup sizing stage} {
+    variable casc
+    set w_max [dict get $setup w_max]
+    set i_side [dict get $sizing i_side]
+    if {![dict exists $bias bias.ncasc.w_um]} {
+        set l_casc [dict get $casc l_um]
+        set nmos [table $tablesdir tt sg13_lv_nmos]
+        set density [density_at_gmid $nmos [dict get $setup temp] $l_casc [dict get $casc vds] [dict get $casc vsb] [dict get $casc gmid]]
+        lassign [fingers [expr {$i_side / $density}] 1 $w_max] w_casc ng_casc
+        dict set sizing l_casc $l_casc
+        dict set sizing w_casc $w_casc
+        return [list $sizing $ng_casc [margins $tablesdir $bias $sizing]]
+    }
+    set copies [expr {max(1, round($i_side / ([bias_value $bias bias.ncasc.i_ua] * 1e-6)))}]
+    set w_casc [expr {$copies * [bias_value $bias bias.ncasc.w_um]}]
+    set ng_casc [expr {$copies * int([bias_value $bias bias.ncasc.ng])}]
+    dict set sizing rep_density [expr {[bias_value $bias bias.ncasc.i_ua] * 1e-6 / [bias_value $bias bias.ncasc.w_um]}]
+    dict set sizing l_casc [bias_value $bias bias.ncasc.l_um]
+    dict set sizing w_casc $w_casc
+    set margins [margins $tablesdir $bias $sizing]
+    set best [least_margin $margins]
+    if {$best < 0} {
+        foreach factor {1.5 2 3 4 6 8 12 16 24 32} {
+            lassign [fingers [expr {$w_casc / $factor}] 1 $w_max] w_try ng_try
+            if {$w_try < [dict get $setup w_min]} {
+                break
+            }
+            set trial [margins $tablesdir $bias [dict replace $sizing w_casc $w_try]]
+            if {[least_margin $trial] > $best} {
+                set best [least_margin $trial]
+                set margins $trial
+                set ng_casc $ng_try
+                dict set sizing w_casc $w_try
+            }
+        }
+    }
+    return [list $sizing $ng_casc $margins]
+}
+
+# Pair gm and output conductance at each corner: the pair's own, and the cascoded load's with the
+# load drain at the bias block's x1 level when it gives one
+proc shasize::stage::loop_gains {tablesdir bias setup sizing margins per_corner} {
+    variable load_vds_v
+    dict with sizing {}
+    set vcm [dict get $setup vcm]
+    set x1 $load_vds_v
+    if {[dict exists $bias bias.vx_v]} {
+        set x1 [expr {[bias_value $bias bias.vx_v] - ([bias_at $bias vx_v tt] - [dict get $margins tt x1])}]
+    }
+    set result [dict create]
+    foreach name [shasize::corners::names] {
+        set corner [shasize::corners::get $name]
+        set nmos [table $tablesdir [dict get $corner table] sg13_lv_nmos]
+        set t [dict get $corner temp]
+        set op [dict get $per_corner $name op]
+        set current [corner_current $bias $i_side $name]
+        set load_out [point $nmos $t $l_load [expr {max($x1, 0.05)}] 0 [expr {$current / $w_load}]]
+        set casc_out [point $nmos $t $l_casc [expr {max($vcm - $x1, 0.05)}] [expr {min($x1, 0.4)}] [expr {$current / $w_casc}]]
+        set g_load [expr {[dict get $load_out gds] * $w_load * [dict get $casc_out gds] / [dict get $casc_out gm]}]
+        dict set result $name [dict create gm [expr {[dict get $op gm] * $w_pair}] \
+            gds [expr {[dict get $op gds] * $w_pair + $g_load}]]
+    }
+    return $result
+}
+
+# Input capacitors, in whole units, that centre the gain in dB between the least and greatest
+# over the corners and crossings
+proc shasize::stage::centre_cin {spec setup sizing gains per_corner element stage} {
+    set target [need $spec $stage.gain]
+    set n_in [dict get $setup n_in]
+    set best {}
+    for {set count [expr {$n_in - 3}]} {$count <= $n_in + 12} {incr count} {
+        set values {}
+        foreach name [shasize::corners::names] {
+            set corner [shasize::corners::get $name]
+            set caps [network [dict get $setup side] [shasize::corners::cap_factor $name] $count [dict get $setup n_f] \
+                [dict get $per_corner $name op] [dict get $sizing w_pair] [dict get $corner temp]]
+            lappend values [gain $caps [dict get $gains $name gm] [dict get $gains $name gds] [dict get $element $name response]]
+        }
+        set middle [expr {sqrt([tcl::mathfunc::min {*}$values] * [tcl::mathfunc::max {*}$values])}]
+        if {$best eq "" || abs(log($middle / $target)) < $best} {
+            set best [expr {abs(log($middle / $target))}]
+            set chosen $count
+        }
+    }
+    return $chosen
+}
+
+# Widths of the pair, loads, CMFB pair and CMFB diode of the chosen candidate
+proc shasize::stage::device_sizes {spec tablesdir setup chosen stage} {
+    variable load
+    variable cmfb_pair
+    set w_max [dict get $setup w_max]
+    set unit_i [dict get $setup unit_i]
+    set cmfb_units [dict get $setup cmfb_units]
+    set i_side [dict get $chosen i_side]
+    lassign [fingers [dict get $chosen w_load] 1 $w_max] w_load ng_load
+    lassign [fingers [expr {$w_load / ($i_side / ($cmfb_units * $unit_i))}] 1 $w_max] w_diode ng_diode
+    set pmos [table $tablesdir tt sg13_lv_pmos]
+    set density [density_at_gmid $pmos [dict get $setup temp] [dict get $cmfb_pair l_um] [dict get $cmfb_pair vds] 0 [dict get $cmfb_pair gmid]]
+    lassign [fingers [expr {max($cmfb_units * $unit_i / 2 / $density, [dict get $setup w_min])}] 1 $w_max] w_cmfb ng_cmfb
+    return [dict create w_pair [dict get $chosen w] l_pair [dict get $chosen l] ng_pair [dict get $chosen ng] \
+        units [dict get $chosen units] i_side $i_side w_load $w_load ng_load $ng_load l_load [dict get $load l_um] \
+        w_diode $w_diode ng_diode $ng_diode w_cmfb $w_cmfb ng_cmfb $ng_cmfb swing [need $spec $stage.swing_v]]
+}
+
+# Noise, gain, low edge and drop at every corner with the final counts and element
+proc shasize::stage::figure_keys {setup sizing per_corner element gains stage} {
+    set design [dict create]
+    foreach name [shasize::corners::names] {
+        set data [dict get $per_corner $name]
+        set figures [dict get $element $name]
+        set shot [interpolate [dict get $data shot_curve] [expr {[dict get $data vsg] + [dict get $figures drop]}]]
+        set terms [noise_terms [dict get $data op] [dict get $data load_op] [dict get $sizing w_pair] [dict get $sizing w_load] \
+            $data $shot [dict get $figures noise_pr] [dict get $setup band]]
+        dict set design $stage.f_low.${name}_hz [format %.4g [dict get $figures f_low]]
+        dict set design $stage.drop.${name}_v [format %.4g [dict get $figures drop]]
+        foreach term {pair_thermal pair_flicker gate_shot pr_shot load cmfb total} {
+            dict set design $stage.noise.$term.${name}_uv [format %.4g [expr {1e6 * sqrt([dict get $terms $term])}]]
+        }
+        dict set design $stage.gain.${name}_vv [format %.4g [gain $data [dict get $gains $name gm] \
+            [dict get $gains $name gds] [dict get $figures response]]]
+    }
+    return $design
+}
+
+# Device sizes, with every finger inside the model range and the pair in four whole segments
+proc shasize::stage::size_keys {setup sizing ng_casc stage} {
+    variable cmfb_pair
+    dict with setup {}
+    dict with sizing {}
+    set keys [dict create \
+        $stage.pair.w_um $w_pair $stage.pair.l_um $l_pair $stage.pair.ng $ng_pair \
+        $stage.tail.w_um [expr {$units * $unit_w}] $stage.tail.l_um $unit_l $stage.tail.ng [expr {$units * $unit_ng}] \
+        $stage.load.w_um $w_load $stage.load.l_um $l_load $stage.load.ng $ng_load \
+        $stage.casc.w_um $w_casc $stage.casc.l_um $l_casc $stage.casc.ng $ng_casc \
+        $stage.cmfb_pair.w_um $w_cmfb $stage.cmfb_pair.l_um [dict get $cmfb_pair l_um] $stage.cmfb_pair.ng $ng_cmfb \
+        $stage.cmfb_tail.w_um [expr {$cmfb_units * $unit_w}] $stage.cmfb_tail.l_um $unit_l $stage.cmfb_tail.ng [expr {$cmfb_units * $unit_ng}] \
+        $stage.cmfb_diode.w_um $w_diode $stage.cmfb_diode.l_um $l_load $stage.cmfb_diode.ng $ng_diode \
+        $stage.cap.w_um $side $stage.cap.l_um $side $stage.cap.n_in $n_in $stage.cap.n_f $n_f]
+    foreach prefix {pair tail load casc cmfb_pair cmfb_tail cmfb_diode} {
+        shasize::netlist::check_fingers $stage.$prefix [dict get $keys $stage.$prefix.w_um] [dict get $keys $stage.$prefix.ng] $w_min $w_max
+    }
+    shasize::netlist::check_fingers $stage.pair [expr {$w_pair / 4.0}] [expr {$ng_pair / 4}] $w_min $w_max
+    set design [dict create]
+    dict for {key value} $keys {
+        dict set design $key [format %.6g $value]
+    }
+    dict set design $stage.pair.i_ua [format %.4g [expr {$i_side * 1e6}]]
+    dict set design $stage.tail.i_ua [format %.4g [expr {2 * $i_side * 1e6}]]
+    dict set design $stage.cmfb.i_ua [format %.4g [expr {$cmfb_i * 1e6}]]
+    dict set design $stage.supply_ua [format %.4g [expr {(2 * $i_side + $cmfb_i) * 1e6}]]
+    dict set design $stage.load_ff [format %.4g $load_ff]
+    return $design
+}
+
+# Figures at tt that the reports and the noise command read
+proc shasize::stage::tt_keys {per_corner sizing gains element stage} {
+    set data [dict get $per_corner tt]
+    set op [dict get $data op]
+    check_cin [dict get $data cin_ff] [dict get $data cp_ff]
+    set design [dict create]
+    dict set design $stage.pair.gm_us [format %.4g [expr {[dict get $gains tt gm] * 1e6}]]
+    dict set design $stage.pair.gmid [format %.4g [expr {[dict get $op gm] / [dict get $op id]}]]
+    dict set design $stage.pair.vsg_v [format %.4g [dict get $op vgs]]
+    dict set design $stage.pair.ig_pa [format %.4g [expr {[dict get $element tt ig] * 1e12}]]
+    foreach key {cp cin cf cf_total} {
+        dict set design $stage.${key}_ff [format %.4g [dict get $data ${key}_ff]]
+    }
+    dict set design $stage.noise_gain [format %.4g [dict get $data noise_gain]]
+    return $design
+}
+
+# Device groups, capacitances, unity-gain frequency and high edge at every corner, at the
+# currents the bias block gives there. The unity-gain frequency is into the stage's load with Cf
+# in series with the input side: stage 2's input once stage 2 is sized, else the grounded estimate.
+proc shasize::stage::corner_keys {tablesdir bias setup sizing margins per_corner element stage next} {
+    variable cmfb_pair
+    dict with setup {}
+    dict with sizing {}
+    set groups [dict create pair [list $w_pair $l_pair] tail [list [expr {$units * $unit_w}] $unit_l] \
+        load [list $w_load $l_load] casc [list $w_casc $l_casc] cmfb_pair [list $w_cmfb [dict get $cmfb_pair l_um]] \
+        cmfb_tail [list [expr {$cmfb_units * $unit_w}] $unit_l] cmfb_diode [list $w_diode $l_load]]
+    set design [dict create]
+    foreach name [shasize::corners::names] {
+        set data [dict get $per_corner $name]
+        set point [dict merge $data [dict get $margins $name] \
+            [dict create drop [dict get $element $name drop] scale [corner_current $bias 1.0 $name]]]
+        dict for {key value} [group_predictions $tablesdir $name $groups $point $i_side $cmfb_i] {
+            dict set design $stage.$key [format %.4g $value]
+        }
+        foreach key {cin cf_total cp} {
+            dict set design $stage.$key.${name}_ff [format %.4g [dict get $data ${key}_ff]]
+        }
+        set cf_total [expr {[dict get $data cf_total_ff] * 1e-15}]
+        set beta [expr {$cf_total / (([dict get $data cin_ff] + [dict get $data cp_ff]) * 1e-15 + $cf_total)}]
+        if {$next eq ""} {
+            set load_corner [dict create c [expr {$load_ff * 1e-15}]]
+        } else {
+            set load_corner [next_load $next $name]
+        }
+        lassign [loop_edges [expr {[dict get $data op gm] * $w_pair}] $cf_total $beta $load_corner] ugf f_high
+        dict set design $stage.ugf.${name}_hz [format %.4g $ugf]
+        dict set design $stage.f_high.${name}_hz [format %.4g $f_high]
+    }
+    return $design
+}
+
+# Stage 2's high edge is judged in cascade with stage 1's, at ss
+proc shasize::stage::check_f_high {spec design stage previous} {
+    set need [expr {[need $spec channel.f_high_min] / (1 - [need $spec margin.f_high])}]
+    set f_high [dict get $design $stage.f_high.ss_hz]
+    if {$stage eq "stage2"} {
+        set f_high [high_edge [list [dict get $previous stage1.f_high.ss_hz] $f_high]]
+    }
+    if {$f_high < $need} {
+        error "$stage high edge [format %.4g $f_high] Hz at ss is under [format %.0f $need] Hz"
+    }
+}
+
+# Headroom at slow-cold, the margins of the loads and cascodes, the noise budgets, the cascode
+# gate bias asked of a bias block without a replica, and the noise at tt at half the pair width
+# for the planted fault
+proc shasize::stage::other_keys {spec tablesdir bias setup sizing margins per_corner element stage} {
+    variable casc
+    variable load_vds_v
+    dict with sizing {}
+    set design [dict create]
+    set slow [dict get $per_corner slow_cold]
+    dict set design $stage.tail_vsd_v [format %.4g [dict get $element slow_cold tail_vsd]]
+    dict set design $stage.vcm_max_v [format %.4g [expr {[dict get $slow vdd] - [need $spec $stage.tail_vsd_min] \
+        - [dict get $element slow_cold drop] - [dict get $slow vsg]}]]
+    dict set design $stage.f_low.share_hz [format %.4g [dict get [f_low_shares $spec] $stage]]
+    dict for {name row} $margins {
+        dict set design $stage.load_margin.${name}_v [format %.4g [dict get $row load]]
+        dict set design $stage.casc_margin.${name}_v [format %.4g [dict get $row casc]]
+    }
+    dict set design $stage.noise.budget_uv [format %.4g [expr {[dict get $setup budget] * 1e6}]]
+    dict set design $stage.noise.crossing_budget_uv [format %.4g [expr {[dict get $setup crossing_budget] * 1e6}]]
+    if {![dict exists $bias bias.ncasc.w_um]} {
+        set nmos [table $tablesdir tt sg13_lv_nmos]
+        set op [point $nmos [dict get $setup temp] $l_casc [dict get $casc vds] $load_vds_v [expr {$i_side / $w_casc}]]
+        dict set design $stage.vbn_v [format %.4g [expr {$load_vds_v + [dict get $op vgs]}]]
+    }
+
+    # Half the pair width carries half its gate current through the same element
+    set half [expr {$w_pair / 2}]
+    lassign [corner_points $tablesdir tt [dict create l_pair $l_pair w_pair $half i_side $i_side w_load $w_load]] op load_op
+    set caps [network [dict get $setup side] 1.0 [dict get $setup n_in] [dict get $setup n_f] $op $half [dict get $setup temp]]
+    set figures [dict get $element tt]
+    set chain [shasize::pseudo::chain [dict get $figures i0] [expr {[dict get $op ig] * $half}] [dict get $figures leak] \
+        [llength [dict get $figures elements]] [dict get $caps ut]]
+    set terms [noise_terms $op $load_op $half $w_load $caps [expr {([dict get $op sigs] + [dict get $op sigd]) * $half}] \
+        [dict get $chain noise] [dict get $setup band]]
+    dict set design $stage.noise.half_w_uv [format %.4g [expr {1e6 * sqrt([dict get $terms total])}]]
+    return $design
+}
+
+proc shasize::stage::size {spec tablesdir bias {stage stage1} {previous {}} {next {}}} {
+    variable last_trade
+    check_inputs $spec $stage $previous
+    set setup [setup $spec $bias $stage $next]
+    set elements [element_setup $spec $tablesdir $bias $stage $previous]
+    set chosen [search $spec $tablesdir $bias $setup $elements $stage]
+    dict set last_trade $stage [dict get $chosen trade]
+    set element [dict get $chosen element]
+
+    # Loads, cascodes and CMFB, then the Cin count that centres the gain
+    lassign [cascodes $spec $tablesdir $bias $setup [device_sizes $spec $tablesdir $setup $chosen $stage] $stage] sizing ng_casc margins
+    check_margins $margins $stage
+    set per_corner [corner_data $tablesdir $bias $setup $sizing [dict get $setup n_in]]
+    set loop [shasize::pseudo::loop_corners $tablesdir $bias [dict get $elements mirror] \
+        [expr {[dict get $element i0] * [dict get $element stack] / [dict get $element w]}]]
+    set figures [shasize::pseudo::final $tablesdir $element $per_corner $loop]
+    set gains [loop_gains $tablesdir $bias $setup $sizing $margins $per_corner]
+    dict set setup n_in [centre_cin $spec $setup $sizing $gains $per_corner $figures $stage]
+
+    # Final figures with the chosen counts
+    set per_corner [corner_data $tablesdir $bias $setup $sizing [dict get $setup n_in]]
+    set figures [shasize::pseudo::final $tablesdir $element $per_corner $loop]
+    set design [figure_keys $setup $sizing $per_corner $figures $gains $stage]
+    check_gain [dict filter $design key $stage.gain.*] [need $spec $stage.gain] [need $spec $stage.gain_tol_db]
+    set design [dict merge $design [size_keys $setup $sizing $ng_casc $stage] [tt_keys $per_corner $sizing $gains $figures $stage]]
+    dict set design $stage.gain_vv [dict get $design $stage.gain.tt_vv]
+    set design [dict merge $design [corner_keys $tablesdir $bias $setup $sizing $margins $per_corner $figures $stage $next] \
+        [other_keys $spec $tablesdir $bias $setup $sizing $margins $per_corner $figures $stage] \
+        [shasize::pseudo::element_keys $spec $element $figures $per_corner $stage]]
+    check_f_high $spec $design $stage $previous
+    return $design
 }

@@ -2,9 +2,12 @@
 
 namespace eval shasize::tables {
     variable corners {tt ss ff sf fs}
-    variable devices {sg13_lv_nmos sg13_lv_pmos}
+    variable devices {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos}
     variable temperatures {0 37 70}
     variable lengths {0.13 0.2 0.3 0.5 0.75 1 1.5 2 3 4 6 8 10}
+
+    # The thick-oxide NMOS starts at its own least L
+    variable hv_lengths {0.45 0.6 1 2 4 10}
     variable vgs_step 0.025
     variable vgs_stop 1.2
     variable vds_values {0.05 0.1 0.2 0.3 0.45 0.6 0.9}
@@ -25,7 +28,14 @@ proc shasize::tables::usage {} {
 }
 
 proc shasize::tables::device_name {device index} {
-    return "[string index [lindex [split $device _] end] 0]$index"
+    return "[dict get {sg13_lv_nmos n sg13_lv_pmos p sg13_hv_nmos h} $device]$index"
+}
+
+# Lengths swept for one device
+proc shasize::tables::lengths_of {device} {
+    variable lengths
+    variable hv_lengths
+    return [expr {$device eq "sg13_hv_nmos" ? $hv_lengths : $lengths}]
 }
 
 proc shasize::tables::vector {device index variable} {
@@ -55,14 +65,13 @@ proc shasize::tables::data_name {device sweep} {
 # The sweep deck of one corner
 proc shasize::tables::deck {corner} {
     variable devices
-    variable lengths
     variable sources
     variable width_um
     variable vgs_step
     variable vgs_stop
 
-    set lines [list "* shasize tables, lv MOS sweep at mos_$corner"]
-    lappend lines ".lib cornerMOSlv.lib mos_$corner" ""
+    set lines [list "* shasize tables, MOS sweep at mos_$corner"]
+    lappend lines ".lib cornerMOSlv.lib mos_$corner" ".lib cornerMOShv.lib mos_$corner" ""
 
     # The NMOS source sits at ground and the PMOS terminals are the NMOS
     # ones mirrored through unity inverting VCVS, so one sweep covers both.
@@ -70,18 +79,20 @@ proc shasize::tables::deck {corner} {
     lappend lines "egp gp 0 g 0 -1" "edp dp 0 d 0 -1" "ebp bp 0 b 0 -1" ""
 
     # Devices
-    set index 0
-    foreach length $lengths {
-        lappend lines "x[device_name sg13_lv_nmos $index] d g 0 b sg13_lv_nmos w=${width_um}u l=${length}u ng=1"
-        lappend lines "x[device_name sg13_lv_pmos $index] dp gp 0 bp sg13_lv_pmos w=${width_um}u l=${length}u ng=1"
-        incr index
+    foreach device $devices {
+        set index 0
+        set nodes [expr {$device eq "sg13_lv_pmos" ? "dp gp 0 bp" : "d g 0 b"}]
+        foreach length [lengths_of $device] {
+            lappend lines "x[device_name $device $index] $nodes $device w=${width_um}u l=${length}u ng=1"
+            incr index
+        }
     }
 
     lappend lines "" ".control" "set num_threads=1" "set wr_vecnames" "set wr_singlescale"
     set vectors [dict create]
     foreach device $devices {
         set list {}
-        for {set index 0} {$index < [llength $lengths]} {incr index} {
+        for {set index 0} {$index < [llength [lengths_of $device]]} {incr index} {
             foreach variable [lsort -unique [dict values $sources]] {
                 lappend list [vector $device $index $variable]
             }
@@ -112,7 +123,6 @@ proc shasize::tables::deck {corner} {
 
 # Table rows of one device from the wrdata files of a finished run
 proc shasize::tables::rows {folder device} {
-    variable lengths
     variable sources
     variable width_um
     variable columns
@@ -128,7 +138,7 @@ proc shasize::tables::rows {folder device} {
         }
         set vgs_list [dict get $data v-sweep]
         set index 0
-        foreach length $lengths {
+        foreach length [lengths_of $device] {
             set values [dict create]
             foreach column [lrange $columns 5 end] {
                 set name [vector $device $index [dict get $sources $column]]
