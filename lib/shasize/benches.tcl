@@ -2,26 +2,33 @@
 
 namespace eval shasize::benches {
     # one deck a bench, written by the proc NAME_deck
-    variable names {ac noise op psrr cmrr thd tone dc cmfb startup}
+    variable names {ac noise op psrr cmrr thd tone dc cmfb startup prloop}
 
     # An operating point from ngspice's transient fallback can leave the stage inputs hundreds of
     # mV under their outputs while every measure still returns a number, so the fallback is turned
     # off with optran. Each deck solves the operating point first and prints no figure when any
-    # stage input sits under its output.
+    # stage input sits further under its output than its drop band allows.
     variable optran "optran 0 1 1 0 1m 0"
     variable same_inputs "* gmin, itl1 and optran as in the ac bench, for the same stage inputs"
     variable inputs {"vin inp inn dc 0 ac 1" "vcommon inn 0 dc 0"}
-    variable guard "* operating point without ngspice's transient fallback, every stage input above its output
-$optran
-op
-let drop1p_v = v(xdut.xs1.gp) - v(xdut.midn)
-let drop1n_v = v(xdut.xs1.gn) - v(xdut.midp)
-let drop2p_v = v(xdut.xs2.gp) - v(outn)
-let drop2n_v = v(xdut.xs2.gn) - v(outp)
-if drop1p_v < 0 | drop1n_v < 0 | drop2p_v < 0 | drop2n_v < 0
-  echo a stage input sits under its output and there is no figure
-  quit
-end"
+}
+
+# Control lines of the guarded operating point, with each stage's least drop from the design
+proc shasize::benches::guard {design} {
+    variable optran
+    set least {}
+    foreach stage {stage1 stage2} {
+        set value [shasize::netlist::value $design $stage.drop_min_v]
+        lappend least [format %.6g [shasize::number $value $stage.drop_min_v]]
+    }
+    lassign $least first second
+    return [join [list "* operating point without ngspice's transient fallback, every stage input inside its drop band" \
+        $optran op \
+        "let drop1p_v = v(xdut.xs1.gp) - v(xdut.midn)" "let drop1n_v = v(xdut.xs1.gn) - v(xdut.midp)" \
+        "let drop2p_v = v(xdut.xs2.gp) - v(outn)" "let drop2n_v = v(xdut.xs2.gn) - v(outp)" \
+        "if drop1p_v < $first | drop1n_v < $first | drop2p_v < $second | drop2n_v < $second" \
+        "  echo a stage input sits under its output by more than its drop band and there is no figure" \
+        "  quit" "end"] \n]
 }
 
 # Every deck is built before any is written, so a bad design leaves the folder as it was
@@ -47,8 +54,7 @@ proc shasize::benches::load_ff {design} {
 }
 
 proc shasize::benches::fill {template design generator} {
-    variable guard
-    return [string map [list @GUARD@ $guard @LOAD@ [load_ff $design] @GENERATOR@ $generator] $template]
+    return [string map [list @GUARD@ [guard $design] @LOAD@ [load_ff $design] @GENERATOR@ $generator] $template]
 }
 
 # A deck of the whole channel: title, comment, options, the sources, the loaded channel and the
@@ -136,19 +142,18 @@ proc shasize::benches::cmrr_deck {design generator} {
 }
 
 # Transient decks of a 1 kHz tone. The tone starts from the operating point, and the output is
-# read over the fifth and sixth periods, after the start of the tone has died away. A 1 mV tone
-# also shifts the stage-2 inputs through their pseudo-resistors for tens of ms, which this short
-# run does not wait for.
-proc shasize::benches::tone_deck_of {title amplitude_v figures design generator} {
+# read over the ninth and tenth periods, after the start of the tone has died away through the
+# low edges of up to some 250 Hz. WATCH lists more vectors to linearize for the figures.
+proc shasize::benches::tone_deck_of {title amplitude_v figures design generator {watch {}}} {
     variable same_inputs
-    set body [string map [list @FIGURES@ $figures] {* six periods on a 1 us grid
-tran 1u 6m 0 1u
+    set body [string map [list @FIGURES@ $figures @WATCH@ [join $watch { }]] {* ten periods on a 1 us grid
+tran 1u 10m 0 1u
 let end_s = time[length(time) - 1]
-if end_s < 5.999m
+if end_s < 9.999m
   echo the transient stopped at $&end_s s and there is no figure
   quit
 end
-linearize v(outp) v(outn)
+linearize v(outp) v(outn) @WATCH@
 let out = v(outp) - v(outn)
 let first = length(time) - 2001
 let last = first + 1999
@@ -160,8 +165,12 @@ let fundamental_v = 2 * sqrt(mean(part * cos(phase)) ^ 2 + mean(part * sin(phase
         [list "vsupply vdd 0 {vdd}" "vin inp inn dc 0 sin(0 $amplitude_v 1k)" "vcommon inn 0 dc 0"] $body $design $generator]
 }
 
+# The 1 mV tone's distortion and output amplitude, and the least VDS that the stage-2 sinks keep
+# over those two periods, at the negative peaks of the swing
 proc shasize::benches::thd_deck {design generator} {
-    set figures {
+    set nodes [sink_nodes $design stage2 xdut.xs2]
+    set least [least_of sink_peak_v [lmap node $nodes {string cat "vecmin($node\[first,last\])"}]]
+    set figures [join [list {
 * harmonics 2 to 10
 let harmonics_v2 = 0
 let order = 2
@@ -170,8 +179,11 @@ while order <= 10
   let order = order + 1
 end
 let thd_db = 10 * log10(harmonics_v2) - 20 * log10(fundamental_v)
-echo thd_db = $&thd_db}
-    return [tone_deck_of "channel thd bench: distortion of a 1 mV, 1 kHz tone" 1m $figures $design $generator]
+echo thd_db = $&thd_db
+let out_mv = 1000 * fundamental_v
+echo out_mv = $&out_mv
+} {*}$least {echo sink_peak_v = $&sink_peak_v}] \n]
+    return [tone_deck_of "channel thd bench: distortion of a 1 mV, 1 kHz tone" 1m $figures $design $generator $nodes]
 }
 
 proc shasize::benches::tone_deck {design generator} {
@@ -201,7 +213,11 @@ proc shasize::benches::dc_deck {design generator} {
         }
         lappend tail "let tail${stage}_ua = 1e6 * @n.xdut.xs$stage.xmt.nsg13_lv_pmos\[ids\]"
     }
-    return [string map [list @GENERATOR@ $generator @LOAD@ $load \
+    set sinks {}
+    foreach stage {1 2} {
+        lappend sinks {*}[least_of sink${stage}_vds_v [sink_nodes $design stage$stage xdut.xs$stage]] "echo sink${stage}_vds_v = \$&sink${stage}_vds_v"
+    }
+    return [string map [list @GENERATOR@ $generator @LOAD@ $load @SINKS@ [join $sinks \n] \
         @NOTRANOP@ [no_transient_op] @PAIR@ [join $pair \n] @TAIL@ [join $tail \n]] \
 {channel dc bench: operating point of both stages (generated by @GENERATOR@)
 * The OTA input nodes are held by picoamperes, so gmin, itl1 and optran are set as in the ac bench.
@@ -246,9 +262,36 @@ let tail_vsd1_v = v(vdd) - v(xdut.xs1.tail)
 let tail_vsd2_v = v(vdd) - v(xdut.xs2.tail)
 echo tail_vsd1_v = $&tail_vsd1_v
 echo tail_vsd2_v = $&tail_vsd2_v
+
+* least VDS of the pseudo-resistor sinks of each stage, each on its element's gate node
+@SINKS@
 .endc
 .end
 }]
+}
+
+# Gate nodes of every pseudo-resistor element of a stage, under the instance INSTANCE
+proc shasize::benches::sink_nodes {design stage instance} {
+    set series [shasize::netlist::value $design $stage.pr.series]
+    if {![string is integer -strict $series] || $series < 1} {
+        error "$stage.pr.series '$series' is not a whole number of at least 1"
+    }
+    set nodes {}
+    foreach side {p n} {
+        for {set index 1} {$index <= $series} {incr index} {
+            lappend nodes "v($instance.pr$side${index}_g)"
+        }
+    }
+    return $nodes
+}
+
+# Control lines that set NAME to the least of the vectors EXPRESSIONS
+proc shasize::benches::least_of {name expressions} {
+    set lines [list "let $name = [lindex $expressions 0]"]
+    foreach expression [lrange $expressions 1 end] {
+        lappend lines "if $expression < $name" "  let $name = $expression" "end"
+    }
+    return $lines
 }
 
 # Loop gain and phase margin of each stage's CMFB loop
@@ -399,6 +442,58 @@ if end_s > 59.9m
 else
   echo the transient stopped at $&end_s s, so there is no start-up figure
 end
+.endc
+.end
+}]
+}
+
+# Loop gain and phase margin of the pseudo-resistor bias loop, broken between the amplifier's
+# output vpr and the sinks' gates, which the bias block brings out apart as vprfb
+proc shasize::benches::prloop_deck {design generator} {
+    set load [load_ff $design]
+    return [string map [list @GENERATOR@ $generator @LOAD@ $load @NOTRANOP@ [no_transient_op]] \
+{channel prloop bench: loop gain and phase margin of the pseudo-resistor bias loop (generated by @GENERATOR@)
+* gmin, itl1 and optran as in the ac bench, for the same input nodes
+.option gmin=1e-15 itl1=5000
+vsupply vdd 0 {vdd}
+
+* bias block and both stages, every sink on the far side of the break
+xb vbp vbn vcm vpr sinks vdd 0 bias
+xs1 0 0 midp midn vcm vbp vbn cmfb1 cmfb1 sinks vdd 0 stage1
+xs2 midp midn outp outn vcm vbp vbn cmfb2 cmfb2 sinks vdd 0 stage2
+cloadp outp 0 @LOAD@f
+cloadn outn 0 @LOAD@f
+
+* A voltage in series (vprobe) and a current into the break (iprobe) are injected in turn, and
+* Middlebrook's combination of the two gives the loop gain with the loading of both sides
+vprobe sinks vpr dc 0 ac 0
+iprobe 0 sinks dc 0 ac 0
+
+.control
+set num_threads=1
+
+@NOTRANOP@
+
+alter vprobe acmag = 1
+ac dec 20 1m 100meg
+alter vprobe acmag = 0
+alter iprobe acmag = 1
+ac dec 20 1m 100meg
+
+let voltage = -ac1.v(vpr) / ac1.v(sinks)
+let current = ac2.i(vprobe) / (1 - ac2.i(vprobe))
+let loop = (voltage * current - 1) / (voltage + current + 2)
+let loop_mag_db = db(loop)
+let loop_phase_deg = 180 / pi * cph(loop)
+
+* The loop gain is flat from 1 mHz down, so its first point stands for DC
+let loop_db = loop_mag_db[0]
+echo loop_db = $&loop_db
+
+meas ac unity_hz when loop_mag_db=0 fall=1
+meas ac phase_deg find loop_phase_deg at=unity_hz
+let pm_deg = 180 + phase_deg
+echo pm_deg = $&pm_deg
 .endc
 .end
 }]

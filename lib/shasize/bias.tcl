@@ -383,19 +383,27 @@ proc shasize::bias::size {spec tablesdir {stage_drops {}} {pair {}}} {
     }
     set iref [dict get $predicted tt37 current]
 
-    # Common mode from the headroom at vdd_min, scaled with I times R at each run
+    # Common mode from the headroom at vdd_min, scaled with I times R at each run: each tail keeps
+    # tail_vsd under the VSG of its pair, the OTA's above the drop and the CMFB's at the common mode
     set pmos_tt [dict get $tt pmos]
     set density [shasize::lookup::at $pmos_tt id -temp $temp_typ -l $pair_l -vds $pair_vds -vsb 0.0 -gmid $pair_gmid]
     set scale_typ [expr {$iref * $unit_typ}]
     set limits [dict create]
     set fits [dict create]
+
+    # The CMFB pair's gates sit at the common mode and its tail needs the same VSD as the pair's
+    set cmfb_pair $shasize::stage::cmfb_pair
+    set cmfb_density [shasize::lookup::at $pmos_tt id -temp $temp_typ -l [dict get $cmfb_pair l_um] \
+        -vds [dict get $cmfb_pair vds] -vsb 0.0 -gmid [dict get $cmfb_pair gmid]]
     foreach {run setting} $runs {
         set corner [dict get $setting corner]
         set point [dict get $predicted $run]
         set share [expr {[dict get $point current] / $iref}]
         set vsg_pair [pair_vsg [dict get [tables $tablesdir $corner] pmos] [dict get $point temp] \
             $pair_l $pair_vds [expr {$density * $share}]]
-        set limit [expr {$vdd_min - $tail_vsd - [dict get $drops $run] - $vsg_pair}]
+        set vsg_cmfb [pair_vsg [dict get [tables $tablesdir $corner] pmos] [dict get $point temp] \
+            [dict get $cmfb_pair l_um] [dict get $cmfb_pair vds] [expr {$cmfb_density * $share}]]
+        set limit [expr {min($vdd_min - $tail_vsd - [dict get $drops $run] - $vsg_pair, $vdd_min - $tail_vsd - $vsg_cmfb)}]
         set scale [expr {[dict get $point current] * [dict get $point unit] / $scale_typ}]
         dict set predicted $run vsg_pair $vsg_pair
         dict set predicted $run vcm_limit $limit

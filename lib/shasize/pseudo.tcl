@@ -19,7 +19,7 @@ namespace eval shasize::pseudo {
     # 70 C leaks as much as the follower asks, and an lv mirror diode sits under 2 UT there, out
     # of saturation, so its copy runs over by a quarter.
     variable follower {w 1 l 10}
-    variable sink {w 1 l 1}
+    variable sink {w 2 l 10}
     variable amp {w 1 l 10}
     variable amp_load {w 1 l 10}
     variable mirror_source {w 4 l 10}
@@ -36,7 +36,7 @@ namespace eval shasize::pseudo {
 
     # The PMOS stack under vbp runs at this many times the replica current, and the NMOS mirror
     # divides it down, so that the PMOS keeps the 4 um fingers the tables are close to
-    variable mirror_ratio 4
+    variable mirror_ratio 8
 
     # Points where the supply of the followers and the loop is held to its budget
     variable budget_names {fs_hot fast_hot_hi}

@@ -19,7 +19,7 @@ namespace eval shasize::stage {
     variable casc {l_um 2 gmid 20 vds 0.2 vsb 0.25}
     # Load drain (cascode source) at tt, which sets vbn with the cascode's VGS
     variable load_vds_v 0.25
-    variable cmfb_pair {l_um 4 gmid 12 vds 0.3}
+    variable cmfb_pair {l_um 4 gmid 20 vds 0.3}
     variable finger_grid_um 0.05
 
     variable tables [dict create]
@@ -1204,6 +1204,8 @@ proc shasize::stage::other_keys {spec tablesdir bias setup sizing margins per_co
     dict set design $stage.vcm_max_v [format %.4g [expr {[dict get $slow vdd] - [need $spec $stage.tail_vsd_min] \
         - [dict get $element slow_cold drop] - [dict get $slow vsg]}]]
     dict set design $stage.f_low.share_hz [format %.4g [dict get [f_low_shares $spec] $stage]]
+    dict set design $stage.drop_min_v [format %.4g [need $spec $stage.drop_min]]
+    dict set design $stage.drop_max_v [format %.4g [need $spec $stage.drop_max]]
     dict for {name row} $margins {
         dict set design $stage.load_margin.${name}_v [format %.4g [dict get $row load]]
         dict set design $stage.casc_margin.${name}_v [format %.4g [dict get $row casc]]

@@ -8,34 +8,28 @@ Each element is two PMOS devices in series with their sources and n-well joined 
 
 | device W/L um | stack | I0 at tt pA | low edge Hz | time constant ms | settling ms | I0 over current | noise uVrms | THD at slow-cold dB | holds |
 |---|---|---|---|---|---|---|---|---|---|
-| 6.55/10 | 1 | 544.3 | 315 (fast_hot_lo) | 11.8 | 10.5 | 4.70 | 9.86 | -84.8 | low edge at tt and 3 more |
-| 5.45/10 | 1 | 453.5 | 258 (fast_hot_lo) | 14.2 | 14.7 | 3.97 | 9.63 | -86.3 | low edge at ff and 2 more |
-| 4.65/10 | 1 | 388.8 | 216 (fast_hot_lo) | 16.6 | 19.3 | 3.44 | 9.46 | -87.7 | yes |
-| 4.1/10 | 1 | 340.2 | 184 (fast_hot_lo) | 19.0 | 24.5 | 3.05 | 9.33 | -88.8 | yes |
-| 3.65/10 | 1 | 302.4 | 160 (ff) | 21.4 | 30.2 | 2.75 | 9.22 | -89.9 | yes |
-| 3.3/10 | 1 | 272.1 | 140 (ff) | 23.8 | 36.5 | 2.50 | 9.14 | -90.8 | yes |
-| 3/10 | 1 | 247.4 | 123 (ff) | 26.3 | 43.6 | 2.30 | 9.07 | -91.6 | yes |
-| **2.75/10** | **1** | **226.8** | **109 (ff)** | **28.7** | **51.5** | **2.13** | **9.01** | **-92.4** | **yes** |
-| 2.55/10 | 1 | 209.3 | 96 (ff) | 31.2 | 60.2 | 1.99 | 8.96 | -93.1 | time constant at ss and 3 more |
-| 2.35/10 | 1 | 194.4 | 87 (tt) | 33.6 | 70.2 | 1.87 | 8.92 | -93.7 | time constant at ss and 8 more |
-| 2.05/10 | 1 | 170.1 | 74 (tt) | 38.6 | 94.6 | 1.67 | 8.85 | -94.9 | time constant at tt and 10 more |
-| 1.85/10 | 1 | 151.2 | 64 (tt) | 49.1 | 129.3 | 1.50 | 8.80 | -95.9 | time constant at tt and 12 more |
-| 1.65/10 | 1 | 136.1 | 56 (tt) | 66.7 | 186.8 | 1.35 | 8.75 | -96.8 | time constant at tt and 12 more |
-| 1.5/10 | 1 | 123.7 | 50 (tt) | 130.2 | 407.3 | 1.15 | 8.72 | -97.6 | time constant at tt and 12 more |
-| 1.4/10 | 1 | 113.4 | - | - | - | - | - | - | gate current saturates the element |
-| 1.25/10 | 1 | 100.8 | - | - | - | - | - | - | gate current saturates the element |
-| 1.1/10 | 1 | 90.7 | - | - | - | - | - | - | gate current saturates the element |
+| 9.45/10 | 1 | 340.2 | 187 (ff) | 19.0 | 24.4 | 3.05 | 9.33 | -88.8 | yes |
+| 7.6/10 | 1 | 272.1 | 142 (ff) | 23.8 | 36.4 | 2.50 | 9.14 | -90.8 | yes |
+| **6.3/10** | **1** | **226.8** | **111 (ff)** | **28.7** | **51.2** | **2.13** | **9.01** | **-92.4** | **yes** |
+| 5.4/10 | 1 | 194.4 | 87 (ff) | 33.6 | 69.8 | 1.87 | 8.92 | -93.7 | time constant at ss and 6 more |
+| 4.75/10 | 1 | 170.1 | 75 (tt) | 38.6 | 94.0 | 1.67 | 8.85 | -94.9 | time constant at tt and 10 more |
+| 4.2/10 | 1 | 151.2 | 65 (tt) | 48.9 | 128.4 | 1.50 | 8.80 | -95.9 | time constant at tt and 11 more |
+| 3.8/10 | 1 | 136.1 | 57 (tt) | 66.2 | 184.9 | 1.35 | 8.75 | -96.8 | time constant at tt and 11 more |
+| 3.45/10 | 1 | 123.7 | 50 (tt) | 125.0 | 388.5 | 1.16 | 8.72 | -97.6 | time constant at tt and 12 more |
+| 3.15/10 | 1 | 113.4 | - | - | - | - | - | - | gate current saturates the element |
+| 2.95/10 | 1 | 104.7 | - | - | - | - | - | - | gate current saturates the element |
+| 2.7/10 | 1 | 97.2 | - | - | - | - | - | - | gate current saturates the element |
 
 ## Best of each series count
 
 | in series | device W/L um | I0 at tt pA | low edge Hz | time constant ms | settling ms | I0 over current | noise uVrms | THD at slow-cold dB | holds |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | none holds | | | | | | | | 23 elements tried, broken by: low edge at tt 11, low edge at ss 10, low edge at ff 11, low edge at fast_hot_lo 10, low edge at fast_hot_hi 10, low edge at slow_cold 10, THD at slow_cold 11, gate current at fast_hot_lo 7, gate current at fast_hot_hi 7, gate current at ff 6, time constant at fast_hot_lo 2, time constant at fast_hot_hi 2, time constant at ff 1, gate current saturates the element 8 |
-| 2 | 2.75/10 | 226.8 | 160 (ff) | 19.1 | 29.6 | 2.05 | 9.33 | -81.8 | yes |
-| 3 | 2.75/10 | 226.8 | 109 (ff) | 28.7 | 51.5 | 2.13 | 9.01 | -92.4 | yes |
-| 4 | 3.65/10 | 302.4 | 121 (fast_hot_lo) | 28.6 | 45.0 | 2.83 | 9.01 | -97.3 | yes |
-| 5 | 4.65/10 | 388.8 | 131 (fast_hot_lo) | 27.7 | 40.4 | 3.61 | 9.03 | -101.0 | yes |
-| 6 | 5.45/10 | 453.5 | 130 (fast_hot_lo) | 28.4 | 40.6 | 4.21 | 9.01 | -104.4 | yes |
+| 1 | none holds | | | | | | | | 23 elements tried, broken by: low edge at tt 4, low edge at ss 3, low edge at ff 4, low edge at fast_hot_lo 3, low edge at fast_hot_hi 3, low edge at slow_cold 3, THD at slow_cold 4, gate current at fast_hot_lo 6, gate current at fast_hot_hi 6, gate current at ff 5, time constant at fast_hot_lo 2, time constant at fast_hot_hi 2, time constant at ff 1, gate current saturates the element 15 |
+| 2 | 6.3/10 | 226.8 | 162 (ff) | 19.1 | 29.5 | 2.05 | 9.33 | -81.8 | yes |
+| 3 | 6.3/10 | 226.8 | 111 (ff) | 28.7 | 51.2 | 2.13 | 9.01 | -92.4 | yes |
+| 4 | 9.45/10 | 340.2 | 141 (ff) | 25.3 | 36.7 | 3.13 | 9.09 | -96.3 | yes |
+| 5 | none holds | | | | | | | | 23 elements tried, broken by: time constant at ss 8, time constant at slow_cold 8, time constant at tt 7, drop at fast_hot_lo 7, drop at fast_hot_hi 7, time constant at ff 6, time constant at fast_hot_lo 6, time constant at fast_hot_hi 6, gate current at ff 5, drop at ff 5, gate current at fast_hot_lo 5, gate current at fast_hot_hi 5, tail VSD at fast_hot_lo 4, drop at tt 1, gate current saturates the element 15 |
+| 6 | none holds | | | | | | | | 23 elements tried, broken by: time constant at tt 8, time constant at ss 8, drop at fast_hot_lo 8, drop at fast_hot_hi 8, time constant at slow_cold 8, time constant at ff 7, time constant at fast_hot_lo 7, time constant at fast_hot_hi 7, drop at ff 6, tail VSD at fast_hot_lo 5, gate current at ff 4, gate current at fast_hot_lo 4, gate current at fast_hot_hi 4, drop at tt 3, gate current saturates the element 15 |
 
 # Low-edge budget
 
@@ -43,8 +37,8 @@ The channel's low edge may reach 300 Hz. Stage 2's edge is held to 0.4 of stage 
 
 | stage | share Hz | sized to Hz | predicted worst Hz | where |
 |---|---|---|---|---|
-| stage1 | 264.7 | 238.2 | 125.6 | ff |
-| stage2 | 105.9 | 95.3 | 106.1 | ff |
+| stage1 | 264.7 | 238.2 | 127.6 | ff |
+| stage2 | 105.9 | 95.3 | 105.1 | ff |
 
 # Pair length at the chosen tail current
 
@@ -60,4 +54,4 @@ Every pair length is tried at the least tail current that meets the noise budget
 | 3.5 | 85.8 | 300 | yes | 4.24 | 3.26 | 8.51 | no |
 | 4 | 97.8 | 391 | yes | 3.76 | 3.51 | 8.35 | yes |
 | 5 | 123.2 | 616 | yes | 3.08 | 3.61 | 8.13 | yes |
-| 6 | 148 | 888 | yes | 2.65 | 4.18 | 8.59 | no |
+| 6 | 148 | 888 | yes | 2.65 | 3.99 | 8.48 | yes |

@@ -8,42 +8,41 @@ Each element is two PMOS devices in series with their sources and n-well joined 
 
 | device W/L um | stack | I0 at tt pA | low edge Hz | time constant ms | settling ms | I0 over current | noise uVrms | THD at slow-cold dB | holds |
 |---|---|---|---|---|---|---|---|---|---|
-| 1.2/10 | 6 | 16.5 | 36 (ff) | 93.5 | 162.3 | 1.12 | 19.62 | -78.5 | time constant at tt and 9 more |
-| 1.1/10 | 5 | 18.1 | 41 (ff) | 85.7 | 159.4 | 1.29 | 19.66 | -77.7 | time constant at tt and 10 more |
-| 1.15/10 | 5 | 19.0 | 44 (ff) | 81.9 | 142.8 | 1.34 | 19.68 | -77.3 | time constant at tt and 10 more |
-| 1/10 | 4 | 20.6 | 46 (ff) | 75.9 | 145.0 | 1.52 | 19.73 | -76.6 | time constant at tt and 7 more |
-| 1.1/10 | 4 | 22.7 | 52 (ff) | 68.9 | 118.4 | 1.65 | 19.80 | -75.8 | time constant at ss and 6 more |
-| 1.15/10 | 4 | 23.7 | 55 (ff) | 65.8 | 108.1 | 1.71 | 19.83 | -75.4 | time constant at ss and 4 more |
-| 1.25/10 | 4 | 25.8 | 61 (ff) | 60.5 | 91.4 | 1.83 | 19.90 | -74.7 | time constant at ss and 4 more |
-| 1.05/10 | 3 | 28.9 | 65 (ff) | 54.3 | 89.0 | 2.13 | 20.00 | -73.7 | gate current at ff and 2 more |
-| 1.1/10 | 3 | 30.2 | 69 (ff) | 51.8 | 81.8 | 2.22 | 20.05 | -73.3 | gate current at ff and 2 more |
-| 1.2/10 | 3 | 33.0 | 77 (ff) | 47.4 | 69.9 | 2.39 | 20.14 | -72.5 | gate current at ff and 2 more |
-| 1.3/10 | 3 | 35.7 | 84 (ff) | 43.7 | 60.4 | 2.56 | 20.24 | -71.8 | gate current at ff and 2 more |
-| 1.4/10 | 3 | 38.5 | 91 (ff) | 40.6 | 52.7 | 2.73 | 20.33 | -71.2 | gate current at ff and 2 more |
-| **1/10** | **2** | **41.2** | **93 (ff)** | **38.0** | **55.7** | **3.03** | **20.41** | **-70.6** | **yes** |
-| 1.1/10 | 2 | 45.4 | 104 (ff) | 34.6 | 47.4 | 3.29 | 20.55 | -69.8 | low edge at ff and 2 more |
-| 1.15/10 | 2 | 47.4 | 109 (ff) | 33.1 | 44.0 | 3.42 | 20.62 | -69.4 | low edge at ff and 2 more |
-| 1.25/10 | 2 | 51.5 | 120 (ff) | 30.4 | 38.1 | 3.67 | 20.76 | -68.6 | low edge at tt and 3 more |
-| 1.35/10 | 2 | 55.7 | 130 (ff) | 28.1 | 33.4 | 3.93 | 20.90 | -68.0 | low edge at tt and 3 more |
-| 1.5/10 | 2 | 61.8 | 145 (ff) | 25.3 | 27.7 | 4.30 | 21.10 | -67.1 | low edge at tt and 5 more |
-| 1.6/10 | 2 | 66.0 | 156 (ff) | 23.7 | 24.6 | 4.55 | 21.23 | -66.5 | low edge at tt and 5 more |
-| 1.7/10 | 2 | 70.1 | 166 (ff) | 22.3 | 21.9 | 4.81 | 21.37 | -66.0 | low edge at tt and 6 more |
-| 1.85/10 | 2 | 76.3 | 181 (ff) | 20.5 | 18.6 | 5.18 | 21.57 | -65.2 | low edge at tt and 6 more |
-| 1/10 | 1 | 82.5 | 192 (fast_hot_lo) | 19.0 | 20.0 | 5.71 | 21.75 | -64.6 | low edge at tt and 6 more |
-| 1.1/10 | 1 | 90.7 | 213 (fast_hot_lo) | 17.3 | 17.0 | 6.22 | 22.01 | -63.7 | low edge at tt and 6 more |
-| 1.15/10 | 1 | 94.8 | 223 (fast_hot_lo) | 16.5 | 15.7 | 6.48 | 22.14 | -63.4 | low edge at tt and 6 more |
-| 1.25/10 | 1 | 103.1 | 243 (fast_hot_lo) | 15.2 | 13.5 | 6.99 | 22.39 | -62.6 | low edge at tt and 6 more |
+| 1.4/10 | 3 | 16.8 | 34 (ff) | 97.2 | 295.4 | 1.27 | 19.59 | -78.4 | time constant at tt and 12 more |
+| 1/10 | 2 | 18.0 | 32 (ff) | 93.7 | 288.6 | 1.41 | 19.62 | -77.8 | time constant at tt and 13 more |
+| 1.1/10 | 2 | 19.8 | 38 (ff) | 80.0 | 217.2 | 1.57 | 19.68 | -77.0 | time constant at tt and 12 more |
+| 1.15/10 | 2 | 20.7 | 41 (ff) | 76.4 | 194.0 | 1.63 | 19.71 | -76.6 | time constant at tt and 12 more |
+| 1.25/10 | 2 | 22.5 | 46 (ff) | 70.1 | 160.7 | 1.75 | 19.77 | -75.9 | time constant at ss and 6 more |
+| 1.35/10 | 2 | 24.3 | 51 (ff) | 64.8 | 137.2 | 1.87 | 19.83 | -75.2 | time constant at ss and 6 more |
+| 1.5/10 | 2 | 27.0 | 59 (ff) | 58.2 | 112.3 | 2.04 | 19.93 | -74.3 | gate current at ff and 4 more |
+| 1.6/10 | 2 | 28.8 | 64 (ff) | 54.5 | 100.0 | 2.15 | 19.99 | -73.7 | gate current at ff and 4 more |
+| 1.7/10 | 2 | 30.6 | 69 (ff) | 51.2 | 89.9 | 2.27 | 20.05 | -73.2 | gate current at ff and 4 more |
+| 1.85/10 | 2 | 33.3 | 76 (ff) | 47.0 | 77.8 | 2.44 | 20.15 | -72.4 | gate current at ff and 2 more |
+| 1/10 | 1 | 36.0 | 77 (ff) | 43.7 | 76.0 | 2.74 | 20.23 | -71.8 | gate current at ff and 4 more |
+| 1.1/10 | 1 | 39.6 | 86 (ff) | 39.7 | 65.1 | 2.98 | 20.35 | -70.9 | gate current at ff |
+| **1.15/10** | **1** | **41.4** | **91 (ff)** | **38.0** | **60.6** | **3.10** | **20.41** | **-70.6** | **yes** |
+| 1.25/10 | 1 | 45.0 | 100 (ff) | 34.9 | 53.0 | 3.34 | 20.53 | -69.8 | low edge at ff and 2 more |
+| 1.35/10 | 1 | 48.6 | 109 (ff) | 32.3 | 46.9 | 3.58 | 20.65 | -69.2 | low edge at ff and 2 more |
+| 1.5/10 | 1 | 54.0 | 123 (ff) | 29.1 | 39.6 | 3.92 | 20.83 | -68.2 | low edge at tt and 3 more |
+| 1.6/10 | 1 | 57.6 | 132 (ff) | 27.2 | 35.7 | 4.14 | 20.95 | -67.7 | low edge at tt and 3 more |
+| 1.7/10 | 1 | 61.2 | 140 (ff) | 25.6 | 32.4 | 4.37 | 21.07 | -67.2 | low edge at tt and 5 more |
+| 1.85/10 | 1 | 66.6 | 154 (ff) | 23.5 | 28.2 | 4.71 | 21.24 | -66.4 | low edge at tt and 5 more |
+| 2/10 | 1 | 72.0 | 167 (ff) | 21.8 | 24.8 | 5.04 | 21.42 | -65.7 | low edge at tt and 6 more |
+| 2.15/10 | 1 | 77.4 | 180 (fast_hot_lo) | 20.2 | 22.0 | 5.38 | 21.59 | -65.1 | low edge at tt and 6 more |
+| 2.35/10 | 1 | 84.6 | 198 (fast_hot_lo) | 18.5 | 18.9 | 5.83 | 21.82 | -64.3 | low edge at tt and 6 more |
+| 2.55/10 | 1 | 91.8 | 216 (fast_hot_lo) | 17.1 | 16.4 | 6.28 | 22.04 | -63.6 | low edge at tt and 6 more |
+| 2.75/10 | 1 | 99.0 | 233 (fast_hot_lo) | 15.8 | 14.3 | 6.72 | 22.27 | -63.0 | low edge at tt and 6 more |
 
 ## Best of each series count
 
 | in series | device W/L um | I0 at tt pA | low edge Hz | time constant ms | settling ms | I0 over current | noise uVrms | THD at slow-cold dB | holds |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | none holds | | | | | | | | 69 elements tried, broken by: gate current saturates the element 14, low edge at tt 55, gate current at tt 7, low edge at ss 55, gate current at ff 17, time constant at fast_hot_lo 1, gate current at fast_hot_lo 18, time constant at fast_hot_hi 1, gate current at fast_hot_hi 18, low edge at slow_cold 55, THD at slow_cold 55, low edge at ff 54, low edge at fast_hot_lo 51, low edge at fast_hot_hi 51 |
-| 2 | none holds | | | | | | | | 69 elements tried, broken by: gate current saturates the element 14, gate current at tt 7, gate current at ff 17, time constant at fast_hot_lo 1, gate current at fast_hot_lo 17, drop at fast_hot_lo 2, time constant at fast_hot_hi 1, gate current at fast_hot_hi 17, drop at fast_hot_hi 2, THD at slow_cold 55, low edge at ff 49, low edge at tt 47, low edge at fast_hot_lo 47, low edge at fast_hot_hi 47, low edge at ss 45, low edge at slow_cold 45 |
-| 3 | none holds | | | | | | | | 69 elements tried, broken by: gate current saturates the element 14, time constant at tt 1, gate current at tt 7, time constant at ss 4, gate current at ff 17, time constant at fast_hot_lo 3, gate current at fast_hot_lo 17, drop at fast_hot_lo 4, tail VSD at fast_hot_lo 1, time constant at fast_hot_hi 3, gate current at fast_hot_hi 17, drop at fast_hot_hi 4, time constant at slow_cold 4, THD at slow_cold 50, low edge at ff 45, low edge at fast_hot_lo 44, low edge at fast_hot_hi 44, low edge at tt 42, low edge at ss 40, low edge at slow_cold 40 |
-| 4 | none holds | | | | | | | | 69 elements tried, broken by: gate current saturates the element 14, time constant at tt 5, gate current at tt 7, time constant at ss 8, time constant at ff 3, gate current at ff 17, time constant at fast_hot_lo 4, gate current at fast_hot_lo 17, drop at fast_hot_lo 6, tail VSD at fast_hot_lo 1, time constant at fast_hot_hi 4, gate current at fast_hot_hi 17, drop at fast_hot_hi 6, time constant at slow_cold 8, low edge at ff 41, low edge at fast_hot_lo 41, low edge at fast_hot_hi 41, THD at slow_cold 40, low edge at tt 39, low edge at ss 36, low edge at slow_cold 36 |
-| 5 | 1/10 | 41.2 | 93 (ff) | 38.0 | 55.7 | 3.03 | 20.41 | -70.6 | yes |
-| 6 | 1/10 | 41.2 | 78 (ff) | 45.6 | 69.8 | 3.05 | 20.18 | -75.1 | yes |
+| 1 | none holds | | | | | | | | 69 elements tried, broken by: gate current saturates the element 28, low edge at tt 41, gate current at tt 4, low edge at ss 41, gate current at ff 14, gate current at fast_hot_lo 15, gate current at fast_hot_hi 15, low edge at slow_cold 41, THD at slow_cold 41, low edge at ff 40, low edge at fast_hot_lo 38, low edge at fast_hot_hi 38 |
+| 2 | none holds | | | | | | | | 69 elements tried, broken by: gate current saturates the element 28, gate current at tt 3, gate current at ff 14, time constant at fast_hot_lo 1, gate current at fast_hot_lo 14, drop at fast_hot_lo 3, time constant at fast_hot_hi 1, gate current at fast_hot_hi 14, drop at fast_hot_hi 3, THD at slow_cold 41, low edge at tt 36, low edge at ff 36, low edge at fast_hot_lo 35, low edge at fast_hot_hi 35, low edge at ss 34, low edge at slow_cold 34 |
+| 3 | none holds | | | | | | | | 69 elements tried, broken by: gate current saturates the element 28, gate current at tt 3, time constant at ss 1, gate current at ff 14, time constant at fast_hot_lo 3, gate current at fast_hot_lo 14, drop at fast_hot_lo 6, time constant at fast_hot_hi 3, gate current at fast_hot_hi 14, drop at fast_hot_hi 6, time constant at slow_cold 1, THD at slow_cold 39, low edge at ff 33, low edge at fast_hot_lo 33, low edge at fast_hot_hi 33, low edge at tt 32, low edge at ss 29, low edge at slow_cold 29 |
+| 4 | none holds | | | | | | | | 69 elements tried, broken by: gate current saturates the element 28, time constant at tt 3, gate current at tt 3, time constant at ss 5, time constant at ff 3, gate current at ff 13, drop at ff 3, time constant at fast_hot_lo 4, gate current at fast_hot_lo 13, drop at fast_hot_lo 8, tail VSD at fast_hot_lo 3, time constant at fast_hot_hi 4, gate current at fast_hot_hi 13, drop at fast_hot_hi 8, time constant at slow_cold 5, low edge at ff 29, low edge at fast_hot_lo 29, low edge at fast_hot_hi 29, THD at slow_cold 29, low edge at tt 28, low edge at ss 26, low edge at slow_cold 25 |
+| 5 | 1.15/10 | 41.4 | 91 (ff) | 38.0 | 60.6 | 3.10 | 20.41 | -70.6 | yes |
+| 6 | 1.25/10 | 45.0 | 84 (ff) | 41.9 | 67.4 | 3.39 | 20.28 | -74.4 | yes |
 
 # Pair length at the chosen tail current
 
@@ -51,11 +50,11 @@ Every pair length is tried at the least tail current that meets the noise budget
 
 | L um | W um | W L um2 | pseudo-resistor holds | flicker uVrms | shot uVrms | worst uVrms | meets budget |
 |---|---|---|---|---|---|---|---|
-| 1 | 5.6 | 6 | yes | 29.59 | 6.20 | 35.25 | yes |
-| 1.5 | 8.2 | 12 | yes | 20.21 | 6.50 | 26.09 | yes |
+| 1 | 5.6 | 6 | yes | 29.59 | 5.43 | 35.14 | yes |
+| 1.5 | 8.2 | 12 | yes | 20.21 | 5.77 | 25.95 | yes |
 | 2 | 10.8 | 22 | yes | 15.43 | 6.13 | 21.73 | yes |
-| 2.5 | 13.6 | 34 | yes | 12.45 | 7.22 | 19.61 | yes |
-| 3 | 16.2 | 49 | yes | 10.57 | 7.59 | 18.39 | yes |
+| 2.5 | 13.6 | 34 | yes | 12.45 | 7.07 | 19.57 | yes |
+| 3 | 16.2 | 49 | yes | 10.57 | 7.59 | 18.40 | yes |
 | 3.5 | 19 | 66 | yes | 9.18 | 8.32 | 17.91 | yes |
 | 4 | 21.8 | 87 | no | | | | no |
 | 5 | 27.4 | 137 | no | | | | no |
