@@ -201,3 +201,31 @@ class CapArray:
             canvas.box('m4', line[0], bus - BUS_WIDTH / 2, line[1], top)
             canvas.cuts('v3', line[0] + 0.05, bus - BUS_WIDTH / 2 + 0.05, line[1] - 0.05, bus + BUS_WIDTH / 2 - 0.05)
             self.lines.append((line[0], line[1], net))
+
+
+def mim(layout, name, w, l):
+    """One cmim with Metal4 landings for both plates, above its top edge.
+
+    Returns the cell and the landings {'top': (x, y), 'bottom': (x, y)} in the cell's um; the MIM
+    itself spans (0, 0) to (w, l). The top plate leaves on a TopMetal1 tab to a Metal5 island,
+    the bottom plate through Via4 in its own Metal5 margin."""
+    cell = layout.create_cell(name)
+    canvas = Canvas(layout, cell)
+    unit = layout.create_cell('cmim', 'SG13_dev', {'w': fmt_um(w), 'l': fmt_um(l)})
+    if unit is None:
+        raise RuntimeError('no cmim PCell in SG13_dev; is KLAYOUT_PATH set to the kit?')
+    canvas.place(unit, 0, 0)
+    if w < 4.0:
+        raise RuntimeError('%s: a MIM of %g um is too narrow for both landings (4 um at least)' % (name, w))
+
+    # top plate
+    centre = snap(w * 0.75)
+    canvas.box('tm1', centre - 1.0, l - 1.0, centre + 1.0, l + 2.3)
+    canvas.box('m5', centre - 0.6, l + 1.0, centre + 0.6, l + 2.2)
+    canvas.box('tv1', centre - 0.21, l + 1.39, centre + 0.21, l + 1.81)
+    canvas.cuts('v4', centre - LINE / 2 + 0.05, l + 1.9, centre + LINE / 2 - 0.05, l + 2.15)
+
+    # bottom plate
+    side = snap(w * 0.25)
+    canvas.cuts('v4', side - LINE / 2 + 0.05, l + 0.1, side + LINE / 2 - 0.05, l + 0.5)
+    return cell, {'top': (centre, l + 2.0), 'bottom': (side, l + 0.3)}

@@ -1,10 +1,14 @@
 # Drawing primitives, MOS devices with gate contacts, taps and rings for the IHP SG13G2 layouts
+import json
+import os
+
 import pya
 
 LAYERS = {
     'activ': (1, 0), 'gatpoly': (5, 0), 'cont': (6, 0), 'psd': (14, 0), 'nwell': (31, 0),
     'm1': (8, 0), 'v1': (19, 0), 'm2': (10, 0), 'v2': (29, 0), 'm3': (30, 0), 'v3': (49, 0),
     'm4': (50, 0), 'v4': (66, 0), 'm5': (67, 0), 'tv1': (125, 0), 'tm1': (126, 0), 'mim': (36, 0),
+    'tgo': (44, 0),
 }
 TEXT = {'m1': (8, 25), 'm2': (10, 25), 'm3': (30, 25), 'm4': (50, 25), 'm5': (67, 25), 'tm1': (126, 25)}
 
@@ -14,6 +18,27 @@ CUT = 0.19
 CUT_SPACE = 0.22
 METALS = ['m1', 'm2', 'm3', 'm4', 'm5']
 CUTS = {('m1', 'm2'): 'v1', ('m2', 'm3'): 'v2', ('m3', 'm4'): 'v3', ('m4', 'm5'): 'v4'}
+
+
+_RULES = {}
+
+
+def kit_rule(name):
+    """A rule value in um from the kit's PCell technology file, such as TGO_a."""
+    if not _RULES:
+        found = None
+        for folder in os.environ.get('KLAYOUT_PATH', '').split(os.pathsep):
+            path = os.path.join(folder, 'python', 'sg13g2_pycell_lib', 'sg13g2_tech.json')
+            if folder and os.path.exists(path):
+                found = path
+                break
+        if found is None:
+            raise RuntimeError('no sg13g2_tech.json under KLAYOUT_PATH; is it set to the kit?')
+        with open(found) as handle:
+            _RULES.update(json.load(handle)['techParams'])
+    if name not in _RULES:
+        raise RuntimeError('the kit gives no value for rule %s' % name)
+    return float(_RULES[name])
 
 
 def snap(value):
@@ -154,16 +179,22 @@ PIN_Y = -1.3
 LEAD = 0.75
 
 
-def mos(layout, name, kind, w, l, ng, nets, tap_kind=None):
+def mos(layout, name, kind, w, l, ng, nets, tap_kind=None, series=1):
     """MOS device whose pins face down at y = PIN_Y.
 
     nets = (d, g, s). Gate bar on top, source bar below, drain bar on Metal2 across.
-    tap_kind 'n' or 'p' adds a tie beside the device joined to the source bar."""
+    tap_kind 'n' or 'p' adds a tie beside the device joined to the source bar.
+    series > 1 draws that many devices of one finger each in series on one diffusion, with one
+    gate, the source at the left end and the drain at the right; the inner strips stay unwired.
+    Kind nmosHV is the thick-oxide NMOS, with ThickGateOx over the device and its gate bar."""
+    if series > 1 and ng != 1:
+        raise RuntimeError('%s: a stack of %d devices with %d fingers each cannot be drawn' % (name, series, ng))
     # The PCell draws no contacts on a finger under 0.3 um off the 10 nm grid, and KLayout goes on
     finger = w / ng
     if finger < 0.15 or (finger < 0.3 and abs(finger / 0.01 - round(finger / 0.01)) > 1e-6):
         raise RuntimeError('%s: finger width %.4g um cannot be drawn' % (name, finger))
-    pcell = layout.create_cell(kind, 'SG13_dev', {'w': fmt_um(w), 'l': fmt_um(l), 'ng': str(ng)})
+    fingers = ng * series
+    pcell = layout.create_cell(kind, 'SG13_dev', {'w': fmt_um(w * series), 'l': fmt_um(l), 'ng': str(fingers)})
     if pcell is None:
         raise RuntimeError('no %s PCell in SG13_dev; is KLAYOUT_PATH set to the kit?' % kind)
     cell = layout.create_cell(name)
@@ -173,14 +204,14 @@ def mos(layout, name, kind, w, l, ng, nets, tap_kind=None):
     active = max(shapes_of(layout, pcell, 'activ'), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
     width, height = active[2], active[3]
     strips = sorted({round((b[0] + b[2]) / 2, 3) for b in shapes_of(layout, pcell, 'm1')})
-    fingers = shapes_of(layout, pcell, 'gatpoly')
-    if len(strips) != ng + 1:
-        raise RuntimeError('%s: expected %d diffusion strips, found %d' % (name, ng + 1, len(strips)))
+    gates = shapes_of(layout, pcell, 'gatpoly')
+    if len(strips) != fingers + 1:
+        raise RuntimeError('%s: expected %d diffusion strips, found %d' % (name, fingers + 1, len(strips)))
     drain_net, gate_net, source_net = nets
 
     # gate bar and contacts
-    poly_left = min(b[0] for b in fingers)
-    poly_right = max(b[2] for b in fingers)
+    poly_left = min(b[0] for b in gates)
+    poly_right = max(b[2] for b in gates)
     # narrow fingers keep the bar as high as for 0.5 um, clear of the drain via pads
     bar = max(height, 0.5)
     canvas.box('gatpoly', poly_left, height + 0.1, poly_right, bar + 0.62)
@@ -191,7 +222,7 @@ def mos(layout, name, kind, w, l, ng, nets, tap_kind=None):
     canvas.vline('m2', gate_x, bar + 0.4, PIN_Y)
 
     # source bar
-    sources = strips[0::2]
+    sources = strips[0::2] if series == 1 else strips[:1]
     for x in sources:
         canvas.box('m1', x - 0.08, -0.72, x + 0.08, 0.05)
     source_right = sources[-1] + 0.08
@@ -203,8 +234,20 @@ def mos(layout, name, kind, w, l, ng, nets, tap_kind=None):
     canvas.via('m1', 'm2', source_x, -0.57)
     canvas.vline('m2', source_x, -0.57, PIN_Y)
 
+    # Inner strips of a stack carry only the PCell's Metal1, which a narrow device leaves under
+    # the minimum area, so they grow down towards the source bar.
+    if series > 1:
+        for box in shapes_of(layout, pcell, 'm1'):
+            if sources[0] + 0.1 < (box[0] + box[2]) / 2 < strips[-1] - 0.1:
+                short = kit_rule('M1_d') / (box[2] - box[0]) - (box[3] - box[1])
+                if short > 0:
+                    bottom = box[1] - snap(short + GRID)
+                    if bottom < -0.42 + kit_rule('M1_b'):
+                        raise RuntimeError('%s: a %g um finger is too narrow for a stack' % (name, w))
+                    canvas.box('m1', box[0], bottom, box[2], box[1])
+
     # drain bar on Metal2
-    drains = strips[1::2]
+    drains = strips[1::2] if series == 1 else strips[-1:]
     drain_x = width + LEAD
     middle = height / 2
     for x in drains:
@@ -220,7 +263,12 @@ def mos(layout, name, kind, w, l, ng, nets, tap_kind=None):
         if tap_kind == 'n':
             canvas.box('nwell', -0.31, -1.02, tap_x + 0.8, height + 0.31)
     if kind == 'pmos':
-        canvas.box('nwell', -0.31, -0.31, width + 0.31, height + 0.31)
+        enclosure = kit_rule('NW_c')
+        canvas.box('nwell', -enclosure, -enclosure, width + enclosure, height + enclosure)
+    if kind == 'nmosHV':
+        # The oxide covers the gate bar as well, so no gate poly crosses its edge
+        oxide = kit_rule('TGO_a')
+        canvas.box('tgo', -oxide, -kit_rule('Gat_c') - kit_rule('TGO_c'), width + oxide, top)
 
     pins = [(drain_net, drain_x, 'm2'), (gate_net, gate_x, 'm2'), (source_net, source_x, 'm2')]
     return Part(cell, gate_x - 0.3, PIN_Y, right, top, pins)
