@@ -6,60 +6,11 @@ import sys
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__ if '__file__' in globals() else 'layout/stage.py')))
 
-from devices import Canvas, Part, PIN_Y, WIRE, mos, ring, tap  # noqa: E402
+from devices import Canvas, Part, WIRE, mos, ring, tap  # noqa: E402
 from caps import CapArray, BUS_WIDTH, LINE  # noqa: E402
-from floorplan import Channel, Design, new_top, well_ties  # noqa: E402
+from floorplan import ESCAPE_PITCH, Channel, Design, conflicts, folded_block, new_top, place_row, well_block  # noqa: E402
 
-PIN_SPACE = 0.75
-PORTS = ['inp', 'inn', 'outp', 'outn', 'vcm', 'vbp', 'vbn', 'vcmfb', 'vload', 'vdd', 'vss']
-
-
-def conflicts(xs_a, xs_b, space=PIN_SPACE):
-    for net_a, x_a in xs_a:
-        for net_b, x_b in xs_b:
-            # one net may share a line, but never overlap it partly
-            if abs(x_a - x_b) < space and (net_a != net_b or abs(x_a - x_b) > 0.001):
-                return True
-    return False
-
-
-def place_row(canvas, parts, y_pins, x_start, gap, mirror=False, avoid=(), rigid=False):
-    """Places parts left to right with their pins at y_pins; mirrored parts face up.
-
-    Parts move right until their Metal2 pins clear those in avoid, one by one or, if rigid,
-    the row as a whole. Returns the pins as (net, x, layer) and the row's x extent."""
-    if rigid:
-        shift = 0.0
-        while True:
-            x = x_start + shift
-            mine = []
-            for part in parts:
-                mine += [(net, x - part.x1 + px) for net, px, layer in part.pins if layer == 'm2']
-                x += part.width + gap
-            if not conflicts(mine, avoid):
-                break
-            shift += 0.05
-        x_start += shift
-        avoid = ()
-    pins = []
-    x = x_start
-    for part in parts:
-        while True:
-            offset = x - part.x1
-            mine = [(net, offset + px) for net, px, layer in part.pins if layer == 'm2']
-            if not conflicts(mine, avoid) and not conflicts(mine, [(n, px) for n, px, l in pins if l == 'm2']):
-                break
-            if rigid:
-                raise RuntimeError('pins of %s meet inside a rigid row' % part.cell.name)
-            x += 0.1
-        if mirror:
-            canvas.place(part.cell, offset, y_pins + part.y1, mirror=True)
-        else:
-            canvas.place(part.cell, offset, y_pins - part.y1)
-        part.placed = (offset, mirror)
-        pins.extend((net, offset + px, layer) for net, px, layer in part.pins)
-        x = offset + part.x2 + gap
-    return pins, (x_start, x - gap)
+PORTS = ['inp', 'inn', 'outp', 'outn', 'vcm', 'vbp', 'vbn', 'vcmfb', 'vload', 'vpr', 'vdd', 'vss']
 
 
 # blocks
@@ -84,10 +35,9 @@ def pair_block(layout, design):
     # bottom row faces up at y = 0, top row faces down at the channel's top; the bottom row
     # moves as a whole to clear the top row's pins, which keeps A and B on one centroid
     top_y = channel.height
-    top_pins, (x1, x2) = place_row(canvas, [dummy, a, b, b, a, dummy], top_y, 0.0, gap, rigid=True)
-    avoid = [(n, x) for n, x, layer in top_pins]
-    bottom_pins, (bx1, bx2) = place_row(canvas, [dummy, b, a, a, b, dummy], 0.0, 0.0, gap, mirror=True,
-                                        avoid=avoid, rigid=True)
+    top_pins, top_lines, (x1, x2) = place_row(canvas, [dummy, a, b, b, a, dummy], top_y, 0.0, gap, rigid=True)
+    bottom_pins, bottom_lines, (bx1, bx2) = place_row(canvas, [dummy, b, a, a, b, dummy], 0.0, 0.0, gap,
+                                                      mirror=True, avoid=top_lines, rigid=True)
     left, right = min(x1, bx1), max(x2, bx2)
     top_height = max(p.y2 - p.y1 for p in (a, b, dummy))
     upper = top_y + top_height
@@ -153,12 +103,34 @@ def pair_exports(pair, links):
     return exports
 
 
-def well_block(layout, name, devices, tie_net):
-    """PMOS devices in a row inside one n-well, tied to tie_net by ntaps along the top and right end."""
-    cell = layout.create_cell(name)
-    canvas = Canvas(layout, cell)
-    pins, (x1, x2) = place_row(canvas, devices, PIN_Y, 0.0, 0.8)
-    return well_ties(canvas, devices, pins, x1, x2, tie_net)
+def pseudo_resistor(layout, design, side, gate, output):
+    """The pseudo-resistor elements of one side, from gate to output, each a folded block.
+
+    The element's two PMOS stacks share an n-well on its middle node, beside the thick-oxide sink,
+    and the follower stack faces them from below, over a substrate tie."""
+    loop = design.scoped('pr')
+    series, stack = design.count('pr.series'), design.count('pr.stack')
+    w, l, ng = design.device('pr')
+    follower_w, follower_l, follower_ng = loop.device('follower')
+    sink_w, sink_l, sink_ng = loop.device('sink')
+    follower_stack, sink_stack = loop.count('follower.stack'), loop.count('sink.stack')
+    parts = []
+    start = gate
+    for index in range(1, series + 1):
+        label = '%s%d' % (side, index)
+        end = output if index == series else 'pr' + label
+        middle, bias = 'pr%s_m' % label, 'pr%s_g' % label
+        pair = well_block(layout, 'xpab_' + label, [
+            mos(layout, 'xpa_' + label, 'pmos', w, l, ng, (start, bias, middle), series=stack),
+            mos(layout, 'xpb_' + label, 'pmos', w, l, ng, (end, bias, middle), series=stack)], middle)
+        sink = mos(layout, 'xps_' + label, 'nmosHV', sink_w, sink_l, sink_ng, (bias, 'vpr', 'vss'),
+                   tap_kind='p', series=sink_stack)
+        follower = mos(layout, 'xpf_' + label, 'nmos', follower_w, follower_l, follower_ng, ('vdd', middle, bias),
+                       series=follower_stack)
+        parts.append(folded_block(layout, 'element_' + label, [pair, sink], [follower], [middle, bias],
+                                  substrate_tie=True))
+        start = end
+    return parts
 
 
 def substrate_strip(layout, name, width):
@@ -174,21 +146,9 @@ def build(design_path, out_path, stage='stage1'):
     design = Design(design_path, stage)
     layout, top, canvas = new_top(stage)
 
-    # pseudo-resistors, each device in its own well tied to its source, one each way per element
+    elements = {side: pseudo_resistor(layout, design, side, gate, output)
+                for side, gate, output in (('p', 'gp', 'outn'), ('n', 'gn', 'outp'))}
     series = design.count('pr.series')
-    pr_w, pr_l, pr_ng = design.device('pr')
-    resistors = {}
-    for side, gate, output in (('p', 'gp', 'outn'), ('n', 'gn', 'outp')):
-        parts = []
-        node = gate
-        for index in range(1, series + 1):
-            nxt = output if index == series else 'pr%s_%d' % (side, index)
-            parts.append(mos(layout, 'xpr_%s%d' % (side, index), 'pmos', pr_w, pr_l, pr_ng,
-                             (nxt, nxt, node), tap_kind='n'))
-            parts.append(mos(layout, 'xprr_%s%d' % (side, index), 'pmos', pr_w, pr_l, pr_ng,
-                             (node, node, nxt), tap_kind='n'))
-            node = nxt
-        resistors[side] = parts
 
     pair = pair_block(layout, design)
 
@@ -214,7 +174,7 @@ def build(design_path, out_path, stage='stage1'):
     xmd = mos(layout, 'xmd', 'nmos', w, l, ng, ('vcmfb', 'vcmfb', 'vss'), tap_kind='p')
 
     # pair and pseudo-resistors facing down, the rest facing up, channel between
-    row_p = resistors['p'] + [pair] + resistors['n']
+    row_p = elements['p'] + [pair] + elements['n']
     row_n = [xm3, xm5, xmd, xm6, xm4, supply]
     well_gap = 2.5
     row_p_width = sum(p.width for p in row_p) + well_gap * (len(row_p) - 1)
@@ -223,9 +183,9 @@ def build(design_path, out_path, stage='stage1'):
     row_n_height = max(p.height for p in row_n)
 
     # the gate tracks keep away from the outputs, with the tail and a cascode source beside each
-    nets = ['vdd', 'vbp', 'ct1', 'ct2'] + ['prp_%d' % i for i in range(1, series)]
-    nets += ['outn', 'x1', 'gp', 'tail', 'gn', 'x2', 'outp'] + ['prn_%d' % i for i in range(1, series)]
-    nets += ['vcm', 'vcmfb', 'vload', 'vbn', 'vss']
+    nets = ['vdd', 'vbp', 'ct1', 'ct2'] + ['prp%d' % i for i in range(1, series)]
+    nets += ['outn', 'x1', 'gp', 'tail', 'gn', 'x2', 'outp'] + ['prn%d' % i for i in range(1, series)]
+    nets += ['vcm', 'vcmfb', 'vload', 'vbn', 'vpr', 'vss']
     channel = Channel(nets)
 
     # vertical plan, from the substrate strip up
@@ -236,10 +196,9 @@ def build(design_path, out_path, stage='stage1'):
     rows_top = p_pins_y + row_p_height
 
     def place_rows(target, centre):
-        p_pins, p_span = place_row(target, row_p, p_pins_y, centre - row_p_width / 2, well_gap)
-        avoid = [(net, x) for net, x, layer in p_pins if layer == 'm2']
-        n_pins, n_span = place_row(target, row_n, n_pins_y, centre - row_n_width / 2, well_gap,
-                                   mirror=True, avoid=avoid)
+        p_pins, avoid, p_span = place_row(target, row_p, p_pins_y, centre - row_p_width / 2, well_gap)
+        n_pins, _, n_span = place_row(target, row_n, n_pins_y, centre - row_n_width / 2, well_gap,
+                                      mirror=True, avoid=avoid)
         return p_pins, p_span, n_pins, n_span, avoid
 
     # rows measured first, since moving parts clear of pins widens them
@@ -293,6 +252,13 @@ def build(design_path, out_path, stage='stage1'):
                 y = p_pins_y - pair.y1 + pair.tracks[net]
                 canvas.cuts('v3', x - LINE / 2 + 0.05, y - 0.16, x + LINE / 2 - 0.05, y + 0.16)
                 canvas.box('m3', x - LINE / 2, y - WIRE / 2, x + LINE / 2, y + WIRE / 2)
+
+    # links cross the row of the elements, whose Metal4 lines they must clear
+    for net, x, layer in p_pins:
+        for link_net, link_x in links:
+            if layer == 'm4' and link_net != net and abs(x - link_x) < ESCAPE_PITCH:
+                raise RuntimeError('the %s link of the capacitor array meets the %s line of a pseudo-resistor '
+                                   'element at x = %.2f um' % (link_net, net, x))
 
     exports = pair_exports(pair, links)
     for net, x in exports.items():
