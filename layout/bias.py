@@ -6,68 +6,16 @@ import sys
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__ if '__file__' in globals() else 'layout/bias.py')))
 
-from devices import Canvas, PIN_Y, mos, resistor, ring, tap  # noqa: E402
-from floorplan import Channel, Design, new_top, well_ties  # noqa: E402
+from caps import mim  # noqa: E402
+from devices import mos, resistor, ring, tap  # noqa: E402
+from floorplan import ESCAPE_PITCH, Channel, Design, new_top, place_row, well_block  # noqa: E402
 
-PIN_SPACE = 0.75
-PORTS = ['vbp', 'vbn', 'vcm', 'vdd', 'vss']
-
-
-def conflicts(pins_a, pins_b, space=PIN_SPACE):
-    """Pins are (net, x) or (net, x, y_low, y_high); lines clash only where they overlap in y."""
-    for pin_a in pins_a:
-        for pin_b in pins_b:
-            net_a, x_a, net_b, x_b = pin_a[0], pin_a[1], pin_b[0], pin_b[1]
-            if len(pin_a) > 2 and len(pin_b) > 2 and (pin_a[3] < pin_b[2] or pin_b[3] < pin_a[2]):
-                continue
-            # one net may share a line, but never overlap it partly
-            if abs(x_a - x_b) < space and (net_a != net_b or abs(x_a - x_b) > 0.001):
-                return True
-    return False
-
-
-def place_row(canvas, parts, y_pins, x_start, gap, mirror=False, avoid=(), reach=None):
-    """Places parts left to right with their pins at y_pins; mirrored parts face up.
-
-    A part moves right until its Metal2 pins clear those in avoid and those already placed.
-    reach(net) gives the y extent of a pin's line, so lines of the two rows that stop at
-    different tracks may share an x."""
-    def lines(offset, part):
-        found = []
-        for net, px, layer in part.pins:
-            if layer == 'm2':
-                found.append((net, offset + px) + (tuple(reach(net)) if reach else ()))
-        return found
-
-    pins = []
-    placed = []
-    x = x_start
-    for part in parts:
-        while True:
-            offset = x - part.x1
-            mine = lines(offset, part)
-            if not conflicts(mine, avoid) and not conflicts(mine, placed):
-                break
-            x += 0.1
-        if mirror:
-            canvas.place(part.cell, offset, y_pins + part.y1, mirror=True)
-        else:
-            canvas.place(part.cell, offset, y_pins - part.y1)
-        pins.extend((net, offset + px, layer) for net, px, layer in part.pins)
-        placed.extend(mine)
-        x = offset + part.x2 + gap
-    return pins, placed, (x_start, x - gap)
+PORTS = ['vbp', 'vbn', 'vcm', 'vpr', 'vprfb', 'vdd', 'vss']
+# ports on the channel of the loop, the rest on the first channel
+LOOP_PORTS = ['vpr', 'vprfb']
 
 
 # blocks
-
-def well_block(layout, name, devices, tie_net):
-    """PMOS devices in a row inside one n-well, tied to tie_net by ntaps along the top and right end."""
-    cell = layout.create_cell(name)
-    canvas = Canvas(layout, cell)
-    pins, placed, (x1, x2) = place_row(canvas, devices, PIN_Y, 0.0, 0.8)
-    return well_ties(canvas, devices, pins, x1, x2, tie_net)
-
 
 def centroid_order(counts):
     """Units of several devices in a row, mirror-symmetric about the middle.
@@ -199,6 +147,43 @@ def resistor_array(layout, design, canvas, x0, y0):
     return exits, tie_bottom, tie_top, (x0 + body.left, xs[-1] + body.right)
 
 
+def loop_rows(layout, design):
+    """Devices of the pseudo-resistor bias loop in two rows: NMOS facing up, PMOS wells facing down.
+
+    The thick-oxide mirror is finger by finger in common centroid, and each replica copy keeps
+    its follower stack beside its sink."""
+    loop = design.scoped('pr')
+    lower = []
+    mirror_stack = loop.count('mirror.stack')
+    w, l, ng = loop.device('mirror')
+    ratio = loop.count('mirror.ratio')
+    if mirror_stack > 1:
+        raise RuntimeError('%s: pr.mirror.stack %d, a stacked mirror diode of %d fingers cannot be drawn'
+                           % (design.path, mirror_stack, ratio))
+    diode = mos(layout, 'xmqd_unit', 'nmosHV', w, l, 1, ('iq', 'iq', 'vss'))
+    output = mos(layout, 'xmqo', 'nmosHV', w, l, ng, ('dr', 'iq', 'vss'))
+    units = {'xmqd': diode, 'xmqo': output}
+    lower += [units[name] for name in centroid_order([('xmqd', ratio), ('xmqo', 1)])]
+
+    w, l, ng = loop.device('amp')
+    lower.append(mos(layout, 'xma', 'nmos', w, l, ng, ('vpr', 'dr', 'vss'), series=loop.count('amp.stack')))
+    follower, sink = loop.device('follower'), loop.device('sink')
+    for copy in range(1, loop.count('replica.copies') + 1):
+        lower.append(mos(layout, 'xrf%d' % copy, 'nmos', *follower, ('vdd', 'vcm', 'gr'),
+                         series=loop.count('follower.stack')))
+        lower.append(mos(layout, 'xrs%d' % copy, 'nmosHV', *sink, ('gr', 'vprfb', 'vss'),
+                         series=loop.count('sink.stack')))
+
+    w, l, ng = loop.device('replica')
+    replica = well_block(layout, 'replica_well', [mos(layout, 'xrep', 'pmos', w, l, ng, ('dr', 'gr', 'vcm'))], 'vcm')
+    w, l, ng = loop.device('mirror_source')
+    source = mos(layout, 'xmq', 'pmos', w, l, ng, ('iq', 'vbp', 'vdd'), series=loop.count('mirror_source.stack'))
+    w, l, ng = loop.device('amp_load')
+    load = mos(layout, 'xmal', 'pmos', w, l, ng, ('vpr', 'vbp', 'vdd'))
+    upper = [replica, well_block(layout, 'loop_well', [source, load], 'vdd')]
+    return lower, upper
+
+
 # bias block
 
 def build(design_path, out_path, block='bias'):
@@ -256,22 +241,68 @@ def build(design_path, out_path, block='bias'):
     p_pins, p_lines, p_span = place_row(canvas, [mirror] + misc, p_pins_y, x_in + 0.5, 2.5,
                                         avoid=n_lines + more_lines, reach=reach_down)
 
-    # ring on vss around the block, with a tie strip between the resistors and the NMOS row
-    right = max(array_x2, start_span[1], p_span[1]) + margin + ring_width
-    ring(canvas, 'p', 0.0, tie_bottom - 0.3 - 0.25, right, rows_top + margin + ring_width)
-    tap(canvas, 'p', ring_width, strip_y, right - ring_width, strip_y + 0.6)
-    canvas.box('m1', 0.02, strip_y + 0.02, right - 0.02, strip_y + 0.58)
+    # loop story above the first: tie strip, NMOS row facing up, channel, PMOS wells facing down
+    lower, upper = loop_rows(layout, design)
+    loop_nets = ['vdd', 'vbp', 'vcm', 'iq', 'gr', 'dr', 'vpr', 'vprfb', 'vss']
+    loop_channel = Channel(loop_nets)
+    strip2_y = rows_top + 1.0
+    u1_pins_y = strip2_y + 0.6 + 1.0 + max(p.height for p in lower)
+    loop_top = u1_pins_y + loop_channel.height
+    loop_rows_top = loop_top + max(p.height for p in upper)
 
-    # channel, with the resistor strings brought up on Metal4
+    def reach_loop_up(net):
+        return u1_pins_y, loop_channel.track_y(loop_top, net) + 0.45
+
+    def reach_loop_down(net):
+        return loop_channel.track_y(loop_top, net) - 0.45, loop_top
+
+    u1_pins, u1_lines, u1_span = place_row(canvas, lower, u1_pins_y, x_in + 0.5, 0.8, mirror=True,
+                                           reach=reach_loop_up)
+    u2_pins, _, u2_span = place_row(canvas, upper, loop_top, x_in + 0.5, 2.5, avoid=u1_lines,
+                                    reach=reach_loop_down)
+
+    # links of the nets on both channels and the compensation MIM, right of the first story
+    first_right = max(array_x2, start_span[1], p_span[1])
+    shared = [net for net in loop_nets if net in nets and net != 'vss']
+    links = [(net, first_right + 1.5 + k * ESCAPE_PITCH) for k, net in enumerate(shared)]
+    loop = design.scoped('pr')
+    cap_w, cap_l = loop.number('cc.w_um'), loop.number('cc.l_um')
+    cap, landings = mim(layout, 'xcc', cap_w, cap_l)
+    cap_x = links[-1][1] + 2.5
+    cap_y = tie_bottom + 0.3
+    canvas.place(cap, cap_x, cap_y)
+    right = max(cap_x + cap_w + 0.6, u1_span[1], u2_span[1]) + margin + ring_width
+
+    # ring on vss around the block, with tie strips under both NMOS rows
+    ring(canvas, 'p', 0.0, tie_bottom - 0.3 - 0.25, right, loop_rows_top + margin + ring_width)
+    for y in (strip_y, strip2_y):
+        tap(canvas, 'p', ring_width, y, right - ring_width, y + 0.6)
+        canvas.box('m1', 0.02, y + 0.02, right - 0.02, y + 0.58)
+    ring_x = ring_width / 2
+
+    # first channel, with the resistor strings brought up on Metal4
     lines = [(net, x, p_pins_y, layer) for net, x, layer in p_pins]
     lines += [(net, x, n_pins_y, layer) for net, x, layer in n_pins]
     lines += [(net, x, y, 'm4') for net, x, y in exits]
-    ring_x = ring_width / 2
+    lines += [(net, x, loop_channel.track_y(loop_top, net), 'm4') for net, x in links]
     canvas.via('m1', 'm3', ring_x, channel.track_y(channel_top, 'vss'))
-    extend = {net: [0.0] for net in PORTS}
-    channel.draw(canvas, channel_top, lines, extend=extend)
-    for net in PORTS:
+    first_ports = [net for net in PORTS if net not in LOOP_PORTS]
+    channel.draw(canvas, channel_top, lines, extend={net: [0.0] for net in first_ports})
+
+    # loop channel
+    lines = [(net, x, loop_top, layer) for net, x, layer in u2_pins]
+    lines += [(net, x, u1_pins_y, layer) for net, x, layer in u1_pins]
+    lines += [(net, x, channel.track_y(channel_top, net), 'm4') for net, x in links]
+    for plate, net in (('top', 'dr'), ('bottom', 'vpr')):
+        x, y = landings[plate]
+        lines.append((net, cap_x + x, cap_y + y, 'm4'))
+    canvas.via('m1', 'm3', ring_x, loop_channel.track_y(loop_top, 'vss'))
+    loop_channel.draw(canvas, loop_top, lines, extend={net: [0.0] for net in LOOP_PORTS + ['vss']})
+
+    for net in first_ports:
         canvas.label('m3', net, 0.2, channel.track_y(channel_top, net))
+    for net in LOOP_PORTS:
+        canvas.label('m3', net, 0.2, loop_channel.track_y(loop_top, net))
 
     folder = os.path.dirname(out_path)
     if folder:
