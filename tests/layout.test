@@ -13,6 +13,16 @@ proc draw {design gds {generator stage}} {
     return [list $code $text]
 }
 
+# Writes a copy of the design file without the lines that match pattern
+proc without {design pattern copy} {
+    set handle [open $design]
+    set lines [lsearch -all -inline -not [split [read $handle] \n] $pattern]
+    close $handle
+    set handle [open $copy w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
 test layout-example "the example design draws stage1 with every unit counted" -body {
     file delete [file join $out example.gds]
     lassign [draw [file join $cases design_example.tcl] [file join $out example.gds]] code text
@@ -21,16 +31,24 @@ test layout-example "the example design draws stage1 with every unit counted" -b
 } -result {0 1 1}
 
 test layout-missing-key "a design without a size fails and names it" -body {
-    set handle [open [file join $cases design_example.tcl]]
-    set lines [lsearch -all -inline -not [split [read $handle] \n] {set stage1.casc.l_um *}]
-    close $handle
-    set handle [open [file join $out missing_key.tcl] w]
-    puts $handle [join $lines \n]
-    close $handle
+    without [file join $cases design_example.tcl] {set stage1.casc.l_um *} [file join $out missing_key.tcl]
     file delete [file join $out missing.gds]
     lassign [draw [file join $out missing_key.tcl] [file join $out missing.gds]] code text
     list $code [regexp {no value for stage1.casc.l_um} $text] [file exists [file join $out missing.gds]]
 } -result {1 1 0}
+
+test layout-missing-stack "a design without the stack of the pseudo-resistor PMOS fails and names it" -body {
+    without [file join $cases design_example.tcl] {set stage1.pr.stack *} [file join $out missing_stack.tcl]
+    file delete [file join $out missing_stack.gds]
+    lassign [draw [file join $out missing_stack.tcl] [file join $out missing_stack.gds]] code text
+    list $code [regexp {no value for stage1.pr.stack} $text] [file exists [file join $out missing_stack.gds]]
+} -result {1 1 0}
+
+test layout-missing-sink "a design without the sink length fails and names it" -body {
+    without [file join $cases design_example.tcl] {set pr.sink.l_um *} [file join $out missing_sink.tcl]
+    lassign [draw [file join $out missing_sink.tcl] [file join $out missing_sink.gds]] code text
+    list $code [regexp {no value for pr.sink.l_um} $text]
+} -result {1 1}
 
 test layout-garbled "a garbled design line fails and names its line" -body {
     lassign [draw [file join $cases design_garbled.tcl] [file join $out garbled.gds]] code text
@@ -49,14 +67,15 @@ test layout-bias "the committed design draws the bias block" -body {
 } -result {0 1 1}
 
 test layout-bias-missing-key "a design without the resistor unit fails and names it" -body {
-    set handle [open [file join $root design channel.tcl]]
-    set lines [lsearch -all -inline -not [split [read $handle] \n] {set bias.res.l_um *}]
-    close $handle
-    set handle [open [file join $out bias_missing_key.tcl] w]
-    puts $handle [join $lines \n]
-    close $handle
+    without [file join $root design channel.tcl] {set bias.res.l_um *} [file join $out bias_missing_key.tcl]
     lassign [draw [file join $out bias_missing_key.tcl] [file join $out bias_missing.gds] bias] code text
     list $code [regexp {no value for bias.res.l_um} $text]
+} -result {1 1}
+
+test layout-bias-missing-copies "a design without the count of replica copies fails and names it" -body {
+    without [file join $root design channel.tcl] {set pr.replica.copies *} [file join $out bias_missing_copies.tcl]
+    lassign [draw [file join $out bias_missing_copies.tcl] [file join $out bias_missing_copies.gds] bias] code text
+    list $code [regexp {no value for pr.replica.copies} $text]
 } -result {1 1}
 
 cleanupTests
