@@ -10,19 +10,27 @@ namespace eval shasize::predict {
 
     # Device groups of a block kind: group, then its sides, each a list of instance patterns.
     # A figure is the sum over one side, averaged over the sides.
+    # The pseudo-resistor followers and sinks count every element's, at the top device of each stack.
     variable groups {
         stage {
             pair {{xm1_*} {xm2_*}} tail {{xmt}} load {{xm3} {xm4}} casc {{xm5} {xm6}}
             cmfb_pair {{xmc1} {xmc2} {xmc3} {xmc4}} cmfb_tail {{xmct1} {xmct2}} cmfb_diode {{xmd}}
+            follower {{xpf_*_1}} sink {{xps_*_1}}
         }
         bias {
             pmirror {{xmpd} {xmpr} {xmpc}} vbn_source {{xmpn}} ref_diode {{xmn1}} ref_stack {{xmc1}}
             ref_cascode {{xmc2}} ref_wide {{xmn2}} ncasc {{xmt}} vbn_bottom {{xmb}}
+            pr_replica {{xrep}} pr_follower {{xrf*_1}} pr_sink {{xrs*_1}} pr_amp {{xma_1}} pr_amp_load {{xmal}}
+            pr_mirror_source {{xmq_1}} pr_mirror_in {{xmqd_1}} pr_mirror_out {{xmqo_1}}
         }
     }
     variable branches {
-        stage {pair {{xm1_*} {xm2_*}} tail {{xmt}} cmfb_tail {{xmct1} {xmct2}} cmfb_diode {{xmd}}}
-        bias {reference {{xmpd}} vcm {{xmpc}} vbn {{xmpn}}}
+        stage {pair {{xm1_*} {xm2_*}} tail {{xmt}} cmfb_tail {{xmct1} {xmct2}} cmfb_diode {{xmd}} follower {{xpf_*_1}} sink {{xps_*_1}}}
+        bias {
+            reference {{xmpd}} vcm {{xmpc}} vbn {{xmpn}}
+            pr_replica {{xrep}} pr_follower {{xrf*_1}} pr_sink {{xrs*_1}} pr_amp {{xma_1}} pr_amp_load {{xmal}}
+            pr_mirror_source {{xmq_1}} pr_mirror_in {{xmqd_1}} pr_mirror_out {{xmqo_1}}
+        }
     }
 
     # Currents shown beside the figures and not judged: the start-up stack's leak is no branch
@@ -37,7 +45,8 @@ namespace eval shasize::predict {
         pair_thermal {{xm1_* xm2_*} {idid ididedge igig}}
         pair_flicker {{xm1_* xm2_*} flicker}
         gate_shot {{xm1_* xm2_*} {igs igd}}
-        pr_shot {{xpr_* xprr_*} total}
+        pr_shot {{xpa_* xpb_*} total}
+        pr_bias {{xpf_* xps_*} total}
         load {{xm3 xm4 xm5 xm6} total}
         cmfb {{xmc* xmd xmt} total}
     }
@@ -201,7 +210,8 @@ proc shasize::predict::op_body {netlists} {
     foreach {block instance} $blocks {
         dict for {name row} [dict get $netlists $block devices] {
             lassign $row nodes model
-            foreach quantity {ids gm} {
+            set quantities [expr {[string match {xp[ab]_*} $name] ? {ids gm gds} : {ids gm}}]
+            foreach quantity $quantities {
                 incr index
                 lappend lines "let q$index = [vector_name $instance.$name $model]\[$quantity\]" \
                     "echo $block.$name.$quantity = \$&q$index"
@@ -209,7 +219,41 @@ proc shasize::predict::op_body {netlists} {
         }
     }
     lappend lines "let supply = -i(vsupply)" {echo supply = $&supply}
+    foreach {stage first second} {stage1 xdut.xs1 {xdut.midn xdut.midp} stage2 xdut.xs2 {outn outp}} {
+        foreach side {p n} gate {gp gn} output $second {
+            lappend lines "let d_${stage}_$side = v($first.$gate) - v($output)" "echo $stage.drop_$side = \$&d_${stage}_$side"
+        }
+    }
     return [join $lines \n]
+}
+
+# Conductance (nS) of each pseudo-resistor element of a stage from the op results: the gds of its
+# devices in series, each side's alike, averaged over the sides; and the stage's drop (V),
+# averaged over the sides
+proc shasize::predict::element_figures {results stage devices} {
+    set figures [dict create]
+    set index 1
+    while {[llength [dict keys $devices xpa_p${index}_*]] > 0} {
+        set sum 0.0
+        foreach side {p n} {
+            set resistance 0.0
+            foreach name [members $devices [list xpa_$side${index}_* xpb_$side${index}_*] $stage] {
+                set gds [need $results $stage.$name.gds "op"]
+                if {$gds <= 0} {
+                    error "op: $stage $name has no conductance ($gds S)"
+                }
+                set resistance [expr {$resistance + 1.0 / $gds}]
+            }
+            set sum [expr {$sum + 1e9 / $resistance}]
+        }
+        dict set figures pr.g$index [expr {$sum / 2}]
+        incr index
+    }
+    if {$index == 1} {
+        error "$stage: no pseudo-resistor element xpa_p1_* to judge"
+    }
+    dict set figures drop [expr {([need $results $stage.drop_p "op"] + [need $results $stage.drop_n "op"]) / 2}]
+    return $figures
 }
 
 # Gain at 1 kHz and band edges of each stage, stage 2 against stage 1's output
@@ -284,8 +328,9 @@ proc shasize::predict::group_value {results block devices sides quantity} {
     return [expr {$sum / [llength $sides]}]
 }
 
-# Supply current of each block: the devices whose source is its vdd port. Together they must
-# carry the channel's supply current, or a branch was missed.
+# Supply current of each block: the devices whose source or drain is its vdd port (the followers
+# hang from vdd by their drains). Together they must carry the channel's supply current, or a
+# branch was missed.
 proc shasize::predict::supplies {results netlists} {
     variable blocks
     set supplies [dict create]
@@ -294,7 +339,7 @@ proc shasize::predict::supplies {results netlists} {
         set vdd_node [lindex [dict get $netlists $block ports] end-1]
         set sum 0.0
         dict for {name row} [dict get $netlists $block devices] {
-            if {[lindex $row 0 2] eq $vdd_node} {
+            if {$vdd_node in [lrange [lindex $row 0] 0 2]} {
                 set sum [expr {$sum + abs([need $results $block.$name.ids "op"])}]
             }
         }
@@ -432,6 +477,11 @@ proc shasize::predict::corner_figures {corner folder results netlists} {
             dict set figures $block current.$branch [expr {1e6 * [group_value $op $block $devices $sides ids]}]
         }
     }
+    foreach stage {stage1 stage2} {
+        dict for {figure value} [element_figures $op $stage [dict get $netlists $stage devices]] {
+            dict set figures $stage $figure $value
+        }
+    }
     dict for {block value} [supplies $op $netlists] {
         dict set figures $block current.supply [expr {$value * 1e6}]
     }
@@ -479,6 +529,8 @@ proc shasize::predict::corner_rows {corner design figures} {
                 current { set unit ua }
                 noise { set unit uv }
                 gain { set unit vv }
+                drop { set unit v }
+                pr { set unit ns }
                 default { set unit hz }
             }
             set key "$block.$figure.${corner}_$unit"
@@ -487,7 +539,7 @@ proc shasize::predict::corner_rows {corner design figures} {
             if {$kind eq "noise" && $predicted == 0} {
                 set base [shasize::number [shasize::netlist::value $design $block.noise.total.${corner}_uv] $block.noise.total]
             }
-            set row [dict create block $block figure $figure kind [expr {$kind in {gain f_low f_high} ? "closed loop" : $kind}] \
+            set row [dict create block $block figure $figure kind [expr {$kind in {gain f_low f_high} ? "closed loop" : ($kind eq "pr" ? "element" : $kind)}] \
                 corner $corner unit $unit predicted $predicted simulated $simulated \
                 error [error_pct $predicted $simulated $base] zero [expr {$base ne ""}]]
             dict set row verdict [verdict [dict get $row error]]
@@ -498,7 +550,7 @@ proc shasize::predict::corner_rows {corner design figures} {
 }
 
 proc shasize::predict::unit_label {unit} {
-    return [dict get {us uS ua uA uv uVrms vv V/V hz Hz} $unit]
+    return [dict get {us uS ua uA uv uVrms vv V/V hz Hz v V ns nS} $unit]
 }
 
 # Worst row of each block and kind at each corner, in first-seen order

@@ -28,7 +28,7 @@ namespace eval shasize::pseudo {
     # Devices in series tried for the follower, the sink and the NMOS mirror into the replica.
     # A stack with one gate acts as one device as many times as long, so it cuts the current
     # without the narrow-width error of a thinner device.
-    variable stacks {1 2 3 4 5 6 7 8 10 12}
+    variable stacks {1 2 3 4 5 6 8 10 12}
 
     # The replica branch has this many follower and sink copies in parallel, which lifts the pole
     # of the replica's gate node by as much and leaves each copy at the element's bias
@@ -247,6 +247,37 @@ proc shasize::pseudo::clip {value low high} {
     return [expr {min(max($value, $low), $high)}]
 }
 
+# Current per um of STACK lv devices 1 um wide of kind DEVICE in series with one gate over the
+# tables' own per um, from the stack table of the corner NAME's process at its temperature. With
+# WIDE, for devices wider than 1 um, the stack's share of one device alone.
+proc shasize::pseudo::stack_ratio {tablesdir name device stack {wide 0}} {
+    variable stack_tables
+    if {$wide} {
+        return [expr {[stack_ratio $tablesdir $name $device $stack] / [stack_ratio $tablesdir $name $device 1]}]
+    }
+    set corner [shasize::corners::get $name]
+    set path [file join $tablesdir [dict get $corner table] stacks.tsv]
+    if {![info exists stack_tables] || ![dict exists $stack_tables $path]} {
+        set rows [dict create]
+        foreach line [split [shasize::read_file $path] \n] {
+            if {$line eq "" || [string index $line 0] eq "#" || [string match device* $line]} {
+                continue
+            }
+            set fields [split $line \t]
+            if {[llength $fields] != 4 || ![shasize::finite [lindex $fields 3]]} {
+                error "$path: expected 'device count temp ratio', got '$line'"
+            }
+            dict set rows [lrange $fields 0 2] [lindex $fields 3]
+        }
+        dict set stack_tables $path $rows
+    }
+    set key [list $device $stack [dict get $corner temp]]
+    if {![dict exists $stack_tables $path $key]} {
+        error "$path has no stack of $stack $device at [dict get $corner temp] C"
+    }
+    return [dict get $stack_tables $path $key]
+}
+
 # Current of the replica at a corner: the PMOS stack of STACK devices under vbp at the bias
 # block's VSG there, divided by the NMOS mirror's ratio
 proc shasize::pseudo::replica_current {tablesdir name bias stack} {
@@ -259,7 +290,7 @@ proc shasize::pseudo::replica_current {tablesdir name bias stack} {
     if {$stack < 1 || $stack != int($stack)} {
         error "pseudo-resistor mirror stack '$stack' is not a whole number of at least 1"
     }
-    return [expr {$id * $w / $stack / $mirror_ratio}]
+    return [expr {$id * $w * [stack_ratio $tablesdir $name sg13_lv_pmos $stack 1] / $mirror_ratio}]
 }
 # VGS (V) at which a device carries DENSITY (A per um) with its source on vss, or zero where its
 # current at zero VGS already exceeds that
@@ -284,7 +315,7 @@ proc shasize::pseudo::loop_point {tablesdir name bias density stacks} {
     set vsg [shasize::lookup::vgs_at_density $pmos $temp $element_l $i0_vds 0 $density]
     set gr [expr {$vcm - $vsg}]
     lassign [device follower] w_f l_f
-    set i_f [expr {$w_f / double([dict get $stacks follower]) * [shasize::lookup::at $nmos id -temp $temp -l $l_f \
+    set i_f [expr {$w_f * [stack_ratio $tablesdir $name sg13_lv_nmos [dict get $stacks follower]] * [shasize::lookup::at $nmos id -temp $temp -l $l_f \
         -vds [clip [expr {[dict get $corner vdd] - $gr}] 0.05 0.9] -vsb [clip $gr 0 0.4] -vgs $vsg]}]
     lassign [device sink] w_s l_s
     set thick [shasize::stage::table $tablesdir [dict get $corner table] sg13_hv_nmos]
@@ -305,7 +336,7 @@ proc shasize::pseudo::element_vsg {tablesdir name point middle} {
     for {set step 0} {$step < 40} {incr step} {
         set vsg [expr {($low + $high) / 2}]
         set gate [expr {$middle - $vsg}]
-        set current [expr {$w / double([dict get $point stacks follower]) * [shasize::lookup::at $nmos id -temp [dict get $point temp] -l $l \
+        set current [expr {$w * [stack_ratio $tablesdir $name sg13_lv_nmos [dict get $point stacks follower]] * [shasize::lookup::at $nmos id -temp [dict get $point temp] -l $l \
             -vds [clip [expr {[dict get $point vdd] - $gate}] 0.05 0.9] -vsb [clip $gate 0 0.4] -vgs $vsg]}]
         if {$current < [dict get $point i_f]} {
             set low $vsg
@@ -436,7 +467,7 @@ proc shasize::pseudo::element_i0 {tablesdir name point element middle} {
     set pmos [shasize::stage::table $tablesdir [dict get $corner table] sg13_lv_pmos]
     set vsg [element_vsg $tablesdir $name $point $middle]
     set density [shasize::lookup::at $pmos id -temp [dict get $point temp] -l $element_l -vds $i0_vds -vsb 0 -vgs $vsg]
-    return [list [expr {$density * [dict get $element w] / [dict get $element stack]}] $vsg]
+    return [list [expr {$density * [dict get $element w] * [stack_ratio $tablesdir $name sg13_lv_pmos [dict get $element stack] 1]}] $vsg]
 }
 
 # Figures of ELEMENT at every corner with I0 from the tables at its own middle node, which sits
@@ -586,7 +617,8 @@ proc shasize::pseudo::stage1_candidates {spec mirror density} {
 
 # Stage-2 candidates: every series count with I0 in steps of i0_step, each device as wide as its
 # I0 at DENSITY asks, and stacked where that would be under the least element width
-proc shasize::pseudo::stage2_candidates {spec density} {
+proc shasize::pseudo::stage2_candidates {spec tablesdir density} {
+    variable stacks
     variable i0_step
     variable series_max
     variable grid_um
@@ -594,16 +626,21 @@ proc shasize::pseudo::stage2_candidates {spec density} {
     set w_max [shasize::spec::get $spec device.finger_w_max]
     set list {}
     set seen {}
-    for {set i0 [expr {$density * $w_min / 20}]} {$i0 <= $density * $w_max} {set i0 [expr {$i0 * $i0_step}]} {
+    set least [stack_ratio $tablesdir tt sg13_lv_pmos [lindex $stacks end] 1]
+    for {set i0 [expr {$density * $w_min * $least}]} {$i0 <= $density * $w_max} {set i0 [expr {$i0 * $i0_step}]} {
         set width [expr {$i0 / $density}]
-        set stack [expr {$width >= $w_min ? 1 : int(ceil($w_min / $width - 1e-9))}]
-        set w [expr {max($w_min, $grid_um * round($width * $stack / $grid_um))}]
+        foreach stack $stacks {
+            if {$width >= $w_min * [stack_ratio $tablesdir tt sg13_lv_pmos $stack 1] - 1e-12} {
+                break
+            }
+        }
+        set w [expr {max($w_min, $grid_um * round($width / [stack_ratio $tablesdir tt sg13_lv_pmos $stack 1] / $grid_um))}]
         if {[list $w $stack] in $seen} {
             continue
         }
         lappend seen [list $w $stack]
         for {set series 1} {$series <= $series_max} {incr series} {
-            lappend list [dict create series $series i0 [expr {$density * $w / $stack}] w $w stack $stack]
+            lappend list [dict create series $series i0 [expr {$density * $w * [stack_ratio $tablesdir tt sg13_lv_pmos $stack 1]}] w $w stack $stack]
         }
     }
     return $list
@@ -702,7 +739,7 @@ proc shasize::pseudo::amp_point {tablesdir name bias point} {
     set temp [dict get $corner temp]
     set vpr [dict get $point vpr]
     lassign [device amp_load] w_load l_load
-    set current [expr {$w_load * [shasize::lookup::at $pmos id -temp $temp -l $l_load \
+    set current [expr {$w_load * [stack_ratio $tablesdir $name sg13_lv_pmos 1] * [shasize::lookup::at $pmos id -temp $temp -l $l_load \
         -vds [clip [expr {[dict get $corner vdd] - $vpr}] 0.05 0.9] -vsb 0 -vgs [shasize::stage::bias_at $bias vsg_v $name]]}]
     lassign [device amp] w l
     set dr [shasize::lookup::vgs_at_density $nmos $temp $l [clip $vpr 0.05 0.9] 0 [expr {$current * [dict get $point stacks amp] / $w}]]
@@ -731,7 +768,7 @@ proc shasize::pseudo::miller {tablesdir loop mirror fingers w1} {
         lassign [device follower] w_f l_f
         set arguments [list -temp $temp -l $l_f -vds [clip [expr {[dict get $point vdd] - [dict get $point gr]}] 0.05 0.9] \
             -vsb [clip [dict get $point gr] 0 0.4] -vgs [dict get $point vsg]]
-        set source [expr {[dict get $stacks copies] * $w_f / double([dict get $stacks follower]) \
+        set source [expr {[dict get $stacks copies] * $w_f * [stack_ratio $tablesdir $name sg13_lv_nmos [dict get $stacks follower]] \
             * ([shasize::lookup::at $nmos gm {*}$arguments] + [shasize::lookup::at $nmos gmb {*}$arguments])}]
         lassign [device sink] w_s l_s
         set thick [shasize::stage::table $tablesdir [dict get $corner table] sg13_hv_nmos]

@@ -206,6 +206,7 @@ proc shasize::stage::noise_terms {pair load_op w_pair w_load caps gate_noise pr_
     set load_flicker [expr {2 * [dict get $load_op sfl] * $w_load / $gm ** 2 * $log_band * $ng2}]
     dict set terms load [expr {$load_thermal + $load_flicker}]
     dict set terms cmfb 0.0
+    dict set terms pr_bias 0.0
     set total 0.0
     foreach value [dict values $terms] {
         set total [expr {$total + $value}]
@@ -856,7 +857,7 @@ proc shasize::stage::element_setup {spec tablesdir bias stage previous} {
         set count [shasize::netlist::value $previous stage1.pr.replica_ng]
         set w [shasize::netlist::value $previous stage1.pr.w_um]
         set density [expr {[dict get $mirror currents tt] / ($count * $w)}]
-        set candidates [shasize::pseudo::stage2_candidates $spec $density]
+        set candidates [shasize::pseudo::stage2_candidates $spec $tablesdir $density]
     }
     return [dict create mirror $mirror density $density candidates $candidates \
         loop [shasize::pseudo::loop_corners $tablesdir $bias $mirror $density]]
@@ -1088,7 +1089,7 @@ proc shasize::stage::figure_keys {setup sizing per_corner element gains stage} {
             $data $shot [dict get $figures noise_pr] [dict get $setup band]]
         dict set design $stage.f_low.${name}_hz [format %.4g [dict get $figures f_low]]
         dict set design $stage.drop.${name}_v [format %.4g [dict get $figures drop]]
-        foreach term {pair_thermal pair_flicker gate_shot pr_shot load cmfb total} {
+        foreach term {pair_thermal pair_flicker gate_shot pr_shot pr_bias load cmfb total} {
             dict set design $stage.noise.$term.${name}_uv [format %.4g [expr {1e6 * sqrt([dict get $terms $term])}]]
         }
         dict set design $stage.gain.${name}_vv [format %.4g [gain $data [dict get $gains $name gm] \

@@ -8,28 +8,28 @@ Each element is two PMOS devices in series with their sources and n-well joined 
 
 | device W/L um | stack | I0 at tt pA | low edge Hz | time constant ms | settling ms | I0 over current | noise uVrms | THD at slow-cold dB | holds |
 |---|---|---|---|---|---|---|---|---|---|
-| 9.45/10 | 1 | 340.2 | 187 (ff) | 19.0 | 24.4 | 3.05 | 9.33 | -88.8 | yes |
-| 7.6/10 | 1 | 272.1 | 142 (ff) | 23.8 | 36.4 | 2.50 | 9.14 | -90.8 | yes |
-| **6.3/10** | **1** | **226.8** | **111 (ff)** | **28.7** | **51.2** | **2.13** | **9.01** | **-92.4** | **yes** |
-| 5.4/10 | 1 | 194.4 | 87 (ff) | 33.6 | 69.8 | 1.87 | 8.92 | -93.7 | time constant at ss and 6 more |
-| 4.75/10 | 1 | 170.1 | 75 (tt) | 38.6 | 94.0 | 1.67 | 8.85 | -94.9 | time constant at tt and 10 more |
-| 4.2/10 | 1 | 151.2 | 65 (tt) | 48.9 | 128.4 | 1.50 | 8.80 | -95.9 | time constant at tt and 11 more |
-| 3.8/10 | 1 | 136.1 | 57 (tt) | 66.2 | 184.9 | 1.35 | 8.75 | -96.8 | time constant at tt and 11 more |
-| 3.45/10 | 1 | 123.7 | 50 (tt) | 125.0 | 388.5 | 1.16 | 8.72 | -97.6 | time constant at tt and 12 more |
-| 3.15/10 | 1 | 113.4 | - | - | - | - | - | - | gate current saturates the element |
-| 2.95/10 | 1 | 104.7 | - | - | - | - | - | - | gate current saturates the element |
-| 2.7/10 | 1 | 97.2 | - | - | - | - | - | - | gate current saturates the element |
+| 10/10 | 1 | 366.3 | 263 (ss) | 18.2 | 22.2 | 2.91 | 9.33 | -88.4 | low edge at ss |
+| 8/10 | 1 | 293.1 | 210 (ss) | 22.8 | 33.2 | 2.37 | 9.12 | -90.3 | yes |
+| **6.65/10** | **1** | **244.2** | **175 (ss)** | **27.4** | **46.8** | **2.01** | **8.98** | **-91.9** | **yes** |
+| 5.7/10 | 1 | 209.3 | 150 (ss) | 32.2 | 65.3 | 1.76 | 8.88 | -93.3 | time constant at ff and 6 more |
+| 5/10 | 1 | 183.2 | 131 (ss) | 39.3 | 90.3 | 1.56 | 8.80 | -94.4 | time constant at tt and 9 more |
+| 4.45/10 | 1 | 162.8 | 116 (ss) | 51.4 | 125.9 | 1.41 | 8.74 | -95.4 | time constant at tt and 10 more |
+| 4/10 | 1 | 146.5 | 104 (ss) | 69.7 | 181.8 | 1.28 | 8.69 | -96.4 | time constant at tt and 10 more |
+| 3.65/10 | 1 | 133.2 | 95 (ss) | 118.7 | 371.3 | 1.15 | 8.66 | -97.2 | time constant at tt and 11 more |
+| 3.35/10 | 1 | 122.1 | - | - | - | - | - | - | gate current saturates the element |
+| 3.1/10 | 1 | 112.7 | - | - | - | - | - | - | gate current saturates the element |
+| 2.85/10 | 1 | 104.7 | - | - | - | - | - | - | gate current saturates the element |
 
 ## Best of each series count
 
 | in series | device W/L um | I0 at tt pA | low edge Hz | time constant ms | settling ms | I0 over current | noise uVrms | THD at slow-cold dB | holds |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | none holds | | | | | | | | 23 elements tried, broken by: low edge at tt 4, low edge at ss 3, low edge at ff 4, low edge at fast_hot_lo 3, low edge at fast_hot_hi 3, low edge at slow_cold 3, THD at slow_cold 4, gate current at fast_hot_lo 6, gate current at fast_hot_hi 6, gate current at ff 5, time constant at fast_hot_lo 2, time constant at fast_hot_hi 2, time constant at ff 1, gate current saturates the element 15 |
-| 2 | 6.3/10 | 226.8 | 162 (ff) | 19.1 | 29.5 | 2.05 | 9.33 | -81.8 | yes |
-| 3 | 6.3/10 | 226.8 | 111 (ff) | 28.7 | 51.2 | 2.13 | 9.01 | -92.4 | yes |
-| 4 | 9.45/10 | 340.2 | 141 (ff) | 25.3 | 36.7 | 3.13 | 9.09 | -96.3 | yes |
-| 5 | none holds | | | | | | | | 23 elements tried, broken by: time constant at ss 8, time constant at slow_cold 8, time constant at tt 7, drop at fast_hot_lo 7, drop at fast_hot_hi 7, time constant at ff 6, time constant at fast_hot_lo 6, time constant at fast_hot_hi 6, gate current at ff 5, drop at ff 5, gate current at fast_hot_lo 5, gate current at fast_hot_hi 5, tail VSD at fast_hot_lo 4, drop at tt 1, gate current saturates the element 15 |
-| 6 | none holds | | | | | | | | 23 elements tried, broken by: time constant at tt 8, time constant at ss 8, drop at fast_hot_lo 8, drop at fast_hot_hi 8, time constant at slow_cold 8, time constant at ff 7, time constant at fast_hot_lo 7, time constant at fast_hot_hi 7, drop at ff 6, tail VSD at fast_hot_lo 5, gate current at ff 4, gate current at fast_hot_lo 4, gate current at fast_hot_hi 4, drop at tt 3, gate current saturates the element 15 |
+| 1 | none holds | | | | | | | | 23 elements tried, broken by: low edge at tt 4, low edge at ss 8, low edge at ff 3, low edge at fast_hot_lo 4, low edge at fast_hot_hi 4, low edge at slow_cold 3, THD at slow_cold 4, gate current at ff 6, gate current at fast_hot_lo 6, gate current at fast_hot_hi 6, time constant at ff 2, time constant at fast_hot_lo 1, time constant at fast_hot_hi 1, gate current saturates the element 15 |
+| 2 | none holds | | | | | | | | 23 elements tried, broken by: low edge at tt 1, low edge at ss 3, low edge at ff 1, low edge at fast_hot_lo 1, low edge at fast_hot_hi 1, gate current at ff 6, gate current at fast_hot_lo 5, gate current at fast_hot_hi 5, time constant at ff 3, time constant at fast_hot_lo 3, time constant at fast_hot_hi 3, drop at fast_hot_lo 2, drop at fast_hot_hi 2, time constant at slow_cold 2, time constant at tt 1, drop at ff 1, gate current saturates the element 15 |
+| 3 | 6.65/10 | 244.2 | 175 (ss) | 27.4 | 46.8 | 2.01 | 8.98 | -91.9 | yes |
+| 4 | 10/10 | 366.3 | 197 (ss) | 24.2 | 33.5 | 2.96 | 9.07 | -95.9 | yes |
+| 5 | none holds | | | | | | | | 23 elements tried, broken by: time constant at slow_cold 8, time constant at tt 7, drop at fast_hot_lo 7, drop at fast_hot_hi 7, time constant at ff 6, drop at ff 6, time constant at fast_hot_lo 6, time constant at fast_hot_hi 6, gate current at ff 5, gate current at fast_hot_lo 5, gate current at fast_hot_hi 5, time constant at ss 4, tail VSD at fast_hot_lo 4, drop at tt 2, gate current saturates the element 15 |
+| 6 | none holds | | | | | | | | 23 elements tried, broken by: drop at fast_hot_lo 8, drop at fast_hot_hi 8, time constant at slow_cold 8, time constant at tt 7, time constant at ff 7, drop at ff 7, time constant at fast_hot_lo 7, time constant at fast_hot_hi 7, time constant at ss 5, gate current at ff 5, tail VSD at fast_hot_lo 5, gate current at fast_hot_lo 4, gate current at fast_hot_hi 4, drop at tt 3, gate current saturates the element 15 |
 
 # Low-edge budget
 
@@ -37,8 +37,8 @@ The channel's low edge may reach 300 Hz. Stage 2's edge is held to 0.4 of stage 
 
 | stage | share Hz | sized to Hz | predicted worst Hz | where |
 |---|---|---|---|---|
-| stage1 | 264.7 | 238.2 | 127.6 | ff |
-| stage2 | 105.9 | 95.3 | 105.1 | ff |
+| stage1 | 264.7 | 238.2 | 179.1 | ss |
+| stage2 | 105.9 | 95.3 | 105.7 | ss |
 
 # Pair length at the chosen tail current
 
@@ -46,12 +46,12 @@ Every pair length is tried at the least tail current that meets the noise budget
 
 | L um | W um | W L um2 | pseudo-resistor holds | flicker uVrms | shot uVrms | worst uVrms | meets budget |
 |---|---|---|---|---|---|---|---|
-| 1 | 24.8 | 25 | no | | | | no |
-| 1.5 | 36.6 | 55 | no | | | | no |
-| 2 | 48.8 | 98 | no | | | | no |
-| 2.5 | 60.8 | 152 | no | | | | no |
-| 3 | 73.2 | 220 | no | | | | no |
-| 3.5 | 85.8 | 300 | yes | 4.24 | 3.26 | 8.51 | no |
-| 4 | 97.8 | 391 | yes | 3.76 | 3.51 | 8.35 | yes |
-| 5 | 123.2 | 616 | yes | 3.08 | 3.61 | 8.13 | yes |
-| 6 | 148 | 888 | yes | 2.65 | 3.99 | 8.48 | yes |
+| 1 | 27.6 | 28 | no | | | | no |
+| 1.5 | 40.8 | 61 | no | | | | no |
+| 2 | 54 | 108 | no | | | | no |
+| 2.5 | 67.6 | 169 | no | | | | no |
+| 3 | 81.6 | 245 | yes | 4.65 | 3.17 | 8.75 | no |
+| 3.5 | 95.4 | 334 | yes | 4.03 | 3.28 | 8.43 | yes |
+| 4 | 108.6 | 434 | yes | 3.58 | 3.52 | 8.33 | yes |
+| 5 | 136.8 | 684 | yes | 2.95 | 3.78 | 8.20 | yes |
+| 6 | 164 | 984 | yes | 2.55 | 4.17 | 8.43 | yes |
