@@ -10,6 +10,8 @@ namespace eval shasize::pseudo {
     variable i0_vds 0.2
     variable leak_vds 0.05
     variable grid_um 0.05
+    # Width (um) of the finger of the gm/ID tables
+    variable table_finger_um 5.0
 
     # Devices of every element and of the loop in the bias block (W and L in um). The follower's
     # VGS sets its current, so it is 1 um wide, where the 5 um-finger tables still hold it, and
@@ -96,6 +98,7 @@ proc shasize::pseudo::chain {i0 ig leak series ut} {
     set largest 0.0
     set elements {}
     set devices {}
+    set sources {}
     foreach pair [chain_currents $ig $leak $series] {
         lassign $pair first second
         set largest [expr {max($largest, abs($first), abs($second))}]
@@ -108,12 +111,14 @@ proc shasize::pseudo::chain {i0 ig leak series ut} {
         set element [expr {1.0 / (1.0 / $g_first + 1.0 / $g_second)}]
         lappend elements $element
         lappend devices $g_first $g_second
+        lappend sources [expr {2 * $q * (2 * $i0 + $first)}] [expr {2 * $q * (2 * $i0 - $second)}]
         set resistance [expr {$resistance + 1.0 / $element}]
         set weighted [expr {$weighted + 2 * $q * (2 * $i0 + $first) / $g_first ** 2 + 2 * $q * (2 * $i0 - $second) / $g_second ** 2}]
     }
     set g [expr {1.0 / $resistance}]
     set ratio [expr {$largest > 0 ? $i0 / $largest : Inf}]
-    return [dict create drop $drop g $g noise [expr {$g ** 2 * $weighted}] ratio $ratio elements $elements devices $devices]
+    return [dict create drop $drop g $g noise [expr {$g ** 2 * $weighted}] ratio $ratio elements $elements devices $devices \
+        sources $sources]
 }
 
 # Element current I0 that gives conductance G with gate current IG, from G = (I0^2 - Ig^2) / (2 I0 UT)
@@ -207,6 +212,89 @@ proc shasize::pseudo::transfer {devices shunt f} {
     return [complex_divide {1.0 0.0} [lindex $matrix 1]]
 }
 
+# Noise current density (A^2/Hz) that a chain drives into its input at F, with both ends at AC
+# ground: each device of DEVICES (S) carries a noise current of density from SOURCES (A^2/Hz),
+# and SHUNT (F) sits from each middle node to ground, so above g / (2 pi SHUNT) an inner device's
+# noise no longer divides over the whole chain. A nodal solve of the inner nodes, one source at
+# a time.
+proc shasize::pseudo::ladder_noise {devices sources shunt f} {
+    set omega [expr {2 * acos(-1) * $f}]
+    set count [expr {[llength $devices] - 1}]
+    set total 0.0
+    foreach source $sources index [lsort -integer [lmap x $devices {incr k}]] {
+        # rows of the inner nodes 1..count: diagonal, and the current injected
+        set diagonal {}
+        set inject {}
+        for {set node 1} {$node <= $count} {incr node} {
+            set y [expr {$node % 2 == 1 ? $omega * $shunt : 0.0}]
+            lappend diagonal [list [expr {[lindex $devices $node-1] + [lindex $devices $node]}] $y]
+            # a unit source across device INDEX, from node index to node index-1
+            lappend inject [expr {$node == $index - 1 ? 1.0 : ($node == $index ? -1.0 : 0.0)}]
+        }
+        set voltages [tridiagonal $devices $diagonal $inject]
+        # current into the input: through the first device, and the source itself if it is there
+        lassign [lindex $voltages 0] vr vi
+        if {$count == 0} {
+            set vr 0.0
+            set vi 0.0
+        }
+        set ir [expr {[lindex $devices 0] * $vr + ($index == 1 ? 1.0 : 0.0)}]
+        set ii [expr {[lindex $devices 0] * $vi}]
+        set total [expr {$total + $source * ($ir ** 2 + $ii ** 2)}]
+    }
+    return $total
+}
+
+# Solve of the inner nodes of a chain: off-diagonal -g between nodes, DIAGONAL complex, INJECT
+# real. Voltages as complex pairs.
+proc shasize::pseudo::tridiagonal {devices diagonal inject} {
+    set count [llength $diagonal]
+    set primes {}
+    set values {}
+    for {set node 0} {$node < $count} {incr node} {
+        set d [lindex $diagonal $node]
+        set rhs [list [lindex $inject $node] 0.0]
+        if {$node > 0} {
+            set g [lindex $devices $node]
+            # d -= g^2 / d_prev', rhs += g * rhs_prev' / d_prev'
+            set ratio [complex_divide [list $g 0.0] [lindex $primes end]]
+            set d [lmap x $d z [complex_multiply $ratio [list $g 0.0]] {expr {$x - $z}}]
+            set rhs [lmap x $rhs z [complex_multiply $ratio [lindex $values end]] {expr {$x + $z}}]
+        }
+        lappend primes $d
+        lappend values $rhs
+    }
+    set voltages [lrepeat $count {0.0 0.0}]
+    for {set node [expr {$count - 1}]} {$node >= 0} {incr node -1} {
+        set rhs [lindex $values $node]
+        if {$node < $count - 1} {
+            set g [lindex $devices $node+1]
+            set rhs [lmap x $rhs z [complex_multiply [list $g 0.0] [lindex $voltages $node+1]] {expr {$x + $z}}]
+        }
+        lset voltages $node [complex_divide $rhs [lindex $primes $node]]
+    }
+    return $voltages
+}
+
+# White noise density (A^2/Hz) that gives, through 1 / (2 pi f Cin), the same integral over BAND
+# {f1 f2} as the ladder's noise, on 20 points a decade
+proc shasize::pseudo::band_noise {devices sources shunt band} {
+    lassign $band f1 f2
+    set steps [expr {max(2, int(ceil(20 * log10($f2 / $f1))))}]
+    set sum 0.0
+    set previous {}
+    for {set step 0} {$step <= $steps} {incr step} {
+        set f [expr {$f1 * ($f2 / $f1) ** ($step / double($steps))}]
+        set value [expr {[ladder_noise $devices $sources $shunt $f] / $f ** 2}]
+        if {$previous ne ""} {
+            lassign $previous f0 v0
+            set sum [expr {$sum + ($f - $f0) * ($value + $v0) / 2}]
+        }
+        set previous [list $f $value]
+    }
+    return [expr {$sum / (1.0 / $f1 - 1.0 / $f2)}]
+}
+
 # Magnitude of a stage's response at F against its ideal midband Cin / Cf, with the chain across
 # Cf (F): Cf / (Cf + Y / jw)
 proc shasize::pseudo::pass {devices shunt cf f} {
@@ -247,35 +335,112 @@ proc shasize::pseudo::clip {value low high} {
     return [expr {min(max($value, $low), $high)}]
 }
 
-# Current per um of STACK lv devices 1 um wide of kind DEVICE in series with one gate over the
-# tables' own per um, from the stack table of the corner NAME's process at its temperature. With
-# WIDE, for devices wider than 1 um, the stack's share of one device alone.
-proc shasize::pseudo::stack_ratio {tablesdir name device stack {wide 0}} {
+# Current per um of STACK lv devices of kind DEVICE, each W um wide (1 unless given), in series
+# with one gate at VGS over the tables' own per um, from the stack table of the corner NAME's
+# process at its temperature. The table holds 1 um devices against the tables' 5 um finger, and
+# a width between takes the narrow-width share linear in 1/W.
+proc shasize::pseudo::stack_ratio {tablesdir name device stack vgs {w 1}} {
+    variable table_finger_um
+    set one [stack_figure $tablesdir $name $device 1 $vgs ratio]
+    set narrow [expr {1 + ($one - 1) * (1.0 / $w - 1.0 / $table_finger_um) / (1 - 1.0 / $table_finger_um)}]
+    return [expr {[stack_figure $tablesdir $name $device $stack $vgs ratio] / $one * $narrow}]
+}
+
+# gm/ID of the drain-side device of such a stack over that of one device alone at VGS
+proc shasize::pseudo::stack_gm_ratio {tablesdir name device stack vgs} {
+    return [stack_figure $tablesdir $name $device $stack $vgs gm_ratio]
+}
+
+# One column of the stack table, linear in VGS between its rows and held at the end rows
+proc shasize::pseudo::stack_figure {tablesdir name device stack vgs column} {
     variable stack_tables
-    if {$wide} {
-        return [expr {[stack_ratio $tablesdir $name $device $stack] / [stack_ratio $tablesdir $name $device 1]}]
-    }
     set corner [shasize::corners::get $name]
     set path [file join $tablesdir [dict get $corner table] stacks.tsv]
     if {![info exists stack_tables] || ![dict exists $stack_tables $path]} {
-        set rows [dict create]
-        foreach line [split [shasize::read_file $path] \n] {
-            if {$line eq "" || [string index $line 0] eq "#" || [string match device* $line]} {
-                continue
-            }
-            set fields [split $line \t]
-            if {[llength $fields] != 4 || ![shasize::finite [lindex $fields 3]]} {
-                error "$path: expected 'device count temp ratio', got '$line'"
-            }
-            dict set rows [lrange $fields 0 2] [lindex $fields 3]
-        }
-        dict set stack_tables $path $rows
+        dict set stack_tables $path [read_stacks $path]
     }
     set key [list $device $stack [dict get $corner temp]]
     if {![dict exists $stack_tables $path $key]} {
         error "$path has no stack of $stack $device at [dict get $corner temp] C"
     }
-    return [dict get $stack_tables $path $key]
+    set rows [dict get $stack_tables $path $key]
+    set index [expr {$column eq "ratio" ? 1 : 2}]
+    lassign [lindex $rows 0] low
+    if {$vgs <= $low} {
+        return [lindex $rows 0 $index]
+    }
+    foreach previous [lrange $rows 0 end-1] row [lrange $rows 1 end] {
+        if {$vgs <= [lindex $row 0]} {
+            set share [expr {($vgs - [lindex $previous 0]) / ([lindex $row 0] - [lindex $previous 0])}]
+            return [expr {[lindex $previous $index] + $share * ([lindex $row $index] - [lindex $previous $index])}]
+        }
+    }
+    return [lindex $rows end $index]
+}
+
+# gm (S) of the drain-side device of SERIES lv devices of kind DEVICE, each W wide and L long,
+# with one gate, carrying CURRENT with the stack's VDS and VSB: the stack's VGS from the tables
+# with the stack table's share, and the drain-side device's gm/ID from the stack table
+proc shasize::pseudo::stack_gm {tablesdir name device handle temp l vds vsb current w series} {
+    set vgs 0.3
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set share [stack_ratio $tablesdir $name $device $series $vgs $w]
+        set vgs [shasize::lookup::vgs_at_density $handle $temp $l $vds $vsb [expr {$current / ($w * $share)}]]
+    }
+    set gmid [shasize::lookup::at $handle gmid -temp $temp -l $l -vds $vds -vsb $vsb -vgs $vgs]
+    return [expr {$current * $gmid * [stack_gm_ratio $tablesdir $name $device $series $vgs]}]
+}
+
+# Drain noise of an lv PMOS at zero VDS over 4 k T gds at VGS, from the tables' thermal file of
+# the corner NAME. The kit's PMOS model carries a thermal noise coefficient (fnto 1.85 in its
+# parameter file), so a pseudo-resistor device is some 1.85 times noisier than shot noise gives.
+proc shasize::pseudo::thermal_factor {tablesdir name vgs} {
+    variable thermal_tables
+    set corner [shasize::corners::get $name]
+    set path [file join $tablesdir [dict get $corner table] thermal.tsv]
+    if {![info exists thermal_tables] || ![dict exists $thermal_tables $path]} {
+        set rows [dict create]
+        foreach line [split [shasize::read_file $path] \n] {
+            if {$line eq "" || [string index $line 0] eq "#" || [string match device\t* $line]} {
+                continue
+            }
+            set fields [split $line \t]
+            if {[llength $fields] != 4 || ![shasize::finite [lindex $fields 2]] || ![shasize::finite [lindex $fields 3]]} {
+                error "$path: expected 'device temp vgs thermal', got '$line'"
+            }
+            dict lappend rows [lrange $fields 0 1] [lrange $fields 2 3]
+        }
+        dict set thermal_tables $path $rows
+    }
+    set key [list sg13_lv_pmos [dict get $corner temp]]
+    if {![dict exists $thermal_tables $path $key]} {
+        error "$path has no sg13_lv_pmos row at [dict get $corner temp] C"
+    }
+    set rows [lsort -real -index 0 [dict get $thermal_tables $path $key]]
+    return [shasize::stage::interpolate [concat {*}$rows] [clip $vgs [lindex $rows 0 0] [lindex $rows end 0]]]
+}
+
+# The stack table at PATH as a dict from {device count temp} to rows {vgs ratio gm_ratio} in
+# rising VGS
+proc shasize::pseudo::read_stacks {path} {
+    set rows [dict create]
+    foreach line [split [shasize::read_file $path] \n] {
+        if {$line eq "" || [string index $line 0] eq "#" || [string match device\t* $line]} {
+            continue
+        }
+        set fields [split $line \t]
+        if {[llength $fields] != 6 || [lsearch -not [lmap v [lrange $fields 3 5] {shasize::finite $v}] 1] >= 0} {
+            error "$path: expected 'device count temp vgs ratio gm_ratio', got '$line'"
+        }
+        dict lappend rows [lrange $fields 0 2] [lrange $fields 3 5]
+    }
+    if {[dict size $rows] == 0} {
+        error "$path holds no stack rows"
+    }
+    dict for {key list} $rows {
+        dict set rows $key [lsort -real -index 0 $list]
+    }
+    return $rows
 }
 
 # Current of the replica at a corner: the PMOS stack of STACK devices under vbp at the bias
@@ -290,7 +455,7 @@ proc shasize::pseudo::replica_current {tablesdir name bias stack} {
     if {$stack < 1 || $stack != int($stack)} {
         error "pseudo-resistor mirror stack '$stack' is not a whole number of at least 1"
     }
-    return [expr {$id * $w * [stack_ratio $tablesdir $name sg13_lv_pmos $stack 1] / $mirror_ratio}]
+    return [expr {$id * $w * [stack_ratio $tablesdir $name sg13_lv_pmos $stack $vsg $w] / $mirror_ratio}]
 }
 # VGS (V) at which a device carries DENSITY (A per um) with its source on vss, or zero where its
 # current at zero VGS already exceeds that
@@ -315,13 +480,14 @@ proc shasize::pseudo::loop_point {tablesdir name bias density stacks} {
     set vsg [shasize::lookup::vgs_at_density $pmos $temp $element_l $i0_vds 0 $density]
     set gr [expr {$vcm - $vsg}]
     lassign [device follower] w_f l_f
-    set i_f [expr {$w_f * [stack_ratio $tablesdir $name sg13_lv_nmos [dict get $stacks follower]] * [shasize::lookup::at $nmos id -temp $temp -l $l_f \
+    set i_f [expr {$w_f * [stack_ratio $tablesdir $name sg13_lv_nmos [dict get $stacks follower] $vsg $w_f] * [shasize::lookup::at $nmos id -temp $temp -l $l_f \
         -vds [clip [expr {[dict get $corner vdd] - $gr}] 0.05 0.9] -vsb [clip $gr 0 0.4] -vgs $vsg]}]
     lassign [device sink] w_s l_s
     set thick [shasize::stage::table $tablesdir [dict get $corner table] sg13_hv_nmos]
     set vpr [gate_voltage $thick $temp $l_s [clip $gr 0.05 0.9] [expr {$i_f * [dict get $stacks sink] / $w_s}]]
     set ig [shasize::lookup::at $pmos ig -temp $temp -l $element_l -vds 0.05 -vsb 0 -vgs $vsg]
     return [dict create vcm $vcm vsg $vsg gr $gr i_f $i_f vpr $vpr density $density ig_um $ig \
+        thermal [thermal_factor $tablesdir $name $vsg] \
         ut [ut $temp] temp $temp vdd [dict get $corner vdd] stacks $stacks name $name]
 }
 
@@ -336,7 +502,7 @@ proc shasize::pseudo::element_vsg {tablesdir name point middle} {
     for {set step 0} {$step < 40} {incr step} {
         set vsg [expr {($low + $high) / 2}]
         set gate [expr {$middle - $vsg}]
-        set current [expr {$w * [stack_ratio $tablesdir $name sg13_lv_nmos [dict get $point stacks follower]] * [shasize::lookup::at $nmos id -temp [dict get $point temp] -l $l \
+        set current [expr {$w * [stack_ratio $tablesdir $name sg13_lv_nmos [dict get $point stacks follower] $vsg $w] * [shasize::lookup::at $nmos id -temp [dict get $point temp] -l $l \
             -vds [clip [expr {[dict get $point vdd] - $gate}] 0.05 0.9] -vsb [clip $gate 0 0.4] -vgs $vsg]}]
         if {$current < [dict get $point i_f]} {
             set low $vsg
@@ -428,6 +594,10 @@ proc shasize::pseudo::corner_figures {element data point current {shunt {}}} {
         set figures [chain $current $ig $leak $series [dict get $point ut]]
         set drop [dict get $figures drop]
     }
+    if {$shunt ne ""} {
+        dict set figures noise [band_noise [dict get $figures devices] [dict get $figures sources] $shunt [dict get $data band]]
+    }
+    dict set figures noise [expr {[dict get $figures noise] * [dict get $point thermal]}]
     set g [dict get $figures g]
     set cf [expr {[dict get $data cf_total_ff] * 1e-15}]
     set node [expr {([dict get $data cin_ff] + [dict get $data cf_total_ff] + [dict get $data cp_ff]) * 1e-15}]
@@ -467,7 +637,7 @@ proc shasize::pseudo::element_i0 {tablesdir name point element middle} {
     set pmos [shasize::stage::table $tablesdir [dict get $corner table] sg13_lv_pmos]
     set vsg [element_vsg $tablesdir $name $point $middle]
     set density [shasize::lookup::at $pmos id -temp [dict get $point temp] -l $element_l -vds $i0_vds -vsb 0 -vgs $vsg]
-    return [list [expr {$density * [dict get $element w] * [stack_ratio $tablesdir $name sg13_lv_pmos [dict get $element stack] 1]}] $vsg]
+    return [list [expr {$density * [dict get $element w] * [stack_ratio $tablesdir $name sg13_lv_pmos [dict get $element stack] $vsg [dict get $element w]]}] $vsg]
 }
 
 # Figures of ELEMENT at every corner with I0 from the tables at its own middle node, which sits
@@ -626,21 +796,26 @@ proc shasize::pseudo::stage2_candidates {spec tablesdir density} {
     set w_max [shasize::spec::get $spec device.finger_w_max]
     set list {}
     set seen {}
-    set least [stack_ratio $tablesdir tt sg13_lv_pmos [lindex $stacks end] 1]
+    variable element_l
+    variable i0_vds
+    set pmos [shasize::stage::table $tablesdir [dict get [shasize::corners::get tt] table] sg13_lv_pmos]
+    set vsg [shasize::lookup::vgs_at_density $pmos [dict get [shasize::corners::get tt] temp] $element_l $i0_vds 0 $density]
+    set least [stack_ratio $tablesdir tt sg13_lv_pmos [lindex $stacks end] $vsg $w_min]
     for {set i0 [expr {$density * $w_min * $least}]} {$i0 <= $density * $w_max} {set i0 [expr {$i0 * $i0_step}]} {
         set width [expr {$i0 / $density}]
         foreach stack $stacks {
-            if {$width >= $w_min * [stack_ratio $tablesdir tt sg13_lv_pmos $stack 1] - 1e-12} {
+            if {$width >= $w_min * [stack_ratio $tablesdir tt sg13_lv_pmos $stack $vsg $w_min] - 1e-12} {
                 break
             }
         }
-        set w [expr {max($w_min, $grid_um * round($width / [stack_ratio $tablesdir tt sg13_lv_pmos $stack 1] / $grid_um))}]
+        set guess [expr {max($w_min, $width / [stack_ratio $tablesdir tt sg13_lv_pmos $stack $vsg $w_min])}]
+        set w [expr {max($w_min, $grid_um * round($width / [stack_ratio $tablesdir tt sg13_lv_pmos $stack $vsg $guess] / $grid_um))}]
         if {[list $w $stack] in $seen} {
             continue
         }
         lappend seen [list $w $stack]
         for {set series 1} {$series <= $series_max} {incr series} {
-            lappend list [dict create series $series i0 [expr {$density * $w * [stack_ratio $tablesdir tt sg13_lv_pmos $stack 1]}] w $w stack $stack]
+            lappend list [dict create series $series i0 [expr {$density * $w * [stack_ratio $tablesdir tt sg13_lv_pmos $stack $vsg $w]}] w $w stack $stack]
         }
     }
     return $list
@@ -739,8 +914,9 @@ proc shasize::pseudo::amp_point {tablesdir name bias point} {
     set temp [dict get $corner temp]
     set vpr [dict get $point vpr]
     lassign [device amp_load] w_load l_load
-    set current [expr {$w_load * [stack_ratio $tablesdir $name sg13_lv_pmos 1] * [shasize::lookup::at $pmos id -temp $temp -l $l_load \
-        -vds [clip [expr {[dict get $corner vdd] - $vpr}] 0.05 0.9] -vsb 0 -vgs [shasize::stage::bias_at $bias vsg_v $name]]}]
+    set vsg [shasize::stage::bias_at $bias vsg_v $name]
+    set current [expr {$w_load * [stack_ratio $tablesdir $name sg13_lv_pmos 1 $vsg $w_load] * [shasize::lookup::at $pmos id -temp $temp -l $l_load \
+        -vds [clip [expr {[dict get $corner vdd] - $vpr}] 0.05 0.9] -vsb 0 -vgs $vsg]}]
     lassign [device amp] w l
     set dr [shasize::lookup::vgs_at_density $nmos $temp $l [clip $vpr 0.05 0.9] 0 [expr {$current * [dict get $point stacks amp] / $w}]]
     return [dict create i_a $current dr $dr replica_vsd [expr {[dict get $point vcm] - $dr}]]
@@ -768,7 +944,7 @@ proc shasize::pseudo::miller {tablesdir loop mirror fingers w1} {
         lassign [device follower] w_f l_f
         set arguments [list -temp $temp -l $l_f -vds [clip [expr {[dict get $point vdd] - [dict get $point gr]}] 0.05 0.9] \
             -vsb [clip [dict get $point gr] 0 0.4] -vgs [dict get $point vsg]]
-        set source [expr {[dict get $stacks copies] * $w_f * [stack_ratio $tablesdir $name sg13_lv_nmos [dict get $stacks follower]] \
+        set source [expr {[dict get $stacks copies] * $w_f * [stack_ratio $tablesdir $name sg13_lv_nmos [dict get $stacks follower] [dict get $point vsg] $w_f] \
             * ([shasize::lookup::at $nmos gm {*}$arguments] + [shasize::lookup::at $nmos gmb {*}$arguments])}]
         lassign [device sink] w_s l_s
         set thick [shasize::stage::table $tablesdir [dict get $corner table] sg13_hv_nmos]
@@ -782,7 +958,7 @@ proc shasize::pseudo::miller {tablesdir loop mirror fingers w1} {
 
 # Current (uA) and gm (uS) of every loop device in the bias block at one point, as figures of the
 # bias block's groups pr_*. The replica branch's followers and sinks count all their copies. In a
-# stack the figure is the top device's, whose gm is that of one device as many times as long.
+# stack the figure is the drain-side device's.
 proc shasize::pseudo::loop_predictions {tablesdir name bias point amp i_rep mirror_stack} {
     variable element_l
     variable mirror_ratio
@@ -819,7 +995,13 @@ proc shasize::pseudo::loop_predictions {tablesdir name bias point amp i_rep mirr
         } else {
             lassign [device $device] w l
         }
-        set gm [shasize::lookup::gm $handle $temp $l [clip $vds 0.05 0.9] [clip $vsb 0 0.4] $current [expr {$w / double($series)}]]
+        set kind [dict get {pr_replica sg13_lv_pmos pr_follower sg13_lv_nmos pr_sink sg13_hv_nmos pr_amp sg13_lv_nmos
+            pr_amp_load sg13_lv_pmos pr_mirror_source sg13_lv_pmos pr_mirror_in sg13_hv_nmos pr_mirror_out sg13_hv_nmos} $group]
+        if {$kind eq "sg13_hv_nmos" || $device eq "replica"} {
+            set gm [shasize::lookup::gm $handle $temp $l [clip $vds 0.05 0.9] [clip $vsb 0 0.4] $current [expr {$w / double($series)}]]
+        } else {
+            set gm [stack_gm $tablesdir $name $kind $handle $temp $l [clip $vds 0.05 0.9] [clip $vsb 0 0.4] $current $w $series]
+        }
         dict set result gm.$group [expr {1e6 * $gm * $parallel}]
         dict set result current.$group [expr {1e6 * $current * $parallel}]
     }
@@ -919,8 +1101,8 @@ proc shasize::pseudo::stage_predictions {tablesdir design loop stage} {
         set vsg [shasize::number [shasize::netlist::value $design $stage.pr.vsg.${name}_v] $stage.pr.vsg]
         set gate [expr {[shasize::stage::bias_at $design vcm_v $name] - $vsg}]
         set temp [dict get $point temp]
-        set gm_f [shasize::lookup::gm $nmos $temp $l_f [clip [expr {[dict get $point vdd] - $gate}] 0.05 0.9] [clip $gate 0 0.4] \
-            $i_f [expr {$w_f / double([dict get $stacks follower])}]]
+        set gm_f [stack_gm $tablesdir $name sg13_lv_nmos $nmos $temp $l_f [clip [expr {[dict get $point vdd] - $gate}] 0.05 0.9] \
+            [clip $gate 0 0.4] $i_f $w_f [dict get $stacks follower]]
         set thick [shasize::stage::table $tablesdir [dict get $corner table] sg13_hv_nmos]
         set gm_s [shasize::lookup::gm $thick $temp $l_s [clip $gate 0.05 0.9] 0 $i_f [expr {$w_s / double([dict get $stacks sink])}]]
         dict set keys $stage.gm.follower.${name}_us [format %.4g [expr {1e6 * $count * $gm_f}]]

@@ -881,7 +881,7 @@ proc shasize::stage::corner_data {tablesdir bias setup sizing n_in} {
         set cin [expr {[dict get $caps cin_ff] * 1e-15}]
         dict set per_corner $name [dict merge $caps [dict create op $op load_op $load_op \
             ig_curve [dict get $gate ig] shot_curve [dict get $gate shot] vsg [dict get $op vgs] vdd [dict get $corner vdd] \
-            vcm [bias_at $bias vcm_v $name] base_v2 [dict get $terms total] \
+            vcm [bias_at $bias vcm_v $name] base_v2 [dict get $terms total] band [dict get $setup band] \
             shot_band [expr {(1.0 / $f1 - 1.0 / $f2) / (2 * acos(-1) * $cin) ** 2}]]]
     }
     return $per_corner

@@ -9,18 +9,21 @@ namespace eval shasize::tables {
     # The thick-oxide NMOS starts at its own least L
     variable hv_lengths {0.45 0.6 1 2 4 10}
 
-    # Stacks of 1/10 um lv devices with one gate, in weak inversion: the current per um of k in
-    # series over that of one 5/10 um device, the finger of the gm/ID tables. The lv models carry
-    # pocket implants at both ends of every device, so a stack carries less (NMOS) or about as
-    # much (PMOS) as one device k times as long would, no table in L reaches past 10 um, and a
-    # 1 um NMOS finger carries some 40% less per um than a 5 um one.
+    # Stacks of 1/10 um lv devices with one gate: the current per um of k in series over that of
+    # one 5/10 um device, the finger of the gm/ID tables, at each VGS of stack_vgs, and the gm/ID
+    # of the drain-side device over that of the 5 um device. The lv models carry pocket implants
+    # at both ends of every device, so a stack carries less (NMOS) or about as much (PMOS) as one
+    # device k times as long would, no table in L reaches past 10 um, and a 1 um NMOS finger
+    # carries some 40% less per um than a 5 um one. Each stack's body is on its source.
     variable stack_counts {1 2 3 4 5 6 8 10 12}
-    variable stack_bias {sg13_lv_nmos {vgs 0.15 vsb 0.3 vds 0.8} sg13_lv_pmos {vgs 0.15 vsb 0 vds 0.3}}
+    variable stack_vgs {0.1 0.2 0.3 0.4 0.5}
+    variable stack_bias {sg13_lv_nmos {vsb 0.3 vds 0.8} sg13_lv_pmos {vsb 0 vds 0.6}}
     variable vgs_step 0.025
     variable vgs_stop 1.2
     variable vds_values {0.05 0.1 0.2 0.3 0.45 0.6 0.9}
     variable vsb_values {0 0.2 0.4}
     variable width_um 5
+    variable boltzmann 1.380649e-23
 
     # Table columns and the PSP operating-point variable behind each
     variable columns {temp l_um vgs vds vsb id gm gds gmb ig cgg cgs cgd cgb cgsol cgdol vth sid sfl sigs sigd}
@@ -192,7 +195,7 @@ proc shasize::tables::build {corner_list out kit jobs} {
     variable devices
     set runs [dict create]
     foreach corner $corner_list {
-        file delete -force {*}[lmap device $devices {file join $out $corner $device.tsv}] [file join $out $corner stacks.tsv]
+        file delete -force {*}[lmap device $devices {file join $out $corner $device.tsv}] [file join $out $corner stacks.tsv] [file join $out $corner thermal.tsv]
         dict set runs $corner [list [file join $out $corner run] [deck $corner]]
         dict set runs $corner/stacks [list [file join $out $corner stacks] [stack_deck $corner]]
     }
@@ -256,61 +259,104 @@ proc shasize::tables::command {arguments} {
     build $unique [dict get $options out] $kit $jobs
 }
 
-# The stack deck of one corner: each device kind in stacks of every count at each temperature,
-# with the lower source at the kind's VSB and the gate and drain at its VGS and VDS above it
+# The stack deck of one corner: each device kind in stacks of every count at each temperature
+# and VGS, with the lower source at the kind's VSB and the drain at its VDS above it
 proc shasize::tables::stack_deck {corner} {
     variable stack_counts
     variable stack_bias
+    variable stack_vgs
     variable temperatures
+    variable boltzmann
     set lines [list "* shasize tables, stacks of 1/10 um devices at mos_$corner" ".lib cornerMOSlv.lib mos_$corner" ""]
-    set index 0
     dict for {device bias} $stack_bias {
         dict with bias {}
         set sign [expr {$device eq "sg13_lv_pmos" ? -1 : 1}]
         set source [expr {$sign * $vsb}]
-        lappend lines "vs$device s$device 0 $source" "vg$device g$device 0 [expr {$source + $sign * $vgs}]" \
+        set bulk [expr {$device eq "sg13_lv_pmos" ? "s$device" : "0"}]
+        lappend lines "vs$device s$device 0 $source" "vg$device g$device 0 [expr {$source + $sign * [lindex $stack_vgs 0]}]" \
             "vd$device d$device 0 [expr {$source + $sign * $vds}]"
         foreach count $stack_counts {
             set top d$device
             for {set level 1} {$level <= $count} {incr level} {
                 set bottom [expr {$level == $count ? "m${device}_$count" : "n${device}_${count}_$level"}]
-                set bulk [expr {$device eq "sg13_lv_pmos" ? "d$device" : "0"}]
                 lappend lines "x${device}_${count}_$level $top g$device $bottom $bulk $device w=1u l=10u ng=1"
                 set top $bottom
             }
             lappend lines "v${device}_$count m${device}_$count s$device 0"
         }
-        set bulk [expr {$device eq "sg13_lv_pmos" ? "d$device" : "0"}]
-        lappend lines "x${device}_wide d$device g$device w$device $bulk $device w=5u l=10u ng=1" "v${device}_wide w$device s$device 0"
+        lappend lines "x${device}_wide d$device g$device w$device $bulk $device w=5u l=10u ng=1" "v${device}_wide w$device s$device 0" \
+            "x${device}_zero s$device g$device s$device $bulk $device w=5u l=10u ng=1"
     }
+    # Figures are kept in variables and printed after the last op, since a note that op writes on
+    # its own stream can land inside an echoed line
+    set echoes [list]
+    set index 0
     lappend lines ".control" "set num_threads=1"
     foreach temp $temperatures {
-        lappend lines "option temp=$temp" "op"
-        dict for {device bias} $stack_bias {
-            foreach count $stack_counts {
-                lappend lines "let r = abs(5 * i(v${device}_$count) / i(v${device}_wide))" "echo ratio_${device}_${count}_$temp = \$&r"
+        lappend lines "option temp=$temp"
+        foreach vgs $stack_vgs {
+            dict for {device bias} $stack_bias {
+                set sign [expr {$device eq "sg13_lv_pmos" ? -1 : 1}]
+                lappend lines "alter vg$device dc = [expr {$sign * ([dict get $bias vsb] + $vgs)}]"
+            }
+            lappend lines "op"
+            dict for {device bias} $stack_bias {
+                set wide "i(v${device}_wide)"
+                set gm_wide "@n.x${device}_wide.n$device\[gm\]"
+                foreach count $stack_counts {
+                    set tag ${device}_${count}_${temp}_$vgs
+                    incr index
+                    lappend lines "let r = abs(5 * i(v${device}_$count) / $wide)" "set r$index = \"\$&r\"" \
+                        "let q = abs(@n.x${device}_${count}_1.n$device\[gm\] * $wide / i(v${device}_$count) / $gm_wide)" \
+                        "set q$index = \"\$&q\""
+                    lappend echoes "echo ratio_$tag = \$r$index" "echo gmratio_$tag = \$q$index"
+                }
+                set zero "@n.x${device}_zero.n$device"
+                incr index
+                lappend lines "let t = $zero\[sid\] / (4 * $boltzmann * [expr {$temp + 273.15}] * $zero\[gds\])" "set t$index = \"\$&t\""
+                lappend echoes "echo thermal_${device}_${temp}_$vgs = \$t$index"
             }
         }
     }
-    lappend lines ".endc" ".end" ""
+    lappend lines {*}$echoes ".endc" ".end" ""
     return [join $lines \n]
 }
 
 proc shasize::tables::store_stacks {out corner results} {
     variable stack_counts
     variable stack_bias
+    variable stack_vgs
     variable temperatures
-    set rows [list "# Generated by shasize tables at mos_$corner from stacks of 1/10 um devices" "device\tcount\ttemp\tratio"]
+    set rows [list "# Generated by shasize tables at mos_$corner from stacks of 1/10 um devices" "device\tcount\ttemp\tvgs\tratio\tgm_ratio"]
     foreach device [dict keys $stack_bias] {
         foreach count $stack_counts {
             foreach temp $temperatures {
-                set key ratio_${device}_${count}_$temp
-                if {![dict exists $results $key] || ![shasize::finite [dict get $results $key]]} {
-                    error "stacks at $corner: no figure $key"
+                foreach vgs $stack_vgs {
+                    set row [list $device $count $temp $vgs]
+                    foreach key [list ratio_${device}_${count}_${temp}_$vgs gmratio_${device}_${count}_${temp}_$vgs] {
+                        if {![dict exists $results $key] || ![shasize::finite [dict get $results $key]]} {
+                            error "stacks at $corner: no figure $key"
+                        }
+                        lappend row [format %.6g [dict get $results $key]]
+                    }
+                    lappend rows [join $row \t]
                 }
-                lappend rows [join [list $device $count $temp [format %.6g [dict get $results $key]]] \t]
             }
         }
     }
     shasize::write_file [file join $out $corner stacks.tsv] "[join $rows \n]\n"
+    set rows [list "# Generated by shasize tables at mos_$corner: drain noise over 4 k T gds of a 5/10 um device at VDS 0" \
+        "device\ttemp\tvgs\tthermal"]
+    foreach device [dict keys $stack_bias] {
+        foreach temp $temperatures {
+            foreach vgs $stack_vgs {
+                set key thermal_${device}_${temp}_$vgs
+                if {![dict exists $results $key] || ![shasize::finite [dict get $results $key]]} {
+                    error "stacks at $corner: no figure $key"
+                }
+                lappend rows [join [list $device $temp $vgs [format %.6g [dict get $results $key]]] \t]
+            }
+        }
+    }
+    shasize::write_file [file join $out $corner thermal.tsv] "[join $rows \n]\n"
 }

@@ -8,28 +8,28 @@ Each element is two PMOS devices in series with their sources and n-well joined 
 
 | device W/L um | stack | I0 at tt pA | low edge Hz | time constant ms | settling ms | I0 over current | noise uVrms | THD at slow-cold dB | holds |
 |---|---|---|---|---|---|---|---|---|---|
-| 10/10 | 1 | 366.3 | 263 (ss) | 18.2 | 22.2 | 2.91 | 9.33 | -88.4 | low edge at ss |
-| 8/10 | 1 | 293.1 | 210 (ss) | 22.8 | 33.2 | 2.37 | 9.12 | -90.3 | yes |
-| **6.65/10** | **1** | **244.2** | **175 (ss)** | **27.4** | **46.8** | **2.01** | **8.98** | **-91.9** | **yes** |
-| 5.7/10 | 1 | 209.3 | 150 (ss) | 32.2 | 65.3 | 1.76 | 8.88 | -93.3 | time constant at ff and 6 more |
-| 5/10 | 1 | 183.2 | 131 (ss) | 39.3 | 90.3 | 1.56 | 8.80 | -94.4 | time constant at tt and 9 more |
-| 4.45/10 | 1 | 162.8 | 116 (ss) | 51.4 | 125.9 | 1.41 | 8.74 | -95.4 | time constant at tt and 10 more |
-| 4/10 | 1 | 146.5 | 104 (ss) | 69.7 | 181.8 | 1.28 | 8.69 | -96.4 | time constant at tt and 10 more |
-| 3.65/10 | 1 | 133.2 | 95 (ss) | 118.7 | 371.3 | 1.15 | 8.66 | -97.2 | time constant at tt and 11 more |
-| 3.35/10 | 1 | 122.1 | - | - | - | - | - | - | gate current saturates the element |
-| 3.1/10 | 1 | 112.7 | - | - | - | - | - | - | gate current saturates the element |
-| 2.85/10 | 1 | 104.7 | - | - | - | - | - | - | gate current saturates the element |
+| 9.55/10 | 1 | 346.3 | 199 (ff) | 18.4 | 18.7 | 3.91 | 9.80 | -88.7 | yes |
+| 7.65/10 | 1 | 277.1 | 155 (ff) | 23.0 | 27.8 | 3.20 | 9.46 | -90.7 | yes |
+| **6.4/10** | **1** | **230.9** | **124 (ff)** | **27.7** | **38.4** | **2.72** | **9.23** | **-92.2** | **yes** |
+| 5.5/10 | 1 | 197.9 | 102 (ff) | 32.4 | 50.8 | 2.38 | 9.06 | -93.6 | time constant at ss and 1 more |
+| 4.8/10 | 1 | 173.2 | 85 (ff) | 37.1 | 65.4 | 2.12 | 8.93 | -94.7 | time constant at tt and 4 more |
+| 4.25/10 | 1 | 153.9 | 71 (ff) | 41.9 | 82.6 | 1.92 | 8.83 | -95.8 | time constant at tt and 8 more |
+| 3.85/10 | 1 | 138.5 | 62 (tt) | 46.7 | 103.5 | 1.76 | 8.74 | -96.7 | time constant at tt and 10 more |
+| 3.5/10 | 1 | 125.9 | 55 (tt) | 51.6 | 130.0 | 1.62 | 8.68 | -97.5 | time constant at tt and 10 more |
+| 3.2/10 | 1 | 115.4 | 50 (tt) | 63.0 | 166.4 | 1.49 | 8.62 | -98.3 | time constant at tt and 11 more |
+| 2.95/10 | 1 | 106.6 | 45 (tt) | 80.1 | 222.5 | 1.36 | 8.57 | -99.0 | time constant at tt and 11 more |
+| 2.75/10 | 1 | 99.0 | 41 (tt) | 118.0 | 351.9 | 1.22 | 8.53 | -99.6 | time constant at tt and 12 more |
 
 ## Best of each series count
 
 | in series | device W/L um | I0 at tt pA | low edge Hz | time constant ms | settling ms | I0 over current | noise uVrms | THD at slow-cold dB | holds |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | none holds | | | | | | | | 23 elements tried, broken by: low edge at tt 4, low edge at ss 8, low edge at ff 3, low edge at fast_hot_lo 4, low edge at fast_hot_hi 4, low edge at slow_cold 3, THD at slow_cold 4, gate current at ff 6, gate current at fast_hot_lo 6, gate current at fast_hot_hi 6, time constant at ff 2, time constant at fast_hot_lo 1, time constant at fast_hot_hi 1, gate current saturates the element 15 |
-| 2 | none holds | | | | | | | | 23 elements tried, broken by: low edge at tt 1, low edge at ss 3, low edge at ff 1, low edge at fast_hot_lo 1, low edge at fast_hot_hi 1, gate current at ff 6, gate current at fast_hot_lo 5, gate current at fast_hot_hi 5, time constant at ff 3, time constant at fast_hot_lo 3, time constant at fast_hot_hi 3, drop at fast_hot_lo 2, drop at fast_hot_hi 2, time constant at slow_cold 2, time constant at tt 1, drop at ff 1, gate current saturates the element 15 |
-| 3 | 6.65/10 | 244.2 | 175 (ss) | 27.4 | 46.8 | 2.01 | 8.98 | -91.9 | yes |
-| 4 | 10/10 | 366.3 | 197 (ss) | 24.2 | 33.5 | 2.96 | 9.07 | -95.9 | yes |
-| 5 | none holds | | | | | | | | 23 elements tried, broken by: time constant at slow_cold 8, time constant at tt 7, drop at fast_hot_lo 7, drop at fast_hot_hi 7, time constant at ff 6, drop at ff 6, time constant at fast_hot_lo 6, time constant at fast_hot_hi 6, gate current at ff 5, gate current at fast_hot_lo 5, gate current at fast_hot_hi 5, time constant at ss 4, tail VSD at fast_hot_lo 4, drop at tt 2, gate current saturates the element 15 |
-| 6 | none holds | | | | | | | | 23 elements tried, broken by: drop at fast_hot_lo 8, drop at fast_hot_hi 8, time constant at slow_cold 8, time constant at tt 7, time constant at ff 7, drop at ff 7, time constant at fast_hot_lo 7, time constant at fast_hot_hi 7, time constant at ss 5, gate current at ff 5, tail VSD at fast_hot_lo 5, gate current at fast_hot_lo 4, gate current at fast_hot_hi 4, drop at tt 3, gate current saturates the element 15 |
+| 1 | none holds | | | | | | | | 23 elements tried, broken by: low edge at tt 4, low edge at ss 3, low edge at ff 5, low edge at fast_hot_lo 4, low edge at fast_hot_hi 4, low edge at slow_cold 3, THD at slow_cold 4, gate current at ff 7, gate current at fast_hot_lo 7, gate current at fast_hot_hi 7, time constant at ff 2, time constant at fast_hot_lo 2, time constant at fast_hot_hi 2, gate current saturates the element 12 |
+| 2 | 4.8/10 | 173.2 | 124 (ff) | 24.8 | 37.9 | 2.03 | 9.37 | -84.2 | yes |
+| 3 | 6.4/10 | 230.9 | 124 (ff) | 27.7 | 38.4 | 2.72 | 9.23 | -92.2 | yes |
+| 4 | 9.55/10 | 346.3 | 150 (ff) | 24.5 | 29.0 | 4.01 | 9.37 | -96.2 | yes |
+| 5 | none holds | | | | | | | | 23 elements tried, broken by: time constant at ss 11, time constant at slow_cold 11, time constant at tt 10, time constant at ff 9, time constant at fast_hot_lo 9, drop at fast_hot_lo 9, time constant at fast_hot_hi 9, drop at fast_hot_hi 9, drop at ff 6, gate current at ff 5, gate current at fast_hot_lo 5, tail VSD at fast_hot_lo 5, gate current at fast_hot_hi 5, drop at tt 1, gate current saturates the element 12 |
+| 6 | none holds | | | | | | | | 23 elements tried, broken by: time constant at tt 11, time constant at ss 11, time constant at slow_cold 11, time constant at ff 10, time constant at fast_hot_lo 10, time constant at fast_hot_hi 10, drop at fast_hot_lo 9, drop at fast_hot_hi 9, drop at ff 7, tail VSD at fast_hot_lo 6, gate current at ff 5, gate current at fast_hot_lo 5, gate current at fast_hot_hi 5, drop at tt 3, gate current saturates the element 12 |
 
 # Low-edge budget
 
@@ -37,8 +37,8 @@ The channel's low edge may reach 300 Hz. Stage 2's edge is held to 0.4 of stage 
 
 | stage | share Hz | sized to Hz | predicted worst Hz | where |
 |---|---|---|---|---|
-| stage1 | 264.7 | 238.2 | 179.1 | ss |
-| stage2 | 105.9 | 95.3 | 105.7 | ss |
+| stage1 | 264.7 | 238.2 | 134.1 | ff |
+| stage2 | 105.9 | 95.3 | 106.1 | ff |
 
 # Pair length at the chosen tail current
 
@@ -50,8 +50,8 @@ Every pair length is tried at the least tail current that meets the noise budget
 | 1.5 | 40.8 | 61 | no | | | | no |
 | 2 | 54 | 108 | no | | | | no |
 | 2.5 | 67.6 | 169 | no | | | | no |
-| 3 | 81.6 | 245 | yes | 4.65 | 3.17 | 8.75 | no |
-| 3.5 | 95.4 | 334 | yes | 4.03 | 3.28 | 8.43 | yes |
-| 4 | 108.6 | 434 | yes | 3.58 | 3.52 | 8.33 | yes |
-| 5 | 136.8 | 684 | yes | 2.95 | 3.78 | 8.20 | yes |
-| 6 | 164 | 984 | yes | 2.55 | 4.17 | 8.43 | yes |
+| 3 | 81.6 | 245 | yes | 4.65 | 3.93 | 8.72 | no |
+| 3.5 | 95.4 | 334 | yes | 4.03 | 4.19 | 8.47 | yes |
+| 4 | 108.6 | 434 | yes | 3.58 | 4.28 | 8.30 | yes |
+| 5 | 136.8 | 684 | yes | 2.95 | 4.80 | 8.67 | no |
+| 6 | 164 | 984 | yes | 2.55 | 5.42 | 9.29 | no |
