@@ -89,7 +89,7 @@ proc shasize::pseudo::chain {i0 ig leak series ut} {
     if {$i0 <= 0 || $ut <= 0} {
         error "pseudo-resistor I0 '$i0' and UT '$ut' must be above zero"
     }
-    if {$series < 1 || $series != int($series)} {
+    if {![string is double -strict $series] || $series < 1 || $series != int($series)} {
         error "pseudo-resistor series count '$series' is not a whole number of at least 1"
     }
     set drop 0.0
@@ -304,25 +304,28 @@ proc shasize::pseudo::pass {devices shunt cf f} {
     return [expr {$cf / hypot($cf + $yr, $yi)}]
 }
 
-# Low edge (Hz) of that response, where it first rises through its peak over root 2 on a sweep
-# of 40 points a decade from 1 Hz to 10 kHz, as the ac bench reads it
+# Low edge (Hz) of that response, where it first rises through its peak (at least the midband)
+# over root 2 on a sweep of 40 points a decade from 1 Hz to 100 kHz, as the ac bench reads it
 proc shasize::pseudo::ladder_edge {devices shunt cf} {
     set points {}
-    for {set step 0} {$step <= 160} {incr step} {
+    for {set step 0} {$step <= 200} {incr step} {
         set f [expr {10 ** ($step / 40.0)}]
         lappend points $f [pass $devices $shunt $cf $f]
     }
-    set peak [tcl::mathfunc::max {*}[lmap {f value} $points {set value}]]
+    set peak [tcl::mathfunc::max 1.0 {*}[lmap {f value} $points {set value}]]
     set edge [expr {$peak / sqrt(2)}]
     set previous {}
     foreach {f value} $points {
-        if {$value >= $edge && $previous ne ""} {
+        if {$value >= $edge} {
+            if {$previous eq ""} {
+                break
+            }
             lassign $previous f0 v0
             return [expr {exp(log($f0) + (log($f) - log($f0)) * ($edge - $v0) / ($value - $v0))}]
         }
         set previous [list $f $value]
     }
-    error "the stage's response does not rise through its low edge between 1 Hz and 10 kHz"
+    error "the stage's response does not rise through its low edge between 1 Hz and 100 kHz"
 }
 
 # Width and length (um) of one of the shared devices
@@ -405,7 +408,7 @@ proc shasize::pseudo::thermal_factor {tablesdir name vgs} {
                 continue
             }
             set fields [split $line \t]
-            if {[llength $fields] != 4 || ![shasize::finite [lindex $fields 2]] || ![shasize::finite [lindex $fields 3]]} {
+            if {[llength $fields] != 4 || [lsearch -not [lmap v [lrange $fields 1 3] {shasize::finite $v}] 1] >= 0} {
                 error "$path: expected 'device temp vgs thermal', got '$line'"
             }
             dict lappend rows [lrange $fields 0 1] [lrange $fields 2 3]
@@ -429,7 +432,8 @@ proc shasize::pseudo::read_stacks {path} {
             continue
         }
         set fields [split $line \t]
-        if {[llength $fields] != 6 || [lsearch -not [lmap v [lrange $fields 3 5] {shasize::finite $v}] 1] >= 0} {
+        if {[llength $fields] != 6 || ![string is integer -strict [lindex $fields 1]]
+            || [lsearch -not [lmap v [lrange $fields 2 5] {shasize::finite $v}] 1] >= 0} {
             error "$path: expected 'device count temp vgs ratio gm_ratio', got '$line'"
         }
         dict lappend rows [lrange $fields 0 2] [lrange $fields 3 5]
