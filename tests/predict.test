@@ -242,17 +242,72 @@ test predict-5.3 {a stage whose unity gain lies outside 1 Hz to 1 THz fails} -bo
     shasize::stage::loop_edges 1e-20 1e-12 0.1 {c 1e-12}
 } -returnCodes error -match glob -result {ugf of gm 1e-20 S lies outside 1 Hz to 1 THz}
 
-# The pseudo-resistor's noise between its runs
+# Pseudo-resistor groups and element figures
 
-test predict-6.1 {element noise is interpolated in log-log, exact on a power law} -body {
-    set curve {1e-12 4e-30 1e-11 4e-29}
-    format %.4g [shasize::stage::element_noise $curve 3e-12]
-} -result 1.2e-29
+set example_cell $scratch/example_stage1.spice
+shasize::write_file $example_cell [shasize::netlist::stage [shasize::netlist::read_design tests/cases/design_example.tcl] stage1]
+set example [dict get [shasize::predict::read_cell $example_cell stage1] devices]
 
-test predict-6.2 {element noise just outside its runs fails at either end} -body {
-    set curve {1e-12 4e-30 1e-11 4e-29}
-    list [catch {shasize::stage::element_noise $curve 0.99e-12}] [catch {shasize::stage::element_noise $curve 1.01e-11}] \
-        [catch {shasize::stage::element_noise $curve 1e-11}]
-} -result {1 1 0}
+test predict-6.1 {the noise groups of a stage hold every device once, the element PMOS in pr_shot and the followers and sinks in pr_bias} -body {
+    set seen [dict create]
+    dict for {group row} $shasize::predict::noise_groups {
+        if {$group in {pair_flicker gate_shot}} {
+            continue
+        }
+        foreach name [shasize::predict::members $example [lindex $row 0] stage1] {
+            dict lappend seen $name $group
+        }
+    }
+    set twice [dict keys [dict filter $seen script {name groups} {expr {[llength $groups] > 1}}]]
+    list [expr {[dict size $seen] == [dict size $example]}] $twice \
+        [llength [dict keys [dict filter $seen value pr_shot]]] [llength [dict keys [dict filter $seen value pr_bias]]]
+} -result {1 {} 16 16}
+
+test predict-6.2 {the follower and sink figures take the drain-side device of each stack, one an element} -body {
+    set stage [dict get $shasize::predict::groups stage]
+    list [shasize::predict::members $example [lindex [dict get $stage follower] 0] stage1] \
+        [shasize::predict::members $example [lindex [dict get $stage sink] 0] stage1]
+} -result {{xpf_p1_1 xpf_p2_1 xpf_n1_1 xpf_n2_1} {xps_p1_1 xps_p2_1 xps_n1_1 xps_n2_1}}
+
+test predict-6.3 {the op run reads gds of the element PMOS alone} -body {
+    set body [split [shasize::predict::op_body [dict create bias [dict create devices {}] stage1 [dict create devices $example] stage2 [dict create devices {}]]] \n]
+    list [llength [lsearch -all -regexp $body {^let q\d+ = @n\.xdut\.xs1\.xp[ab]_\S+\[gds\]$}]] \
+        [llength [lsearch -all -regexp $body {^let q\d+ = @n\.xdut\.xs1\.xp[fs]_\S+\[gds\]$}]] \
+        [llength [lsearch -all -regexp $body {^let q\d+ = @n\.xdut\.xs1\.xp[fs]_\S+\[gm\]$}]]
+} -result {16 0 16}
+
+# Element devices of two elements in series, one device a side, with op results: gds in S and drops in V
+set pair_devices [dict create]
+foreach name {xpa_p1_1 xpb_p1_1 xpa_n1_1 xpb_n1_1 xpa_p2_1 xpb_p2_1 xpa_n2_1 xpb_n2_1 xpf_p1_1 xps_p1_1} {
+    dict set pair_devices $name {{d g s b} sg13_lv_pmos}
+}
+set pair_results [dict create stage1.xpa_p1_1.gds 2e-9 stage1.xpb_p1_1.gds 2e-9 stage1.xpa_n1_1.gds 4e-9 stage1.xpb_n1_1.gds 4e-9 \
+    stage1.xpa_p2_1.gds 1e-9 stage1.xpb_p2_1.gds 3e-9 stage1.xpa_n2_1.gds 3e-9 stage1.xpb_n2_1.gds 1e-9 \
+    stage1.drop_p 0.01 stage1.drop_n 0.03]
+
+test predict-6.4 {each element's conductance is its two devices in series, averaged over the sides, and the drop is the sides' mean} -body {
+    dict map {key value} [shasize::predict::element_figures $pair_results stage1 $pair_devices] {format %.4g $value}
+} -result {pr.g1 1.5 pr.g2 0.75 drop 0.02}
+
+test predict-6.5 {an element device without a conductance, or with none printed, fails} -body {
+    list [catch {shasize::predict::element_figures [dict replace $pair_results stage1.xpb_n2_1.gds 0.0] stage1 $pair_devices} a] $a \
+        [catch {shasize::predict::element_figures [dict remove $pair_results stage1.xpa_p2_1.gds] stage1 $pair_devices} b] $b
+} -result {1 {op: stage1 xpb_n2_1 has no conductance (0.0 S)} 1 {op: ngspice printed no stage1.xpa_p2_1.gds}}
+
+test predict-6.6 {a stage without elements, or with one side missing, fails} -body {
+    list [catch {shasize::predict::element_figures $pair_results stage1 [dict remove $pair_devices xpa_p1_1 xpb_p1_1 xpa_p2_1 xpb_p2_1]} a] $a \
+        [catch {shasize::predict::element_figures $pair_results stage1 [dict remove $pair_devices xpa_n2_1 xpb_n2_1]} b] $b
+} -result {1 {stage1: no pseudo-resistor element xpa_p1_* to judge} 1 {stage1: no instance matches xpa_n2_*, xpb_n2_*}}
+
+test predict-6.7 {element conductances are held to the design's nS figures and the drop to its V figure} -body {
+    set rows [shasize::predict::corner_rows tt {stage1.pr.g1.tt_ns 1.2 stage1.drop.tt_v 0.025} {stage1 {pr.g1 1.5 drop 0.02}}]
+    lmap row $rows {list [dict get $row figure] [dict get $row kind] [dict get $row unit] [format %.1f [dict get $row error]]}
+} -result {{pr.g1 element ns 25.0} {drop drop v -20.0}}
+
+test predict-6.8 {the check's own run gives a conductance for every element of each stage and the stage's drop} -body {
+    lmap stage {stage1 stage2} {
+        list [llength [dict keys [dict get $figures $stage] pr.g*]] [dict exists $figures $stage drop]
+    }
+} -result [list [list [value stage1.pr.series] 1] [list [value stage2.pr.series] 1]]
 
 cleanupTests

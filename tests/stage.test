@@ -18,11 +18,11 @@ test stage-1.1 {a finger at each limit is accepted} -body {
 } -result {10.0 0.15}
 
 test stage-1.2 {a mirror unit with a 10.01 um finger is refused} -body {
-    shasize::stage::size $spec $tables [dict replace $bias bias.pmirror.w_um 10.01 bias.pmirror.ng 1] $scratch/refuse
+    shasize::stage::size $spec $tables [dict replace $bias bias.pmirror.w_um 10.01 bias.pmirror.ng 1]
 } -returnCodes error -match glob -result {bias.pmirror: finger width 10.01 um is outside 0.15 to 10* um}
 
 test stage-1.3 {a cascode unit with a 0.149 um finger is refused} -body {
-    shasize::stage::size $spec $tables [dict merge $bias {bias.ncasc.w_um 0.149 bias.ncasc.l_um 1 bias.ncasc.ng 1 bias.ncasc.i_ua 0.125}] $scratch/refuse
+    shasize::stage::size $spec $tables [dict merge $bias {bias.ncasc.w_um 0.149 bias.ncasc.l_um 1 bias.ncasc.ng 1 bias.ncasc.i_ua 0.125}]
 } -returnCodes error -match glob -result {bias.ncasc: finger width 0.149 um is outside 0.15 to 10* um}
 
 test stage-1.4 {pair widths are split into four segments of whole fingers} -body {
@@ -32,24 +32,35 @@ test stage-1.4 {pair widths are split into four segments of whole fingers} -body
 
 # Missing and garbled inputs
 test stage-2.1 {a spec without a needed entry fails} -body {
-    shasize::stage::size [dict remove $spec stage1.pair_gmid] $tables $bias $scratch/refuse
+    shasize::stage::size [dict remove $spec stage1.pair_gmid] $tables $bias
 } -returnCodes error -result {spec has no entry 'stage1.pair_gmid'}
 
 test stage-2.2 {a spec without the drop limit fails} -body {
-    shasize::stage::size [dict remove $spec stage1.drop_max] $tables $bias $scratch/refuse
+    shasize::stage::size [dict remove $spec stage1.drop_max] $tables $bias
 } -returnCodes error -result {spec has no entry 'stage1.drop_max'}
 
+test stage-2.6 {a spec without the least drop fails} -body {
+    shasize::stage::size [dict remove $spec stage1.drop_min] $tables $bias
+} -returnCodes error -result {spec has no entry 'stage1.drop_min'}
+
+test stage-2.7 {a spec without the sinks' headroom or the loop's supply budget fails} -body {
+    list [catch {shasize::stage::size [dict remove $spec pr.sink_vds_ut] $tables $bias} a] $a \
+        [catch {shasize::stage::size [dict remove $spec pr.supply_budget] $tables $bias} b] $b
+} -result {1 {spec has no entry 'pr.sink_vds_ut'} 1 {spec has no entry 'pr.supply_budget'}}
+
 test stage-2.3 {a bias without the common mode fails} -body {
-    shasize::stage::size $spec $tables [dict remove $bias bias.vcm_v] $scratch/refuse
+    shasize::stage::size $spec $tables [dict remove $bias bias.vcm_v]
 } -returnCodes error -result {bias has no entry 'bias.vcm_v'}
 
 test stage-2.4 {a garbled bias value fails} -body {
-    shasize::stage::size $spec $tables [dict replace $bias bias.pmirror.i_ua 0.25u] $scratch/refuse
+    shasize::stage::size $spec $tables [dict replace $bias bias.pmirror.i_ua 0.25u]
 } -returnCodes error -result {bias bias.pmirror.i_ua: '0.25u' is not a number}
 
-test stage-2.5 {a diode current beyond the sweep fails} -body {
-    shasize::stage::diode_at {{0 0.1 0.2} {0 1e-12 2e-12}} 5e-12
-} -returnCodes error -result {diode does not reach 5e-12 A within the sweep}
+test stage-2.5 {stage 2 without stage 1's replica fingers, or with a garbled element width, fails} -body {
+    set first {stage1.gain_vv 14 stage1.f_high.ss_hz 50000 stage1.pr.replica_ng 6 stage1.pr.w_um 6.4}
+    list [catch {shasize::stage::size $spec $tables $bias stage2 [dict remove $first stage1.pr.replica_ng]} a] $a \
+        [catch {shasize::stage::size $spec $tables $bias stage2 [dict replace $first stage1.pr.w_um 6.4u]} b] $b
+} -result {1 {design has no entry 'stage1.pr.replica_ng'} 1 {stage1.pr.w_um: '6.4u' is not a number}}
 
 # Unit capacitor
 test stage-3.1 {a 400 fF unit is a 16.3 um square} -body {
@@ -76,13 +87,18 @@ proc rows {args} {
 }
 
 proc margin_verdict {rows} {
-    set result [shasize::stage::op_verdict $rows 0.1 0.2]
+    set result [shasize::stage::op_verdict $rows 0.1 -0.03 0.2]
     return [dict values [dict filter $result key ok margin_corner margin_least]]
 }
 
 proc verdict {rows} {
-    set result [shasize::stage::op_verdict $rows 0.1 0.2]
+    set result [shasize::stage::op_verdict $rows 0.1 -0.03 0.2]
     return [dict values [dict filter $result key ok least_corner least worst_corner worst]]
+}
+
+proc low_verdict {rows} {
+    set result [shasize::stage::op_verdict $rows 0.1 -0.03 0.2]
+    return [dict values [dict filter $result key ok drop_ok lowest_corner lowest]]
 }
 
 test stage-4.1 {a tail VSD just below the limit fails} -body {
@@ -102,15 +118,15 @@ test stage-4.4 {the least tail VSD is found when it comes last} -body {
 } -result {0 slow_cold 0.0999 {ff side p} 0.1}
 
 test stage-4.5 {a corner without a tail VSD fails} -body {
-    shasize::stage::op_verdict {tt {tail_vsd 0.3 drop_p 0.1 drop_n 0.1 load_margin 0.05 casc_margin 0.05} ss {drop_p 0.1 drop_n 0.1 load_margin 0.05 casc_margin 0.05}} 0.1 0.2
+    shasize::stage::op_verdict {tt {tail_vsd 0.3 drop_p 0.1 drop_n 0.1 load_margin 0.05 casc_margin 0.05} ss {drop_p 0.1 drop_n 0.1 load_margin 0.05 casc_margin 0.05}} 0.1 -0.03 0.2
 } -returnCodes error -result {corner ss has no tail_vsd}
 
 test stage-4.6 {a garbled tail VSD fails} -body {
-    shasize::stage::op_verdict {tt {tail_vsd nan0 drop_p 0.1 drop_n 0.1 load_margin 0.05 casc_margin 0.05}} 0.1 0.2
+    shasize::stage::op_verdict {tt {tail_vsd nan0 drop_p 0.1 drop_n 0.1 load_margin 0.05 casc_margin 0.05}} 0.1 -0.03 0.2
 } -returnCodes error -result {tail VSD at tt: 'nan0' is not a number}
 
 test stage-4.7 {no operating points fail} -body {
-    shasize::stage::op_verdict {} 0.1 0.2
+    shasize::stage::op_verdict {} 0.1 -0.03 0.2
 } -returnCodes error -result {no operating points to judge}
 
 test stage-4.8 {the larger drop is picked in either order of the sides} -body {
@@ -125,8 +141,20 @@ test stage-4.11 {the larger drop is found in either order of the corners} -body 
     list [verdict [rows ss 0.3 0.12 0.1 slow_cold 0.3 0.18 0.1]] [verdict [rows slow_cold 0.3 0.18 0.1 ss 0.3 0.12 0.1]]
 } -result {{1 ss 0.3 {slow_cold side p} 0.18} {1 slow_cold 0.3 {slow_cold side p} 0.18}}
 
+test stage-4.16 {a drop just under the least fails and just above passes} -body {
+    list [low_verdict [rows tt 0.3 -0.0301 0.01]] [low_verdict [rows tt 0.3 0.01 -0.0299]]
+} -result {{0 0 {tt side p} -0.0301} {1 1 {tt side n} -0.0299}}
+
+test stage-4.17 {the least drop is found in either order of the sides and of the corners} -body {
+    list [low_verdict [rows ss 0.3 0.01 -0.02 ff 0.3 -0.01 0.02]] [low_verdict [rows ff 0.3 0.02 -0.01 ss 0.3 -0.02 0.01]]
+} -result {{1 1 {ss side n} -0.02} {1 1 {ss side p} -0.02}}
+
+test stage-4.18 {a garbled least drop limit fails} -body {
+    shasize::stage::op_verdict [rows tt 0.3 0.01 0.01] 0.1 -30m 0.2
+} -returnCodes error -result {least drop: '-30m' is not a number}
+
 test stage-4.12 {a corner without a drop fails} -body {
-    shasize::stage::op_verdict {tt {tail_vsd 0.3 drop_p 0.1 load_margin 0.05 casc_margin 0.05}} 0.1 0.2
+    shasize::stage::op_verdict {tt {tail_vsd 0.3 drop_p 0.1 load_margin 0.05 casc_margin 0.05}} 0.1 -0.03 0.2
 } -returnCodes error -result {corner tt has no drop_n}
 
 test stage-4.13 {a load just below VDSAT fails and just above passes} -body {
@@ -146,7 +174,7 @@ test stage-4.14 {the least margin is found in either order of the corners and pa
 } -result {{1 {ff casc} 0.02} {1 {ff casc} 0.02}}
 
 test stage-4.15 {a corner without a cascode margin fails} -body {
-    shasize::stage::op_verdict {tt {tail_vsd 0.3 drop_p 0.1 drop_n 0.1 load_margin 0.05}} 0.1 0.2
+    shasize::stage::op_verdict {tt {tail_vsd 0.3 drop_p 0.1 drop_n 0.1 load_margin 0.05}} 0.1 -0.03 0.2
 } -returnCodes error -result {corner tt has no casc_margin}
 
 test stage-4.9 {an unknown corner in the op command fails} -body {
@@ -168,31 +196,44 @@ test stage-5.1 {pair gm from the tables is within 10 percent of ngspice} -body {
     list [expr {abs($predicted / $simulated - 1) < 0.1}] [expr {abs([dict get $result vsd] - 0.4) < 0.05}]
 } -result {1 1}
 
-# Whole sizing on the stage test spec and bias stand-in
-test stage-6.1 {a sized stage keeps every key, finger and segment rule} -body {
-    set design [shasize::stage::size $spec $tables $bias $scratch/size]
+# Whole sizing on the stage test spec and the bias block of the committed design. Stage 1 is
+# sized once here and stage 2 behind it in stage-6.2.
+set settled [dict filter [shasize::netlist::read_design design/channel.tcl] key bias.*]
+
+test stage-6.1 {a sized stage 1 has every key, the pair in four segments, Cin over three Cp, its element at least pr.element_w_min wide and its drop inside the band at every corner} -body {
+    set sized_stage1 [shasize::stage::size $spec $tables $settled]
     set problems {}
     foreach prefix {pair tail load casc cmfb_pair cmfb_tail cmfb_diode pr} {
         foreach part {w_um l_um ng} {
-            if {![dict exists $design stage1.$prefix.$part]} {
+            if {![dict exists $sized_stage1 stage1.$prefix.$part]} {
                 lappend problems "no stage1.$prefix.$part"
             }
         }
     }
-    foreach key {stage1.pr.series stage1.cap.w_um stage1.cap.l_um stage1.cap.n_in stage1.cap.n_f
-        stage1.pair.i_ua stage1.cmfb.i_ua stage1.pair.gm_us stage1.pair.gmid stage1.cp_ff stage1.cin_ff
-        stage1.cf_ff stage1.gain_vv stage1.ugf.tt_hz stage1.tail_vsd_v stage1.noise.total.tt_uv
-        stage1.f_low.fast_hot_lo_hz stage1.drop.slow_cold_v stage1.startup_s
-        stage1.f_low.share_hz stage1.pr.stack} {
-        if {![dict exists $design $key]} {
+    foreach key {stage1.pr.series stage1.pr.stack stage1.pr.replica_ng stage1.cap.w_um stage1.cap.l_um stage1.cap.n_in
+        stage1.cap.n_f stage1.pair.i_ua stage1.cmfb.i_ua stage1.pair.gm_us stage1.pair.gmid stage1.cp_ff stage1.cin_ff
+        stage1.cf_ff stage1.gain_vv stage1.ugf.tt_hz stage1.tail_vsd_v stage1.vcm_max_v stage1.noise.total.tt_uv
+        stage1.noise.pr_shot.tt_uv stage1.noise.pr_bias.tt_uv stage1.f_low.fast_hot_lo_hz stage1.drop.slow_cold_v
+        stage1.drop_min_v stage1.drop_max_v stage1.f_low.share_hz stage1.pr.i0.tt_pa stage1.pr.vsg.ff_v
+        stage1.pr.tau.slow_cold_ms stage1.pr.settle.tt_ms stage1.pr.sink_vds.slow_cold_v stage1.pr.thd.slow_cold_db} {
+        if {![dict exists $sized_stage1 $key]} {
             lappend problems "no $key"
         }
     }
-    if {[dict get $design stage1.pair.ng] % 4} {
+    if {[dict get $sized_stage1 stage1.pair.ng] % 4} {
         lappend problems "pair ng not a multiple of 4"
     }
-    if {[dict get $design stage1.cp_ff] * 3 > [dict get $design stage1.cin_ff]} {
+    if {[dict get $sized_stage1 stage1.cp_ff] * 3 > [dict get $sized_stage1 stage1.cin_ff]} {
         lappend problems "Cin under 3 Cp"
+    }
+    if {[dict get $sized_stage1 stage1.pr.w_um] < [shasize::spec::get $spec pr.element_w_min]} {
+        lappend problems "element narrower than pr.element_w_min"
+    }
+    foreach name [shasize::corners::names] {
+        set drop [dict get $sized_stage1 stage1.drop.${name}_v]
+        if {$drop < [shasize::spec::get $spec stage1.drop_min] || $drop > [shasize::spec::get $spec stage1.drop_max]} {
+            lappend problems "drop outside its band at $name"
+        }
     }
     set problems
 } -result {}
@@ -321,24 +362,13 @@ test stage-12.1 {gp moves under 5 mV in 50 ms of transient from the operating po
     set option [lsearch -inline [split [shasize::netlist::stage_bench $design stage1] \n] {.option gmin=*}]
     set deck [join [list "* stage-1 input node in a quiet transient" [shasize::corners::header tt] $option \
         ".include [file normalize cells/bias.spice]" ".include [file normalize cells/stage1.spice]" \
-        "vdd vdd 0 1.2" "xb vbp vbn vcm vdd 0 bias" "vinp inp 0 0" "vinn inn 0 0" \
-        "xs inp inn outp outn vcm vbp vbn vcmfb vcmfb vdd 0 stage1" "cp outp 0 3.55p" "cn outn 0 3.55p" \
+        "vdd vdd 0 1.2" "xb vbp vbn vcm vpr vpr vdd 0 bias" "vinp inp 0 0" "vinn inn 0 0" \
+        "xs inp inn outp outn vcm vbp vbn vcmfb vcmfb vpr vdd 0 stage1" "cp outp 0 3.55p" "cn outn 0 3.55p" \
         ".control" "set num_threads=1" "tran 100u 50m" \
         "meas tran gp_start find v(xs.gp) at=0.1m" "meas tran gp_end find v(xs.gp) at=50m" ".endc" ".end" ""] \n]
     set result [shasize::ngspice::run $scratch/quiet $deck]
     list $option [expr {abs([dict get $result gp_end] - [dict get $result gp_start]) < 0.005}]
 } -result {{.option gmin=1e-15} 1}
-
-# Start-up estimate
-test stage-10.1 {start-up time against the hand value for 33.2 pF on the node and 2.06 pF of Cf} -body {
-    set hand [expr {33.2e-12 / (2 * acos(-1) * 2.06e-12 * 1000 * sqrt(10 ** 0.1 - 1))}]
-    list [format %.3e $hand] [format %.3e [shasize::stage::startup_time 33200 2060 1000 1]]
-} -result {5.041e-03 5.041e-03}
-
-test stage-10.2 {a zero Cf and a garbled node capacitance fail} -body {
-    list [catch {shasize::stage::startup_time 33200 0 1000 1} a] $a \
-        [catch {shasize::stage::startup_time 33.2p 2060 1000 1} b] $b
-} -result {1 {start-up input '0' is not above zero} 1 {start-up input: '33.2p' is not a number}}
 
 # The sign-off rows that hold stage 1 to numbers of the spec file
 proc row_bound {name key} {
@@ -382,12 +412,13 @@ test stage-11.4 {a row that is not there fails} -body {
 
 # Stage 2 behind stage 1
 test stage-6.2 {stage 2 sized behind stage 1 keeps every key, with its cascode margins at its own swing} -body {
-    set settled [dict filter [shasize::netlist::read_design design/channel.tcl] key bias.*]
-    set first [shasize::stage::size $spec $tables $settled $scratch/size]
-    set design [shasize::stage::size $spec $tables $settled $scratch/size2 stage2 $first]
+    if {![info exists sized_stage1]} {
+        set sized_stage1 [shasize::stage::size $spec $tables $settled]
+    }
+    set design [shasize::stage::size $spec $tables $settled stage2 $sized_stage1]
     set problems {}
-    foreach key {stage2.pair.w_um stage2.pr.stack stage2.casc.w_um stage2.cin_ff stage2.f_low.share_hz
-        stage2.f_high.ss_hz stage2.noise.total.tt_uv stage2.tail_vsd_v} {
+    foreach key {stage2.pair.w_um stage2.pr.stack stage2.pr.series stage2.casc.w_um stage2.cin_ff stage2.f_low.share_hz
+        stage2.f_high.ss_hz stage2.noise.total.tt_uv stage2.tail_vsd_v stage2.pr.i0.tt_pa stage2.drop_min_v} {
         if {![dict exists $design $key]} {
             lappend problems "no $key"
         }
@@ -403,45 +434,15 @@ test stage-6.2 {stage 2 sized behind stage 1 keeps every key, with its cascode m
 } -result {}
 
 test stage-6.3 {stage 2 without stage 1's figures fails} -body {
-    shasize::stage::size $spec $tables $bias $scratch/refuse stage2 {}
+    shasize::stage::size $spec $tables $bias stage2 {}
 } -returnCodes error -result {design has no entry 'stage1.gain_vv'}
 
 test stage-6.4 {an unknown stage, a next stage with zero or garbled input capacitance, and a stage 2 with a next stage fail} -body {
-    list [catch {shasize::stage::size $spec $tables $bias $scratch/refuse stage3} a] $a \
-        [catch {shasize::stage::size $spec $tables $bias $scratch/refuse stage1 {} {stage2.cin_ff 0}} b] $b \
-        [catch {shasize::stage::size $spec $tables $bias $scratch/refuse stage1 {} {stage2.cin_ff 4.8p}} c] $c \
-        [catch {shasize::stage::size $spec $tables $bias $scratch/refuse stage2 {stage1.gain_vv 14 stage1.f_high.ss_hz 50000} {stage2.cin_ff 4800}} d] $d
+    list [catch {shasize::stage::size $spec $tables $bias stage3} a] $a \
+        [catch {shasize::stage::size $spec $tables $bias stage1 {} {stage2.cin_ff 0}} b] $b \
+        [catch {shasize::stage::size $spec $tables $bias stage1 {} {stage2.cin_ff 4.8p}} c] $c \
+        [catch {shasize::stage::size $spec $tables $bias stage2 {stage1.gain_vv 14 stage1.f_high.ss_hz 50000 stage1.pr.replica_ng 6 stage1.pr.w_um 6.4} {stage2.cin_ff 4800}} d] $d
 } -result {1 {unknown stage 'stage3' (known: stage1, stage2)} 1 {load '0' fF is not above zero} 1 {stage2.cin_ff: '4.8p' is not a number} 1 {stage2 drives no later stage}}
-
-# Pseudo-resistor forms
-test stage-13.1 {a form gives its stack, or one when it names none} -body {
-    list [shasize::stage::form_parts {0.15 10 1}] [shasize::stage::form_parts {0.15 10 1 2}]
-} -result {{0.15 10 1 1} {0.15 10 1 2}}
-
-test stage-13.2 {a form with a zero stack, a half series count or too few words fails} -body {
-    list [catch {shasize::stage::form_parts {0.15 10 1 0}} a] $a \
-        [catch {shasize::stage::form_parts {0.15 10 1.5}} b] $b \
-        [catch {shasize::stage::form_parts {0.15 10}} c] $c \
-        [catch {shasize::stage::form_parts {0.15 1O 1}} d] $d
-} -result {1 {pseudo-resistor form '0.15 10 1 0' needs whole series and stack counts of at least 1} 1 {pseudo-resistor form '0.15 10 1.5' needs whole series and stack counts of at least 1} 1 {pseudo-resistor form '0.15 10' is not 'W L series ?stack?'} 1 {pseudo-resistor form '0.15 1O 1': '1O' is not a number}}
-
-test stage-13.3 {a stack of two leaks about half as much at fast-hot and drops at most 40 mV more at slow-cold} -body {
-    set curves [shasize::stage::diode_curves $scratch/diode fast_hot_lo]
-    set cold [shasize::stage::diode_curves $scratch/diode_cold slow_cold]
-    lassign [shasize::stage::diode_at [dict get $curves {0.15 10 1}] 1e-12] v1 r1
-    lassign [shasize::stage::diode_at [dict get $curves {0.15 10 2}] 1e-12] v2 r2
-    lassign [shasize::stage::diode_at [dict get $cold {0.15 10 1}] 0.5e-12] c1
-    lassign [shasize::stage::diode_at [dict get $cold {0.15 10 2}] 0.5e-12] c2
-    list [expr {$r2 / $r1 > 1.4 && $r2 / $r1 < 2.6}] [expr {$c2 > $c1 && $c2 - $c1 < 0.04}]
-} -result {1 1}
-
-test stage-13.4 {a stack of three runs both chains through the same middle nodes, the reverse one backwards} -body {
-    shasize::stage::pr_element f r in out m 3
-} -result {{f_1 m1 out in in} {f_2 m2 out m1 in} {f_3 out out m2 in} {r_1 m2 in out out} {r_2 m1 in m2 out} {r_3 in in m1 out}}
-
-test stage-13.5 {a lone device keeps its chain's name} -body {
-    shasize::stage::pr_element f r in out m 1
-} -result {{f out out in in} {r in in out out}}
 
 # Least load or cascode margin
 test stage-14.1 {the least margin is found in either order} -body {

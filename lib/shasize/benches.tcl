@@ -22,7 +22,7 @@ proc shasize::benches::guard {design} {
         lappend least [format %.6g [shasize::number $value $stage.drop_min_v]]
     }
     lassign $least first second
-    return [join [list "* operating point without ngspice's transient fallback, every stage input inside its drop band" \
+    return [join [list "* operating point without ngspice's transient fallback, no stage input under its output by more than its drop band" \
         $optran op \
         "let drop1p_v = v(xdut.xs1.gp) - v(xdut.midn)" "let drop1n_v = v(xdut.xs1.gn) - v(xdut.midp)" \
         "let drop2p_v = v(xdut.xs2.gp) - v(outn)" "let drop2n_v = v(xdut.xs2.gn) - v(outp)" \

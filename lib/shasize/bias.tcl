@@ -593,7 +593,7 @@ proc shasize::bias::loop_netlist {design} {
     lappend lines {*}[shasize::netlist::stack $design pr.mirror_source xmq iq vbp vdd vdd $pmos [shasize::netlist::value $design pr.mirror_source.stack] q]
     set ratio [shasize::netlist::value $design pr.mirror.ratio]
     set diode [dict merge $design [dict create pr.diode.w_um [expr {$ratio * [shasize::netlist::value $design pr.mirror.w_um]}] \
-        pr.diode.l_um [shasize::netlist::value $design pr.mirror.l_um] pr.diode.ng $ratio]]
+        pr.diode.l_um [shasize::netlist::value $design pr.mirror.l_um] pr.diode.ng [expr {$ratio * [shasize::netlist::value $design pr.mirror.ng]}]]]
     lappend lines {*}[shasize::netlist::stack $diode pr.diode xmqd iq iq vss vss sg13_hv_nmos $mirror qd]
     lappend lines {*}[shasize::netlist::stack $design pr.mirror xmqo dr iq vss vss sg13_hv_nmos $mirror qo]
     lappend lines [shasize::netlist::device $design pr.replica xrep dr gr vcm vcm $pmos]

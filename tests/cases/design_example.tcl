@@ -1,4 +1,4 @@
-# Example design file with plausible stage-1 sizes, for layout development and tests
+# Example design file with plausible sizes of stage 1 and the pseudo-resistor loop, for layout development and tests
 set stage1.pair.w_um 96
 set stage1.pair.l_um 3
 set stage1.pair.ng 16
@@ -38,3 +38,25 @@ set pr.sink.w_um 1
 set pr.sink.l_um 1
 set pr.sink.ng 1
 set pr.sink.stack 1
+set pr.mirror_source.w_um 4
+set pr.mirror_source.l_um 10
+set pr.mirror_source.ng 1
+set pr.mirror_source.stack 5
+set pr.mirror.w_um 2
+set pr.mirror.l_um 10
+set pr.mirror.ng 1
+set pr.mirror.stack 1
+set pr.mirror.ratio 8
+set pr.replica.w_um 38.4
+set pr.replica.l_um 10
+set pr.replica.ng 6
+set pr.replica.copies 3
+set pr.amp.w_um 1
+set pr.amp.l_um 10
+set pr.amp.ng 1
+set pr.amp.stack 2
+set pr.amp_load.w_um 1
+set pr.amp_load.l_um 10
+set pr.amp_load.ng 1
+set pr.cc.w_um 35.75
+set pr.cc.l_um 35.75
