@@ -39,7 +39,7 @@ test datasheet-3.1 {the table gives each corner, the sample range in either orde
 test datasheet-3.2 {rows whose runs gave no value are named from the report's items and notes} -body {
     set missing [shasize::datasheet::missing_samples $cases/datasheet_report.json]
     list [lsort [dict keys $missing]] [dict get $missing gain] [dict get $missing cmrr]
-} -result {{cmrr gain} {no figure: 3 of 40 runs found no operating point} {no figure: 2 of 40 runs found no operating point}}
+} -result {{cmrr gain} {no figure: 3 of 40 runs gave no value} {no figure: 2 of 40 runs gave no value}}
 
 test datasheet-3.3 {a report without a spec check and a missing report fail} -body {
     list [catch {shasize::datasheet::missing_samples $cases/datasheet_nospec.json} a] $a \

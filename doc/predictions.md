@@ -1,6 +1,6 @@
 # What shasize predicts, and what it took to hold it to ngspice
 
-`shasize check` (`make check`) sets every figure that `shasize size` predicts for the bias block, stage 1 and stage 2 against ngspice runs of the committed netlists at tt, ss and ff, and fails past 20%. Its table is reports/predictions.md; the run of `make check` on 2026-12-24 gave 174 figures, 168 within 10% and none past 20%. This note records each prediction that missed when the check was first run, its cause and the mend, in the order they were found. Every figure here comes from `shasize check` runs on the netlists of the day.
+`shasize check` (`make check`) sets every figure that `shasize size` predicts for the bias block, stage 1 and stage 2 against ngspice runs of the committed netlists at tt, ss and ff, and fails past 20%. Its table is reports/predictions.md. On the committed design, with the gate-biased pseudo-resistor, `make check` gives 282 figures, 262 within 10% and none past 20%. This note records each prediction that missed when the check was first run, its cause and the mend, in the order they were found. Every figure here comes from `shasize check` runs on the netlists of the day.
 
 ## The first run
 
@@ -29,9 +29,22 @@ With the gate shot mended, the sizing moved stage 1 to a larger tail current, be
 
 The noise, gain and low edge at each corner and crossing were predicted at the tt current, while the bias block's reference current at fast-hot is predicted 26% above tt (bias.iref_max_ua, 0.3307 against 0.2631 uA). Every corner of the sizing now runs at the current the bias block gives there.
 
-## The pseudo-resistor's noise is simulated as an element
+## The diode pseudo-resistor's noise was simulated as an element
 
-With the above, stage 2's pseudo-resistor shot noise lay at -21.1% at ss. Its element is a stack of two devices each way sharing a middle node, and the single-device shot formula (2q Ig, PSP's weak-inversion factor and the forward-reverse excess at the element's drop) overstates such an element: a .noise run of the stage-2 element alone at 0.37 pA, ss and 70 C gave 4.49e-16 A/rtHz against 5.0e-16 from the formula at the element's own drop there, 88 mV. The sizing now runs each chosen element alone in ngspice at eleven currents from 10 fA to 1 nA at each corner, fed by a current source to which the noise is referred, and interpolates its noise current in log-log (`shasize::stage::element_noise_curve`). Stage 2's pseudo-resistor shot noise went to -12.8% at ss, and stage 1's single-device elements stay within 1%.
+The diode elements of the first design were each run alone in ngspice at eleven currents per corner, because the single-device shot formula overstated a stacked diode by about 10%. That curve went with the diode element.
+
+## The gate-biased element
+
+When the gate-biased element and its replica loop were first checked, 74 figures lay past 20%. Four causes were found, in this order.
+
+| cause | worst before | mend |
+|---|---|---|
+| The stack table was measured at a VGS of 0.15 V with the PMOS body on the drain, so the forward-biased body diode leaked at 70 C and the mirror's source stack, at a VGS near 0.38 V, carried half the predicted current at ss. | replica current at ss -50% | The stack run sweeps five VGS from 0.1 to 0.5 V with each PMOS body on its source, and records the drain-side device's gm/ID against a single device. |
+| Elements narrower than the tables' 5 um finger carry more per um (1.30 times at 1 um at ff, 0 C). | stage-2 element conductance at ff +38% | The narrow-width share is taken linear in 1/W between the 1 um figure and the 5 um finger. |
+| The kit's PMOS model carries a thermal noise coefficient of 1.85 (fnto in its parameter file), so a device at zero VDS is 1.85 times noisier than 4kT gds. | stage-1 pseudo-resistor noise +36% | The stack run measures that ratio at zero VDS, and the element's noise is scaled by it. |
+| Each element's middle node has capacitance to ground (the follower's gate and the element's n-well). Above g / (2 pi C), a few kHz in stage 2, an inner element's noise no longer divides over the chain. | stage-2 pseudo-resistor noise +21 to +25% | The noise is solved on the ladder of device conductances and middle-node capacitances and integrated over the band. |
+
+After the four mends the element conductances lie within 17.8%, the drops within 18.3% and the pseudo-resistor noise within 6.4% of ngspice at tt, ss and ff.
 
 ## What changed in the design
 

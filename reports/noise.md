@@ -6,17 +6,17 @@ The noise is integrated from 200 Hz to 10 kHz and referred to the channel input.
 
 | term | predicted uVrms | share of the total power |
 |---|---|---|
-| stage-1 pair, thermal | 3.36 | 21% |
-| stage-1 pair, flicker | 4.09 | 30% |
-| stage-1 pair, gate shot noise | 1.76 | 6% |
-| stage-1 pseudo-resistors, shot noise | 2.11 | 8% |
-| stage-1 NMOS loads | 3.80 | 26% |
+| stage-1 pair, thermal | 3.90 | 23% |
+| stage-1 pair, flicker | 3.56 | 19% |
+| stage-1 pair, gate shot noise | 1.98 | 6% |
+| stage-1 pseudo-resistors, shot noise | 3.64 | 20% |
+| stage-1 NMOS loads | 4.41 | 29% |
 | stage-1 CMFB | 0.00 | 0% |
-| stage 2 | 2.20 | 9% |
-| predicted total | 7.41 | |
-| noise bench at tt | 7.30 | |
+| stage 2 | 1.35 | 3% |
+| predicted total | 8.14 | |
+| noise bench at tt | 8.03 | |
 
-The bench lies -1.5% from the prediction.
+The bench lies -1.3% from the prediction.
 
 ## Stage-1 pair width
 
@@ -24,5 +24,5 @@ Halving the pair's width at the same current moves it deeper into weak inversion
 
 | stage-1 pair width | predicted uVrms |
 |---|---|
-| W = 105.6 um | 7.41 |
-| W/2 = 52.8 um | 8.63 |
+| W = 108.6 um | 8.14 |
+| W/2 = 54.3 um | 8.80 |
