@@ -25,6 +25,10 @@ Every deck that holds stage 1 sets `.option gmin=1e-15` and turns off ngspice's 
 
 The channel's low edge is the cascade of the two stages' edges. Stage 2's edge is held to 0.4 of stage 1's (stage2.f_low_ratio), which gives shares of 264.7 Hz for stage 1 and 105.9 Hz for stage 2 at a 300 Hz channel edge. Each stage is sized to its share less 10%. Each middle node carries the follower's gate and the element's own n-well, so it has capacitance to AC ground, and shasize takes the low edge and the pseudo-resistor noise from the ladder of device conductances and those capacitances. Above a few kHz an inner element's noise no longer divides over the whole chain, which raises stage 2's pseudo-resistor noise by about a third over the plain chain (doc/predictions.md). On the extracted stage 1 the edge lies between 82.6 and 139.8 Hz over the 27 corner, temperature and supply conditions of the stage1_f_low row, and between 91.8 and 117.2 Hz over 40 samples at tt.
 
+## Noise
+
+The element's noise current rises with its conductance, so it follows the low edge. The diode pseudo-resistor left the channel's edge near 67 Hz at tt and gave 2.11 uVrms of stage-1 pseudo-resistor noise, with 7.30 to 7.57 uVrms for the channel at tt, ss and ff. With the edge held between 100 and 200 Hz, the element gives 3.64 uVrms (reports/noise.md, predicted at tt), and the channel measures 8.03 to 8.25 uVrms at tt, ss and ff in the sign-off run, under the 10 uVrms row but above the diode design's 7.57. The kit's PMOS model adds to this, because its channel noise at zero drain voltage is 1.85 times 4kT gds (doc/predictions.md). A lower edge would lower the noise and lengthen the node's time constant, and the slow corner already sits at 103 Hz.
+
 ## Start-up
 
 The element limits its current to a few hundred picoamperes, so it cannot charge the input node through half a volt after power-up. The input nodes are still far from their operating point at the end of the 60 ms start-up span, and the stage-1 start-up rows read 16 to 35 ms at tt, 17 to 34 ms at ss, 0 C, 1.08 V and 9 to 21 ms at ff, 70 C, 1.32 V at 1 kHz, and 10 to 32 ms at 250 Hz, against 10 ms (sign-off run on the committed design). The bench (benches/startup1.sp) ramps the supply in 1 us to 10 ms from every node at zero, with a 1 mV tone, and gives the time from the end of the ramp to the end of the last tone period more than 1 dB off. A power-on reset of the input nodes comes with the next change, and the rows stay open in signoff/pending until then.
