@@ -394,8 +394,8 @@ proc trade_data {base_tt base_cold {ig 0.0}} {
 }
 
 set loop [dict create \
-    tt [dict create density 1e-12 ig_um 0.0 ut $ut thermal 1.0] \
-    slow_cold [dict create density 1e-12 ig_um 0.0 ut [shasize::pseudo::ut 0] thermal 1.0]]
+    tt [dict create density 1e-12 ig_um 0.0 ut $ut thermal 1.0 one 1.0 shares {1 1.0 2 0.5} slope 0.0 name tt] \
+    slow_cold [dict create density 1e-12 ig_um 0.0 ut [shasize::pseudo::ut 0] thermal 1.0 one 1.0 shares {1 1.0 2 0.5} slope 0.0 name slow_cold]]
 set element [dict create series 2 i0 [shasize::pseudo::i0_for 2e-9 0 $ut] w 1 stack 1]
 
 test pseudo-8.1 {the trade's worst noise is the greatest over the corners, in either order} -body {
@@ -414,6 +414,36 @@ test pseudo-8.3 {any other error of a candidate stops the trade} -body {
     shasize::pseudo::trade $spec stage1 [trade_data 1e-12 1e-12] $loop [list [dict replace $element series 0]]
 } -returnCodes error -result {pseudo-resistor series count '0' is not a whole number of at least 1}
 
+test pseudo-8.4 {a corner's I0 follows its density and its narrow-width and stack shares over those at tt} -body {
+    set corners [dict create tt [dict merge [dict get $loop tt] {replica_w 6.4}] \
+        slow_cold [dict merge [dict get $loop slow_cold] {density 2e-12 one 1.3 shares {1 1.0 2 0.6} replica_w 6.4}]]
+    set stacked [dict replace $element w 1 stack 2 i0 1e-11]
+    set figures [shasize::pseudo::evaluate $stacked [trade_data 1e-12 1e-12] $corners]
+    set narrow [expr {1.3 / (1 + 0.3 * (1 / 6.4 - 0.2) / 0.8)}]
+    near [dict get $figures slow_cold i0] [expr {1e-11 * 2 * 0.6 * $narrow / 0.5}] 1e-6
+} -result 1
+
+test pseudo-8.5 {the narrow-width share is taken against the replica's own fingers} -body {
+    set point [dict merge [dict get $loop tt] {one 1.3}]
+    list [near [shasize::pseudo::point_share $point 1 6.4 6.4] 1.0 1e-9] \
+        [near [shasize::pseudo::point_share $point 2 1 5] [expr {0.5 * 1.3}] 1e-9] \
+        [expr {[shasize::pseudo::point_share $point 1 1 6.4] > [shasize::pseudo::point_share $point 1 2 6.4]}]
+} -result {1 1 1}
+
+test pseudo-8.6 {a stack without a share at the point fails} -body {
+    shasize::pseudo::point_share [dict get $loop tt] 3 1 6.4
+} -returnCodes error -result {no stack share of 3 devices at tt}
+
+# three passes of the drop leave I0 within about 1e-4 of its fixed point
+test pseudo-8.7 {the slope lifts I0 with half the drop, and none leaves it} -body {
+    set data [dict get [trade_data 1e-12 1e-12 2e-12] tt]
+    set point [dict get $loop tt]
+    set flat [shasize::pseudo::corner_figures $element $data $point 1e-11 {} 0.0]
+    set lifted [shasize::pseudo::corner_figures $element $data $point 1e-11 {} 3.3]
+    list [near [dict get $flat i0] 1e-11 1e-12] \
+        [near [dict get $lifted i0] [expr {1e-11 * exp(3.3 * [dict get $lifted drop] / 2)}] 1e-3]
+} -result {1 1}
+
 # Spec entries and candidates
 test pseudo-9.1 {limits without pr.thd_margin_db fail and name it} -body {
     shasize::pseudo::limits [dict remove $spec pr.thd_margin_db] stage2
@@ -424,7 +454,7 @@ test pseudo-9.2 {stage-1 candidates without pr.element_w_min fail and name it} -
 } -returnCodes error -result {spec has no entry 'pr.element_w_min'}
 
 test pseudo-9.3 {stage-2 candidates without pr.element_w_min fail and name it} -body {
-    shasize::pseudo::stage2_candidates [dict remove $spec pr.element_w_min] $tables 1e-12
+    shasize::pseudo::stage2_candidates [dict remove $spec pr.element_w_min] $tables 1e-12 6.4
 } -returnCodes error -result {spec has no entry 'pr.element_w_min'}
 
 test pseudo-9.4 {the replica current without pr.replica_share fails and names it, and a zero share is refused} -body {

@@ -368,7 +368,7 @@ test stage-12.1 {gp moves under 5 mV in 50 ms of transient from the operating po
         "meas tran gp_start find v(xs.gp) at=0.1m" "meas tran gp_end find v(xs.gp) at=50m" ".endc" ".end" ""] \n]
     set result [shasize::ngspice::run $scratch/quiet $deck]
     list $option [expr {abs([dict get $result gp_end] - [dict get $result gp_start]) < 0.005}]
-} -result {{.option gmin=1e-15} 1}
+} -result {{.option gmin=1e-15 rshunt=1e15} 1}
 
 # The sign-off rows that hold stage 1 to numbers of the spec file
 proc row_bound {name key} {

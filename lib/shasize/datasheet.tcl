@@ -9,7 +9,7 @@ proc shasize::datasheet::plot_deck {cells_dir design} {
     variable cells
     set lines [list "* channel at tt: gain and input-referred noise density for the datasheet" \
         [shasize::corners::header tt] ".param vdd=[dict get [shasize::corners::get tt] vdd]" \
-        ".option gmin=1e-15 itl1=5000"]
+        ".option gmin=1e-15 rshunt=1e15 itl1=5000"]
     foreach cell $cells {
         set path [file normalize [file join $cells_dir $cell.spice]]
         if {![file readable $path]} {

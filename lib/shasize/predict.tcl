@@ -192,7 +192,7 @@ proc shasize::predict::deck {title corner cells_dir design body {ac 1} {open {}}
             lappend lines ".include $path"
         }
     }
-    lappend lines ".option gmin=1e-15 itl1=5000" "vsupply vdd 0 {vdd}" "vin inp inn dc 0 ac $ac" "vcommon inn 0 dc 0" \
+    lappend lines ".option gmin=1e-15 rshunt=1e15 itl1=5000" "vsupply vdd 0 {vdd}" "vin inp inn dc 0 ac $ac" "vcommon inn 0 dc 0" \
         "xdut inp inn outp outn vdd 0 channel" "cloadp outp 0 ${load}f" "cloadn outn 0 ${load}f" "" \
         ".control" "set num_threads=1" [shasize::benches::guard $design] "" $body ".endc" ".end" ""
     return [join $lines \n]

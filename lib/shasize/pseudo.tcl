@@ -490,9 +490,35 @@ proc shasize::pseudo::loop_point {tablesdir name bias density stacks} {
     set thick [shasize::stage::table $tablesdir [dict get $corner table] sg13_hv_nmos]
     set vpr [gate_voltage $thick $temp $l_s [clip $gr 0.05 0.9] [expr {$i_f * [dict get $stacks sink] / $w_s}]]
     set ig [shasize::lookup::at $pmos ig -temp $temp -l $element_l -vds 0.05 -vsb 0 -vgs $vsg]
-    return [dict create vcm $vcm vsg $vsg gr $gr i_f $i_f vpr $vpr density $density ig_um $ig \
-        thermal [thermal_factor $tablesdir $name $vsg] \
+    set one [stack_figure $tablesdir $name sg13_lv_pmos 1 $vsg ratio]
+    set shares [dict create]
+    foreach count [set [namespace current]::stacks] {
+        dict set shares $count [expr {[stack_figure $tablesdir $name sg13_lv_pmos $count $vsg ratio] / $one}]
+    }
+    set point [dict create vcm $vcm vsg $vsg gr $gr i_f $i_f vpr $vpr density $density ig_um $ig \
+        thermal [thermal_factor $tablesdir $name $vsg] one $one shares $shares \
         ut [ut $temp] temp $temp vdd [dict get $corner vdd] stacks $stacks name $name]
+
+    # I0 rises with the middle node, because the follower's body effect lowers its VGS less
+    set step 0.01
+    set low [element_vsg $tablesdir $name $point $vcm]
+    set high [element_vsg $tablesdir $name $point [expr {$vcm + $step}]]
+    set ratio [expr {[shasize::lookup::at $pmos id -temp $temp -l $element_l -vds $i0_vds -vsb 0 -vgs $high] \
+        / [shasize::lookup::at $pmos id -temp $temp -l $element_l -vds $i0_vds -vsb 0 -vgs $low]}]
+    dict set point slope [expr {log($ratio) / $step}]
+    return $point
+}
+
+# Share of the tables' per-um current that an element of STACK devices W um wide carries at a
+# loop POINT, over that of the replica's W_REP um fingers
+proc shasize::pseudo::point_share {point stack w w_rep} {
+    variable table_finger_um
+    set one [dict get $point one]
+    set narrow {apply {{one w finger} {expr {1 + ($one - 1) * (1.0 / $w - 1.0 / $finger) / (1 - 1.0 / $finger)}}}}
+    if {![dict exists $point shares $stack]} {
+        error "no stack share of $stack devices at [dict get $point name]"
+    }
+    return [expr {[dict get $point shares $stack] * [{*}$narrow $one $w $table_finger_um] / [{*}$narrow $one $w_rep $table_finger_um]}]
 }
 
 # VSG of an element whose middle node sits at MIDDLE, where its follower carries the loop's
@@ -588,12 +614,15 @@ proc shasize::pseudo::sink_holds {tablesdir bias mirror density sink_ut swing} {
 # curve and VSG, its capacitances in fF and its noise without the pseudo-resistor with that
 # noise's referral, and POINT the loop there. With SHUNT, the capacitance from each middle node to
 # ground, the low edge and the response at 1 kHz come from the chain as a ladder. Without it the
-# chain is a plain conductance across Cf.
-proc shasize::pseudo::corner_figures {element data point current {shunt {}}} {
+# chain is a plain conductance across Cf. SLOPE (per V) lifts CURRENT with the middle node, which
+# sits half the drop above the output common mode.
+proc shasize::pseudo::corner_figures {element data point current {shunt {}} {slope 0.0}} {
     set series [dict get $element series]
     set leak [expr {2 * [dict get $element stack] * [dict get $element w] * [dict get $point ig_um]}]
     set drop 0.0
+    set given $current
     for {set pass 0} {$pass < 3} {incr pass} {
+        set current [expr {$given * exp($slope * $drop / 2)}]
         set ig [shasize::stage::interpolate [dict get $data ig_curve] [expr {[dict get $data vsg] + $drop}]]
         set figures [chain $current $ig $leak $series [dict get $point ut]]
         set drop [dict get $figures drop]
@@ -622,12 +651,15 @@ proc shasize::pseudo::corner_figures {element data point current {shunt {}}} {
 # Figures of ELEMENT {series i0 w stack} at every corner of PER_CORNER, with I0 given at tt and
 # scaled over the corners with the loop's density in LOOP
 proc shasize::pseudo::evaluate {element per_corner loop} {
-    set reference [dict get $loop tt density]
+    set stack [dict get $element stack]
+    set w [dict get $element w]
+    set w_rep [expr {[dict exists $loop tt replica_w] ? [dict get $loop tt replica_w] : $w}]
+    set reference [expr {[dict get $loop tt density] * [point_share [dict get $loop tt] $stack $w $w_rep]}]
     set result [dict create]
     dict for {name data} $per_corner {
         set point [dict get $loop $name]
-        set current [expr {[dict get $element i0] * [dict get $point density] / $reference}]
-        dict set result $name [corner_figures $element $data $point $current]
+        set current [expr {[dict get $element i0] * [dict get $point density] * [point_share $point $stack $w $w_rep] / $reference}]
+        dict set result $name [corner_figures $element $data $point $current {} [dict get $point slope]]
     }
     return $result
 }
@@ -790,8 +822,9 @@ proc shasize::pseudo::stage1_candidates {spec mirror density} {
 }
 
 # Stage-2 candidates: every series count with I0 in steps of i0_step, each device as wide as its
-# I0 at DENSITY asks, and stacked where that would be under the least element width
-proc shasize::pseudo::stage2_candidates {spec tablesdir density} {
+# I0 at DENSITY, the replica's current per um of its W_REP um fingers, asks, and stacked where
+# that would be under the least element width
+proc shasize::pseudo::stage2_candidates {spec tablesdir density w_rep} {
     variable stacks
     variable i0_step
     variable series_max
@@ -819,7 +852,8 @@ proc shasize::pseudo::stage2_candidates {spec tablesdir density} {
         }
         lappend seen [list $w $stack]
         for {set series 1} {$series <= $series_max} {incr series} {
-            lappend list [dict create series $series i0 [expr {$density * $w * [stack_ratio $tablesdir tt sg13_lv_pmos $stack $vsg $w]}] w $w stack $stack]
+            lappend list [dict create series $series i0 [expr {$density * $w * [stack_ratio $tablesdir tt sg13_lv_pmos $stack $vsg $w] \
+                / [stack_ratio $tablesdir tt sg13_lv_pmos 1 $vsg $w_rep]}] w $w stack $stack]
         }
     }
     return $list
@@ -1191,12 +1225,20 @@ proc shasize::pseudo::trade_cells {row} {
         [expr {[llength $fails] ? "[lindex $fails 0][expr {[llength $fails] > 1 ? " and [expr {[llength $fails] - 1}] more" : ""}]" : "yes"}]]
 }
 
+# I0 at tt of a trade row as evaluated, or as the candidate gives it where it saturated
+proc shasize::pseudo::row_i0 {row} {
+    if {[dict exists $row figures tt i0]} {
+        return [dict get $row figures tt i0]
+    }
+    return [dict get $row i0]
+}
+
 # The low-edge trade of a stage's chosen pair as Markdown: the chosen series count at every I0
 # tried, then the best of each series count
 proc shasize::pseudo::trade_markdown {rows chosen stage budget} {
     set label [string map {stage {stage }} $stage]
     set lines [list "# Pseudo-resistor of $label" "" \
-        "Each element is two PMOS devices in series with their sources and n-well joined at a middle node, whose gates a follower holds one VSG under it. The bias loop sets that VSG so that each device carries I0, and a chain of elements gives a conductance near (I0^2 - Ig^2) / (2 I0 UT) over the count. A larger I0 raises the low edge and the pseudo-resistor's noise, and shortens the input node's time constant, so the choice trades noise against start-up within the low-edge budget. shasize takes the element with the least worst noise that keeps the low edge in its share, the time constant under $stage.node_tau_max, I0 at least $stage.ig_ratio_min times the largest device current, the drop in its band and the estimated THD at slow-cold under channel.thd_max less pr.thd_margin_db, and of those within 1% of the stage's noise budget from the least noise it takes the fewest elements. The settling time is the time constant times the log of the drop over 10 mV, the time the node needs once a reset releases it at zero drop. Figures are the worst over the corners and crossings." ""]
+        "Each element is two PMOS devices in series with their sources and n-well joined at a middle node, whose gates a follower holds one VSG under it. The bias loop sets that VSG so that each device carries I0, and a chain of elements gives a conductance near (I0^2 - Ig^2) / (2 I0 UT) over the count. A larger I0 raises the low edge and the pseudo-resistor's noise, and shortens the input node's time constant, so the choice trades noise against start-up within the low-edge budget. shasize takes the element with the least worst noise that keeps the low edge in its share, the time constant under $stage.node_tau_max, I0 at least $stage.ig_ratio_min times the largest device current, the drop in its band and the estimated THD at slow-cold under channel.thd_max less pr.thd_margin_db, and of those within 1% of the stage's noise budget from the least noise it takes the fewest elements. The settling time is the time constant times the log of the drop over 10 mV, the time the node needs once a reset releases it at zero drop. Each corner's I0 follows the replica's current with the element's own width and stack, and rises with its middle node, half the drop above the output common mode. Figures are the worst over the corners and crossings. The chosen element's final figures in design/channel.tcl add each middle node's capacitance as a ladder." ""]
     set series [dict get $chosen series]
     lappend lines "## $series in series, I0 from 0.4 to 2.5 times the choice" "" \
         "| device W/L um | stack | I0 at tt pA | low edge Hz | time constant ms | settling ms | I0 over current | noise uVrms | THD at slow-cold dB | holds |" \
@@ -1207,7 +1249,7 @@ proc shasize::pseudo::trade_markdown {rows chosen stage budget} {
             continue
         }
         set cells [list [format %g/%g [dict get $row w] [set [namespace current]::element_l]] [dict get $row stack] \
-            [format %.1f [expr {1e12 * [dict get $row i0]}]] {*}[trade_cells $row]]
+            [format %.1f [expr {1e12 * [row_i0 $row]}]] {*}[trade_cells $row]]
         if {$row eq $chosen} {
             set cells [lmap cell $cells {string cat "**" $cell "**"}]
         }
@@ -1223,7 +1265,7 @@ proc shasize::pseudo::trade_markdown {rows chosen stage budget} {
             lappend lines "| $count | none holds | | | | | | | | [trade_text $group] |"
             continue
         }
-        lappend lines "| $count | [format %g/%g [dict get $best w] [set [namespace current]::element_l]] | [format %.1f [expr {1e12 * [dict get $best i0]}]] | [join [trade_cells $best] { | }] |"
+        lappend lines "| $count | [format %g/%g [dict get $best w] [set [namespace current]::element_l]] | [format %.1f [expr {1e12 * [row_i0 $best]}]] | [join [trade_cells $best] { | }] |"
     }
     return "[join $lines \n]\n"
 }

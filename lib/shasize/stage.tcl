@@ -684,7 +684,7 @@ proc shasize::stage::op_deck {name cells} {
     return [join [list \
         "* shasize op: stage 1 with its bias block, corner $name" \
         [shasize::corners::header $name] \
-        ".option gmin=1e-15" \
+        ".option gmin=1e-15 rshunt=1e15" \
         ".include $bias" \
         ".include $stage" \
         "vdd vdd 0 {vsupply}" \
@@ -864,10 +864,15 @@ proc shasize::stage::element_setup {spec tablesdir bias stage previous} {
         set count [shasize::netlist::value $previous stage1.pr.replica_ng]
         set w [shasize::netlist::value $previous stage1.pr.w_um]
         set density [expr {[dict get $mirror currents tt] / ($count * $w)}]
-        set candidates [shasize::pseudo::stage2_candidates $spec $tablesdir $density]
+        set candidates [shasize::pseudo::stage2_candidates $spec $tablesdir $density $w]
     }
-    return [dict create mirror $mirror density $density candidates $candidates \
-        loop [shasize::pseudo::loop_corners $tablesdir $bias $mirror $density]]
+    set loop [shasize::pseudo::loop_corners $tablesdir $bias $mirror $density]
+    if {$stage ne "stage1"} {
+        dict for {name point} $loop {
+            dict set loop $name replica_w $w
+        }
+    }
+    return [dict create mirror $mirror density $density candidates $candidates loop $loop]
 }
 
 # Inputs of the element trade at every corner for one sizing: pair and load points, the
@@ -1231,10 +1236,15 @@ proc shasize::stage::other_keys {spec tablesdir bias setup sizing margins per_co
     lassign [corner_points $tablesdir tt [dict create l_pair $l_pair w_pair $half i_side $i_side w_load $w_load]] op load_op
     set caps [network [dict get $setup side] 1.0 [dict get $setup n_in] [dict get $setup n_f] $op $half [dict get $setup temp]]
     set figures [dict get $element tt]
+    set series [llength [dict get $figures elements]]
     set chain [shasize::pseudo::chain [dict get $figures i0] [expr {[dict get $op ig] * $half}] [dict get $figures leak] \
-        [llength [dict get $figures elements]] [dict get $caps ut]]
+        $series [dict get $caps ut]]
+
+    # the element's thermal factor and ladder, as at the full width
+    set full [shasize::pseudo::chain [dict get $figures i0] [dict get $figures ig] [dict get $figures leak] $series [dict get $caps ut]]
+    set pr_noise [expr {[dict get $chain noise] * [dict get $figures noise_pr] / [dict get $full noise]}]
     set terms [noise_terms $op $load_op $half $w_load $caps [expr {([dict get $op sigs] + [dict get $op sigd]) * $half}] \
-        [dict get $chain noise] [dict get $setup band]]
+        $pr_noise [dict get $setup band]]
     dict set design $stage.noise.half_w_uv [format %.4g [expr {1e6 * sqrt([dict get $terms total])}]]
     return $design
 }
@@ -1252,8 +1262,8 @@ proc shasize::stage::size {spec tablesdir bias {stage stage1} {previous {}} {nex
     lassign [cascodes $spec $tablesdir $bias $setup [device_sizes $spec $tablesdir $setup $chosen $stage] $stage] sizing ng_casc margins
     check_margins $margins $stage
     set per_corner [corner_data $tablesdir $bias $setup $sizing [dict get $setup n_in]]
-    set loop [shasize::pseudo::loop_corners $tablesdir $bias [dict get $elements mirror] \
-        [expr {[dict get $element i0] * [dict get $element stack] / [dict get $element w]}]]
+    set density [expr {$stage eq "stage1" ? [dict get $element i0] / [dict get $element w] : [dict get $elements density]}]
+    set loop [shasize::pseudo::loop_corners $tablesdir $bias [dict get $elements mirror] $density]
     set figures [shasize::pseudo::final $tablesdir $element $per_corner $loop]
     set gains [loop_gains $tablesdir $bias $setup $sizing $margins $per_corner]
     dict set setup n_in [centre_cin $spec $setup $sizing $gains $per_corner $figures $stage]

@@ -13,7 +13,7 @@ shasize is a Tcl tool, run with tclsh, that sizes analog blocks on IHP SG13G2 fr
 
 ## Tools
 
-The project needs tclsh 8.6 with tcllib, ngspice 45 with the kit's OSDI models, KLayout with the SG13_dev PCells, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Every ngspice run sets `PDK=ihp-sg13g2` and has a copy of the kit's `.spiceinit` beside its deck. Decks that hold stage 1 also set `gmin=1e-15`, because its input nodes are held by pseudo-resistors of about a nanosiemens (doc/stage1_input_nodes.md). The channel benches also allow 5000 iterations for the operating point (`itl1`), because at ss the gmin steps need more than the default to lift the stage-2 input nodes. Every deck that finds an operating point turns off ngspice's transient fallback with `optran 0 1 1 0 1m 0`, so that a run without a true operating point fails. That line also starts from the plain Newton solve, which an `.option noopiter` would skip; with the fallback off, skipping it failed more of the channel's mismatch samples.
+The project needs tclsh 8.6 with tcllib, ngspice 45 with the kit's OSDI models, KLayout with the SG13_dev PCells, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Every ngspice run sets `PDK=ihp-sg13g2` and has a copy of the kit's `.spiceinit` beside its deck. Decks that hold stage 1 also set `gmin=1e-15`, because its input nodes are held by pseudo-resistors of about a nanosiemens (doc/stage1_input_nodes.md), and `rshunt=1e15`, 1 fS from every node to ground, because the inner node of a stacked pseudo-resistor device floats while the solver's first steps hold its gates off. The channel benches also allow 5000 iterations for the operating point (`itl1`), because at ss the gmin steps need more than the default to lift the stage-2 input nodes. Every deck that finds an operating point turns off ngspice's transient fallback with `optran 0 1 1 0 1m 0`, so that a run without a true operating point fails. That line also starts from the plain Newton solve, which an `.option noopiter` would skip; with the fallback off, skipping it failed more of the channel's mismatch samples.
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. Items not met yet are listed in signoff/pending, each with its reason, and CI prints that list.
 
