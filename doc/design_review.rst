@@ -43,8 +43,8 @@ Findings of the first review
    * - 2
      - The gate current lifts the OTA input above its output and starves the tail.
      - serious
-     - The gate-biased element carries it with a drop of 13 to 66 mV, and the common-mode reference is set from the predicted drop.
-     - ``make op`` (tail VSD, drop band, VDS margins). dc rows of the channel sign-off: tail VSD at least 0.186 V.
+     - The gate-biased element carries it with a drop of 11 to 72 mV, and the common-mode reference is set from the predicted drop.
+     - ``make op`` (tail VSD, drop band, VDS margins). dc rows of the channel sign-off: tail VSD at least 0.185 V.
    * - 3
      - The noise gain left out the pair's gate capacitance.
      - serious
@@ -73,8 +73,8 @@ Findings of the first review
    * - 8
      - Pseudo-resistor range from fast-hot to slow-cold.
      - serious
-     - The gate-biased element tracks the pair from a replica, so the channel edge stays between 103 and 182 Hz over the corners and crossings.
-     - f_low rows of the channel sign-off; crossing runs (179.8 and 182.1 Hz at ff, 70 C).
+     - The gate-biased element tracks the pair from a replica, so the channel edge stays between 100.0 and 177.1 Hz over the corners and crossings.
+     - f_low rows of the channel sign-off; crossing runs (175.4 and 177.1 Hz at ff, 70 C).
    * - 9
      - Headroom at ss and 1.08 V, and fingers outside the model range.
      - minor
@@ -84,7 +84,7 @@ Findings of the first review
      - PSRR on a symmetric netlist gives rounding noise or a dB error.
      - minor
      - The psrr and cmrr benches floor their gains at 1e-12 V/V.
-     - Unit test benches-2.1. psrr rows: 142.9 to 156.7 dB.
+     - Unit test benches-2.1. psrr rows: 138.2 to 151.6 dB.
    * - 11
      - Bias current at the hot crossing with rhigh.
      - serious
@@ -117,7 +117,7 @@ Cases of the second review
      - No output load is defined.
      - serious, held
      - 1 pF a side (channel.load_max); stage 1 is sized into stage 2's input.
-     - Unit test benches-1.3. f_high rows: at least 22.1 kHz.
+     - Unit test benches-1.3. f_high rows: at least 22.0 kHz.
    * - R3
      - A burst energy bench hides the preamp's static power.
      - serious, held
@@ -165,7 +165,7 @@ Cases of the review of the built stage 1
      - The CMRR stretch row reads under 80 dB in mismatch.
      - minor (stretch)
      - Recorded. Mismatched low edges convert common mode, and the layout couples gp and gn unequally.
-     - cmrr rows: 61.9 dB worst of 40 samples on the schematic, 116.6 dB without mismatch (shasize:cmrr-floor).
+     - cmrr rows: 61.9 dB worst of 40 samples on the schematic, 122.1 dB without mismatch (shasize:cmrr-floor).
 
 Survivors of a random fault draw
 --------------------------------
@@ -271,28 +271,28 @@ The channel on its schematic
    * - Q1
      - With the fallback off, 3 of 40 samples and the slow-cold start-up state found no operating point.
      - serious
-     - The gate-biased element replaced the diode pseudo-resistor.
+     - The gate-biased element replaced the diode pseudo-resistor, and every deck puts 1 fS from every node to ground, because the inner node of a stacked element device floats in the solver's first steps (doc/stage2.md).
      - Channel sign-off: 40 of 40 samples. Mismatch draw: 200 of 200 (doc/stage2.md).
    * - Q2
      - THD of -49.2 dB at tt and -39.6 dB at ff against the -56 dB stretch row.
      - moderate (stretch)
      - The element count comes from a THD estimate at slow-cold.
-     - thd row: -68.2 dB worst at tt, ss and ff, -72.7 dB at slow-cold.
+     - thd row: -69.5 dB worst at tt, ss and ff, -72.2 dB at slow-cold.
    * - Q3
      - The gain sat up to 0.7 dB above prediction and touched 47 dB at slow-cold.
      - moderate
-     - The gain now lies 0.1 dB above its prediction (46.18 against 46.06 dB at tt).
-     - gain rows: 46.14 to 46.21 dB. Crossing runs: 46.24 dB at slow-cold.
+     - The gain now lies 0.15 dB above its prediction (46.27 against 46.12 dB at tt).
+     - gain rows: 46.23 to 46.30 dB. Crossing runs: 46.33 dB at slow-cold.
    * - Q4
      - The channel's low edge at fast-hot was 278.5 Hz.
      - moderate
      - The element tracks the pair over temperature.
-     - Crossing runs: 179.8 and 182.1 Hz at ff, 70 C.
+     - Crossing runs: 175.4 and 177.1 Hz at ff, 70 C.
    * - Q5
      - The high edge lies under the prediction.
      - minor
      - Recorded. It stays twice the 10 kHz row.
-     - f_high rows: at least 22.1 kHz. ``make check``: stage-2 high edge 15 to 17% under its prediction.
+     - f_high rows: at least 22.0 kHz. ``make check``: stage-2 high edge 15 to 16% under its prediction.
    * - Q6
      - Stage 2's input nodes settle slower than stage 1's.
      - moderate
@@ -317,7 +317,7 @@ Findings G1 to G5 came from the review of the changed plan, before the element w
      - The follower's sink can run out of VDS at slow-cold, where VCM is lowest.
      - serious
      - shasize holds VCM between the sink floor and the tail ceiling at slow-cold, and the sink is a thick-oxide device.
-     - dc_sink rows: at least 0.299 V at tt, ss and ff, 0.184 V at slow-cold. thd_tone_slow_cold (204.8 mV) and thd_sink_slow_cold (0.146 V at the peak).
+     - dc_sink rows: at least 0.299 V at tt, ss and ff, 0.184 V at slow-cold. thd_tone_slow_cold (206.9 mV) and thd_sink_slow_cold (0.147 V at the peak).
    * - G2
      - The follower current follows the NMOS-PMOS threshold gap.
      - serious
@@ -332,12 +332,12 @@ Findings G1 to G5 came from the review of the changed plan, before the element w
      - A stack adds no linearity.
      - minor
      - The element count is chosen from the THD estimate at slow-cold, and a stack only sets I0.
-     - thd_slow_cold row (-72.7 dB). reports/stage2_sizing.md gives the estimate of each candidate.
+     - thd_slow_cold row (-72.2 dB). reports/stage2_sizing.md gives the estimate of each candidate.
    * - G5
      - The plan's element equation was 1.67 times off.
      - minor
      - shasize uses (I0^2 - Ig^2) / (2 I0 UT) with Ig read at the pair's bias.
-     - ``make check`` holds every element's conductance within 17.8% and each low edge within 10.6% at tt, ss and ff. tests/pseudo.test checks the chain against the closed form.
+     - ``make check`` holds every element's conductance within 12.5% and each low edge within 7.5% at tt, ss and ff. tests/pseudo.test checks the chain against the closed form.
 
 A fresh review of the element and its loop
 ------------------------------------------
@@ -372,7 +372,7 @@ A reviewer given only the specification and the changed plan looked for faults i
      - Stage 2's drop nears 100 mV at ff, 70 C.
      - moderate
      - stage2.ig_ratio_min of 3 keeps I0 three times the gate current.
-     - dc rows (36.7 mV at ff). Crossing runs: 66.1 mV at ff, 70 C, 1.32 V.
+     - dc rows (41.7 mV at ff). Crossing runs: 71.8 mV at ff, 70 C, 1.32 V.
    * - V5
      - vpr nears zero at hot corners, where an lv sink is too strong.
      - serious

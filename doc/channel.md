@@ -12,39 +12,39 @@ The sizes come from shasize size (design/channel.tcl).
 |---|---|---|
 | input pair W/L (um), a side | 108.6/4 | 16.2/3 |
 | pair current (uA), a side | 1.315 | 0.2631 |
-| Cin, Cf (fF) | 30090, 2006 | 4291, 298 |
-| pseudo-resistor device W/L (um), stack, elements in series | 6.4/10, 1, 3 | 1.7/10, 2, 5 |
-| pseudo-resistor I0 at tt (pA) | 238.8 | 38.62 |
+| Cin, Cf (fF) | 30090, 2006 | 4350, 298 |
+| pseudo-resistor device W/L (um), stack, elements in series | 6.4/10, 1, 3 | 1.55/10, 2, 5 |
+| pseudo-resistor I0 at tt (pA) | 238.8 | 32.63 |
 | NMOS load W/L (um) | 2.6/10 | 4/10 |
 | cascode W/L (um) | 240/1 | 48/1 |
 | supply current with CMFB (uA) | 3.178 | 1.087 |
-| predicted gain at tt (V/V) | 14.25 | 14.1 |
+| predicted gain at tt (V/V) | 14.25 | 14.19 |
 
 ## Figures on the schematic
 
-The table gives every row of the specification and of the project measured by `signoff run signoff/channel.toml` (signoff 1.6c), whose figures were written at 2026-12-24 23:19 UTC. A corner cell is the bench at that corner without mismatch, and the last column is the range over the mismatch samples at tt. signoff gives a row no figure when any of its runs fails, and a run fails when ngspice finds no operating point, because every bench turns off ngspice's transient fallback, or when a transient stops early. The locked rows with mismatch run at tt only, so each is held at every corner again by its row ending in _corners. The area row waits for the channel's layout and is not measured. The rows of the channel and of stage 2 are measured on the schematic, because neither is laid out yet, and the rows of stage 1 on stage 1 and the bias block extracted.
+The table gives every row of the specification and of the project measured by `signoff run signoff/channel.toml` (signoff 1.6c), whose figures were written at 2026-12-25 00:51 UTC. A corner cell is the bench at that corner without mismatch, and the last column is the range over the mismatch samples at tt. signoff gives a row no figure when any of its runs fails, and a run fails when ngspice finds no operating point, because every bench turns off ngspice's transient fallback, or when a transient stops early. The locked rows with mismatch run at tt only, so each is held at every corner again by its row ending in _corners. The area row waits for the channel's layout and is not measured. The rows of the channel and of stage 2 are measured on the schematic, because neither is laid out yet, and the rows of stage 1 on stage 1 and the bias block extracted.
 
 | row | block | limit | unit | tt | ss | ff | mismatch samples at tt |
 |---|---|---|---|---|---|---|---|
-| gain | channel | at least 45.0, at most 47.0 | dB | not run | not run | not run | 40 samples, 46.14 to 46.21 |
-| f_low | channel | at most 300 | Hz | not run | not run | not run | 40 samples, 116.2 to 147.4 |
-| f_high | channel | at least 10000 | Hz | not run | not run | not run | 40 samples, 2.515e+04 to 2.675e+04 |
-| noise | channel | at most 10 | uVrms | not run | not run | not run | 40 samples, 7.952 to 8.139 |
-| supply | channel | at most 15 | uA | not run | not run | not run | 40 samples, 5.013 to 5.378 |
-| psrr | channel | at least 60 | dB | not run | not run | not run | 40 samples, 93.45 to 115.1 |
+| gain | channel | at least 45.0, at most 47.0 | dB | not run | not run | not run | 40 samples, 46.23 to 46.3 |
+| f_low | channel | at most 300 | Hz | not run | not run | not run | 40 samples, 114.3 to 143.1 |
+| f_high | channel | at least 10000 | Hz | not run | not run | not run | 40 samples, 2.5e+04 to 2.666e+04 |
+| noise | channel | at most 10 | uVrms | not run | not run | not run | 40 samples, 7.95 to 8.136 |
+| supply | channel | at most 15 | uA | not run | not run | not run | 40 samples, 5.018 to 5.377 |
+| psrr | channel | at least 60 | dB | not run | not run | not run | 40 samples, 93.24 to 113.1 |
 | area |  | at most 111000 | um2 | not run | not run | not run |  |
-| noise_low (stretch) | channel | at most 3 | uVrms | not run | not run | not run | 40 samples, 7.952 to 8.139 |
-| cmrr (stretch) | channel | at least 80 | dB | not run | not run | not run | 40 samples, 61.93 to 84.59 |
-| thd (stretch) | channel | at most -56 | dB | -70.42 | -68.24 | -71.36 |  |
+| noise_low (stretch) | channel | at most 3 | uVrms | not run | not run | not run | 40 samples, 7.95 to 8.136 |
+| cmrr (stretch) | channel | at least 80 | dB | not run | not run | not run | 40 samples, 61.93 to 84.83 |
+| thd (stretch) | channel | at most -56 | dB | -71.13 | -69.48 | -71.42 |  |
 | stage1_f_low | stage1 | at most 264.7 | Hz | 104.3 to 105.8 | 82.61 to 84.17 | 134.9 to 139.8 |  |
-| stage1_f_high | stage1 | at least 10000 | Hz | 4.804e+04 to 4.895e+04 | 4.276e+04 to 4.377e+04 | 5.434e+04 to 5.644e+04 |  |
-| stage1_tail_vsd | stage1 | at least 0.1 | V | 0.2165 to 0.5331 | 0.1988 to 0.5108 | 0.2194 to 0.5428 |  |
+| stage1_f_high | stage1 | at least 10000 | Hz | 4.761e+04 to 4.852e+04 | 4.239e+04 to 4.34e+04 | 5.385e+04 to 5.593e+04 |  |
+| stage1_tail_vsd | stage1 | at least 0.1 | V | 0.2166 to 0.5331 | 0.1987 to 0.5108 | 0.2194 to 0.5428 |  |
 | stage1_noise | stage1 | at most 9.5 | uVrms | 7.464 to 8.385 | 7.328 to 8.224 | 7.996 to 9.074 |  |
 | stage1_gain_mc | stage1 | at least 22.51, at most 23.51 | dB | not run | not run | not run | 40 samples, 23.14 to 23.16 |
-| stage1_drop_p_mc | stage1 | at least -30, at most 100 | mV | not run | not run | not run | 40 samples, 21.44 to 27.35 |
-| stage1_drop_n_mc | stage1 | at least -30, at most 100 | mV | not run | not run | not run | 40 samples, 21.11 to 26.44 |
+| stage1_drop_p_mc | stage1 | at least -30, at most 100 | mV | not run | not run | not run | 40 samples, 21.44 to 27.37 |
+| stage1_drop_n_mc | stage1 | at least -30, at most 100 | mV | not run | not run | not run | 40 samples, 21.14 to 26.44 |
 | stage1_f_low_mc | stage1 | at most 264.7 | Hz | not run | not run | not run | 40 samples, 91.84 to 117.2 |
-| stage1_f_high_mc | stage1 | at least 10000 | Hz | not run | not run | not run | 40 samples, 4.625e+04 to 4.976e+04 |
+| stage1_f_high_mc | stage1 | at least 10000 | Hz | not run | not run | not run | 40 samples, 4.584e+04 to 4.933e+04 |
 | stage1_noise_mc | stage1 | at most 9.5 | uVrms | not run | not run | not run | 40 samples, 7.872 to 8.032 |
 | stage1_startup_tt | stage1 | at most 10 | ms | 16 to 35 | not run | not run |  |
 | stage1_startup_slow_cold | stage1 | at most 10 | ms | not run | 17 to 34 | not run |  |
@@ -52,45 +52,45 @@ The table gives every row of the specification and of the project measured by `s
 | stage1_startup_band_tt | stage1 | at most 10 | ms | 14 to 32 | not run | not run |  |
 | stage1_startup_band_slow_cold | stage1 | at most 10 | ms | not run | 14 to 32 | not run |  |
 | stage1_startup_band_fast_hot | stage1 | at most 10 | ms | not run | not run | 10 to 20 |  |
-| tone | channel | at least 17.78, at most 22.39 | mV | 20.37 | 20.31 | 20.36 |  |
-| gain_corners | channel | at least 45.0, at most 47.0 | dB | 46.18 | 46.15 | 46.18 |  |
-| f_low_corners | channel | at most 300 | Hz | 131.5 | 103 | 177.6 |  |
-| f_high_corners | channel | at least 10000 | Hz | 2.582e+04 | 2.21e+04 | 3.07e+04 |  |
-| noise_corners | channel | at most 10 | uVrms | 8.034 | 8.251 | 8.202 |  |
+| tone | channel | at least 17.78, at most 22.39 | mV | 20.57 | 20.52 | 20.56 |  |
+| gain_corners | channel | at least 45.0, at most 47.0 | dB | 46.27 | 46.24 | 46.26 |  |
+| f_low_corners | channel | at most 300 | Hz | 128 | 100 | 173.5 |  |
+| f_high_corners | channel | at least 10000 | Hz | 2.576e+04 | 2.205e+04 | 3.062e+04 |  |
+| noise_corners | channel | at most 10 | uVrms | 8.031 | 8.249 | 8.198 |  |
 | supply_corners | channel | at most 15 | uA | 5.18 | 5.191 | 5.086 |  |
-| psrr_corners | channel | at least 60 | dB | 156.7 | 149.7 | 142.9 |  |
-| noise_low_corners (stretch) | channel | at most 3 | uVrms | 8.034 | 8.251 | 8.202 |  |
-| cmrr_corners (stretch) | channel | at least 80 | dB | 126.1 | 126.5 | 116.5 |  |
+| psrr_corners | channel | at least 60 | dB | 151.6 | 142.7 | 138.2 |  |
+| noise_low_corners (stretch) | channel | at most 3 | uVrms | 8.031 | 8.249 | 8.198 |  |
+| cmrr_corners (stretch) | channel | at least 80 | dB | 147.2 | 122.1 | 127.8 |  |
 | dc_tail_vsd1 | channel | at least 0.1 | V | 0.3695 | 0.1979 | 0.5372 |  |
-| dc_tail_vsd2 | channel | at least 0.1 | V | 0.3688 | 0.186 | 0.5507 |  |
-| dc_drop1_p | channel | at least -30, at most 100 | mV | 26.56 | 13.69 | 44.15 |  |
-| dc_drop1_n | channel | at least -30, at most 100 | mV | 26.56 | 13.67 | 44.18 |  |
-| dc_drop2_p | channel | at least -30, at most 100 | mV | 23.72 | 13.49 | 36.69 |  |
-| dc_drop2_n | channel | at least -30, at most 100 | mV | 23.77 | 13.24 | 36.41 |  |
+| dc_tail_vsd2 | channel | at least 0.1 | V | 0.3655 | 0.1846 | 0.5458 |  |
+| dc_drop1_p | channel | at least -30, at most 100 | mV | 26.55 | 13.65 | 44.13 |  |
+| dc_drop1_n | channel | at least -30, at most 100 | mV | 26.58 | 13.66 | 44.14 |  |
+| dc_drop2_p | channel | at least -30, at most 100 | mV | 26.91 | 14.88 | 41.69 |  |
+| dc_drop2_n | channel | at least -30, at most 100 | mV | 27.31 | 14.66 | 41.25 |  |
 | dc_pair1_p | channel | at least 0.9472, at most 1.421 | uA | 1.305 | 1.297 | 1.301 |  |
 | dc_pair1_n | channel | at least 0.9472, at most 1.421 | uA | 1.305 | 1.297 | 1.301 |  |
-| dc_pair2_p | channel | at least 0.2105, at most 0.3157 | uA | 0.261 | 0.2592 | 0.2604 |  |
-| dc_pair2_n | channel | at least 0.2105, at most 0.3157 | uA | 0.261 | 0.2592 | 0.2604 |  |
+| dc_pair2_p | channel | at least 0.2105, at most 0.3157 | uA | 0.261 | 0.2591 | 0.2604 |  |
+| dc_pair2_n | channel | at least 0.2105, at most 0.3157 | uA | 0.261 | 0.2591 | 0.2604 |  |
 | dc_sink1 | channel | at least 0.12 | V | 0.3488 | 0.3904 | 0.3092 |  |
-| dc_sink2 | channel | at least 0.12 | V | 0.3494 | 0.4002 | 0.2987 |  |
+| dc_sink2 | channel | at least 0.12 | V | 0.3496 | 0.4003 | 0.2993 |  |
 | dc_sink1_slow_cold | channel | at least 0.12 | V | not run | 0.1837 | not run |  |
-| dc_sink2_slow_cold | channel | at least 0.12 | V | not run | 0.1981 | not run |  |
-| thd_tone_slow_cold | channel | at least 177.8, at most 223.9 | mV | not run | 204.8 | not run |  |
-| thd_sink_slow_cold | channel | at least 0.05 | V | not run | 0.1461 | not run |  |
-| thd_slow_cold (stretch) | channel | at most -56 | dB | not run | -72.74 | not run |  |
+| dc_sink2_slow_cold | channel | at least 0.12 | V | not run | 0.1982 | not run |  |
+| thd_tone_slow_cold | channel | at least 177.8, at most 223.9 | mV | not run | 206.9 | not run |  |
+| thd_sink_slow_cold | channel | at least 0.05 | V | not run | 0.1469 | not run |  |
+| thd_slow_cold (stretch) | channel | at most -56 | dB | not run | -72.19 | not run |  |
 | prloop_gain | bias | at least 40 | dB | 92.01 | 88.21 | 87.49 |  |
 | prloop_pm | bias | at least 45 | deg | 79.57 | 79.54 | 79.67 |  |
 | cmfb_loop1 | stage1 | at least 20 | dB | 46.72 | 39.78 | 49.06 |  |
-| cmfb_loop2 | stage2 | at least 20 | dB | 45.29 | 37.11 | 48.35 |  |
+| cmfb_loop2 | stage2 | at least 20 | dB | 45.3 | 36.88 | 48.39 |  |
 | cmfb_pm1 | stage1 | at least 45 | deg | 50.75 | 51.3 | 51.56 |  |
-| cmfb_pm2 | stage2 | at least 45 | deg | 76.09 | 76.92 | 75.79 |  |
+| cmfb_pm2 | stage2 | at least 45 | deg | 76.08 | 76.92 | 75.79 |  |
 | startup_tt | channel | at most 10 | ms | 59 to 60 | not run | not run |  |
 | startup_slow_cold | channel | at most 10 | ms | not run | not run | not run | no figure: 1 of 2 runs gave no value |
-| startup_fast_hot | channel | at most 10 | ms | not run | not run | 58.65 to 59.63 |  |
+| startup_fast_hot | channel | at most 10 | ms | not run | not run | 58.63 to 59.61 |  |
 
 ## Gain and noise at tt
 
-Both plots are the channel at tt, 37 C and 1.2 V with 1 pF on each output, from one ngspice run of shasize datasheet. The gain is 46.18 dB at 1 kHz and the input-referred noise density is 114 nV/sqrt(Hz) there.
+Both plots are the channel at tt, 37 C and 1.2 V with 1 pF on each output, from one ngspice run of shasize datasheet. The gain is 46.27 dB at 1 kHz and the input-referred noise density is 114 nV/sqrt(Hz) there.
 
 ![Differential gain against frequency](channel_gain.png)
 

@@ -1,6 +1,6 @@
 # What shasize predicts, and what it took to hold it to ngspice
 
-`shasize check` (`make check`) sets every figure that `shasize size` predicts for the bias block, stage 1 and stage 2 against ngspice runs of the committed netlists at tt, ss and ff, and fails past 20%. Its table is reports/predictions.md. On the committed design, with the gate-biased pseudo-resistor, `make check` gives 282 figures, 262 within 10% and none past 20%. This note records each prediction that missed when the check was first run, its cause and the mend, in the order they were found. Every figure here comes from `shasize check` runs on the netlists of the day.
+`shasize check` (`make check`) sets every figure that `shasize size` predicts for the bias block, stage 1 and stage 2 against ngspice runs of the committed netlists at tt, ss and ff, and fails past 20%. Its table is reports/predictions.md. On the committed design, with the gate-biased pseudo-resistor, `make check` gives 282 figures, 272 within 10% and none past 20%. This note records each prediction that missed when the check was first run, its cause and the mend, in the order they were found. Every figure here comes from `shasize check` runs on the netlists of the day.
 
 ## The first run
 
@@ -35,7 +35,7 @@ The diode elements of the first design were each run alone in ngspice at eleven 
 
 ## The gate-biased element
 
-When the gate-biased element and its replica loop were first checked, 74 figures lay past 20%. Four causes were found, in this order.
+When the gate-biased element and its replica loop were first checked, 74 figures lay past 20%. Five causes were found, in this order.
 
 | cause | worst before | mend |
 |---|---|---|
@@ -43,8 +43,9 @@ When the gate-biased element and its replica loop were first checked, 74 figures
 | Elements narrower than the tables' 5 um finger carry more per um (1.30 times at 1 um at ff, 0 C). | stage-2 element conductance at ff +38% | The narrow-width share is taken linear in 1/W between the 1 um figure and the 5 um finger. |
 | The kit's PMOS model carries a thermal noise coefficient of 1.85 (fnto in its parameter file), so a device at zero VDS is 1.85 times noisier than 4kT gds. | stage-1 pseudo-resistor noise +36% | The stack run measures that ratio at zero VDS, and the element's noise is scaled by it. |
 | Each element's middle node has capacitance to ground (the follower's gate and the element's n-well). Above g / (2 pi C), a few kHz in stage 2, an inner element's noise no longer divides over the chain. | stage-2 pseudo-resistor noise +21 to +25% | The noise is solved on the ladder of device conductances and middle-node capacitances and integrated over the band. |
+| The element trade scaled the tt I0 with the replica's current, which misses the narrow-width share's change with temperature and the rise of I0 with the middle node, half the drop above the output common mode (the follower's body effect). The final figures took the loop at a density of I0 over the device width, which a stack does not carry. The chosen stage-2 element's low edge at ff came out a third above what the trade had judged, 106.1 Hz against a share of 105.9 Hz. | stage-2 element conductance -15 to -18% | The trade takes each corner's I0 from the element's own width and stack shares and its middle node, and the final figures take the loop at the replica's own density. |
 
-After the four mends the element conductances lie within 17.8%, the drops within 18.3% and the pseudo-resistor noise within 6.4% of ngspice at tt, ss and ff.
+After the five mends the element conductances lie within 12.5%, the drops within 6.8%, the low edges within 7.5% and the pseudo-resistor noise within 9.6% of ngspice at tt, ss and ff.
 
 ## What changed in the design
 

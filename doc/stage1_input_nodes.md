@@ -15,7 +15,7 @@ Each element is two lv PMOS devices in series whose sources and n-well join at a
 
 Stage 1 uses three elements in series a side, each device 6.4/10 um (design/channel.tcl, stage1.pr). The replica in the bias block is six fingers of the same device carrying 1/100 of a mirror unit from a tap of the common-mode divider, so I0 tracks the pair's current density over process and temperature. shasize picks the element from a trade between the low edge, the node's time constant, the noise and the THD estimate at slow-cold (reports/stage1_sizing.md).
 
-The element holds the node at every corner and in every mismatch sample. In the sign-off run on the committed design the stage-1 drop lies between 21.1 and 27.4 mV over 40 samples at tt (stage1_drop rows), and the channel's dc bench gives 13.7 to 44.2 mV at tt, ss and ff and 60.3 to 61.0 mV at the fast-hot crossing (ff, 70 C), against the band of -30 to 100 mV (stage1.drop_min, stage1.drop_max). The tail keeps at least 0.199 V of VSD on the extracted stage 1.
+The element holds the node at every corner and in every mismatch sample. In the sign-off run on the committed design the stage-1 drop lies between 21.1 and 27.4 mV over 40 samples at tt (stage1_drop rows), and the channel's dc bench gives 13.7 to 44.1 mV at tt, ss and ff and 60.4 to 61.0 mV at the fast-hot crossing (ff, 70 C), against the band of -30 to 100 mV (stage1.drop_min, stage1.drop_max). The tail keeps at least 0.199 V of VSD on the extracted stage 1.
 
 ## Simulation settings
 
@@ -27,7 +27,7 @@ The channel's low edge is the cascade of the two stages' edges. Stage 2's edge i
 
 ## Noise
 
-The element's noise current rises with its conductance, so it follows the low edge. The diode pseudo-resistor left the channel's edge near 67 Hz at tt and gave 2.11 uVrms of stage-1 pseudo-resistor noise, with 7.30 to 7.57 uVrms for the channel at tt, ss and ff. With the edge held between 100 and 200 Hz, the element gives 3.64 uVrms (reports/noise.md, predicted at tt), and the channel measures 8.03 to 8.25 uVrms at tt, ss and ff in the sign-off run, under the 10 uVrms row but above the diode design's 7.57. The kit's PMOS model adds to this, because its channel noise at zero drain voltage is 1.85 times 4kT gds (doc/predictions.md). A lower edge would lower the noise and lengthen the node's time constant, and the slow corner already sits at 103 Hz.
+The element's noise current rises with its conductance, so it follows the low edge. The diode pseudo-resistor left the channel's edge near 67 Hz at tt and gave 2.11 uVrms of stage-1 pseudo-resistor noise, with 7.30 to 7.57 uVrms for the channel at tt, ss and ff. With the edge held between 100 and 200 Hz, the element gives 3.64 uVrms (reports/noise.md, predicted at tt), and the channel measures 8.03 to 8.25 uVrms at tt, ss and ff in the sign-off run, under the 10 uVrms row but above the diode design's 7.57. The kit's PMOS model adds to this, because its channel noise at zero drain voltage is 1.85 times 4kT gds (doc/predictions.md). A lower edge would lower the noise and lengthen the node's time constant, and the slow corner already sits at 100.0 Hz.
 
 ## Start-up
 

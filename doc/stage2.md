@@ -6,8 +6,8 @@ Stage 2 is sized by the same generator as stage 1 (`shasize::stage::size` with i
 |---|---|---|
 | tail current | 0.526 uA (two mirror units) | the least current whose noise, referred through stage 1's gain, fits the 3 uVrms left for the rest of the channel |
 | pair | 16.2/3 um a side, four fingers | the least noise at that current over the lengths tried |
-| Cin, Cf | 72 and 5 units of 6.25 um square | Cf sets the low edge for a given pseudo-resistor, and the unit is kept small for the channel's area |
-| pseudo-resistor | five elements in series a side, each device a stack of two 1.7/10 um | see below |
+| Cin, Cf | 73 and 5 units of 6.25 um square | Cf sets the low edge for a given pseudo-resistor, and the unit is kept small for the channel's area |
+| pseudo-resistor | five elements in series a side, each device a stack of two 1.55/10 um | see below |
 | loads | 4/10 um at a gm/ID of 20 | weak inversion, so that the loads and the cascodes both stay in saturation at the larger output swing |
 | cascodes | 48/1 um in six fingers | a denser cascode sits higher in VGS under the shared vbn and lowers the load drain |
 
@@ -17,12 +17,12 @@ Stage 2's element is the gate-biased element of stage 1 (doc/stage1_input_nodes.
 
 | figure | predicted | measured on the schematic |
 |---|---|---|
-| I0 at tt | 38.6 pA | |
-| stage-2 low edge at tt, ss, ff | 77.3, 58.4, 106.1 Hz | 69.1, 52.9, 98.9 Hz (`make check`) |
-| drop at tt, ss, ff | | 23.7 to 23.8, 13.2 to 13.5, 36.4 to 36.7 mV (dc bench) |
-| channel THD at 1 mV, 1 kHz | | -68.2 dB worst of tt, ss and ff, -72.7 dB at slow-cold |
+| I0 at tt | 32.6 pA | |
+| stage-2 low edge at tt, ss, ff | 65.0, 48.6, 90.1 Hz | 63.8, 48.6, 92.6 Hz (`make check`) |
+| drop at tt, ss, ff | | 26.9 to 27.3, 14.7 to 14.9, 41.2 to 41.7 mV (dc bench) |
+| channel THD at 1 mV, 1 kHz | | -69.5 dB worst of tt, ss and ff, -72.2 dB at slow-cold |
 
-The predicted stage-2 edge at ff (106.1 Hz) lies above the 95.3 Hz it was sized to and 0.2 Hz above its share, because the trade judges each candidate with the plain chain and only the chosen one with the middle nodes in the ladder, which raises its edge by about a third. The channel's own edge stays inside the 100 to 200 Hz aim at every corner (103.0 to 177.6 Hz) and the fast-hot crossing (179.8 and 182.1 Hz) against the 300 Hz row, and the miss stands in signoff/pending (shasize:stage2-edge-share).
+The trade takes each corner's I0 from the element's own width and stack shares at that corner and lifts it with the middle node, which sits half the drop above the output common mode, so the stage-2 edge it judges (88 Hz at ff for the chosen element) lies within 2.4% of the final figure with the middle nodes in the ladder (90.1 Hz), under the 95.3 Hz the stage is sized to. The channel's own edge lies between 100.0 Hz (ss) and 173.5 Hz (ff) at the sign-off corners.
 
 ## Output swing
 
@@ -30,4 +30,4 @@ A 1 mV input gives 200 mV peak across the channel's outputs, so each output of s
 
 ## Operating point over mismatch
 
-Every bench turns ngspice's transient fallback off, so a sample without a true operating point gives no figure. On the committed design all 40 samples at tt of the sign-off run find their operating points. Outside CI, `signoff sim signoff/channel.toml op --schematic --samples 240` ran the op bench on 240 samples at tt, each sample's seed its own number. Samples 41 to 240 use seeds that CI does not, and none of those 200 lacks an operating point (all 240 give a supply figure, 4.94 to 5.42 uA). The diode pseudo-resistor it replaced left 15 of 200 samples without one.
+Every bench turns ngspice's transient fallback off, so a sample without a true operating point gives no figure. With this sizing and gmin alone, the nominal run at tt found no operating point, while the runs at ss and ff and all 40 samples at tt did. The same deck with the stage-2 device at 1.5, 1.6, 1.65, 1.7 and 1.75 um converged, and no gmin from 1e-16 to 1e-12 S, iteration limit or gmin and source step count made 1.55 um converge. The inner node between the two stacked devices of each element floats while the solver's first steps hold the element's gates off, so every deck now puts 1 fS from every node to ground (`rshunt=1e15`), which is 0.5 fA at 0.5 V against gate currents of picoamperes, and the nominal run converges with its figures in line with the neighbouring widths (127.9 Hz channel edge at tt against 126.8 Hz at 1.5 um). In the sign-off run on the committed design, the three corners and all 40 samples at tt find their operating points. Outside CI, `signoff sim signoff/channel.toml op --schematic --samples 240` ran the op bench on 240 samples at tt, each sample's seed its own number. Samples 41 to 240 use seeds that CI does not, and none of those 200 lacks an operating point (all 240 give a supply figure, 4.92 to 5.43 uA). The diode pseudo-resistor it replaced left 15 of 200 samples without one.

@@ -12,7 +12,7 @@ The noise is integrated from 200 Hz to 10 kHz and referred to the channel input.
 | stage-1 pseudo-resistors, shot noise | 3.64 | 20% |
 | stage-1 NMOS loads | 4.41 | 29% |
 | stage-1 CMFB | 0.00 | 0% |
-| stage 2 | 1.35 | 3% |
+| stage 2 | 1.32 | 3% |
 | predicted total | 8.14 | |
 | noise bench at tt | 8.03 | |
 
@@ -25,4 +25,4 @@ Halving the pair's width at the same current moves it deeper into weak inversion
 | stage-1 pair width | predicted uVrms |
 |---|---|
 | W = 108.6 um | 8.14 |
-| W/2 = 54.3 um | 8.80 |
+| W/2 = 54.3 um | 9.14 |

@@ -7,10 +7,10 @@ Stage 1 and its bias block from cells, at each corner's supply and temperature. 
 | corner | v(gp)-v(outn) mV | v(gn)-v(outp) mV | pair p uA | pair n uA | tail VSD mV | vcm mV | output CM mV | supply uA | load margin mV | cascode margin mV |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | 26.6 | 26.6 | 1.305 | 1.305 | 369.4 | 495.4 | 490.5 | 4.106 | 49.2 | 137.5 |
-| ss | 13.7 | 13.7 | 1.297 | 1.297 | 197.9 | 547.6 | 534.7 | 4.072 | 62.4 | 138.5 |
-| ff | 44.1 | 44.1 | 1.302 | 1.302 | 537.1 | 441.6 | 447.0 | 4.101 | 33.3 | 143.7 |
-| fast_hot_lo | 60.3 | 60.3 | 1.608 | 1.608 | 212.4 | 554.8 | 560.4 | 5.040 | 49.3 | 165.9 |
+| ss | 13.7 | 13.7 | 1.297 | 1.297 | 197.8 | 547.6 | 534.7 | 4.072 | 62.4 | 138.5 |
+| ff | 44.2 | 44.2 | 1.302 | 1.302 | 537.1 | 441.6 | 447.0 | 4.101 | 33.3 | 143.7 |
+| fast_hot_lo | 60.3 | 60.4 | 1.608 | 1.608 | 212.4 | 554.8 | 560.4 | 5.040 | 49.3 | 165.9 |
 | fast_hot_hi | 61.0 | 61.0 | 1.673 | 1.673 | 431.3 | 573.7 | 579.2 | 5.234 | 49.2 | 182.1 |
-| slow_cold | 11.8 | 11.8 | 1.028 | 1.028 | 276.0 | 428.7 | 413.4 | 3.301 | 46.6 | 106.4 |
+| slow_cold | 11.8 | 11.8 | 1.028 | 1.028 | 276.0 | 428.7 | 413.4 | 3.301 | 46.6 | 106.5 |
 
-Least tail VSD 197.9 mV at ss, at or above the limit. Drop from 11.8 mV at slow_cold side n to 61.0 mV at fast_hot_hi side p, inside the band. Least VDS margin 33.3 mV at ff load, in saturation.
+Least tail VSD 197.8 mV at ss, at or above the limit. Drop from 11.8 mV at slow_cold side p to 61.0 mV at fast_hot_hi side n, inside the band. Least VDS margin 33.3 mV at ff load, in saturation.
