@@ -18,7 +18,7 @@ The runs named below are these.
    ``signoff sim signoff/channel.toml ac noise dc --schematic --samples 0`` at ff with ``--at temp=70 --at vdd=1.08,1.32`` and at ss with ``--at temp=0 --at vdd=1.08``, on the committed design, outside CI.
 
 ``skewed runs``
-   The op and prloop decks that ``signoff run`` writes at tt, with the MOS corner set to sf or fs and the temperature and supply set by hand, run with ngspice directly outside CI, because the sign-off corners are tt, ss and ff only.
+   Copies of the op and prloop decks that ``signoff run`` writes at tt, in which a sed script replaced the MOS corner (mos_sf or mos_fs), the temperature and the supply, run with ngspice directly outside CI, because the sign-off corners are tt, ss and ff only. The op copies also print the sinks' currents, which equal the followers'.
 
 ``mismatch draw``
    ``signoff sim signoff/channel.toml op --schematic --samples 240`` outside CI, of which samples 41 to 240 use seeds CI does not (doc/stage2.md).

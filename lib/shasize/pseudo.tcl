@@ -343,10 +343,14 @@ proc shasize::pseudo::clip {value low high} {
 # process at its temperature. The table holds 1 um devices against the tables' 5 um finger, and
 # a width between takes the narrow-width share linear in 1/W.
 proc shasize::pseudo::stack_ratio {tablesdir name device stack vgs {w 1}} {
-    variable table_finger_um
     set one [stack_figure $tablesdir $name $device 1 $vgs ratio]
-    set narrow [expr {1 + ($one - 1) * (1.0 / $w - 1.0 / $table_finger_um) / (1 - 1.0 / $table_finger_um)}]
-    return [expr {[stack_figure $tablesdir $name $device $stack $vgs ratio] / $one * $narrow}]
+    return [expr {[stack_figure $tablesdir $name $device $stack $vgs ratio] / $one * [narrow $one $w]}]
+}
+
+# Current per um of a device W um wide over the tables' 5 um finger, from ONE, that of 1 um
+proc shasize::pseudo::narrow {one w} {
+    variable table_finger_um
+    return [expr {1 + ($one - 1) * (1.0 / $w - 1.0 / $table_finger_um) / (1 - 1.0 / $table_finger_um)}]
 }
 
 # gm/ID of the drain-side device of such a stack over that of one device alone at VGS
@@ -356,29 +360,15 @@ proc shasize::pseudo::stack_gm_ratio {tablesdir name device stack vgs} {
 
 # One column of the stack table, linear in VGS between its rows and held at the end rows
 proc shasize::pseudo::stack_figure {tablesdir name device stack vgs column} {
-    variable stack_tables
     set corner [shasize::corners::get $name]
     set path [file join $tablesdir [dict get $corner table] stacks.tsv]
-    if {![info exists stack_tables] || ![dict exists $stack_tables $path]} {
-        dict set stack_tables $path [read_stacks $path]
-    }
+    set rows [read_stacks $path]
     set key [list $device $stack [dict get $corner temp]]
-    if {![dict exists $stack_tables $path $key]} {
+    if {![dict exists $rows $key]} {
         error "$path has no stack of $stack $device at [dict get $corner temp] C"
     }
-    set rows [dict get $stack_tables $path $key]
     set index [expr {$column eq "ratio" ? 1 : 2}]
-    lassign [lindex $rows 0] low
-    if {$vgs <= $low} {
-        return [lindex $rows 0 $index]
-    }
-    foreach previous [lrange $rows 0 end-1] row [lrange $rows 1 end] {
-        if {$vgs <= [lindex $row 0]} {
-            set share [expr {($vgs - [lindex $previous 0]) / ([lindex $row 0] - [lindex $previous 0])}]
-            return [expr {[lindex $previous $index] + $share * ([lindex $row $index] - [lindex $previous $index])}]
-        }
-    }
-    return [lindex $rows end $index]
+    return [shasize::stage::interpolate [concat {*}[lmap row [dict get $rows $key] {list [lindex $row 0] [lindex $row $index]}]] $vgs]
 }
 
 # gm (S) of the drain-side device of SERIES lv devices of kind DEVICE, each W wide and L long,
@@ -398,52 +388,55 @@ proc shasize::pseudo::stack_gm {tablesdir name device handle temp l vds vsb curr
 # the corner NAME. The kit's PMOS model carries a thermal noise coefficient (fnto 1.85 in its
 # parameter file), so a pseudo-resistor device is some 1.85 times noisier than shot noise gives.
 proc shasize::pseudo::thermal_factor {tablesdir name vgs} {
-    variable thermal_tables
     set corner [shasize::corners::get $name]
     set path [file join $tablesdir [dict get $corner table] thermal.tsv]
-    if {![info exists thermal_tables] || ![dict exists $thermal_tables $path]} {
-        set rows [dict create]
-        foreach line [split [shasize::read_file $path] \n] {
-            if {$line eq "" || [string index $line 0] eq "#" || [string match device\t* $line]} {
-                continue
-            }
-            set fields [split $line \t]
-            if {[llength $fields] != 4 || [lsearch -not [lmap v [lrange $fields 1 3] {shasize::finite $v}] 1] >= 0} {
-                error "$path: expected 'device temp vgs thermal', got '$line'"
-            }
-            dict lappend rows [lrange $fields 0 1] [lrange $fields 2 3]
-        }
-        dict set thermal_tables $path $rows
-    }
+    set rows [read_keyed $path {device temp vgs thermal} 2]
     set key [list sg13_lv_pmos [dict get $corner temp]]
-    if {![dict exists $thermal_tables $path $key]} {
+    if {![dict exists $rows $key]} {
         error "$path has no sg13_lv_pmos row at [dict get $corner temp] C"
     }
-    set rows [lsort -real -index 0 [dict get $thermal_tables $path $key]]
-    return [shasize::stage::interpolate [concat {*}$rows] [clip $vgs [lindex $rows 0 0] [lindex $rows end 0]]]
+    return [shasize::stage::interpolate [concat {*}[dict get $rows $key]] $vgs]
 }
 
 # The stack table at PATH as a dict from {device count temp} to rows {vgs ratio gm_ratio} in
 # rising VGS
 proc shasize::pseudo::read_stacks {path} {
+    set rows [read_keyed $path {device count temp vgs ratio gm_ratio} 3]
+    if {[dict size $rows] == 0} {
+        error "$path holds no stack rows"
+    }
+    return $rows
+}
+
+# A table of the stack run at PATH with the columns HEADER, as a dict from its first KEYS columns
+# to the rest of each row in rising order of the first of those. The device column is a name, a
+# count a whole number and every other column a number. Each path is read once.
+proc shasize::pseudo::read_keyed {path header keys} {
+    variable keyed_tables
+    if {[info exists keyed_tables] && [dict exists $keyed_tables $path]} {
+        return [dict get $keyed_tables $path]
+    }
     set rows [dict create]
     foreach line [split [shasize::read_file $path] \n] {
         if {$line eq "" || [string index $line 0] eq "#" || [string match device\t* $line]} {
             continue
         }
         set fields [split $line \t]
-        if {[llength $fields] != 6 || ![string is integer -strict [lindex $fields 1]]
-            || [lsearch -not [lmap v [lrange $fields 2 5] {shasize::finite $v}] 1] >= 0} {
-            error "$path: expected 'device count temp vgs ratio gm_ratio', got '$line'"
+        set good [expr {[llength $fields] == [llength $header]}]
+        foreach field $fields column $header {
+            if {$good && $column ne "device"} {
+                set good [expr {$column eq "count" ? [string is integer -strict $field] : [shasize::finite $field]}]
+            }
         }
-        dict lappend rows [lrange $fields 0 2] [lrange $fields 3 5]
-    }
-    if {[dict size $rows] == 0} {
-        error "$path holds no stack rows"
+        if {!$good} {
+            error "$path: expected '[join $header]', got '$line'"
+        }
+        dict lappend rows [lrange $fields 0 $keys-1] [lrange $fields $keys end]
     }
     dict for {key list} $rows {
         dict set rows $key [lsort -real -index 0 $list]
     }
+    dict set keyed_tables $path $rows
     return $rows
 }
 
@@ -512,13 +505,11 @@ proc shasize::pseudo::loop_point {tablesdir name bias density stacks} {
 # Share of the tables' per-um current that an element of STACK devices W um wide carries at a
 # loop POINT, over that of the replica's W_REP um fingers
 proc shasize::pseudo::point_share {point stack w w_rep} {
-    variable table_finger_um
     set one [dict get $point one]
-    set narrow {apply {{one w finger} {expr {1 + ($one - 1) * (1.0 / $w - 1.0 / $finger) / (1 - 1.0 / $finger)}}}}
     if {![dict exists $point shares $stack]} {
         error "no stack share of $stack devices at [dict get $point name]"
     }
-    return [expr {[dict get $point shares $stack] * [{*}$narrow $one $w $table_finger_um] / [{*}$narrow $one $w_rep $table_finger_um]}]
+    return [expr {[dict get $point shares $stack] * [narrow $one $w] / [narrow $one $w_rep]}]
 }
 
 # VSG of an element whose middle node sits at MIDDLE, where its follower carries the loop's
