@@ -18,7 +18,7 @@ build/tables/done: lib/shasize/tables.tcl lib/shasize/ngspice.tcl
 GENERATED := design/channel.tcl cells/stage1.spice cells/stage2.spice cells/bias.spice cells/channel.spice \
 	reports/stage1_sizing.md reports/stage2_sizing.md benches/stage1.sp benches/startup1.sp \
 	benches/ac.sp benches/noise.sp benches/op.sp benches/psrr.sp benches/cmrr.sp benches/thd.sp benches/tone.sp \
-	benches/dc.sp benches/cmfb.sp benches/startup.sp benches/prloop.sp
+	benches/dc.sp benches/cmfb.sp benches/startup.sp benches/prloop.sp benches/rstloop.sp
 
 size: $(GENERATED)
 

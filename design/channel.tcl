@@ -336,6 +336,7 @@ set channel.noise.slow_cold_uv 7.522
 set channel.noise.ss_uv 8.302
 set channel.noise.stage2_uv 1.321
 set channel.noise.tt_uv 8.138
+set channel.startup_gain_pct 1
 set channel.supply_ua 5.223
 
 set pr.amp.l_um 10
@@ -413,6 +414,12 @@ set pr.vsg.sf_hot_v 0.07745
 set pr.vsg.slow_cold_v 0.2334
 set pr.vsg.ss_v 0.1489
 set pr.vsg.tt_v 0.1469
+
+set reset.fall_us 1
+set reset.hold_ms 1
+set reset.l_um 10
+set reset.ng 1
+set reset.w_um 0.15
 
 set stage1.cap.l_um 16.3
 set stage1.cap.n_f 5
@@ -638,6 +645,12 @@ set stage1.noise.pr_shot.ff_uv 4.061
 set stage1.noise.pr_shot.slow_cold_uv 2.902
 set stage1.noise.pr_shot.ss_uv 3.242
 set stage1.noise.pr_shot.tt_uv 3.636
+set stage1.noise.reset.fast_hot_hi_uv 0
+set stage1.noise.reset.fast_hot_lo_uv 0
+set stage1.noise.reset.ff_uv 0
+set stage1.noise.reset.slow_cold_uv 0
+set stage1.noise.reset.ss_uv 0
+set stage1.noise.reset.tt_uv 0
 set stage1.noise.total.fast_hot_hi_uv 9.033
 set stage1.noise.total.fast_hot_lo_uv 9.037
 set stage1.noise.total.ff_uv 8.133
@@ -964,6 +977,12 @@ set stage2.noise.pr_shot.ff_uv 9.827
 set stage2.noise.pr_shot.slow_cold_uv 7.137
 set stage2.noise.pr_shot.ss_uv 8.001
 set stage2.noise.pr_shot.tt_uv 8.801
+set stage2.noise.reset.fast_hot_hi_uv 0
+set stage2.noise.reset.fast_hot_lo_uv 0
+set stage2.noise.reset.ff_uv 0
+set stage2.noise.reset.slow_cold_uv 0
+set stage2.noise.reset.ss_uv 0
+set stage2.noise.reset.tt_uv 0
 set stage2.noise.total.fast_hot_hi_uv 21.84
 set stage2.noise.total.fast_hot_lo_uv 21.87
 set stage2.noise.total.ff_uv 19.2

@@ -296,8 +296,8 @@ The channel on its schematic
    * - Q6
      - Stage 2's input nodes settle slower than stage 1's.
      - moderate
-     - Not fixed. A power-on reset of every input node comes next.
-     - startup rows, open (shasize:input-settling).
+     - A power-on reset ties every OTA input to its output until 1 ms after the supply is up. After release each input still drifts by its final drop, which only the pair's gate current can charge (doc/stage1_input_nodes.md, five recorded attempts).
+     - startup rows, open (shasize:input-settling). The stage-1 start-up rows and the channel's gain rows are met.
 
 Review of the gate-biased pseudo-resistor
 -----------------------------------------
@@ -326,8 +326,8 @@ Findings G1 to G5 came from the review of the changed plan, before the element w
    * - G3
      - The reset switch cuts the OTA's phase margin while rst is high.
      - minor
-     - Belongs to the power-on reset, not built yet.
-     - None yet (shasize:input-settling).
+     - The switch is 0.15/10 um, near 1 MOhm. On the schematic the same bench gives 71.5 to 73.3 degrees for stage 1 with it and 79.4 to 87.8 degrees with a 0.15/1 um switch (`signoff sim` outside CI), so the 30 degrees estimated for the shorter switch was not reproduced.
+     - rstloop_pm1 and rstloop_pm2 rows in the sign-off run: 70.3 to 72.1 degrees for stage 1 and 82.4 to 97.5 degrees for stage 2 at tt, ss and ff, each stage's loop broken at its fbp and fbn ports with rst high.
    * - G4
      - A stack adds no linearity.
      - minor

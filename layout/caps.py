@@ -65,9 +65,9 @@ def assign(columns, rows, n_in, n_f):
     return roles
 
 
-NETS = {'p': {'in': 'inp', 'g': 'gp', 'out': 'outn'}, 'n': {'in': 'inn', 'g': 'gn', 'out': 'outp'}}
-# the gate buses sit between the input buses, away from the outputs
-BUS_ORDER = ['outn', 'inp', 'gp', 'gn', 'inn', 'outp']
+NETS = {'p': {'in': 'inp', 'g': 'gp', 'fb': 'fbn'}, 'n': {'in': 'inn', 'g': 'gn', 'fb': 'fbp'}}
+# the gate buses sit between the input buses, away from the feedback buses
+BUS_ORDER = ['fbn', 'inp', 'gp', 'gn', 'inn', 'fbp']
 
 
 class CapArray:
@@ -162,10 +162,10 @@ class CapArray:
         side = column_sides(self.columns)[c]
         nets = NETS[side]
         in_line = (x + 0.4, x + 0.4 + LINE)
-        out_line = (x + w - 0.4 - LINE, x + w - 0.4)
+        fb_line = (x + w - 0.4 - LINE, x + w - 0.4)
         centre = x + w / 2
         g_line = (centre - LINE / 2, centre + LINE / 2)
-        in_top = out_top = strip_top = None
+        in_top = fb_top = strip_top = None
 
         for r in range(self.rows):
             y = self.row_y(r)
@@ -177,13 +177,13 @@ class CapArray:
                 canvas.box('tm1', x - 0.02, y, x + w + 0.02, self.row_y(self.rows))
                 continue
             self.counts['%s_%s' % (role, side)] += 1
-            line = in_line if role == 'cin' else out_line
+            line = in_line if role == 'cin' else fb_line
             for y1, y2 in ((y - 0.5, y - 0.1), (y + l + 0.1, y + l + 0.5)):
                 canvas.cuts('v4', line[0] + 0.05, y1, line[1] - 0.05, y2)
             if role == 'cin':
                 in_top = y + l + 0.6
             else:
-                out_top = y + l + 0.6
+                fb_top = y + l + 0.6
             strip_top = y + l + 0.02
 
         # top plates of the column joined, dropped to Metal4 below the array
@@ -193,7 +193,7 @@ class CapArray:
         canvas.box('tv1', centre - 0.21, y0 - 1.81, centre + 0.21, y0 - 1.39)
         canvas.cuts('v4', g_line[0] + 0.05, y0 - 2.15, g_line[1] - 0.05, y0 - 1.9)
 
-        for line, top, net in ((in_line, in_top, nets['in']), (out_line, out_top, nets['out']),
+        for line, top, net in ((in_line, in_top, nets['in']), (fb_line, fb_top, nets['fb']),
                                (g_line, y0 - 1.0, nets['g'])):
             if top is None:
                 continue

@@ -179,14 +179,15 @@ PIN_Y = -1.3
 LEAD = 0.75
 
 
-def mos(layout, name, kind, w, l, ng, nets, tap_kind=None, series=1):
+def mos(layout, name, kind, w, l, ng, nets, tap_kind=None, series=1, gate_pin=True):
     """MOS device whose pins face down at y = PIN_Y.
 
     nets = (d, g, s). Gate bar on top, source bar below, drain bar on Metal2 across.
     tap_kind 'n' or 'p' adds a tie beside the device joined to the source bar.
     series > 1 draws that many devices of one finger each in series on one diffusion, with one
     gate, the source at the left end and the drain at the right; the inner strips stay unwired.
-    Kind nmosHV is the thick-oxide NMOS, with ThickGateOx over the device and its gate bar."""
+    Kind nmosHV is the thick-oxide NMOS, with ThickGateOx over the device and its gate bar.
+    gate_pin False leaves the gate on its Metal1 bar (part.gate_bar), to be joined beside the device."""
     if series > 1 and ng != 1:
         raise RuntimeError('%s: a stack of %d devices with %d fingers each cannot be drawn' % (name, series, ng))
     # The PCell draws no contacts on a finger under 0.3 um off the 10 nm grid, and KLayout goes on
@@ -217,9 +218,11 @@ def mos(layout, name, kind, w, l, ng, nets, tap_kind=None, series=1):
     canvas.box('gatpoly', poly_left, height + 0.1, poly_right, bar + 0.62)
     canvas.cuts('cont', poly_left + 0.1, bar + 0.32, poly_right - 0.1, bar + 0.48, size=0.16, space=0.2)
     gate_x = -LEAD
-    canvas.box('m1', gate_x - 0.16, bar + 0.22, poly_right, bar + 0.58)
-    canvas.via('m1', 'm2', gate_x, bar + 0.4)
-    canvas.vline('m2', gate_x, bar + 0.4, PIN_Y)
+    gate_bar = (gate_x - 0.16, bar + 0.22, poly_right, bar + 0.58)
+    canvas.box('m1', *gate_bar)
+    if gate_pin:
+        canvas.via('m1', 'm2', gate_x, bar + 0.4)
+        canvas.vline('m2', gate_x, bar + 0.4, PIN_Y)
 
     # source bar
     sources = strips[0::2] if series == 1 else strips[:1]
@@ -270,8 +273,12 @@ def mos(layout, name, kind, w, l, ng, nets, tap_kind=None, series=1):
         oxide = kit_rule('TGO_a')
         canvas.box('tgo', -oxide, -kit_rule('Gat_c') - kit_rule('TGO_c'), width + oxide, top)
 
-    pins = [(drain_net, drain_x, 'm2'), (gate_net, gate_x, 'm2'), (source_net, source_x, 'm2')]
-    return Part(cell, gate_x - 0.3, PIN_Y, right, top, pins)
+    pins = [(drain_net, drain_x, 'm2'), (source_net, source_x, 'm2')]
+    if gate_pin:
+        pins.insert(1, (gate_net, gate_x, 'm2'))
+    part = Part(cell, gate_x - 0.3, PIN_Y, right, top, pins)
+    part.gate_bar = gate_bar
+    return part
 
 
 def resistor(layout, kind, w, l, bends):

@@ -6,11 +6,13 @@ import sys
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__ if '__file__' in globals() else 'layout/stage.py')))
 
-from devices import Canvas, Part, WIRE, mos, ring, tap  # noqa: E402
+import pya  # noqa: E402
+
+from devices import Canvas, Part, WIRE, dbu, mos, ring, tap  # noqa: E402
 from caps import CapArray, BUS_WIDTH, LINE  # noqa: E402
 from floorplan import ESCAPE_PITCH, Channel, Design, conflicts, folded_block, new_top, place_row, well_block  # noqa: E402
 
-PORTS = ['inp', 'inn', 'outp', 'outn', 'vcm', 'vbp', 'vbn', 'vcmfb', 'vload', 'vpr', 'vdd', 'vss']
+PORTS = ['inp', 'inn', 'outp', 'outn', 'fbp', 'fbn', 'vcm', 'vbp', 'vbn', 'vcmfb', 'vload', 'vpr', 'rst', 'vdd', 'vss']
 
 
 # blocks
@@ -103,8 +105,8 @@ def pair_exports(pair, links):
     return exports
 
 
-def pseudo_resistor(layout, design, side, gate, output):
-    """The pseudo-resistor elements of one side, from gate to output, each a folded block.
+def pseudo_resistor(layout, design, side, gate, feedback):
+    """The pseudo-resistor elements of one side, from gate to feedback, each a folded block.
 
     The element's two PMOS stacks share an n-well on its middle node, beside the thick-oxide sink,
     and the follower stack faces them from below, over a substrate tie."""
@@ -118,7 +120,7 @@ def pseudo_resistor(layout, design, side, gate, output):
     start = gate
     for index in range(1, series + 1):
         label = '%s%d' % (side, index)
-        end = output if index == series else 'pr' + label
+        end = feedback if index == series else 'pr' + label
         middle, bias = 'pr%s_m' % label, 'pr%s_g' % label
         pair = well_block(layout, 'xpab_' + label, [
             mos(layout, 'xpa_' + label, 'pmos', w, l, ng, (start, bias, middle), series=stack),
@@ -131,6 +133,39 @@ def pseudo_resistor(layout, design, side, gate, output):
                                   substrate_tie=True))
         start = end
     return parts
+
+
+def reset_switches(layout, design, gap):
+    """Both reset switches, mirror images about the middle of the block with their drains inside.
+
+    Only the p switch has a gate pin. A Metal1 link beyond both gate bars carries rst on to the
+    n switch, so the rst track of the channel ends before the first source or drain line."""
+    reset = design.scoped('reset')
+    w, l, ng = reset.number('w_um'), reset.number('l_um'), reset.count('ng')
+    # The sources are fbn and fbp, not vss, so the switches get no tie of their own and their
+    # bodies rest on the ties of the row and the substrate strip.
+    p_switch = mos(layout, 'xmrp', 'nmos', w, l, ng, ('gp', 'rst', 'fbn'))
+    n_switch = mos(layout, 'xmrn', 'nmos', w, l, ng, ('gn', 'rst', 'fbp'), gate_pin=False)
+
+    cell = layout.create_cell('reset')
+    canvas = Canvas(layout, cell)
+    canvas.place(p_switch.cell, -p_switch.x1, 0.0)
+    flip_x = p_switch.width + gap + n_switch.x2
+    cell.insert(pya.CellInstArray(n_switch.cell.cell_index(), pya.Trans(pya.Trans.M90, dbu(flip_x), 0)))
+
+    # The link joins the gate bars at their outer ends and runs 1 um beyond them, to keep rst
+    # away from the drains on gp and gn.
+    x1, y1, _, y2 = p_switch.gate_bar
+    left, right = x1 - p_switch.x1, flip_x - n_switch.gate_bar[0]
+    strap = y2 - y1
+    link_y = y2 + 1.0
+    canvas.box('m1', left, y1, left + strap, link_y + strap)
+    canvas.box('m1', right - strap, y1, right, link_y + strap)
+    canvas.box('m1', left, link_y, right, link_y + strap)
+
+    pins = [(net, x - p_switch.x1, layer) for net, x, layer in p_switch.pins]
+    pins += [(net, flip_x - x, layer) for net, x, layer in n_switch.pins]
+    return Part(cell, 0.0, p_switch.y1, flip_x - n_switch.x1, link_y + strap + 0.3, pins)
 
 
 def substrate_strip(layout, name, width):
@@ -146,8 +181,8 @@ def build(design_path, out_path, stage='stage1'):
     design = Design(design_path, stage)
     layout, top, canvas = new_top(stage)
 
-    elements = {side: pseudo_resistor(layout, design, side, gate, output)
-                for side, gate, output in (('p', 'gp', 'outn'), ('n', 'gn', 'outp'))}
+    elements = {side: pseudo_resistor(layout, design, side, gate, feedback)
+                for side, gate, feedback in (('p', 'gp', 'fbn'), ('n', 'gn', 'fbp'))}
     series = design.count('pr.series')
 
     pair = pair_block(layout, design)
@@ -173,19 +208,23 @@ def build(design_path, out_path, stage='stage1'):
     w, l, ng = design.device('cmfb_diode')
     xmd = mos(layout, 'xmd', 'nmos', w, l, ng, ('vcmfb', 'vcmfb', 'vss'), tap_kind='p')
 
-    # pair and pseudo-resistors facing down, the rest facing up, channel between
-    row_p = elements['p'] + [pair] + elements['n']
-    row_n = [xm3, xm5, xmd, xm6, xm4, supply]
     well_gap = 2.5
+    switches = reset_switches(layout, design, well_gap)
+
+    # pair and pseudo-resistors facing down, the rest facing up, channel between, with each chain
+    # running outwards from the pair, gate end first, and the reset switches under the pair's middle
+    row_p = elements['p'][::-1] + [pair] + elements['n']
+    row_n = [xm3, xm5, xmd, xm6, xm4, switches, supply]
+    n_left = row_n[:row_n.index(switches)]
     row_p_width = sum(p.width for p in row_p) + well_gap * (len(row_p) - 1)
-    row_n_width = sum(p.width for p in row_n) + well_gap * (len(row_n) - 1)
     row_p_height = max(p.height for p in row_p)
     row_n_height = max(p.height for p in row_n)
 
-    # the gate tracks keep away from the outputs, with the tail and a cascode source beside each
+    # the gate tracks keep away from the outputs and the feedback nets, with the tail and a
+    # cascode source beside each, and rst runs at the bottom, far from the gates
     nets = ['vdd', 'vbp', 'ct1', 'ct2'] + ['prp%d' % i for i in range(1, series)]
-    nets += ['outn', 'x1', 'gp', 'tail', 'gn', 'x2', 'outp'] + ['prn%d' % i for i in range(1, series)]
-    nets += ['vcm', 'vcmfb', 'vload', 'vbn', 'vpr', 'vss']
+    nets += ['fbn', 'outn', 'x1', 'gp', 'tail', 'gn', 'x2', 'outp', 'fbp'] + ['prn%d' % i for i in range(1, series)]
+    nets += ['vcm', 'vcmfb', 'vload', 'vbn', 'vpr', 'vss', 'rst']
     channel = Channel(nets)
 
     # vertical plan, from the substrate strip up
@@ -195,9 +234,12 @@ def build(design_path, out_path, stage='stage1'):
     p_pins_y = channel_top
     rows_top = p_pins_y + row_p_height
 
+    # the NMOS row starts where the switches straddle the middle
+    n_start = -switches.width / 2 - sum(p.width + well_gap for p in n_left)
+
     def place_rows(target, centre):
         p_pins, avoid, p_span = place_row(target, row_p, p_pins_y, centre - row_p_width / 2, well_gap)
-        n_pins, _, n_span = place_row(target, row_n, n_pins_y, centre - row_n_width / 2, well_gap,
+        n_pins, _, n_span = place_row(target, row_n, n_pins_y, centre + n_start, well_gap,
                                       mirror=True, avoid=avoid)
         return p_pins, p_span, n_pins, n_span, avoid
 
@@ -239,7 +281,7 @@ def build(design_path, out_path, stage='stage1'):
     canvas.place(array.cell, array_x, array_y)
     middle = pair.placed[0] + (pair.span[0] + pair.span[1]) / 2
     links = []
-    for net in ('gp', 'gn', 'outn', 'outp'):
+    for net in ('gp', 'gn', 'fbn', 'fbp'):
         candidates = [array_x + (x1 + x2) / 2 for x1, x2, line_net in array.lines if line_net == net]
         chosen = [max([c for c in candidates if c < middle], default=None),
                   min([c for c in candidates if c >= middle], default=None)]
@@ -248,7 +290,7 @@ def build(design_path, out_path, stage='stage1'):
                 continue
             links.append((net, x))
             lines.append((net, x, array_y + array.buses[net], 'm4'))
-            if pair.placed[0] + pair.span[0] < x < pair.placed[0] + pair.span[1]:
+            if net in pair.tracks and pair.placed[0] + pair.span[0] < x < pair.placed[0] + pair.span[1]:
                 y = p_pins_y - pair.y1 + pair.tracks[net]
                 canvas.cuts('v3', x - LINE / 2 + 0.05, y - 0.16, x + LINE / 2 - 0.05, y + 0.16)
                 canvas.box('m3', x - LINE / 2, y - WIRE / 2, x + LINE / 2, y + WIRE / 2)

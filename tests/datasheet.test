@@ -58,4 +58,17 @@ test datasheet-4.2 {the plot run without a cell fails} -body {
     shasize::datasheet::plot_deck tests/cases/nothing [dict create channel.load_ff 1000]
 } -returnCodes error -match glob -result {cannot read */tests/cases/nothing/bias.spice}
 
+test datasheet-5.1 {the port table gives rst with the design's hold and fall times and switch size} -body {
+    set design [dict create reset.hold_ms 1.5 reset.fall_us 2 reset.w_um 0.15 reset.l_um 10]
+    set text [shasize::datasheet::ports_table $design]
+    list [regexp -line {^\| rst \| input \| power-on reset, active high: from power-up until at least 1\.5 ms after vdd is within its range, then low within 2 us and held low\. .*\(0\.15/10 um\)} $text] \
+        [regexp -all -line {^\| (inp, inn|outp, outn|rst|vdd, vss) \|} $text]
+} -result {1 4}
+
+test datasheet-5.2 {a port table without the hold time, or with a garbled fall time, fails} -body {
+    set design [dict create reset.hold_ms 1 reset.fall_us 1 reset.w_um 0.15 reset.l_um 10]
+    list [catch {shasize::datasheet::ports_table [dict remove $design reset.hold_ms]} message] $message \
+        [catch {shasize::datasheet::ports_table [dict replace $design reset.fall_us 1u]} message] $message
+} -result {1 {design has no entry 'reset.hold_ms'} 1 {reset.fall_us: '1u' is not a number}}
+
 cleanupTests

@@ -23,9 +23,26 @@ proc without {design pattern copy} {
     close $handle
 }
 
+# Writes a copy of the example design with the reset-switch lines of the committed design added
+proc with_reset {copy} {
+    global root cases
+    set handle [open [file join $root design channel.tcl]]
+    set lines [lsearch -all -inline [split [read $handle] \n] {set reset.*}]
+    close $handle
+    set handle [open [file join $cases design_example.tcl]]
+    set text [read $handle]
+    close $handle
+    set handle [open $copy w]
+    puts $handle [string trimright $text \n]
+    puts $handle [join $lines \n]
+    close $handle
+    return $copy
+}
+
 test layout-example "the example design draws stage1 with every unit counted" -body {
     file delete [file join $out example.gds]
-    lassign [draw [file join $cases design_example.tcl] [file join $out example.gds]] code text
+    set design [with_reset [file join $out example_reset.tcl]]
+    lassign [draw $design [file join $out example.gds]] code text
     list $code [file exists [file join $out example.gds]] \
         [regexp {'cin_p': 71, 'cin_n': 71, 'cf_p': 5, 'cf_n': 5} $text]
 } -result {0 1 1}
@@ -49,6 +66,13 @@ test layout-missing-sink "a design without the sink length fails and names it" -
     lassign [draw [file join $out missing_sink.tcl] [file join $out missing_sink.gds]] code text
     list $code [regexp {no value for pr.sink.l_um} $text]
 } -result {1 1}
+
+test layout-missing-reset "a design without the reset-switch length fails and names it" -body {
+    without [with_reset [file join $out example_reset.tcl]] {set reset.l_um *} [file join $out missing_reset.tcl]
+    file delete [file join $out missing_reset.gds]
+    lassign [draw [file join $out missing_reset.tcl] [file join $out missing_reset.gds]] code text
+    list $code [regexp {no value for reset.l_um} $text] [file exists [file join $out missing_reset.gds]]
+} -result {1 1 0}
 
 test layout-garbled "a garbled design line fails and names its line" -body {
     lassign [draw [file join $cases design_garbled.tcl] [file join $out garbled.gds]] code text

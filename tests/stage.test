@@ -363,7 +363,7 @@ test stage-12.1 {gp moves under 5 mV in 50 ms of transient from the operating po
     set deck [join [list "* stage-1 input node in a quiet transient" [shasize::corners::header tt] $option \
         ".include [file normalize cells/bias.spice]" ".include [file normalize cells/stage1.spice]" \
         "vdd vdd 0 1.2" "xb vbp vbn vcm vpr vpr vdd 0 bias" "vinp inp 0 0" "vinn inn 0 0" \
-        "xs inp inn outp outn vcm vbp vbn vcmfb vcmfb vpr vdd 0 stage1" "cp outp 0 3.55p" "cn outn 0 3.55p" \
+        "xs inp inn outp outn outp outn vcm vbp vbn vcmfb vcmfb vpr 0 vdd 0 stage1" "cp outp 0 3.55p" "cn outn 0 3.55p" \
         ".control" "set num_threads=1" "tran 100u 50m" \
         "meas tran gp_start find v(xs.gp) at=0.1m" "meas tran gp_end find v(xs.gp) at=50m" ".endc" ".end" ""] \n]
     set result [shasize::ngspice::run $scratch/quiet $deck]
@@ -500,5 +500,55 @@ test stage-16.1 {channel gain, edges, noise and supply against hand values} -bod
 test stage-16.2 {a channel without stage 2's gain at a corner fails} -body {
     shasize::stage::channel_figures $spec [dict remove [channel_design] stage2.gain.ss_vv]
 } -returnCodes error -result {design has no entry 'stage2.gain.ss_vv'}
+
+# Reset switches and the start-up timing from the spec
+test stage-17.1 {the reset keys come from the spec, one finger a switch} -body {
+    shasize::stage::reset_keys $spec
+} -result {reset.ng 1 reset.w_um 0.15 reset.l_um 10 reset.hold_ms 1 reset.fall_us 1 channel.startup_gain_pct 1}
+
+test stage-17.2 {a spec without any one of the five entries fails with its name} -body {
+    lmap name {reset.w_um reset.l_um reset.hold_ms reset.fall_us channel.startup_gain_pct} {
+        catch {shasize::stage::reset_keys [dict remove $spec $name]} message
+        set message
+    }
+} -result {{spec has no entry 'reset.w_um'} {spec has no entry 'reset.l_um'} {spec has no entry 'reset.hold_ms'} {spec has no entry 'reset.fall_us'} {spec has no entry 'channel.startup_gain_pct'}}
+
+test stage-17.3 {a zero or negative entry fails with its name} -body {
+    set seen {}
+    foreach name {reset.w_um reset.l_um reset.hold_ms reset.fall_us channel.startup_gain_pct} {
+        foreach value {0 -1} {
+            catch {shasize::stage::reset_keys [dict replace $spec $name [list $value {}]]} message
+            lappend seen $message
+        }
+    }
+    set seen
+} -result {{reset.w_um (0.0) is not above zero} {reset.w_um (-1.0) is not above zero} {reset.l_um (0.0) is not above zero} {reset.l_um (-1.0) is not above zero} {reset.hold_ms (0.0) is not above zero} {reset.hold_ms (-1.0) is not above zero} {reset.fall_us (0.0) is not above zero} {reset.fall_us (-1.0) is not above zero} {channel.startup_gain_pct (0.0) is not above zero} {channel.startup_gain_pct (-1.0) is not above zero}}
+
+test stage-17.4 {a garbled entry fails} -body {
+    shasize::stage::reset_keys [dict replace $spec reset.hold_ms {1ms ms}]
+} -returnCodes error -result {reset.hold_ms: '1ms' is not a number}
+
+test stage-17.5 {a switch length of 10 um is kept and one of 10.01 um fails} -body {
+    list [dict get [shasize::stage::reset_keys [dict replace $spec reset.l_um {10 um}]] reset.l_um] \
+        [catch {shasize::stage::reset_keys [dict replace $spec reset.l_um {10.01 um}]} message] $message
+} -result {10 1 {reset: L 10.01 um is outside 0.13 to 10 um}}
+
+test stage-17.6 {a switch of 0.15 um is kept and one just under it fails, as does one just past a 10 um finger} -body {
+    list [dict get [shasize::stage::reset_keys [dict replace $spec reset.w_um {0.15 um}]] reset.w_um] \
+        [catch {shasize::stage::reset_keys [dict replace $spec reset.w_um {0.149 um}]} a] $a \
+        [catch {shasize::stage::reset_keys [dict replace $spec reset.w_um {10.01 um}]} b] $b
+} -result {0.15 1 {reset: finger width 0.149 um is outside 0.15 to 10.0 um} 1 {reset: finger width 10.01 um is outside 0.15 to 10.0 um}}
+
+test stage-17.7 {unequal width and length each go to their own key, in either order} -body {
+    list [shasize::stage::reset_keys [dict replace $spec reset.w_um {0.5 um} reset.l_um {2 um}]] \
+        [shasize::stage::reset_keys [dict replace $spec reset.w_um {2 um} reset.l_um {0.5 um}]]
+} -result {{reset.ng 1 reset.w_um 0.5 reset.l_um 2 reset.hold_ms 1 reset.fall_us 1 channel.startup_gain_pct 1} {reset.ng 1 reset.w_um 2 reset.l_um 0.5 reset.hold_ms 1 reset.fall_us 1 channel.startup_gain_pct 1}}
+
+# A share that the keys take must also make a start-up deck, because the size command writes the
+# design and the cells before the channel benches
+test stage-17.8 {a start-up gain share of 100%, which the start-up deck refuses, is refused with the reset keys} -body {
+    set keys [dict replace $spec channel.startup_gain_pct {100 %}]
+    list [catch {shasize::stage::reset_keys $keys} message] [string match *channel.startup_gain_pct* $message]
+} -result {1 1}
 
 cleanupTests

@@ -49,6 +49,7 @@ namespace eval shasize::predict {
         pr_bias {{xpf_* xps_*} total}
         load {{xm3 xm4 xm5 xm6} total}
         cmfb {{xmc* xmd xmt} total}
+        reset {{xmr*} total}
     }
 
     # Output and open-loop nodes of each stage, as channel nodes
@@ -193,7 +194,7 @@ proc shasize::predict::deck {title corner cells_dir design body {ac 1} {open {}}
         }
     }
     lappend lines ".option gmin=1e-15 rshunt=1e15 itl1=5000" "vsupply vdd 0 {vdd}" "vin inp inn dc 0 ac $ac" "vcommon inn 0 dc 0" \
-        "xdut inp inn outp outn vdd 0 channel" "cloadp outp 0 ${load}f" "cloadn outn 0 ${load}f" "" \
+        "xdut inp inn outp outn 0 vdd 0 channel" "cloadp outp 0 ${load}f" "cloadn outn 0 ${load}f" "" \
         ".control" "set num_threads=1" [shasize::benches::guard $design] "" $body ".endc" ".end" ""
     return [join $lines \n]
 }

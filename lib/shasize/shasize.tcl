@@ -141,7 +141,7 @@ proc shasize::size_command {argv} {
     set second [stage::size $spec $tables $bias stage2 $stage]
     set design [dict merge $bias $stage $second]
     set design [dict merge $design [pseudo::size_loop $tables $spec $bias $design]]
-    set design [dict merge $design [stage::channel_figures $spec $design]]
+    set design [dict merge $design [stage::channel_figures $spec $design] [stage::reset_keys $spec]]
 
     set written [list [dict get $options -design]]
     write_file [dict get $options -design] [design_text $design $generator]

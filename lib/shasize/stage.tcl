@@ -207,6 +207,7 @@ proc shasize::stage::noise_terms {pair load_op w_pair w_load caps gate_noise pr_
     dict set terms load [expr {$load_thermal + $load_flicker}]
     dict set terms cmfb 0.0
     dict set terms pr_bias 0.0
+    dict set terms reset 0.0
     set total 0.0
     foreach value [dict values $terms] {
         set total [expr {$total + $value}]
@@ -615,6 +616,25 @@ proc shasize::stage::channel_figures {spec design} {
     return $figures
 }
 
+# The reset switches of both stages (one lv NMOS finger each) and the timing of rst, from the spec
+proc shasize::stage::reset_keys {spec} {
+    set design [dict create reset.ng 1]
+    foreach name {reset.w_um reset.l_um reset.hold_ms reset.fall_us channel.startup_gain_pct} {
+        set value [shasize::number [need $spec $name] $name]
+        if {$value <= 0} {
+            error "$name ($value) is not above zero"
+        }
+        dict set design $name [format %.6g $value]
+    }
+    if {[dict get $design channel.startup_gain_pct] >= 100} {
+        error "channel.startup_gain_pct ([dict get $design channel.startup_gain_pct]) is not under 100"
+    }
+
+    # the switch is checked against the model's finger and length ranges as the netlist writes it
+    shasize::netlist::mos reset in rst out vss sg13_lv_nmos [dict get $design reset.w_um] [dict get $design reset.l_um] 1
+    return $design
+}
+
 # Operating-point check of stage 1 with its bias block at each corner
 
 # Verdict over corners from a dict corner -> {tail_vsd drop_p drop_n load_margin casc_margin}:
@@ -691,7 +711,7 @@ proc shasize::stage::op_deck {name cells} {
         "xb vbp vbn vcm vpr vpr vdd 0 bias" \
         "vinp inp vcm 0" \
         "vinn inn vcm 0" \
-        "xs inp inn outp outn vcm vbp vbn vcmfb vcmfb vpr vdd 0 stage1" \
+        "xs inp inn outp outn outp outn vcm vbp vbn vcmfb vcmfb vpr 0 vdd 0 stage1" \
         ".control" \
         "set num_threads=1" \
         "optran 0 1 1 0 1m 0" \
@@ -1101,7 +1121,7 @@ proc shasize::stage::figure_keys {setup sizing per_corner element gains stage} {
             $data $shot [dict get $figures noise_pr] [dict get $setup band]]
         dict set design $stage.f_low.${name}_hz [format %.4g [dict get $figures f_low]]
         dict set design $stage.drop.${name}_v [format %.4g [dict get $figures drop]]
-        foreach term {pair_thermal pair_flicker gate_shot pr_shot pr_bias load cmfb total} {
+        foreach term {pair_thermal pair_flicker gate_shot pr_shot pr_bias load cmfb reset total} {
             dict set design $stage.noise.$term.${name}_uv [format %.4g [expr {1e6 * sqrt([dict get $terms $term])}]]
         }
         dict set design $stage.gain.${name}_vv [format %.4g [gain $data [dict get $gains $name gm] \

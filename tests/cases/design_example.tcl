@@ -1,4 +1,4 @@
-# Example design file with plausible sizes of stage 1 and the pseudo-resistor loop, for layout development and tests
+# Example design file with plausible sizes of stage 1, its reset switches and the pseudo-resistor loop, for layout development and tests
 set stage1.pair.w_um 96
 set stage1.pair.l_um 3
 set stage1.pair.ng 16
@@ -30,6 +30,11 @@ set stage1.cap.l_um 16.3
 set stage1.cap.n_in 71
 set stage1.cap.n_f 5
 set stage1.load_ff 3550
+set reset.w_um 0.15
+set reset.l_um 10
+set reset.ng 1
+set reset.hold_ms 1
+set reset.fall_us 1
 set pr.follower.w_um 1
 set pr.follower.l_um 10
 set pr.follower.ng 1

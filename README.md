@@ -27,7 +27,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. Items not 
     shasize check ?-design design/channel.tcl? ?-cells cells? ?-corners tt,ss,ff? ?-out build/check? ?-report reports/predictions.md? ?-jobs N?
     shasize datasheet ?-values build/signoff/channel/spec/values.csv? ?-out doc/channel.md?
 
-`tables` writes one gm/ID table per device (lv NMOS and PMOS, thick-oxide NMOS) and corner from one ngspice run per corner, and from a second run per corner the stack table (stacks.tsv: the current per um and the drain-side gm/ID of 1/10 um devices alone and in stacks of up to 12 with one gate, against the tables' 5 um finger, at five VGS and three temperatures) and the thermal table (thermal.tsv: the drain noise at zero VDS over 4kT gds, 1.85 for the lv PMOS, whose model carries a thermal noise coefficient). `size` reads the spec file as data and takes about three minutes. It sizes the bias block, stage 1 and stage 2 and writes design/channel.tcl (sizes, bias currents and predicted figures), the netlists cells/bias.spice, stage1.spice, stage2.spice and channel.spice, the stage-1 benches benches/stage1.sp and startup1.sp, the channel benches (ac, noise, op, psrr, cmrr, thd, tone, dc, cmfb, startup and prloop in benches/), and reports/stage1_sizing.md and stage2_sizing.md (the pseudo-resistor trade, the low-edge budget of the two stages and the pair lengths tried). The pseudo-resistor is a gate-biased element biased from a replica loop in the bias block (vpr). Its spec entries are the pr.* group (element_w_min, sink_vds_ut, vpr_min, supply_budget, replica_share, thd_margin_db) and, for each stage, drop_max, drop_min, node_tau_max and ig_ratio_min, and a spec without one of them fails with the entry's name. `op` runs stage 1 with its bias block at each corner and prints the OTA's input-to-output drop, the pair current, the tail VSD and the VDS margins of the NMOS loads and cascodes. It fails when the tail VSD falls below stage1.tail_vsd_min, the drop leaves the band from stage1.drop_min to stage1.drop_max, or a load or cascode falls below VDSAT. `noise` runs the noise bench at tt and writes reports/noise.md, the predicted input-referred noise by term beside the bench's figure and the prediction with the stage-1 pair at half its width. `check` (also `make check`) holds every figure that `size` predicts for the bias block and both stages against ngspice at each corner: the gm of every device group and the current of every branch that shasize sets, with each block's supply current, from .op; each stage's unity-gain frequency open loop into its real load from .ac with the loop broken at DC by a large inductor; each stage's closed-loop gain and band edges from .ac; and each stage's input-referred noise over 200 Hz to 10 kHz, total and by group, from .noise with every device's contribution. It writes reports/predictions.md, prints every figure more than 10% off and how many lie within 10%, and exits 1 when a figure lies more than 20% from its prediction or could not be simulated or read. `datasheet` writes doc/channel.md and its plots from the figures of the last `signoff run` and one ngspice run at tt. It needs gnuplot, and runs outside CI after a sign-off run.
+`tables` writes one gm/ID table per device (lv NMOS and PMOS, thick-oxide NMOS) and corner from one ngspice run per corner, and from a second run per corner the stack table (stacks.tsv: the current per um and the drain-side gm/ID of 1/10 um devices alone and in stacks of up to 12 with one gate, against the tables' 5 um finger, at five VGS and three temperatures) and the thermal table (thermal.tsv: the drain noise at zero VDS over 4kT gds, 1.85 for the lv PMOS, whose model carries a thermal noise coefficient). `size` reads the spec file as data and takes about three minutes. It sizes the bias block, stage 1 and stage 2 and writes design/channel.tcl (sizes, bias currents and predicted figures), the netlists cells/bias.spice, stage1.spice, stage2.spice and channel.spice, the stage-1 benches benches/stage1.sp and startup1.sp, the channel benches (ac, noise, op, psrr, cmrr, thd, tone, dc, cmfb, startup, prloop and rstloop in benches/), and reports/stage1_sizing.md and stage2_sizing.md (the pseudo-resistor trade, the low-edge budget of the two stages and the pair lengths tried). The pseudo-resistor is a gate-biased element biased from a replica loop in the bias block (vpr). Its spec entries are the pr.* group (element_w_min, sink_vds_ut, vpr_min, supply_budget, replica_share, thd_margin_db) and, for each stage, drop_max, drop_min, node_tau_max and ig_ratio_min, and a spec without one of them fails with the entry's name. Each OTA input has a reset switch to its own output, closed while the channel input rst is high after power-up. The reset.* entries size the switch and give the timing of rst, which the start-up benches drive from a source. `op` runs stage 1 with its bias block at each corner and prints the OTA's input-to-output drop, the pair current, the tail VSD and the VDS margins of the NMOS loads and cascodes. It fails when the tail VSD falls below stage1.tail_vsd_min, the drop leaves the band from stage1.drop_min to stage1.drop_max, or a load or cascode falls below VDSAT. `noise` runs the noise bench at tt and writes reports/noise.md, the predicted input-referred noise by term beside the bench's figure and the prediction with the stage-1 pair at half its width. `check` (also `make check`) holds every figure that `size` predicts for the bias block and both stages against ngspice at each corner: the gm of every device group and the current of every branch that shasize sets, with each block's supply current, from .op; each stage's unity-gain frequency open loop into its real load from .ac with the loop broken at DC by a large inductor; each stage's closed-loop gain and band edges from .ac; and each stage's input-referred noise over 200 Hz to 10 kHz, total and by group, from .noise with every device's contribution. It writes reports/predictions.md, prints every figure more than 10% off and how many lie within 10%, and exits 1 when a figure lies more than 20% from its prediction or could not be simulated or read. `datasheet` writes doc/channel.md and its plots from the figures of the last `signoff run` and one ngspice run at tt. It needs gnuplot, and runs outside CI after a sign-off run.
 
 ## Repository
 

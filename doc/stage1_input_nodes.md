@@ -9,7 +9,7 @@ Each element is two lv PMOS devices in series whose sources and n-well join at a
 | instance | drain | gate | source | body |
 |---|---|---|---|---|
 | xpa_p1_1 | gp (or the previous element) | prp1_g | prp1_m | prp1_m |
-| xpb_p1_1 | outn (or the next element) | prp1_g | prp1_m | prp1_m |
+| xpb_p1_1 | fbn, which the channel joins to outn (or the next element) | prp1_g | prp1_m | prp1_m |
 | xpf_p1_1, xpf_p1_2 | vdd, then the stack node | prp1_m | stack node, then prp1_g | vss |
 | xps_p1_1 (thick oxide) | prp1_g | vpr | vss | vss |
 
@@ -31,4 +31,23 @@ The element's noise current rises with its conductance, so it follows the low ed
 
 ## Start-up
 
-The element limits its current to a few hundred picoamperes, so it cannot charge the input node through half a volt after power-up. The input nodes are still far from their operating point at the end of the 60 ms start-up span, and the stage-1 start-up rows read 16 to 35 ms at tt, 17 to 34 ms at ss, 0 C, 1.08 V and 9 to 21 ms at ff, 70 C, 1.32 V at 1 kHz, and 10 to 32 ms at 250 Hz, against 10 ms (sign-off run on the committed design). The bench (benches/startup1.sp) ramps the supply in 1 us to 10 ms from every node at zero, with a 1 mV tone, and gives the time from the end of the ramp to the end of the last tone period more than 1 dB off. A power-on reset of the input nodes comes with the next change, and the rows stay open in signoff/pending until then.
+A gate-biased element limits its current to a few hundred picoamperes, so on its own it cannot charge the 34 pF input node through half a volt after power-up. Each OTA input of both stages therefore has an lv NMOS reset switch to its own output (gp to outn, gn to outp, 0.15/10 um, reset.w_um and reset.l_um), closed while the channel's rst input is high. rst is high from power-up until 1 ms after the supply is up (reset.hold_ms) and falls in 1 us (reset.fall_us). The switch's on-resistance, near 1 MOhm, sits inside the OTA loop against the input node while rst is high. The rstloop bench breaks each stage's loop between its outputs and its feedback network (the stage's ports fbp and fbn) and gives a phase margin of 70.3 to 72.1 degrees for stage 1 and 82.4 to 97.5 degrees for stage 2 at tt, ss and ff in the sign-off run on the committed design.
+
+With the reset, every stage-1 start-up row is met on the extracted stage 1 in the sign-off run. The 1 kHz gain is within 1 dB 0.9 to 1.9 ms after the ramp, and the 250 Hz gain 2.0 to 6.0 ms after it, over ramps of 1 us to 10 ms at tt, at ss, 0 C, 1.08 V and at ff, 70 C, 1.32 V. The channel's 1 kHz gain comes within 1% of its small-signal value 3.0 to 6.0 ms after 1 us and 1 ms ramps at the same three conditions. Its 250 Hz gain takes 7.0 to 12.0 ms at tt and at ss, 0 C, and 31 to 32 ms at ff, 70 C, because 250 Hz lies near both stages' low edges, which follow the elements' conductance, and that follows the drop while the inputs drift (below).
+
+The input nodes themselves are slower. While rst is high the switch holds each input at its output, so the drop across the element is zero. In the final state the element carries the pair's gate current Ig at a drop Vf near Ig/g (26 mV in stage 1 at tt, 60 mV at ff, 70 C). After release only Ig charges the node towards Vf, because the element's current flows the other way, so the node needs at least C (Vf - 10 mV) / Ig to come within 10 mV. That is 13.5 ms in stage 1 at tt (C = 34 pF, Ig = 40.8 pA, Vf = 26.2 mV from design/channel.tcl) and 17 ms in stage 2 (4.7 pF, 5.2 pA, 28.5 mV). No schedule of switch or element conductance beats this bound, since a conductance can only take current away from the node. In the simulation the element's own conductance slows the approach further, to a time constant of C/g (23 ms in stage 1 at tt). In stage 2 the nodes between the elements of the chain are also still charging when rst falls, which pulls the input down by up to 10 mV before it recovers.
+
+We tried five changes, each run with the channel start-up bench at the three start-up conditions after a 1 us ramp. The table gives the time for stage 1's input (gp1) and stage 2's input (gp2) to come within 10 mV of the operating point, and for the 1 kHz gain to come within 1%. A figure of 60.0 ms means still outside at the end of the span.
+
+| run | change | tt: gp1, gp2, gain (ms) | ss, 0 C, 1.08 V | ff, 70 C, 1.32 V |
+|---|---|---|---|---|
+| A0 | the built reset, 1 ms after the ramp | 23.9, 60.0, 3.0 | 6.2, 60.0, 4.0 | 26.2, 40.6, 5.0 |
+| A1 | rst released 0.1 ms after the ramp | 23.1, 60.0, 4.0 | 12.1, 60.0, 5.0 | 25.1, 41.9, 3.0 |
+| A2 | rst falling over 5 ms, so that the switch conductance steps down without a jump | 25.8, 60.0, 9.0 | 7.9, 28.9, 9.0 | 28.6, 42.9, 12.0 |
+| A3 | every element device twice as wide, a smaller drop and twice the conductance | 4.7, 16.1, 3.0 | 0.1, 27.8, 4.0 | 10.8, 17.1, 3.0 |
+| A4 | rst held 5 ms after the ramp | 27.9, 60.0, 8.0 | 10.3, 18.8, 7.0 | not run |
+| A5 | a reset switch also on every node between elements | 23.8, 60.0, 4.0 | 6.8, 18.6, 3.0 | 26.2, 40.5, 7.0 |
+
+An earlier or a slower release changes little, as the bound says. A3 halves the drop and the time constant together, which brings stage 1 within 10 ms at tt and at ss, 0 C, but not at ff, 70 C. It also puts the channel's low edge at 299.5 Hz at ff against the 300 Hz row and raises the noise to 8.76 to 9.05 uVrms at tt, ss and ff (`signoff sim` of the ac and noise benches on the changed schematic), so the low-edge row leaves no room for the 2.5 times the conductance that ff, 70 C would need. A4 and A5 show that the chain's inner nodes cause stage 2's dip at ss, 0 C (60 ms down to 19 ms), but neither helps at tt or at ff, 70 C, where the drift of the drop decides. The runs were made outside CI with decks written from the channel start-up bench (the committed cells, with the change of each row made in a copy).
+
+What is left is a reset that leaves the drop at its final value, which needs a voltage that tracks Ig/g over process and temperature, or a start-up current into each input that tracks Ig. Neither is built. The channel start-up rows therefore stay open with these figures, and the built design keeps A0.
