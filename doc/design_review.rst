@@ -296,7 +296,7 @@ The channel on its schematic
    * - Q6
      - Stage 2's input nodes settle slower than stage 1's.
      - moderate
-     - A power-on reset ties every OTA input to its output until 1 ms after the supply is up. After release each input still drifts by its final drop, which only the pair's gate current can charge (doc/stage1_input_nodes.md, five recorded attempts).
+     - A power-on reset ties every OTA input to its output until 1 ms after the supply is up. After release each input still drifts by its final drop, which only the pair's gate current can charge (doc/stage1_input_nodes.md, six recorded attempts).
      - startup rows, open (shasize:input-settling). The stage-1 start-up rows and the channel's gain rows are met.
 
 Review of the gate-biased pseudo-resistor

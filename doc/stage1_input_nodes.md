@@ -35,9 +35,9 @@ A gate-biased element limits its current to a few hundred picoamperes, so on its
 
 With the reset, every stage-1 start-up row is met on the extracted stage 1 in the sign-off run. The 1 kHz gain is within 1 dB 0.9 to 1.9 ms after the ramp, and the 250 Hz gain 2.0 to 6.0 ms after it, over ramps of 1 us to 10 ms at tt, at ss, 0 C, 1.08 V and at ff, 70 C, 1.32 V. The channel's 1 kHz gain comes within 1% of its small-signal value 3.0 to 6.0 ms after 1 us and 1 ms ramps at the same three conditions. Its 250 Hz gain takes 7.0 to 12.0 ms at tt and at ss, 0 C, and 31 to 32 ms at ff, 70 C, because 250 Hz lies near both stages' low edges, which follow the elements' conductance, and that follows the drop while the inputs drift (below).
 
-The input nodes themselves are slower. While rst is high the switch holds each input at its output, so the drop across the element is zero. In the final state the element carries the pair's gate current Ig at a drop Vf near Ig/g (26 mV in stage 1 at tt, 60 mV at ff, 70 C). After release only Ig charges the node towards Vf, because the element's current flows the other way, so the node needs at least C (Vf - 10 mV) / Ig to come within 10 mV. That is 13.5 ms in stage 1 at tt (C = 34 pF, Ig = 40.8 pA, Vf = 26.2 mV from design/channel.tcl) and 17 ms in stage 2 (4.7 pF, 5.2 pA, 28.5 mV). No schedule of switch or element conductance beats this bound, since a conductance can only take current away from the node. In the simulation the element's own conductance slows the approach further, to a time constant of C/g (23 ms in stage 1 at tt). In stage 2 the nodes between the elements of the chain are also still charging when rst falls, which pulls the input down by up to 10 mV before it recovers.
+The input nodes themselves are slower. While rst is high the switch holds each input at its output, so the drop across the element is zero. In the final state the element carries the pair's gate current Ig at a drop Vf near Ig/g (26 mV in stage 1 at tt, and about 60 mV at ff, 70 C). After release only Ig charges the node towards Vf, because the element's current flows the other way, so the node needs at least C (Vf - 10 mV) / Ig to come within 10 mV. With Cin and Cf alone for C, and Ig and Vf as predicted at tt in design/channel.tcl, that is 12.7 ms in stage 1 (32.1 pF, 40.8 pA, 26.2 mV) and 16.6 ms in stage 2 (4.65 pF, 5.17 pA, 28.5 mV). No schedule of switch or element conductance beats this bound, since a conductance can only take current away from the node. In the simulation the element's own conductance slows the approach further, to a time constant of C/g (23 ms in stage 1 at tt). In stage 2 the nodes between the elements of the chain are also still charging when rst falls, which pulls the input down by up to 10 mV before it recovers.
 
-We tried five changes, each run with the channel start-up bench at the three start-up conditions after a 1 us ramp. The table gives the time for stage 1's input (gp1) and stage 2's input (gp2) to come within 10 mV of the operating point, and for the 1 kHz gain to come within 1%. A figure of 60.0 ms means still outside at the end of the span.
+We tried six changes, each run with the channel start-up bench at the three start-up conditions after a 1 us ramp. The table gives the time for stage 1's input (gp1) and stage 2's input (gp2) to come within 10 mV of the operating point, and for the 1 kHz gain to come within 1%. A figure of 60.0 ms means still outside at the end of the span.
 
 | run | change | tt: gp1, gp2, gain (ms) | ss, 0 C, 1.08 V | ff, 70 C, 1.32 V |
 |---|---|---|---|---|
@@ -47,7 +47,10 @@ We tried five changes, each run with the channel start-up bench at the three sta
 | A3 | every element device twice as wide, a smaller drop and twice the conductance | 4.7, 16.1, 3.0 | 0.1, 27.8, 4.0 | 10.8, 17.1, 3.0 |
 | A4 | rst held 5 ms after the ramp | 27.9, 60.0, 8.0 | 10.3, 18.8, 7.0 | not run |
 | A5 | a reset switch also on every node between elements | 23.8, 60.0, 4.0 | 6.8, 18.6, 3.0 | 26.2, 40.5, 7.0 |
+| A6 | an lv NMOS on each input (5/1 um in stage 1, 0.5/1 um in stage 2, the rest on vss) whose gate current cancels the pair's | 0.1, 0.0, 3.0 | 1.1, 56.1, 4.0 | 13.5, 19.1, 16.0 |
 
-An earlier or a slower release changes little, as the bound says. A3 halves the drop and the time constant together, which brings stage 1 within 10 ms at tt and at ss, 0 C, but not at ff, 70 C. It also puts the channel's low edge at 299.5 Hz at ff against the 300 Hz row and raises the noise to 8.76 to 9.05 uVrms at tt, ss and ff (`signoff sim` of the ac and noise benches on the changed schematic), so the low-edge row leaves no room for the 2.5 times the conductance that ff, 70 C would need. A4 and A5 show that the chain's inner nodes cause stage 2's dip at ss, 0 C (60 ms down to 19 ms), but neither helps at tt or at ff, 70 C, where the drift of the drop decides. The runs were made outside CI with decks written from the channel start-up bench (the committed cells, with the change of each row made in a copy).
+An earlier or a slower release changes little, as the bound says. A3 halves the drop and the time constant together, which brings stage 1 within 10 ms at tt and at ss, 0 C, but not at ff, 70 C. It also puts the channel's low edge at 299.5 Hz at ff against the 300 Hz row and raises the noise to 8.76 to 9.05 uVrms at tt, ss and ff (`signoff sim` of the ac and noise benches on the changed schematic), so the low-edge row leaves no room for the 2.5 times the conductance that ff, 70 C would need. A4 and A5 show that the chain's inner nodes cause stage 2's dip at ss, 0 C (60 ms down to 19 ms), but neither helps at tt or at ff, 70 C, where the drift of the drop decides. The runs were made outside CI with decks written from the channel start-up bench and dc bench (the committed cells, with the change of each row made in a copy).
 
-What is left is a reset that leaves the drop at its final value, which needs a voltage that tracks Ig/g over process and temperature, or a start-up current into each input that tracks Ig. Neither is built. The channel start-up rows therefore stay open with these figures, and the built design keeps A0.
+A6 removes most of the drop instead, so that the reset leaves each input near its final value. At tt every node is within 10 mV as rst falls. The NMOS's gate current does not track the pair's, though. In the channel's dc bench it is about 1.2 times the pair's at tt and 2.5 times at ff, 70 C, where the stage-1 drop turns to -43 mV and the stage-2 drop to -50 mV, both outside the drop band of -30 to 100 mV, and the 1 kHz gain then takes 16 ms. Narrower devices trade tt against ff, 70 C. With 3 um the stage-1 drop is 15.2 mV at tt and -15.2 mV at ff, 70 C, and with 2 um 18.5 mV and 2.6 mV, while stage 2's stays at -24 mV or below at ff, 70 C even at 0.2 um. No width holds both ends within 10 mV. A6 also raises the noise to 8.16 to 8.50 uVrms at tt, ss and ff, because the added gate current brings its own shot noise.
+
+What is left is a reset that leaves the drop at its final value, which needs a voltage that tracks Ig/g over process and temperature, or a current into each input that tracks Ig over process and temperature, which the NMOS of A6 does not. Neither is built. The channel start-up rows therefore stay open with these figures, and the built design keeps A0.
