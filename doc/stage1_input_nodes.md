@@ -15,7 +15,7 @@ Each element is two lv PMOS devices in series whose sources and n-well join at a
 
 Stage 1 uses three elements in series a side, each device 6.4/10 um (design/channel.tcl, stage1.pr). The replica in the bias block is six fingers of the same device carrying 1/100 of a mirror unit from a tap of the common-mode divider, so I0 tracks the pair's current density over process and temperature. shasize picks the element from a trade between the low edge, the node's time constant, the noise and the THD estimate at slow-cold (reports/stage1_sizing.md).
 
-The element holds the node at every corner and in every mismatch sample. In the sign-off run on the committed design the stage-1 drop lies between 21.1 and 27.4 mV over 40 samples at tt (stage1_drop rows), and the channel's dc bench gives 13.7 to 44.1 mV at tt, ss and ff and 60.4 to 61.0 mV at the fast-hot crossing (ff, 70 C), against the band of -30 to 100 mV (stage1.drop_min, stage1.drop_max). The tail keeps at least 0.199 V of VSD on the extracted stage 1.
+The element holds the node at every corner and in every mismatch sample. In the sign-off run on the committed design the stage-1 drop lies between 20.7 and 27.7 mV over 40 samples at tt (stage1_drop rows), and the channel's dc bench gives 13.7 to 44.1 mV at tt, ss and ff and 60.4 to 61.0 mV at the fast-hot crossing (ff, 70 C), against the band of -30 to 100 mV (stage1.drop_min, stage1.drop_max). The tail keeps at least 0.199 V of VSD on the extracted stage 1.
 
 ## Simulation settings
 
@@ -23,7 +23,7 @@ Every deck that holds stage 1 sets `.option gmin=1e-15` and turns off ngspice's 
 
 ## Low-edge budget
 
-The channel's low edge is the cascade of the two stages' edges. Stage 2's edge is held to 0.4 of stage 1's (stage2.f_low_ratio), which gives shares of 264.7 Hz for stage 1 and 105.9 Hz for stage 2 at a 300 Hz channel edge. Each stage is sized to its share less 10%. Each middle node carries the follower's gate and the element's own n-well, so it has capacitance to AC ground, and shasize takes the low edge and the pseudo-resistor noise from the ladder of device conductances and those capacitances. Above a few kHz an inner element's noise no longer divides over the whole chain, which raises stage 2's pseudo-resistor noise by about a third over the plain chain (doc/predictions.md). On the extracted stage 1 the edge lies between 82.6 and 139.8 Hz over the 27 corner, temperature and supply conditions of the stage1_f_low row, and between 91.8 and 117.2 Hz over 40 samples at tt.
+The channel's low edge is the cascade of the two stages' edges. Stage 2's edge is held to 0.4 of stage 1's (stage2.f_low_ratio), which gives shares of 264.7 Hz for stage 1 and 105.9 Hz for stage 2 at a 300 Hz channel edge. Each stage is sized to its share less 10%. Each middle node carries the follower's gate and the element's own n-well, so it has capacitance to AC ground, and shasize takes the low edge and the pseudo-resistor noise from the ladder of device conductances and those capacitances. Above a few kHz an inner element's noise no longer divides over the whole chain, which raises stage 2's pseudo-resistor noise by about a third over the plain chain (doc/predictions.md). On the extracted stage 1 the edge lies between 82.6 and 139.8 Hz over the 27 corner, temperature and supply conditions of the stage1_f_low row, and between 93.1 and 119.5 Hz over 40 samples at tt.
 
 ## Noise
 
