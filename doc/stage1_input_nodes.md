@@ -51,6 +51,6 @@ We tried six changes, each run with the channel start-up bench at the three star
 
 An earlier or a slower release changes little, as the bound says. A3 halves the drop and the time constant together, which brings stage 1 within 10 ms at tt and at ss, 0 C, but not at ff, 70 C. It also puts the channel's low edge at 299.5 Hz at ff against the 300 Hz row and raises the noise to 8.76 to 9.05 uVrms at tt, ss and ff (`signoff sim` of the ac and noise benches on the changed schematic), so the low-edge row leaves no room for the 2.5 times the conductance that ff, 70 C would need. A4 and A5 show that the chain's inner nodes cause stage 2's dip at ss, 0 C (60 ms down to 19 ms), but neither helps at tt or at ff, 70 C, where the drift of the drop decides. The runs were made outside CI with decks written from the channel start-up bench and dc bench (the committed cells, with the change of each row made in a copy).
 
-A6 removes most of the drop instead, so that the reset leaves each input near its final value. At tt every node is within 10 mV as rst falls. The NMOS's gate current does not track the pair's, though. In the channel's dc bench it is about 1.2 times the pair's at tt and 2.5 times at ff, 70 C, where the stage-1 drop turns to -43 mV and the stage-2 drop to -50 mV, both outside the drop band of -30 to 100 mV, and the 1 kHz gain then takes 16 ms. Narrower devices trade tt against ff, 70 C. With 3 um the stage-1 drop is 15.2 mV at tt and -15.2 mV at ff, 70 C, and with 2 um 18.5 mV and 2.6 mV, while stage 2's stays at -24 mV or below at ff, 70 C even at 0.2 um. No width holds both ends within 10 mV. A6 also raises the noise to 8.16 to 8.50 uVrms at tt, ss and ff, because the added gate current brings its own shot noise.
+A6 removes most of the drop instead, so that the reset leaves each input near its final value. At tt every node is within 10 mV as rst falls. The NMOS's gate current does not track the pair's, though. In the channel's dc bench the stage-1 drop falls from 26.6 to 8.6 mV at tt, but from 60.9 to -43.1 mV at ff, 70 C, and the stage-2 drop turns to -50.2 mV there. Both lie outside the drop band of -30 to 100 mV, and the 1 kHz gain then takes 16 ms. Narrower devices trade tt against ff, 70 C. With 3 um the stage-1 drop is 15.2 mV at tt and -15.2 mV at ff, 70 C, and with 2 um 18.5 mV and 2.6 mV, while stage 2's stays at -24 mV or below at ff, 70 C even at 0.2 um. No width holds both ends within 10 mV. A6 also raises the noise to 8.16 to 8.50 uVrms at tt, ss and ff, because the added gate current brings its own shot noise.
 
 What is left is a reset that leaves the drop at its final value, which needs a voltage that tracks Ig/g over process and temperature, or a current into each input that tracks Ig over process and temperature, which the NMOS of A6 does not. Neither is built. The channel start-up rows therefore stay open with these figures, and the built design keeps A0.
