@@ -73,8 +73,8 @@ Findings of the first review
    * - 8
      - Pseudo-resistor range from fast-hot to slow-cold.
      - serious
-     - The gate-biased element tracks the pair from a replica, so the channel edge stays between 100.0 and 177.1 Hz over the corners and crossings.
-     - f_low rows of the channel sign-off; crossing runs (175.4 and 177.1 Hz at ff, 70 C).
+     - The gate-biased element tracks the pair from a replica, so the channel edge stays between 100.0 and 177.3 Hz over the corners and crossings.
+     - f_low rows of the channel sign-off; crossing runs (175.5 and 177.3 Hz at ff, 70 C).
    * - 9
      - Headroom at ss and 1.08 V, and fingers outside the model range.
      - minor
@@ -287,7 +287,7 @@ The channel on its schematic
      - The channel's low edge at fast-hot was 278.5 Hz.
      - moderate
      - The element tracks the pair over temperature.
-     - Crossing runs: 175.4 and 177.1 Hz at ff, 70 C.
+     - Crossing runs: 175.5 and 177.3 Hz at ff, 70 C.
    * - Q5
      - The high edge lies under the prediction.
      - minor
@@ -297,7 +297,7 @@ The channel on its schematic
      - Stage 2's input nodes settle slower than stage 1's.
      - moderate
      - A power-on reset ties every OTA input to its output until 1 ms after the supply is up. After release each input still drifts by its final drop, which only the pair's gate current can charge (doc/stage1_input_nodes.md, six recorded attempts).
-     - startup rows, open (shasize:input-settling). The stage-1 start-up rows and the channel's gain rows are met.
+     - startup rows, open (shasize:input-settling). The stage-1 start-up rows and the channel's 1 kHz gain rows are met. Its 250 Hz gain rows are not (7 to 32 ms).
 
 Review of the gate-biased pseudo-resistor
 -----------------------------------------
@@ -372,7 +372,7 @@ A reviewer given only the specification and the changed plan looked for faults i
      - Stage 2's drop nears 100 mV at ff, 70 C.
      - moderate
      - stage2.ig_ratio_min of 3 keeps I0 three times the gate current.
-     - dc rows (41.7 mV at ff). Crossing runs: 71.8 mV at ff, 70 C, 1.32 V.
+     - dc rows (41.7 mV at ff). Crossing runs: 70.7 mV at ff, 70 C, 1.32 V.
    * - V5
      - vpr nears zero at hot corners, where an lv sink is too strong.
      - serious

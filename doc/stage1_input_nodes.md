@@ -15,7 +15,7 @@ Each element is two lv PMOS devices in series whose sources and n-well join at a
 
 Stage 1 uses three elements in series a side, each device 6.4/10 um (design/channel.tcl, stage1.pr). The replica in the bias block is six fingers of the same device carrying 1/100 of a mirror unit from a tap of the common-mode divider, so I0 tracks the pair's current density over process and temperature. shasize picks the element from a trade between the low edge, the node's time constant, the noise and the THD estimate at slow-cold (reports/stage1_sizing.md).
 
-The element holds the node at every corner and in every mismatch sample. In the sign-off run on the committed design the stage-1 drop lies between 20.7 and 27.7 mV over 40 samples at tt (stage1_drop rows), and the channel's dc bench gives 13.7 to 44.1 mV at tt, ss and ff and 60.4 to 61.0 mV at the fast-hot crossing (ff, 70 C), against the band of -30 to 100 mV (stage1.drop_min, stage1.drop_max). The tail keeps at least 0.199 V of VSD on the extracted stage 1.
+The element holds the node at every corner and in every mismatch sample. In the sign-off run on the committed design the stage-1 drop lies between 20.7 and 27.7 mV over 40 samples at tt (stage1_drop rows), and the channel's dc bench gives 13.7 to 44.1 mV at tt, ss and ff and 60.2 to 60.9 mV at the fast-hot crossing (ff, 70 C), against the band of -30 to 100 mV (stage1.drop_min, stage1.drop_max). The tail keeps at least 0.199 V of VSD on the extracted stage 1.
 
 ## Simulation settings
 
